@@ -1,0 +1,26 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc magic/views.tcl CELL ...
+# writes build/gds/CELL.gds and build/lef/CELL.lef after checking each layout against tech/rules.tcl
+
+source tech/rules.tcl
+source magic/frame.tcl
+
+set cells [lrange $argv [lsearch -exact $argv magic/views.tcl]+1 end]
+if {![llength $cells]} {
+    puts stderr "views: no cell named"
+    exit 1
+}
+file mkdir build/gds build/lef
+
+foreach cell $cells {
+    set path cells/$cell/$cell.mag
+    if {[catch {frame_check $path} message]} {
+        puts stderr "views: $message"
+        exit 1
+    }
+    load $path
+    select top cell
+    gds write build/gds/$cell.gds
+    lef write build/lef/$cell.lef
+    puts "views: $cell written"
+}
+quit -noprompt
