@@ -17,10 +17,15 @@ foreach cell $cells {
         puts stderr "views: $message"
         exit 1
     }
+    file delete -force build/gds/$cell.gds build/lef/$cell.lef
     load $path
     select top cell
     gds write build/gds/$cell.gds
     lef write build/lef/$cell.lef
+    if {![file size build/gds/$cell.gds] || ![file size build/lef/$cell.lef]} {
+        puts stderr "views: $cell: Magic wrote no GDS or LEF"
+        exit 1
+    }
     puts "views: $cell written"
 }
 quit -noprompt

@@ -1,0 +1,57 @@
+CELLS := zh33_inv_1 zh33_tap_1
+CHAR_CELLS := zh33_inv_1
+CORNERS := tt_025C_3v30 tt_n40C_3v30 tt_125C_3v30 ss_n40C_3v30 ss_125C_3v30
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).mag)
+NETLISTS := $(foreach cell,$(CHAR_CELLS),build/extracted/$(cell).spice)
+LIBS := $(foreach corner,$(CORNERS),build/lib/zh33__$(corner).lib)
+
+.PHONY: all setup views extract lib specify signoff update test clean
+
+all: views lib signoff
+
+setup:
+	sh tools/setup.sh
+
+# physical views
+views: build/lef/zh33_site.lef build/views.stamp
+
+build/lef/zh33_site.lef: tech/rules.tcl tech/site_lef.tcl
+	tclsh tech/site_lef.tcl $@
+
+build/views.stamp: $(MAGS) tech/rules.tcl magic/views.tcl magic/frame.tcl
+	mkdir -p build
+	$(MAGIC) magic/views.tcl $(CELLS) > build/views.log 2>&1 || { cat build/views.log; exit 1; }
+	grep '^views:' build/views.log
+	touch $@
+
+# extraction for characterisation, by the sign-off tool
+extract: $(NETLISTS)
+
+build/extracted/%.spice: build/views.stamp cells/%/%.spice
+	signoff extract signoff/zh33.toml $*
+
+# liberty, one ngspice session a corner
+lib: $(LIBS)
+
+build/lib/zh33__%.lib: $(NETLISTS) char/*.tcl signoff/zh33.limits.toml
+	tclsh char/char.tcl --corner $* --netlists build/extracted --out build/lib
+
+specify: build/lib/zh33__tt_025C_3v30.lib
+	tclsh char/specify.tcl $<
+
+signoff: views lib
+	signoff run signoff/zh33.toml
+
+# copy freshly built views over the committed ones
+update: views lib
+	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	tclsh char/specify.tcl lib/zh33__tt_025C_3v30.lib
+
+test:
+	sh tools/test.sh
+
+clean:
+	rm -rf build

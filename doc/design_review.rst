@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan of the library was reviewed once, before any layout was drawn, against ordinary operation, limits
+and mode changes, and budgets. The reviewers simulated their cases in ngspice on the kit's combined models at
+schematic level with the plan's initial sizes. Each finding below is kept open in ``signoff/pending`` under
+``review:RN`` until the test or run that covers it exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Two reinforced gates, each legal alone, close a loop through their CTRL pins. In one comparator
+       mapping a c0y1 gate on n24 (CTRL on n36) and a c1y0 gate on n36 (CTRL on n35, which depends on n24)
+       hold EQ high after A steps from 0 to 4 with B at 0, the held output sitting at 2.09 to 2.33 V.
+     - high
+     - CTRL edges count as fan-in, cones are recomputed after every accepted rewrite, and the final netlist
+       is proved loop-free with CTRL pins as inputs.
+     - Invariant tool: a test netlist with such a pair, which must be refused, and a loop check on the
+       comparator in CI. Not built yet.
+   * - R2
+     - The c1y0 twin sized as the mirror of the c0y1 cell (NP 0.75/0.5) lets Y reach 0.41 of VPWR at
+       tt_125C_3v30 and 0.30 at ss_125C_3v30 under a 10 ns low glitch, against a limit of 0.1.
+     - medium
+     - NP starts at 1.5/0.5, which held Y below 0.03 of VPWR at every corner.
+     - Spec row ``rnand2_c1y0_hold`` at every corner after extraction, once zh33_rnand2_c1y0_1 exists.
+   * - R3
+     - ``trnoise`` does not repeat from a seed (maxima of 0.4387 V and 0.4516 V in two runs with
+       ``seed=7``), so upset counts are neither repeatable nor paired.
+     - medium
+     - Noise comes from ``trrandom`` or seeded PWL files, and the three versions share the sources in one deck.
+     - Upset study: two runs with the same seed give the same counts. Not built yet.
+   * - R4
+     - Under ``ngbehavior=hsa``, which the sign-off tool sets as the kit's start-up file does, a DC sweep of
+       the Schmitt inverter lands on the wrong branch (VT+ 1.08 V, VT- 2.11 V at tt, 25 C).
+     - high
+     - The sign-off bench ramps the input 0 V to VPWR and back in 20 us each way and fails unless the output
+       crosses VPWR/2 exactly once in each direction. The DC sweep stays in the one-session study with the
+       same crossing check.
+     - Threshold bench: halving the ramp rate moves no threshold by more than 5 mV, and the study agrees
+       with the bench within 10 mV at tt_025C_3v30. Not built yet.
+   * - R5
+     - The trailing edge of the glitch couples the plain NAND2 output to about -56 mV, so a whole-run minimum
+       over VPWR is -0.017 and a row with a lone maximum refuses it.
+     - high
+     - Every glitch figure is taken from the glitch's leading edge to its trailing edge, and the locked rows
+       ``nand2_glitch_upsets`` and ``rnand2_c1y0_hold`` have a minimum of -0.1.
+     - Spec rows at every corner, with ``benches/glitch.sp``. Not built yet.
+   * - R6
+     - Characterisation with one ngspice process for each cell and corner costs about 16 minutes on two
+       cores, 2.7 times the budget, because each process loads the models for 7.4 to 10.1 s.
+     - medium
+     - One ngspice session for each corner loads the models once and sweeps every cell with
+       ``alterparam``, and make runs the corners in parallel.
+     - The ``characterise`` stage time that CI prints, given in the README.
+   * - R7
+     - A static implication does not keep CTRL legal while the inputs move. With A = B = 1 and a c0y1 CTRL
+       falling 0.5 ns before A, Y rises to 1.68 V at tt_025C_3v30 before A moves. A CTRL rising after
+       A & B makes Y wait, which the Liberty (no CTRL arc) cannot show.
+     - medium
+     - The invariant tool times each candidate with OpenSTA and keeps it only where the enabling edge of
+       CTRL leads the data edges it releases by a reported margin. Gates whose disabling edge leads are
+       listed with their lead time.
+     - Invariant tool: a test netlist whose only implicant arrives late, which must stay plain. Not built yet.
+   * - R8
+     - Characterisation, a CI-sized upset run, the sign-off benches and the logic and arcs checks sum to
+       58.9 minutes before DRC, LVS, abutment, the block and the faults.
+     - high
+     - The full upset study runs outside the gating CI. CI prints every stage's time and fails when the
+       total passes 50 minutes.
+     - ``tools/test.sh``, which ``.ci/run`` calls, times each stage and enforces the 50-minute total. The
+       smoke run of the study deck comes with the upset study.
+   * - R9
+     - At 200 windows a version, 10 plain and 2 reinforced upsets give overlapping 95 % intervals
+       (2.4 to 9.0 % and 0.1 to 3.6 %).
+     - high
+     - The window count is chosen from the target interval before the run (about 1,000 a version near a
+       5 % plain rate), and the study records counts, intervals and run time.
+     - ``doc/study.rst`` with the command and commit of the run. Not built yet.
+   * - R10
+     - Transients with noise stall where an input edge lands on a noise sample (6 of 7 runs with edges on
+       multiples of 30 ns and noise every 0.1 ns).
+     - medium
+     - Input edges lie half a noise step off the noise grid, and a watchdog whose expiry fails the batch
+       guards every run.
+     - The CI smoke run of the study deck. Not built yet.
+   * - R11
+     - The first bound on the n-well edge (1.0 um from the bottom edge) ignored the device stack. A 0.75 um
+       NMOS and a 1.5 um PMOS with the thick-oxide spacings need the edge at 1.33 um or higher.
+     - medium
+     - The rule table places the edge at 1.45 um, which is above the 0.24 um NMOS floor plus 0.75 um plus
+       the 0.34 um n-diffusion to n-well spacing and leaves 2.9 um between facing wells across VGND.
+     - Sign-off ``drc`` and ``abutment`` on every cell, and the frame check of ``magic/frame.tcl`` that
+       holds each layout's n-well to the rule table.

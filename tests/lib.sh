@@ -1,0 +1,31 @@
+# shared by the shell tests: run a command, expect it to pass or to fail with a message
+
+passed=0
+failed=0
+scratch=$(mktemp -d)
+trap 'rm -rf "$scratch"' EXIT
+
+expect_pass() {  # name command...
+    name=$1; shift
+    if out=$("$@" 2>&1); then
+        passed=$((passed + 1)); echo "ok   $name"
+    else
+        failed=$((failed + 1)); echo "FAIL $name: expected success"; echo "$out" | sed 's/^/     /'
+    fi
+}
+
+expect_fail() {  # name message command...
+    name=$1; message=$2; shift 2
+    if out=$("$@" 2>&1); then
+        failed=$((failed + 1)); echo "FAIL $name: expected a failure"
+    elif ! printf '%s\n' "$out" | grep -q -- "$message"; then
+        failed=$((failed + 1)); echo "FAIL $name: failed without '$message'"; echo "$out" | sed 's/^/     /'
+    else
+        passed=$((passed + 1)); echo "ok   $name"
+    fi
+}
+
+summary() {
+    echo "$passed passed, $failed failed"
+    [ "$failed" -eq 0 ]
+}

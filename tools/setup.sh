@@ -1,0 +1,28 @@
+#!/bin/sh
+# installs what the build and the tests use, where it is missing
+set -eu
+
+missing=""
+for pair in make:make tclsh:tcl ngspice:ngspice magic:magic netgen:netgen-lvs klayout:klayout yosys:yosys python3:python3 patch:patch; do
+    command -v "${pair%%:*}" >/dev/null 2>&1 || missing="$missing ${pair#*:}"
+done
+echo 'package require json; exit 0' | tclsh >/dev/null 2>&1 || missing="$missing tcllib"
+if [ -n "$missing" ]; then
+    echo "setup: installing$missing"
+    apt-get update
+    DEBIAN_FRONTEND=noninteractive apt-get install -y --no-install-recommends $missing
+fi
+
+if ! command -v signoff >/dev/null 2>&1; then
+    echo "setup: the sign-off command 'signoff' is not on PATH; it is a tool of this machine, not of the project" >&2
+    exit 1
+fi
+if ! command -v sta >/dev/null 2>&1; then
+    echo "setup: OpenSTA (sta) is not on PATH" >&2
+    exit 1
+fi
+if [ -z "${PDK_ROOT:-}" ] || [ ! -f "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" ]; then
+    echo "setup: PDK_ROOT must point at the kits and hold sky130A" >&2
+    exit 1
+fi
+echo "setup: tools and kit present"

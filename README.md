@@ -1,0 +1,53 @@
+# zh33
+
+zh33 is a 3.3 V standard-cell library for SKY130 built from thick-oxide devices
+(`sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5`, L of 0.5 um or more) for gate-driver
+control logic that must ignore noise on its inputs. Its own cells are Schmitt-trigger gates and NAND2 gates
+reinforced by a CTRL net chosen from a proven logic implication.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make setup all` | installs what is missing, builds every view (GDS, LEF, extracted netlists, Liberty at five corners) from source and runs the sign-off |
+| `make test` | unit tests, then every view rebuilt from an empty `build/` and the whole sign-off run, with the time of each stage; CI runs this through `.ci/run` |
+
+`make update` copies freshly built LEF and Liberty over the committed views in `lef/` and `lib/` and
+rewrites the specify blocks of the Verilog models. Sign-off compares the committed views with rebuilt ones.
+
+Both commands need a machine with the SKY130 kit under `$PDK_ROOT` and the EDA tools of this project's
+machine (Magic, Netgen, KLayout, ngspice, OpenSTA, Yosys). `tools/setup.sh` installs the Debian packages that
+are missing (make, Tcl, tcllib, patch) and stops with a message when a tool that Debian cannot supply is
+absent.
+
+## Sign-off
+
+The project needs the sign-off command `signoff`, which is a tool of the machine and not part of this
+repository. `signoff run signoff/zh33.toml` judges the library. Only a last line of `SIGNOFF PASS` means the
+library is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which
+CI prints and which holds every cell, row and fault of the plan that is not built yet. The specification is
+locked in `signoff/zh33.limits.toml`, an unchanged copy that `signoff lock` compares.
+
+## Cells
+
+| cell | function | width (um) | devices (W/L, um) |
+|---|---|---|---|
+| zh33_inv_1 | Y = !A | 1.44 | NMOS 0.75/0.5, PMOS 1.5/0.5 |
+| zh33_tap_1 | none | 0.96 | n-tap to VPWR, p-tap to VGND |
+
+Every cell is 4.07 um high, a whole number of 0.48 um sites wide, with VGND along the bottom edge and VPWR
+along the top edge in met1. The row's numbers are held in `tech/rules.tcl` and written into
+`lef/zh33_site.lef` as LIBRARY properties. `doc/design_review.rst` keeps the design review's findings with the
+test that covers each.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| `tech/` | the rule table and the site LEF writer |
+| `cells/CELL/` | hand-placed Magic layout, schematic and Verilog model of each cell |
+| `magic/` | the batch script that writes GDS and LEF, and the row-frame check of every layout |
+| `char/` | the characteriser, the Liberty writer and the Verilog specify writer |
+| `lef/`, `lib/` | committed views, rebuilt and compared in sign-off |
+| `signoff/` | the configuration, the locked limits and the open items |
+| `tests/` | unit tests, their inputs (`cases/`) and deliberate test bugs (`faults/`) |
