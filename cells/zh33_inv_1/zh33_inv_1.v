@@ -12,4 +12,11 @@ module zh33_inv_1 (
 `endif
 );
     assign Y = !A;
+
+    // specify begin: written by char/specify.tcl from lib/zh33__tt_025C_3v30.lib
+    // cell_rise and cell_fall at input transition 0.6 ns and load 0.015 pF
+    specify
+        (A => Y) = (0.328, 0.246);
+    endspecify
+    // specify end
 endmodule

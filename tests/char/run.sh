@@ -1,0 +1,47 @@
+#!/bin/sh
+# characteriser
+. tests/lib.sh
+
+small="--corner tt_025C_3v30 --netlists cells --table tests/cases/char_table.tcl"
+
+# corners
+printf '%s\n' "tt_025C_3v30 tt 3.3 25" "tt_n40C_3v30 tt 3.3 -40" "tt_125C_3v30 tt 3.3 125" \
+    "ss_n40C_3v30 ss 3.3 -40" "ss_125C_3v30 ss 3.3 125" > "$scratch/corners.txt"
+expect_pass "five corners read from the limits file" \
+    sh -c "tclsh tests/char/corners.tcl signoff/zh33.limits.toml | diff - $scratch/corners.txt"
+expect_fail "garbled corner block" "char_corners_garbled.toml:19: garbled line" \
+    tclsh char/char.tcl $small --limits tests/cases/char_corners_garbled.toml --results tests/cases/char_good.txt --out "$scratch/bad"
+expect_fail "corner block without temp" "corner block has no temp" \
+    tclsh char/char.tcl $small --limits tests/cases/char_corners_no_temp.toml --results tests/cases/char_good.txt --out "$scratch/bad"
+expect_fail "corner missing from the limits file" "corner tt_025C_3v30 is not in" \
+    tclsh char/char.tcl $small --limits tests/cases/char_corners_missing.toml --results tests/cases/char_good.txt --out "$scratch/bad"
+
+# ngspice results
+expect_pass "complete results give a Liberty" \
+    tclsh char/char.tcl $small --results tests/cases/char_good.txt --out "$scratch/good"
+expect_fail "failed measurement" "ngspice reports: Error: measure  p1_d2" \
+    tclsh char/char.tcl $small --results tests/cases/char_failed.txt --out "$scratch/bad"
+grep -v '^Error: measure' tests/cases/char_failed.txt > "$scratch/failed_only.txt"
+expect_fail "measurement marked failed" "ngspice reports: meas tran p1_d2 .* failed!" \
+    tclsh char/char.tcl $small --results "$scratch/failed_only.txt" --out "$scratch/bad"
+expect_fail "empty result" "holds no results" \
+    tclsh char/char.tcl $small --results tests/cases/char_empty.txt --out "$scratch/bad"
+expect_fail "garbled result line" "garbled value in 'zh33 1 2 p1_d2 2.18281E-1O'" \
+    tclsh char/char.tcl $small --results tests/cases/char_garbled.txt --out "$scratch/bad"
+expect_fail "results cut short" "no result for 1 2 p1_e1" \
+    tclsh char/char.tcl $small --results tests/cases/char_short.txt --out "$scratch/bad"
+expect_fail "result file missing" "cannot be read" \
+    tclsh char/char.tcl $small --results "$scratch/none.txt" --out "$scratch/bad"
+expect_fail "netlist missing" "no netlist for zh33_inv_1" \
+    tclsh char/char.tcl $small --netlists "$scratch/none" --results tests/cases/char_good.txt --out "$scratch/bad"
+expect_pass "no Liberty left behind by a failed run" test ! -e "$scratch/bad"
+
+# second simulation, printed whether it passes or not
+if out=$(tclsh tests/char/second_sim.tcl "$scratch/second" 2>&1); then
+    passed=$((passed + 1))
+else
+    failed=$((failed + 1))
+fi
+printf '%s\n' "$out"
+
+summary
