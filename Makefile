@@ -29,7 +29,7 @@ build/views.stamp: $(MAGS) tech/rules.tcl magic/views.tcl magic/frame.tcl
 # extraction for characterisation, by the sign-off tool
 extract: $(NETLISTS)
 
-build/extracted/%.spice: build/views.stamp cells/%/%.spice
+build/extracted/%.spice: build/views.stamp $(wildcard cells/*/*.spice)
 	signoff extract signoff/zh33.toml $*
 
 # liberty, one ngspice session a corner
