@@ -36,6 +36,20 @@ expect_fail "netlist missing" "no netlist for zh33_inv_1" \
     tclsh char/char.tcl $small --netlists "$scratch/none" --results tests/cases/char_good.txt --out "$scratch/bad"
 expect_pass "no Liberty left behind by a failed run" test ! -e "$scratch/bad"
 
+# verilog specify blocks
+mkdir -p "$scratch/cells/zh33_inv_1"
+cp cells/zh33_inv_1/zh33_inv_1.v "$scratch/cells/zh33_inv_1/"
+tclsh char/specify.tcl --cells "$scratch/cells" lib/zh33__tt_025C_3v30.lib > /dev/null 2>&1
+expect_pass "committed specify block equals a fresh write from the typical Liberty" \
+    cmp "$scratch/cells/zh33_inv_1/zh33_inv_1.v" cells/zh33_inv_1/zh33_inv_1.v
+sed '/specify begin/,/specify end/d' cells/zh33_inv_1/zh33_inv_1.v > "$scratch/cells/zh33_inv_1/zh33_inv_1.v"
+expect_fail "Verilog model without the generated block" "has no generated block" \
+    tclsh char/specify.tcl --cells "$scratch/cells" lib/zh33__tt_025C_3v30.lib
+expect_fail "specify point outside the table" "outside" \
+    tclsh char/specify.tcl --cells cells --point 7 3 lib/zh33__tt_025C_3v30.lib
+expect_fail "Liberty missing" "cannot be read" \
+    tclsh char/specify.tcl --cells "$scratch/cells" "$scratch/none.lib"
+
 # second simulation, printed whether it passes or not
 if out=$(tclsh tests/char/second_sim.tcl "$scratch/second" 2>&1); then
     passed=$((passed + 1))

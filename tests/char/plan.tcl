@@ -1,0 +1,56 @@
+# arcs, side states and leakage states that the characteriser plans, without a simulation
+source char/library.tcl
+
+set passed 0
+set failed 0
+
+proc same {name got want} {
+    global passed failed
+    if {$got eq $want} {
+        incr passed
+        puts "ok   $name"
+    } else {
+        incr failed
+        puts "FAIL $name: got '$got', want '$want'"
+    }
+}
+
+proc refused {name message script} {
+    global passed failed
+    if {![catch {uplevel 1 $script} got]} {
+        incr failed
+        puts "FAIL $name: no error"
+    } elseif {![string match *$message* $got]} {
+        incr failed
+        puts "FAIL $name: error '$got' without '$message'"
+    } else {
+        incr passed
+        puts "ok   $name"
+    }
+}
+
+set cells [char::load_table tests/cases/char_table_two_input.tcl]
+
+set arcs [char::arcs [dict get $cells test_nand2]]
+same "nand2 has an arc from each input" [lmap arc $arcs {dict get $arc pin}] {A B}
+same "nand2 arcs are negative unate" [lsort -unique [lmap arc $arcs {dict get $arc sense}]] negative_unate
+same "nand2 arc from A holds B high" [dict get [lindex $arcs 0] sides] {{B 1}}
+
+set entry [dict get $cells test_rnand2]
+set arcs [char::arcs $entry]
+same "reinforced nand2 has no CTRL arc" [lmap arc $arcs {dict get $arc pin}] {A B}
+same "reinforced nand2 arc from A holds B and CTRL high" [dict get [lindex $arcs 0] sides] {{B 1 CTRL 1}}
+same "CTRL toggles where Y stays high" [char::quiet_state $entry CTRL] {A 0 B 0}
+set legal [lmap state [char::states {A B CTRL}] {expr {[char::legal $entry $state] ? [char::when $state] : [continue]}}]
+same "seven legal leakage states" [llength $legal] 7
+same "the illegal state is A & B & !CTRL" [expr {"A&B&!CTRL" in $legal}] 0
+
+refused "a non-unate arc is refused" "is not unate" {char::arcs [dict get $cells test_xor2]}
+refused "an unknown pin in a function is refused" "unknown pin" {char::evaluate "A & C" {A 1 B 0}}
+refused "a garbled function is refused" "unreadable" {char::evaluate "A # B" {A 1 B 0}}
+refused "a table key the characteriser lacks is refused" "unknown key" {
+    char::cell test_bad {area 1 inputs {A} outputs {Y "!A"} drive 2}
+}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
