@@ -15,6 +15,7 @@ proc frame_read {path} {
     set shapes {}
     set properties {}
     set scale ""
+    set labels {}
     foreach line [split $text "\n"] {
         if {[regexp {^magscale (\d+) (\d+)$} $line -> a b]} { set scale "$a $b" }
         if {[regexp {^<< (\w+) >>$} $line -> layer]} { continue }
@@ -22,10 +23,15 @@ proc frame_read {path} {
             dict lappend shapes $layer [list $x1 $y1 $x2 $y2]
         } elseif {$layer eq "properties" && [regexp {^string (\S+) (.*)$} $line -> key value]} {
             dict set properties $key $value
+        } elseif {[regexp {^flabel (\S+) \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $line -> on x1 y1 x2 y2 name]} {
+            set label [list $on $x1 $y1 $x2 $y2 $name]
+        } elseif {[regexp {^port \d+ \S+ (\S+)} $line -> use] && [info exists label]} {
+            lappend labels [concat $label $use]
+            unset label
         }
     }
     if {$scale ne "1 2"} { error "$path: magscale is '$scale', the frame check needs 1 2" }
-    return [list $shapes $properties]
+    return [list $shapes $properties $labels]
 }
 
 proc frame_expect {width is_tap} {
@@ -51,7 +57,7 @@ proc frame_expect {width is_tap} {
 
 proc frame_check {path} {
     global zh33
-    lassign [frame_read $path] shapes properties
+    lassign [frame_read $path] shapes properties labels
     set problems {}
     foreach key {FIXED_BBOX LEFclass LEFsite} {
         if {![dict exists $properties $key]} { error "$path has no $key property" }
@@ -111,6 +117,30 @@ proc frame_check {path} {
             if {[regexp {^mvn(diff|mos)} $layer] && $by2 > $ntop} { lappend problems "$layer $box rises above ndiff_top" }
             if {[regexp {^mvp(diff|mos)} $layer] && $by1 < $pbottom} { lappend problems "$layer $box falls below pdiff_bottom" }
         }
+    }
+
+    # each signal pin label is an mcon-sized box on a pin track crossing, inside one li1 shape
+    set x0 [frame_units $zh33(pin_x0)]
+    set xpitch [frame_units $zh33(pin_x_pitch)]
+    set y0 [frame_units $zh33(pin_y0)]
+    set ypitch [frame_units $zh33(pin_y_pitch)]
+    set li [expr {[dict exists $shapes locali] ? [dict get $shapes locali] : {}}]
+    foreach label $labels {
+        lassign $label on lx1 ly1 lx2 ly2 name use
+        if {$use ne "signal"} { continue }
+        set cx [expr {($lx1 + $lx2) / 2.0}]
+        set cy [expr {($ly1 + $ly2) / 2.0}]
+        if {$on ne "locali" || $lx2 - $lx1 != 34 || $ly2 - $ly1 != 34
+                || fmod($cx - $x0, $xpitch) != 0 || fmod($cy - $y0, $ypitch) != 0} {
+            lappend problems "pin $name label is not an mcon box on li1 at a pin track crossing"
+            continue
+        }
+        set inside 0
+        foreach box $li {
+            lassign $box bx1 by1 bx2 by2
+            if {$bx1 <= $lx1 && $by1 <= $ly1 && $bx2 >= $lx2 && $by2 >= $ly2} { set inside 1 }
+        }
+        if {!$inside} { lappend problems "pin $name label is not inside one li1 shape" }
     }
 
     # mask hints, and no hint the table does not give

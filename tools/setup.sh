@@ -17,10 +17,12 @@ if ! command -v signoff >/dev/null 2>&1; then
     echo "setup: the sign-off command 'signoff' is not on PATH; it is a tool of this machine, not of the project" >&2
     exit 1
 fi
-if ! command -v sta >/dev/null 2>&1; then
-    echo "setup: OpenSTA (sta) is not on PATH" >&2
-    exit 1
-fi
+for tool in sta openroad; do
+    if ! command -v "$tool" >/dev/null 2>&1; then
+        echo "setup: $tool is not on PATH; it is a tool of this machine, not a Debian package" >&2
+        exit 1
+    fi
+done
 if [ -z "${PDK_ROOT:-}" ] || [ ! -f "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" ]; then
     echo "setup: PDK_ROOT must point at the kits and hold sky130A" >&2
     exit 1

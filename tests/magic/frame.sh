@@ -24,6 +24,8 @@ expect_fail "hint the table does not give" "MASKHINTS_LVTN is not in the rule ta
 expect_fail "VPWR rail 10 nm narrow" "no metal1 rail" check tests/cases/frame_rail_narrow.mag
 expect_fail "p-diffusion under pdiff_bottom" "falls below pdiff_bottom" check tests/cases/frame_pdiff_low.mag
 expect_fail "n-diffusion 10 nm inside diff_inset" "within diff_inset" check tests/cases/frame_diff_at_side.mag
+expect_fail "pin label 40 nm off its track" "pin A label is not an mcon box" check tests/cases/frame_pin_off_track.mag
+expect_fail "pin label off its li1 shape" "pin Y label is not inside one li1 shape" check tests/cases/frame_pin_off_li.mag
 expect_fail "layout missing" "cannot read" check tests/cases/no_such_cell.mag
 
 summary

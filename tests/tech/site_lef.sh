@@ -4,22 +4,22 @@
 
 expect_pass "committed site LEF agrees with the rule table" tclsh tech/site_lef.tcl --check lef/zh33_site.lef
 
-grep -v 'PROPERTY zh33_nwell_edge ' lef/zh33_site.lef > "$scratch/missing.lef"
+grep -v 'LIBRARY zh33_nwell_edge ' lef/zh33_site.lef > "$scratch/missing.lef"
 expect_fail "a property missing from the LEF" "has no property zh33_nwell_edge" \
     tclsh tech/site_lef.tcl --check "$scratch/missing.lef"
 
-sed 's/^PROPERTY zh33_implant_edge 1.45 ;/PROPERTY zh33_implant_edge 1.455 ;/' lef/zh33_site.lef > "$scratch/moved.lef"
+sed 's/^  LIBRARY zh33_implant_edge REAL 1.45 ;/  LIBRARY zh33_implant_edge REAL 1.455 ;/' lef/zh33_site.lef > "$scratch/moved.lef"
 expect_fail "a property 5 nm off the table" "zh33_implant_edge is 1.455" \
     tclsh tech/site_lef.tcl --check "$scratch/moved.lef"
 
-sed 's/^PROPERTY zh33_track_met1 "0.185 0.37" ;/PROPERTY zh33_track_met1 "0.37 0.185" ;/' lef/zh33_site.lef > "$scratch/swapped.lef"
+sed 's/^  LIBRARY zh33_track_met1 STRING "0.185 0.37" ;/  LIBRARY zh33_track_met1 STRING "0.37 0.185" ;/' lef/zh33_site.lef > "$scratch/swapped.lef"
 expect_fail "offset and pitch swapped in a track" "zh33_track_met1 is '0.37 0.185'" \
     tclsh tech/site_lef.tcl --check "$scratch/swapped.lef"
 
 sed 's/SIZE 0.480 BY 4.070/SIZE 0.460 BY 4.070/' lef/zh33_site.lef > "$scratch/size.lef"
 expect_fail "site narrower than the table" "site size" tclsh tech/site_lef.tcl --check "$scratch/size.lef"
 
-sed 's/^END PROPERTYDEFINITIONS/END PROPERTYDEFINITIONS\nPROPERTY zh33_cell_margin 0.1 ;/' lef/zh33_site.lef > "$scratch/extra.lef"
+sed 's/^END PROPERTYDEFINITIONS/  LIBRARY zh33_cell_margin REAL 0.1 ;\nEND PROPERTYDEFINITIONS/' lef/zh33_site.lef > "$scratch/extra.lef"
 expect_fail "a property the table lacks" "which the rule table lacks" tclsh tech/site_lef.tcl --check "$scratch/extra.lef"
 
 expect_fail "LEF file missing" "cannot read" tclsh tech/site_lef.tcl --check "$scratch/none.lef"
@@ -35,5 +35,13 @@ expect_fail "track without its offset" "is not an offset and a pitch" \
 
 tclsh tech/site_lef.tcl "$scratch/fresh.lef"
 expect_pass "written LEF equals the committed one" cmp "$scratch/fresh.lef" lef/zh33_site.lef
+
+openroad_read() {
+    out=$(openroad -no_init -exit tests/tech/openroad_read.tcl 2>&1)
+    rc=$?
+    printf '%s\n' "$out"
+    [ "$rc" -eq 0 ] && ! printf '%s\n' "$out" | grep -q -E 'ERROR|WARNING|discarded'
+}
+expect_pass "OpenROAD reads the site and cell LEFs without a warning" openroad_read
 
 summary
