@@ -74,10 +74,6 @@ cat signoff/pending
 total=$(($(date +%s) - start))
 echo "== stage times (s)"
 cat build/stages.txt
-echo "== total: $total s, limit $((limit_minutes * 60)) s"
-if [ "$total" -gt $((limit_minutes * 60)) ]; then
-    echo "the run took longer than $limit_minutes minutes"
-    failed=$((failed + 1))
-fi
+sh tools/budget.sh "$total" $((limit_minutes * 60)) || failed=$((failed + 1))
 echo "$((passed + unit_passed)) passed, $((failed + unit_failed)) failed"
 [ "$failed" -eq 0 ] && [ "$unit_failed" -eq 0 ]
