@@ -1,0 +1,92 @@
+Row rules
+=========
+
+Every zh33 cell sits on the site ``zh33_site``, 0.48 um wide and 4.07 um high, and is a whole number of sites
+wide with its origin at the lower left. Rows are flipped on alternate lines, so cells meet their mirror images
+across both rails. Every number below is held in ``tech/rules.tcl``, which the Magic view script, the site LEF
+writer and the frame check read. ``lef/zh33_site.lef`` repeats the numbers as LIBRARY properties.
+
+Rails and tracks
+----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value (um)
+   * - VGND and VPWR, met1, centred on the bottom and top edges
+     - 0.48 wide
+   * - li1 rails under them
+     - 0.17 wide
+   * - rail mcon contacts, centred on the edges
+     - x = 0.24 + 0.48 k
+   * - met1 tracks, horizontal
+     - offset 0.185, pitch 0.37
+   * - li1 and met2 tracks, vertical
+     - offset 0.24, pitch 0.48
+   * - met3, met4, met5 tracks
+     - 0.37/0.74, 0.48/0.96, 1.665/3.33
+
+Rail contacts that are off the shared grid overlap their mirror images in flipped rows and break ct.1_b and
+ct.2, so every cell places them at the same x. Signal pins are li1 shapes that contain an mcon-sized box on a
+crossing of an x track (0.24 + 0.48 k) and a y track (0.185 + 0.37 m), and each pin's label is drawn on that box.
+met1 inside a cell carries only the rails.
+
+Wells and devices
+-----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value (um)
+     - Reason
+   * - n-well lower edge
+     - 1.45
+     - at least 0.24 + 0.75 + 0.34 = 1.33 above the bottom edge for a 0.75 um NMOS, and 2.9 between facing wells
+       across VGND against the 2.0 of nwell.8
+   * - n-well overhang past both sides and the top edge
+     - 0.19
+     - thick-oxide p-diffusion needs 0.33 of n-well around it
+   * - diffusion inset from the side edges
+     - 0.19
+     - MV diffusion spacing of 0.30 to the neighbour, and the tap's hvntm spacing
+   * - highest n-diffusion
+     - 1.11
+     - 0.34 under the n-well edge
+   * - lowest p-diffusion
+     - 1.90
+     - 0.76 over the tap cell's p-tap (diff/tap.20) and 0.33 inside the n-well
+
+Implants and the thick-oxide marker
+-----------------------------------
+
+Magic grows nsdm, psdm, hvntm and hvi from the thick-oxide device layers when it writes GDS, and the grown
+shapes end at different places in different cells. Each cell therefore carries ``MASKHINTS_HVI``,
+``MASKHINTS_NSDM``, ``MASKHINTS_PSDM`` and ``MASKHINTS_HVNTM`` properties, in Magic's internal units of
+0.005 um, that the frame check holds to the rule table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Logic cells
+     - Tap cell
+   * - hvi
+     - the cell grown by 0.19 on every side
+     - the same
+   * - nsdm
+     - 0 to 1.45
+     - 0 to 0.70 and 2.0 to 3.69
+   * - psdm
+     - 1.45 to 4.07
+     - 0.70 to 2.0 and 3.69 to 4.07
+   * - hvntm
+     - 0 to 1.45
+     - 0 to 0.70
+
+Each band runs to its rail edge, where it merges with the mirror image. The tap cell keeps an nsdm and hvntm
+band of 0.70 along VGND and a psdm band of 0.38 along VPWR, so that every rail edge has the same implant in every
+cell and two taps placed corner to corner across a rail leave no checkerboard of implant (nsdm.1, nsdm.2,
+hvntm.1, hvntm.2). Its p-tap sits between that band and 2.0, and its n-tap between 2.0 and the top band.
+The tap cell is 0.96 um wide, so that the hvntm bands of its two neighbours stay 0.7 apart.

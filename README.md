@@ -28,6 +28,22 @@ library is signed off. `SIGNOFF OPEN` means that everything that failed is liste
 CI prints and which holds every cell, row and fault of the plan that is not built yet. The specification is
 locked in `signoff/zh33.limits.toml`, an unchanged copy that `signoff lock` compares.
 
+## Measured run
+
+`bash .ci/run` on a fresh clone of commit c0920c5, held to two cores with `taskset -c 0,1`, an empty HOME and
+the shared folder beside the clone, took 69 s. Its stages:
+
+| stage | seconds |
+|---|---|
+| setup and lock | 1 |
+| unit tests | 10 |
+| views (GDS and LEF by Magic) | 0 |
+| extraction (`signoff extract`) | 2 |
+| characterisation, five corners two at a time | 38 |
+| sign-off run | 18 |
+
+Each corner is one ngspice session of 11.6 to 14.1 s in that run, most of it the loading of the models.
+
 ## Cells
 
 | cell | function | width (um) | devices (W/L, um) |
@@ -37,7 +53,7 @@ locked in `signoff/zh33.limits.toml`, an unchanged copy that `signoff lock` comp
 
 Every cell is 4.07 um high, a whole number of 0.48 um sites wide, with VGND along the bottom edge and VPWR
 along the top edge in met1. The row's numbers are held in `tech/rules.tcl` and written into
-`lef/zh33_site.lef` as LIBRARY properties. `doc/design_review.rst` keeps the design review's findings with the
+`lef/zh33_site.lef` as LIBRARY properties, and `doc/rules.rst` explains them. `doc/design_review.rst` keeps the design review's findings with the
 test that covers each.
 
 ## Layout
