@@ -50,7 +50,7 @@ Wells and devices
      - thick-oxide p-diffusion needs 0.33 of n-well around it
    * - diffusion inset from the side edges
      - 0.19
-     - MV diffusion spacing of 0.30 to the neighbour, and the tap's hvntm spacing
+     - MV diffusion spacing of 0.30 to the neighbour, and hvntm grown 0.185 around n-diffusion stays inside the cell
    * - highest n-diffusion
      - 1.11
      - 0.34 under the n-well edge
