@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of the library was reviewed once, before any layout was drawn, against ordinary operation, limits
-and mode changes, and budgets. The reviewers simulated their cases in ngspice on the kit's combined models at
-schematic level with the plan's initial sizes. Each finding below is kept open in ``signoff/pending`` under
+The design review of the library's plan took place once, before any layout was drawn, and hunted failures of
+ordinary operation, of limits and mode changes, and of budgets. Its cases were simulated in ngspice on the kit's
+combined models at schematic level with the plan's initial sizes, not on extracted netlists. Each finding below is kept open in ``signoff/pending`` under
 ``review:RN`` until the test or run that covers it exists.
 
 .. list-table::

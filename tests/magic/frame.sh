@@ -14,18 +14,37 @@ for mag in cells/*/*.mag; do
     expect_pass "$mag keeps the row frame" check "$mag"
 done
 
-expect_fail "psdm hint 5 nm off" "MASKHINTS_PSDM is '0 291 288 814'" check tests/cases/frame_psdm_hint_off.mag
-expect_fail "rail contact off the shared grid" "off the grid" check tests/cases/frame_rail_contact_off_grid.mag
-expect_fail "n-well edge below the table's" "n-well is not" check tests/cases/frame_nwell_low.mag
-expect_fail "width not a whole number of sites" "not a whole number of sites" check tests/cases/frame_width_off_site.mag
-expect_fail "no magscale line" "magscale" check tests/cases/frame_no_magscale.mag
-expect_fail "hvntm hint missing" "no MASKHINTS_HVNTM" check tests/cases/frame_no_hvntm_hint.mag
-expect_fail "hint the table does not give" "MASKHINTS_LVTN is not in the rule table" check tests/cases/frame_extra_hint.mag
-expect_fail "VPWR rail 10 nm narrow" "no metal1 rail" check tests/cases/frame_rail_narrow.mag
-expect_fail "p-diffusion under pdiff_bottom" "falls below pdiff_bottom" check tests/cases/frame_pdiff_low.mag
-expect_fail "n-diffusion 10 nm inside diff_inset" "within diff_inset" check tests/cases/frame_diff_at_side.mag
-expect_fail "pin label 40 nm off its track" "pin A label is not an mcon box" check tests/cases/frame_pin_off_track.mag
-expect_fail "pin label off its li1 shape" "pin Y label is not inside one li1 shape" check tests/cases/frame_pin_off_li.mag
-expect_fail "layout missing" "cannot read" check tests/cases/no_such_cell.mag
+# broken copies of the inverter layout, each with one change
+inverter=cells/zh33_inv_1/zh33_inv_1.mag
+broken() {  # name sed-script
+    sed "$2" $inverter > "$scratch/$1.mag"
+    cmp -s $inverter "$scratch/$1.mag" && echo "frame.sh: the $1 copy is unchanged" >&2
+}
+broken psdm_hint_off 's/^string MASKHINTS_PSDM 0 290 288 814$/string MASKHINTS_PSDM 0 291 288 814/'
+broken rail_contact_off_grid 's/^rect 127 -17 161 17$/rect 129 -17 163 17/'
+broken nwell_low 's/^rect -38 290 326 852$/rect -38 280 326 852/'
+broken width_off_site 's/^string FIXED_BBOX 0 0 288 814$/string FIXED_BBOX 0 0 278 814/'
+broken no_magscale '/^magscale/d'
+broken no_hvntm_hint '/^string MASKHINTS_HVNTM/d'
+broken extra_hint 's/^string MASKHINTS_HVNTM 0 0 288 290$/&\nstring MASKHINTS_LVTN 0 0 288 290/'
+broken rail_narrow 's/^rect 0 766 288 862$/rect 0 768 288 862/'
+broken pdiff_low 's/^<< mvpmos >>$/&\nrect 94 370 194 380/'
+broken diff_at_side 's/^rect 38 68 94 218$/rect 36 68 94 218/'
+broken pin_off_track 's/^flabel locali s 31 242 65 276 \(.*\) A$/flabel locali s 31 250 65 284 \1 A/'
+broken pin_off_li 's/^flabel locali s 223 316 257 350 \(.*\) Y$/flabel locali s 127 390 161 424 \1 Y/'
+
+expect_fail "psdm hint 5 nm off" "MASKHINTS_PSDM is '0 291 288 814'" check "$scratch/psdm_hint_off.mag"
+expect_fail "rail contact off the shared grid" "off the grid" check "$scratch/rail_contact_off_grid.mag"
+expect_fail "n-well edge below the table's" "n-well is not" check "$scratch/nwell_low.mag"
+expect_fail "width not a whole number of sites" "not a whole number of sites" check "$scratch/width_off_site.mag"
+expect_fail "no magscale line" "magscale" check "$scratch/no_magscale.mag"
+expect_fail "hvntm hint missing" "no MASKHINTS_HVNTM" check "$scratch/no_hvntm_hint.mag"
+expect_fail "hint the table does not give" "MASKHINTS_LVTN is not in the rule table" check "$scratch/extra_hint.mag"
+expect_fail "VPWR rail 10 nm narrow" "no metal1 rail" check "$scratch/rail_narrow.mag"
+expect_fail "p-diffusion under pdiff_bottom" "falls below pdiff_bottom" check "$scratch/pdiff_low.mag"
+expect_fail "n-diffusion 10 nm inside diff_inset" "within diff_inset" check "$scratch/diff_at_side.mag"
+expect_fail "pin label 40 nm off its track" "pin A label is not an mcon box" check "$scratch/pin_off_track.mag"
+expect_fail "pin label off its li1 shape" "pin Y label is not inside one li1 shape" check "$scratch/pin_off_li.mag"
+expect_fail "layout missing" "cannot read" check "$scratch/no_such_cell.mag"
 
 summary

@@ -24,14 +24,30 @@ expect_fail "a property the table lacks" "which the rule table lacks" tclsh tech
 
 expect_fail "LEF file missing" "cannot read" tclsh tech/site_lef.tcl --check "$scratch/none.lef"
 
+# broken copies of the rule table, each with one change
+broken() {  # name sed-script
+    sed "$2" tech/rules.tcl > "$scratch/$1.tcl"
+    cmp -s tech/rules.tcl "$scratch/$1.tcl" && echo "site_lef.sh: the $1 copy is unchanged" >&2
+}
+broken missing_entry '/^set zh33(hvntm_top)/d'
+broken garbled 's/^set zh33(nwell_edge) 1.45$/set zh33(nwell_edge 1.45 {/'
+broken not_number 's/^set zh33(nwell_edge) 1.45$/set zh33(nwell_edge) 1.45um/'
+broken bad_track 's/^set zh33(track_met1) {0.185 0.37}$/set zh33(track_met1) 0.37/'
+broken unknown_entry 's/^set zh33(hvntm_top) 1.45$/set zh33(hvntm_top) 1.45\nset zh33(hvntm_bottom) 0/'
+
 expect_fail "rule table with an entry missing" "hvntm_top is missing" \
-    tclsh tech/site_lef.tcl --rules tests/cases/rules_missing_entry.tcl "$scratch/out.lef"
-expect_fail "garbled rule table" "rules_garbled.tcl" \
-    tclsh tech/site_lef.tcl --rules tests/cases/rules_garbled.tcl "$scratch/out.lef"
+    tclsh tech/site_lef.tcl --rules "$scratch/missing_entry.tcl" "$scratch/out.lef"
+expect_fail "garbled rule table" "garbled.tcl" \
+    tclsh tech/site_lef.tcl --rules "$scratch/garbled.tcl" "$scratch/out.lef"
 expect_fail "rule with a unit glued on" "is not a number" \
-    tclsh tech/site_lef.tcl --rules tests/cases/rules_not_number.tcl "$scratch/out.lef"
+    tclsh tech/site_lef.tcl --rules "$scratch/not_number.tcl" "$scratch/out.lef"
 expect_fail "track without its offset" "is not an offset and a pitch" \
-    tclsh tech/site_lef.tcl --rules tests/cases/rules_bad_track.tcl "$scratch/out.lef"
+    tclsh tech/site_lef.tcl --rules "$scratch/bad_track.tcl" "$scratch/out.lef"
+expect_fail "entry the LEF writer does not know" "unknown entry hvntm_bottom" \
+    tclsh tech/site_lef.tcl --rules "$scratch/unknown_entry.tcl" "$scratch/out.lef"
+expect_fail "rule table missing" "cannot read" \
+    tclsh tech/site_lef.tcl --rules "$scratch/none.tcl" "$scratch/out.lef"
+expect_pass "no LEF left by a failed write" test ! -e "$scratch/out.lef"
 
 tclsh tech/site_lef.tcl "$scratch/fresh.lef"
 expect_pass "written LEF equals the committed one" cmp "$scratch/fresh.lef" lef/zh33_site.lef
