@@ -200,12 +200,7 @@ proc char::simulate {corner cells probes folder pdk} {
 proc char::read_results {log probes cells} {
     variable transitions
     variable loads
-    if {![file readable $log]} {
-        error "result file $log cannot be read"
-    }
-    set channel [open $log]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [read_lines $log "result file"]
 
     set results {}
     set number 0

@@ -7,13 +7,18 @@ namespace eval char {
 
 # corners from the [[corner]] blocks of the limits file
 
-proc char::read_corners {path} {
+proc char::read_lines {path what} {
     if {![file readable $path]} {
-        error "limits file $path cannot be read"
+        error "$what $path cannot be read"
     }
     set channel [open $path]
     set lines [split [read $channel] \n]
     close $channel
+    return $lines
+}
+
+proc char::read_corners {path} {
+    set lines [read_lines $path "limits file"]
 
     set corners {}
     set current {}
