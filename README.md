@@ -30,19 +30,20 @@ locked in `signoff/zh33.limits.toml`, an unchanged copy that `signoff lock` comp
 
 ## Measured run
 
-`bash .ci/run` on a fresh clone of commit c0920c5, held to two cores with `taskset -c 0,1`, an empty HOME and
-the shared folder beside the clone, took 69 s. Its stages:
+`bash .ci/run` on a fresh clone of commit d85e74d, held to two cores with `taskset -c 0,1`, an empty HOME, a
+bare environment and the shared folder beside the clone, took 58 s and ended in `SIGNOFF OPEN` with 73 passed
+and 0 failed. Its stages:
 
 | stage | seconds |
 |---|---|
-| setup and lock | 1 |
-| unit tests | 10 |
-| views (GDS and LEF by Magic) | 0 |
+| setup and lock | 2 |
+| unit tests | 9 |
+| views (GDS and LEF by Magic) | 1 |
 | extraction (`signoff extract`) | 2 |
-| characterisation, five corners two at a time | 38 |
-| sign-off run | 18 |
+| characterisation, five corners two at a time | 29 |
+| sign-off run | 15 |
 
-Each corner is one ngspice session of 11.6 to 14.1 s in that run, most of it the loading of the models.
+Each corner is one ngspice session of 8.6 to 10.8 s in that run, most of it the loading of the models.
 
 ## Cells
 
