@@ -289,31 +289,28 @@ proc char::liberty {corner cells figures source} {
             lappend out "            related_power_pin : \"VPWR\";"
             lappend out "            related_ground_pin : \"VGND\";"
             lappend out "            max_capacitance : [lindex $loads end];"
+            set timing {}
+            set power {}
             foreach arc [dict get $figure arcs] {
                 if {[dict get $arc output] ne $output} {
                     continue
                 }
-                lappend out "            timing () \{"
-                lappend out "                related_pin : \"[dict get $arc pin]\";"
-                lappend out "                timing_sense : [dict get $arc sense];"
-                lappend out "                timing_type : combinational;"
+                lappend timing "            timing () \{"
+                lappend timing "                related_pin : \"[dict get $arc pin]\";"
+                lappend timing "                timing_sense : [dict get $arc sense];"
+                lappend timing "                timing_type : combinational;"
                 foreach table {cell_rise rise_transition cell_fall fall_transition} {
-                    table out "                " $table delay_$size [dict get $arc $table] %.6f
+                    table timing "                " $table delay_$size [dict get $arc $table] %.6f
                 }
-                lappend out "            \}"
-            }
-            foreach arc [dict get $figure arcs] {
-                if {[dict get $arc output] ne $output} {
-                    continue
-                }
-                lappend out "            internal_power () \{"
-                lappend out "                related_pin : \"[dict get $arc pin]\";"
+                lappend timing "            \}"
+                lappend power "            internal_power () \{"
+                lappend power "                related_pin : \"[dict get $arc pin]\";"
                 foreach table {rise_power fall_power} {
-                    table out "                " $table energy_$size [dict get $arc $table] %.6g
+                    table power "                " $table energy_$size [dict get $arc $table] %.6g
                 }
-                lappend out "            \}"
+                lappend power "            \}"
             }
-            lappend out "        \}"
+            lappend out {*}$timing {*}$power "        \}"
         }
         lappend out "    \}"
     }
