@@ -60,7 +60,6 @@ signoff_run() {
 unit_passed=0
 unit_failed=0
 stage setup sh tools/setup.sh
-stage lock signoff lock
 stage unit-tests unit_tests
 broken=0
 stage views make views
