@@ -30,20 +30,20 @@ locked in `signoff/zh33.limits.toml`, an unchanged copy that `signoff lock` comp
 
 ## Measured run
 
-`bash .ci/run` on a fresh clone of commit d85e74d, held to two cores with `taskset -c 0,1`, an empty HOME, a
-bare environment and the shared folder beside the clone, took 58 s and ended in `SIGNOFF OPEN` with 73 passed
+`bash .ci/run` on a fresh clone of commit 9f043a2, held to two cores with `taskset -c 0,1`, an empty HOME, a
+bare environment and the shared folder beside the clone, took 59 s and ended in `SIGNOFF OPEN` with 72 passed
 and 0 failed. Its stages:
 
 | stage | seconds |
 |---|---|
-| setup and lock | 2 |
-| unit tests | 9 |
+| setup | 0 |
+| unit tests | 10 |
 | views (GDS and LEF by Magic) | 1 |
-| extraction (`signoff extract`) | 2 |
-| characterisation, five corners two at a time | 29 |
-| sign-off run | 15 |
+| extraction (`signoff extract`) | 1 |
+| characterisation, five corners two at a time | 30 |
+| sign-off run, lock included | 17 |
 
-Each corner is one ngspice session of 8.6 to 10.8 s in that run, most of it the loading of the models.
+Each corner is one ngspice session of 8.5 to 12.0 s in that run, most of it the loading of the models.
 
 ## Cells
 
