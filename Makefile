@@ -1,5 +1,5 @@
-CELLS := zh33_inv_1 zh33_tap_1
-CHAR_CELLS := zh33_inv_1
+CELLS := zh33_inv_1 zh33_schmitt_inv_1 zh33_schmitt_nand2_1 zh33_tap_1
+CHAR_CELLS := zh33_inv_1 zh33_schmitt_inv_1 zh33_schmitt_nand2_1
 CORNERS := tt_025C_3v30 tt_n40C_3v30 tt_125C_3v30 ss_n40C_3v30 ss_125C_3v30
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -55,3 +55,15 @@ test:
 
 clean:
 	rm -rf build
+
+# threshold study, one ngspice session for every corner, in build/threshold_study
+STUDY_NETLISTS := $(foreach cell,zh33_inv_1 zh33_schmitt_inv_1 zh33_schmitt_nand2_1,build/extracted/$(cell).spice)
+
+.PHONY: study datasheet
+
+study: $(STUDY_NETLISTS)
+	python3 benches/threshold_study.py --netlists build/extracted
+
+# the same, with its table put into doc/datasheet.rst
+datasheet: $(STUDY_NETLISTS)
+	python3 benches/threshold_study.py --netlists build/extracted --datasheet doc/datasheet.rst

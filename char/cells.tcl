@@ -1,5 +1,9 @@
-# index axes shared by every cell: input transition (20-80 time) in ns, load in pF
-set char::transitions {0.02 0.08 0.25 0.6 1.3 2.8 6.0}
+# index axes shared by every cell: input transition (20-80 time) in ns, load in pF.
+# the transitions reach 10 ns because zh33_schmitt_nand2_1 gives 7.8 ns at 0.18 pF
+# at ss_125C_3v30, and the inner points sit where the Schmitt cells' delays bend.
+# between points zh33_inv_1 interpolates up to 6 ps off at 6 fF and below, near the
+# 0.04 ns knee of its output slew.
+set char::transitions {0.02 0.09 0.24 0.5 1.0 2.4 5.4 10.0}
 set char::loads {0.0005 0.002 0.006 0.015 0.035 0.08 0.18}
 
 # optional keys: legal, the inputs allowed (Liberty syntax); noarc, inputs
@@ -10,4 +14,16 @@ char::cell zh33_inv_1 {
     area 5.8608
     inputs {A}
     outputs {Y "!A"}
+}
+
+char::cell zh33_schmitt_inv_1 {
+    area 15.6288
+    inputs {A}
+    outputs {Y "!A"}
+}
+
+char::cell zh33_schmitt_nand2_1 {
+    area 23.4432
+    inputs {A B}
+    outputs {Y "!(A & B)"}
 }

@@ -34,18 +34,25 @@ proc char::plan {cells folder} {
     return $probes
 }
 
-# windows of a grid point, in seconds. each half allows two ramps and 100 kohm
-# into the load, and an output that has not settled by its end stops the run.
-# a step of 1/400 of the half kept delays within 0.2% of a step 20 times finer.
+# windows of a grid point, in seconds. each edge is made by its own instance,
+# which starts from the operating point, because inner nodes of the Schmitt cells
+# drift for long after an edge and an edge from the settled state is slower (by 5%
+# for zh33_schmitt_nand2_1 rising into 0.18 pF at ss_125C_3v30). a window allows
+# two ramps and 100 kohm into the load, and an output that has not settled by its
+# end stops the run.
+# integration is gear with trtol 0.15, as in the sign-off tool's own runs, and the
+# step is capped at 1/100 of the window. delays and slews of zh33_inv_1 and the
+# two Schmitt cells then stayed within 0.7% of a trapezoidal run with a step 80
+# times finer and reltol 1e-4, up to 10 ns inputs. the trapezoidal rule at 1/400
+# gave Schmitt output slews 7% too long at 6 ns inputs.
 
 proc char::timing {transition load} {
     variable start
     set ramp [expr {$transition * 1e-9 / 0.6}]
-    set half [expr {2 * $ramp + 1e-9 + $load * 1e-12 * 1e5}]
-    return [dict create ramp $ramp half $half \
-        first $start middle [expr {$start + $half}] stop [expr {$start + 2 * $half}] \
-        end [expr {$start + 2.02 * $half}] \
-        step [expr {$half / 400}]]
+    set window [expr {2 * $ramp + 1e-9 + $load * 1e-12 * 1e5}]
+    return [dict create ramp $ramp window $window \
+        stop [expr {$start + $window}] end [expr {$start + 1.01 * $window}] \
+        step [expr {$window / 100}]]
 }
 
 # names of the figures that each grid point must give
@@ -65,20 +72,25 @@ proc char::expected {probe cells} {
     return $names
 }
 
-proc char::node {probe port} {
-    variable rails
-    set id [dict get $probe id]
+# names of an instance: the probe, and the edge it makes unless it only leaks
+
+proc char::tag {probe edge} {
+    return [dict get $probe id][expr {$edge eq "" ? "" : "_$edge"}]
+}
+
+proc char::node {probe edge port} {
+    set tag [tag $probe $edge]
     switch -- $port {
-        VPWR - VPB { return p$id }
+        VPWR - VPB { return p$tag }
         VGND - VNB { return 0 }
     }
     if {$port eq [dict get $probe pin]} {
-        return i$id
+        return i$tag
     }
     if {[dict exists $probe state $port]} {
         return [expr {[dict get $probe state $port] ? "hi" : "0"}]
     }
-    return o${id}_$port
+    return o${tag}_$port
 }
 
 proc char::deck {corner cells probes pdk} {
@@ -95,26 +107,29 @@ proc char::deck {corner cells probes pdk} {
     lappend lines ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice [dict get $corner process]"
     lappend lines ".temp [dict get $corner temp]"
     lappend lines ".param vdd=$vdd"
-    lappend lines ".option seed=1"
+    lappend lines ".option seed=1 method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
     foreach netlist [lsort -unique [lmap probe $probes {dict get $probe netlist}]] {
         lappend lines ".include $netlist"
     }
     set first [timing [lindex $transitions 0] [lindex $loads 0]]
-    lappend lines ".param ramp=[dict get $first ramp] half=[dict get $first half] cload=[lindex $loads 0]p"
+    lappend lines ".param ramp=[dict get $first ramp] cload=[lindex $loads 0]p"
     lappend lines "vhi hi 0 {vdd}"
 
-    # instances
+    # instances, one for leakage or two for edges: 1 with the input rising, 2 falling
     foreach probe $probes {
         set id [dict get $probe id]
-        lappend lines "" "vp$id p$id 0 {vdd}"
-        if {[dict get $probe kind] ne "leak"} {
-            lappend lines "va$id i$id 0 pwl(0 0 $start 0 {$start+ramp} {vdd} {$start+half} {vdd} {$start+half+ramp} 0)"
+        if {[dict get $probe kind] eq "leak"} {
+            set nodes [lmap port [dict get $probe ports] {node $probe "" $port}]
+            lappend lines "" "vp$id p$id 0 {vdd}" "x$id [join $nodes] [dict get $probe cell]"
+            continue
         }
-        set nodes [lmap port [dict get $probe ports] {node $probe $port}]
-        lappend lines "x$id [join $nodes] [dict get $probe cell]"
-        if {[dict get $probe kind] ne "leak"} {
+        foreach edge {1 2} wave [list "0 $start 0 {$start+ramp} {vdd}" "{vdd} $start {vdd} {$start+ramp} 0"] {
+            set tag [tag $probe $edge]
+            set nodes [lmap port [dict get $probe ports] {node $probe $edge $port}]
+            lappend lines "" "vp$tag p$tag 0 {vdd}" "va$tag i$tag 0 pwl(0 $wave)"
+            lappend lines "x$tag [join $nodes] [dict get $probe cell]"
             foreach output [dict keys [dict get $cells [dict get $probe cell] outputs]] {
-                lappend lines "cl${id}_$output o${id}_$output 0 {cload}"
+                lappend lines "cl${tag}_$output o${tag}_$output 0 {cload}"
             }
         }
     }
@@ -132,7 +147,7 @@ proc char::deck {corner cells probes pdk} {
             set load [lindex $loads $j]
             set times [timing [lindex $transitions $i] $load]
             dict with times {}
-            lappend lines "alterparam ramp=$ramp" "alterparam half=$half" "alterparam cload=${load}p"
+            lappend lines "alterparam ramp=$ramp" "alterparam cload=${load}p"
             lappend lines "reset" "tran 1e-12 $end 0 $step"
             set names {}
             foreach probe $probes {
@@ -141,21 +156,22 @@ proc char::deck {corner cells probes pdk} {
                 }
                 set id [dict get $probe id]
                 set cell [dict get $cells [dict get $probe cell]]
-                foreach edge {1 2} from [list $first $middle] to [list $middle $stop] input {rise fall} {
-                    lappend lines "meas tran p${id}_e$edge integ i(vp$id) from=$from to=$to"
-                    lappend lines "meas tran p${id}_q$edge integ i(va$id) from=$from to=$to"
+                foreach edge {1 2} input {rise fall} {
+                    set tag [tag $probe $edge]
+                    lappend lines "meas tran p${id}_e$edge integ i(vp$tag) from=$start to=$stop"
+                    lappend lines "meas tran p${id}_q$edge integ i(va$tag) from=$start to=$stop"
                     foreach output [dict keys [dict get $cell outputs]] {
-                        lappend lines "meas tran p${id}_v${edge}_$output find v(o${id}_$output) at=$to"
+                        lappend lines "meas tran p${id}_v${edge}_$output find v(o${tag}_$output) at=$stop"
                     }
                     if {[dict get $probe kind] eq "arc"} {
-                        set out o${id}_[dict get $probe output]
+                        set out o${tag}_[dict get $probe output]
                         set positive [expr {[dict get $probe sense] eq "positive_unate"}]
                         set moves [expr {($input eq "rise") == $positive ? "rise" : "fall"}]
-                        lappend lines "meas tran p${id}_d$edge trig v(i$id) val=$mid td=$from $input=1 targ v($out) val=$mid td=$from $moves=1"
+                        lappend lines "meas tran p${id}_d$edge trig v(i$tag) val=$mid $input=1 targ v($out) val=$mid $moves=1"
                         if {$moves eq "rise"} {
-                            lappend lines "meas tran p${id}_s$edge trig v($out) val=$low td=$from rise=1 targ v($out) val=$high td=$from rise=1"
+                            lappend lines "meas tran p${id}_s$edge trig v($out) val=$low rise=1 targ v($out) val=$high rise=1"
                         } else {
-                            lappend lines "meas tran p${id}_s$edge trig v($out) val=$high td=$from fall=1 targ v($out) val=$low td=$from fall=1"
+                            lappend lines "meas tran p${id}_s$edge trig v($out) val=$high fall=1 targ v($out) val=$low fall=1"
                         }
                     }
                 }

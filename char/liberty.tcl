@@ -41,7 +41,7 @@ proc char::figures {corner cells probes results} {
             for {set j 0} {$j < $columns} {incr j} {
                 set load [expr {[lindex $loads $j] * 1e-12}]
                 set times [timing [lindex $transitions $i] [lindex $loads $j]]
-                set window [dict get $times half]
+                set window [dict get $times window]
                 foreach edge {1 2} before [list $low $high] after [list $high $low] {
                     set leak [expr {$vdd * ([dict get $leakage $name [when $before]] \
                         + [dict get $leakage $name [when $after]]) / 2}]

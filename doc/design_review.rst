@@ -43,8 +43,9 @@ combined models at schematic level with the plan's initial sizes, not on extract
      - The sign-off bench ramps the input 0 V to VPWR and back in 20 us each way and fails unless the output
        crosses VPWR/2 exactly once in each direction. The DC sweep stays in the one-session study with the
        same crossing check.
-     - Threshold bench: halving the ramp rate moves no threshold by more than 5 mV, and the study agrees
-       with the bench within 10 mV at tt_025C_3v30. Not built yet.
+     - ``tests/benches/thresholds_sim.sh``: halving the ramp rate moves no threshold by more than 5 mV, and
+       the study agrees with the bench within 10 mV at tt_025C_3v30. The study refuses to run under any
+       compatibility mode, and ``tests/benches/thresholds.sh`` holds the crossing checks.
    * - R5
      - The trailing edge of the glitch couples the plain NAND2 output to about -56 mV, so a whole-run minimum
        over VPWR is -0.017 and a row with a lone maximum refuses it.

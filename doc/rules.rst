@@ -90,3 +90,13 @@ band of 0.70 along VGND and a psdm band of 0.38 along VPWR, so that every rail e
 cell and two taps placed corner to corner across a rail leave no checkerboard of implant (nsdm.1, nsdm.2,
 hvntm.1, hvntm.2). Its p-tap sits between that band and 2.0, and its n-tap between 2.0 and the top band.
 The tap cell is 0.96 um wide, so that the hvntm bands of its two neighbours stay 0.7 apart.
+
+Magic's full DRC style does not check the hvntm written from the mask hints. It grows hvntm again from the
+n-diffusion by 0.185, bridges gaps under 0.7 and cuts out every p-tap grown by 0.185. Two cells that sit
+diagonally across a rail, with a tap cell beside one of them, can get a bridge of regrown hvntm across the
+rail that the tap's p-tap cuts into a sliver narrower than 0.7 um (hvntm.1). A trial of zh33_schmitt_nand2_1 at
+11 sites, with its last n-diffusion 0.24 um from the right edge, failed sign-off's abutment check this way
+(one NAND2 ending 0.48 um before the start of another in the flipped row below, with tap cells beside both). At 12 sites, 0.72 um from the edge, it
+passes, as zh33_inv_1 and zh33_schmitt_inv_1 do with 0.42 um. The diffusion inset of 0.19 is therefore a least
+value for the left edge only. No rule table entry holds the right-hand figure yet, because the least passing
+value between 0.24 and 0.42 um was not searched for.

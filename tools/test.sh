@@ -46,6 +46,16 @@ unit_tests() {
     return "$rc"
 }
 
+threshold_sims() {
+    sh tests/benches/thresholds_sim.sh > build/thresholds_sim.txt 2>&1
+    rc=$?
+    cat build/thresholds_sim.txt
+    set -- $(grep -E '^[0-9]+ passed, [0-9]+ failed$' build/thresholds_sim.txt | tail -n 1)
+    sim_passed=${1:-0}
+    sim_failed=${3:-1}
+    return "$rc"
+}
+
 signoff_run() {
     signoff run signoff/zh33.toml > build/signoff.txt 2>&1
     rc=$?
@@ -59,11 +69,15 @@ signoff_run() {
 
 unit_passed=0
 unit_failed=0
+sim_passed=0
+sim_failed=0
 stage setup sh tools/setup.sh
 stage unit-tests unit_tests
 broken=0
 stage views make views
 stage extract make extract
+stage threshold-sims threshold_sims
+broken=0
 stage characterise make -j"$jobs" lib
 stage signoff signoff_run
 
@@ -74,5 +88,5 @@ total=$(($(date +%s) - start))
 echo "== stage times (s)"
 cat build/stages.txt
 sh tools/budget.sh "$total" $((limit_minutes * 60)) || failed=$((failed + 1))
-echo "$((passed + unit_passed)) passed, $((failed + unit_failed)) failed"
-[ "$failed" -eq 0 ] && [ "$unit_failed" -eq 0 ]
+echo "$((passed + unit_passed + sim_passed)) passed, $((failed + unit_failed + sim_failed)) failed"
+[ "$failed" -eq 0 ] && [ "$unit_failed" -eq 0 ] && [ "$sim_failed" -eq 0 ]

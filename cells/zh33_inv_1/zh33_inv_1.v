@@ -14,9 +14,9 @@ module zh33_inv_1 (
     assign Y = !A;
 
     // specify begin: written by char/specify.tcl from lib/zh33__tt_025C_3v30.lib
-    // cell_rise and cell_fall at input transition 0.6 ns and load 0.015 pF
+    // cell_rise and cell_fall at input transition 1 ns and load 0.015 pF
     specify
-        (A => Y) = (0.328, 0.246);
+        (A => Y) = (0.414, 0.279);
     endspecify
     // specify end
 endmodule

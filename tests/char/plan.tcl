@@ -45,6 +45,17 @@ set legal [lmap state [char::states {A B CTRL}] {expr {[char::legal $entry $stat
 same "seven legal leakage states" [llength $legal] 7
 same "the illegal state is A & B & !CTRL" [expr {"A&B&!CTRL" in $legal}] 0
 
+# the library's own table
+set library [char::load_table char/cells.tcl]
+set entry [dict get $library zh33_schmitt_nand2_1]
+set arcs [char::arcs $entry]
+same "schmitt nand2 has an arc from each input" [lmap arc $arcs {dict get $arc pin}] {A B}
+same "schmitt nand2 arcs are negative unate" [lsort -unique [lmap arc $arcs {dict get $arc sense}]] negative_unate
+same "schmitt nand2 arcs hold the other input high" [lmap arc $arcs {dict get $arc sides}] {{{B 1}} {{A 1}}}
+same "schmitt nand2 leaks in four states" [llength [lmap state [char::states {A B}] {expr {[char::legal $entry $state] ? 1 : [continue]}}]] 4
+set arcs [char::arcs [dict get $library zh33_schmitt_inv_1]]
+same "schmitt inverter has one negative unate arc" [lmap arc $arcs {list [dict get $arc pin] [dict get $arc sense]}] {{A negative_unate}}
+
 refused "a non-unate arc is refused" "is not unate" {char::arcs [dict get $cells test_xor2]}
 refused "an unknown pin in a function is refused" "unknown pin" {char::evaluate "A & C" {A 1 B 0}}
 refused "a garbled function is refused" "unreadable" {char::evaluate "A # B" {A 1 B 0}}

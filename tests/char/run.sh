@@ -36,17 +36,23 @@ expect_fail "netlist missing" "no netlist for zh33_inv_1" \
     tclsh char/char.tcl $small --netlists "$scratch/none" --results tests/cases/char_good.txt --out "$scratch/bad"
 expect_pass "no Liberty left behind by a failed run" test ! -e "$scratch/bad"
 
-# verilog specify blocks
-mkdir -p "$scratch/cells/zh33_inv_1"
-cp cells/zh33_inv_1/zh33_inv_1.v "$scratch/cells/zh33_inv_1/"
+# verilog specify blocks of every cell in the table
+table_cells=$(echo 'source char/library.tcl; puts [dict keys [char::load_table char/cells.tcl]]' | tclsh)
+for cell in $table_cells; do
+    mkdir -p "$scratch/cells/$cell"
+    cp "cells/$cell/$cell.v" "$scratch/cells/$cell/"
+done
 tclsh char/specify.tcl --cells "$scratch/cells" lib/zh33__tt_025C_3v30.lib > /dev/null 2>&1
-expect_pass "committed specify block equals a fresh write from the typical Liberty" \
-    cmp "$scratch/cells/zh33_inv_1/zh33_inv_1.v" cells/zh33_inv_1/zh33_inv_1.v
+for cell in $table_cells; do
+    expect_pass "committed specify block of $cell equals a fresh write from the typical Liberty" \
+        cmp "$scratch/cells/$cell/$cell.v" "cells/$cell/$cell.v"
+done
 sed '/specify begin/,/specify end/d' cells/zh33_inv_1/zh33_inv_1.v > "$scratch/cells/zh33_inv_1/zh33_inv_1.v"
 expect_fail "Verilog model without the generated block" "has no generated block" \
     tclsh char/specify.tcl --cells "$scratch/cells" lib/zh33__tt_025C_3v30.lib
+# row 8 lies past the last input transition. the models are scratch copies, because a wrong pass would fill them
 expect_fail "specify point outside the table" "outside" \
-    tclsh char/specify.tcl --cells cells --point 7 3 lib/zh33__tt_025C_3v30.lib
+    tclsh char/specify.tcl --cells "$scratch/cells" --point 8 3 lib/zh33__tt_025C_3v30.lib
 expect_fail "Liberty missing" "cannot be read" \
     tclsh char/specify.tcl --cells "$scratch/cells" "$scratch/none.lib"
 
