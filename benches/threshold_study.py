@@ -6,7 +6,6 @@ import re
 import shlex
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import thresholds
@@ -43,14 +42,7 @@ class StudyError(Exception):
 
 
 def read_corners(path):
-    try:
-        with open(path, "rb") as stream:
-            table = tomllib.load(stream)
-    except OSError as error:
-        raise StudyError(f"{path} cannot be read: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise StudyError(f"{path}: {error}") from None
-    corners = table.get("corner", [])
+    corners = thresholds.read_toml(path).get("corner", [])
     if not corners:
         raise StudyError(f"{path} holds no [[corner]]")
     for corner in corners:

@@ -153,20 +153,23 @@ def figures(found):
     return {f"{prefix}_{name}": value for prefix, named in values.items() for name, value in named.items()}
 
 
-def read_limits(path, bench="thresholds"):
-    """[(spec row, figure name, min, max)] of the rows about this bench's figures."""
+def read_toml(path):
     try:
         import tomllib
     except ImportError:
         raise ThresholdError("reading a limits file needs Python 3.11 or later (tomllib)") from None
     try:
         with open(path, "rb") as stream:
-            table = tomllib.load(stream)
+            return tomllib.load(stream)
     except OSError as error:
         raise ThresholdError(f"{path} cannot be read: {error.strerror}") from None
     except tomllib.TOMLDecodeError as error:
         raise ThresholdError(f"{path}: {error}") from None
 
+
+def read_limits(path, bench="thresholds"):
+    """[(spec row, figure name, min, max)] of the rows about this bench's figures."""
+    table = read_toml(path)
     rows, seen = [], set()
     for row in table.get("spec", []):
         source, _, name = str(row.get("figure", "")).partition(".")

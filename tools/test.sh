@@ -36,23 +36,15 @@ stage() {  # name command...
     return "$rc"
 }
 
-unit_tests() {
-    sh tests/run.sh > build/unit.txt 2>&1
+# a test script, whose own "N passed, N failed" line adds to the totals
+tests_from() {  # log script
+    log=$1
+    sh "$2" > "$log" 2>&1
     rc=$?
-    cat build/unit.txt
-    set -- $(grep -E '^[0-9]+ passed, [0-9]+ failed$' build/unit.txt | tail -n 1)
-    unit_passed=${1:-0}
-    unit_failed=${3:-1}
-    return "$rc"
-}
-
-threshold_sims() {
-    sh tests/benches/thresholds_sim.sh > build/thresholds_sim.txt 2>&1
-    rc=$?
-    cat build/thresholds_sim.txt
-    set -- $(grep -E '^[0-9]+ passed, [0-9]+ failed$' build/thresholds_sim.txt | tail -n 1)
-    sim_passed=${1:-0}
-    sim_failed=${3:-1}
+    cat "$log"
+    set -- $(grep -E '^[0-9]+ passed, [0-9]+ failed$' "$log" | tail -n 1)
+    tests_passed=$((tests_passed + ${1:-0}))
+    tests_failed=$((tests_failed + ${3:-1}))
     return "$rc"
 }
 
@@ -67,16 +59,14 @@ signoff_run() {
     esac
 }
 
-unit_passed=0
-unit_failed=0
-sim_passed=0
-sim_failed=0
+tests_passed=0
+tests_failed=0
 stage setup sh tools/setup.sh
-stage unit-tests unit_tests
+stage unit-tests tests_from build/unit.txt tests/run.sh
 broken=0
 stage views make views
 stage extract make extract
-stage threshold-sims threshold_sims
+stage threshold-sims tests_from build/thresholds_sim.txt tests/benches/thresholds_sim.sh
 broken=0
 stage characterise make -j"$jobs" lib
 stage signoff signoff_run
@@ -88,5 +78,5 @@ total=$(($(date +%s) - start))
 echo "== stage times (s)"
 cat build/stages.txt
 sh tools/budget.sh "$total" $((limit_minutes * 60)) || failed=$((failed + 1))
-echo "$((passed + unit_passed + sim_passed)) passed, $((failed + unit_failed + sim_failed)) failed"
-[ "$failed" -eq 0 ] && [ "$unit_failed" -eq 0 ] && [ "$sim_failed" -eq 0 ]
+echo "$((passed + tests_passed)) passed, $((failed + tests_failed)) failed"
+[ "$failed" -eq 0 ] && [ "$tests_failed" -eq 0 ]
