@@ -33,20 +33,21 @@ locked in `signoff/zh33.limits.toml`, an unchanged copy that `signoff lock` comp
 
 ## Measured run
 
-`bash .ci/run` on a fresh clone of commit 9f043a2, held to two cores with `taskset -c 0,1`, an empty HOME, a
-bare environment and the shared folder beside the clone, took 59 s and ended in `SIGNOFF OPEN` with 72 passed
-and 0 failed. Its stages:
+`bash .ci/run` on a fresh clone of commit 67a7ac2, held to two cores with `taskset -c 0,1`, an empty HOME, a
+bare environment and the shared folder beside the clone, took 490 s and ended in `SIGNOFF OPEN` with 133
+passed and 0 failed. Its stages:
 
 | stage | seconds |
 |---|---|
 | setup | 0 |
-| unit tests | 10 |
+| unit tests | 21 |
 | views (GDS and LEF by Magic) | 1 |
-| extraction (`signoff extract`) | 1 |
-| characterisation, five corners two at a time | 30 |
-| sign-off run, lock included | 17 |
+| extraction (`signoff extract`) | 4 |
+| threshold testbench at two ramp rates (30 s) and the one-session threshold study (135 s) | 165 |
+| characterisation, three cells at five corners two at a time | 133 |
+| sign-off run, lock included (its threshold rows 164 s, arcs 78 s) | 166 |
 
-Each corner is one ngspice session of 8.5 to 12.0 s in that run, most of it the loading of the models.
+Each corner is one ngspice session of 43 to 49 s in that run.
 
 ## Cells
 
