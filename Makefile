@@ -1,5 +1,5 @@
-CELLS := zh33_inv_1 zh33_schmitt_inv_1 zh33_schmitt_nand2_1 zh33_tap_1
-CHAR_CELLS := zh33_inv_1 zh33_schmitt_inv_1 zh33_schmitt_nand2_1
+CELLS := zh33_inv_1 zh33_schmitt_inv_1 zh33_schmitt_nand2_1 zh33_rnand2_c0y1_1 zh33_tap_1
+CHAR_CELLS := zh33_inv_1 zh33_schmitt_inv_1 zh33_schmitt_nand2_1 zh33_rnand2_c0y1_1
 CORNERS := tt_025C_3v30 tt_n40C_3v30 tt_125C_3v30 ss_n40C_3v30 ss_125C_3v30
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -59,11 +59,20 @@ clean:
 # threshold study, one ngspice session for every corner, in build/threshold_study
 STUDY_NETLISTS := $(foreach cell,zh33_inv_1 zh33_schmitt_inv_1 zh33_schmitt_nand2_1,build/extracted/$(cell).spice)
 
-.PHONY: study datasheet
+.PHONY: study hold datasheet
 
 study: $(STUDY_NETLISTS)
 	python3 benches/threshold_study.py --netlists build/extracted
 
-# the same, with its table put into doc/datasheet.rst
-datasheet: $(STUDY_NETLISTS)
+# widths of the pass device in the sizing table of the datasheet, um
+PASS_SIZES := 1,1.2,1.3,1.4,1.6,2
+
+# how long zh33_rnand2_c0y1_1 holds Y under 10 ns, 100 ns and 1 us glitches, in build/glitch_hold
+hold: build/extracted/zh33_rnand2_c0y1_1.spice
+	python3 benches/glitch_hold.py --netlists build/extracted
+
+# the studies, with their tables put into doc/datasheet.rst
+datasheet: $(STUDY_NETLISTS) build/extracted/zh33_rnand2_c0y1_1.spice
 	python3 benches/threshold_study.py --netlists build/extracted --datasheet doc/datasheet.rst
+	python3 benches/glitch_hold.py --netlists build/extracted --datasheet doc/datasheet.rst
+	python3 benches/glitch_hold.py --sizes $(PASS_SIZES) --work build/glitch_sizing --datasheet doc/datasheet.rst

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 import argparse
-import re
 import sys
+
+from spice import BenchError as ThresholdError, judge, read_limits, read_wave, vector
 
 INPUT = "v(in)"
 
@@ -12,49 +13,6 @@ OUTPUTS = (
     ("schmitt_nand2_a", "v(nand2_a_y)"),
     ("schmitt_nand2_b", "v(nand2_b_y)"),
 )
-
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-
-
-class ThresholdError(Exception):
-    pass
-
-
-def read_wave(path):
-    """{vector name: [values]}, names in lower case."""
-    try:
-        with open(path) as stream:
-            text = stream.read()
-    except OSError as error:
-        raise ThresholdError(f"{path} cannot be read: {error.strerror}") from None
-
-    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
-    if not lines:
-        raise ThresholdError(f"{path} is empty")
-    names = [name.lower() for name in lines[0][1]]
-    if any(NUMBER.fullmatch(name) for name in names):
-        raise ThresholdError(f"{path}:{lines[0][0]}: no header of vector names (write it with 'set wr_vecnames')")
-    if len(set(names)) != len(names):
-        raise ThresholdError(f"{path}: a vector is named twice in the header (write with 'set wr_singlescale')")
-
-    columns = [[] for _ in names]
-    for number, words in lines[1:]:
-        if len(words) != len(names):
-            raise ThresholdError(f"{path}:{number}: {len(words)} values where the header names {len(names)} vectors")
-        for column, word in zip(columns, words):
-            if not NUMBER.fullmatch(word):
-                raise ThresholdError(f"{path}:{number}: garbled number '{word}'")
-            column.append(float(word))
-    if len(lines) < 3:
-        raise ThresholdError(f"{path} holds fewer than two samples")
-    return dict(zip(names, columns))
-
-
-def vector(wave, name, path):
-    if name not in wave:
-        raise ThresholdError(f"{path} has no vector {name} (only {', '.join(wave)})")
-    return wave[name]
-
 
 def crossing(inputs, outputs, level, upward, what):
     """Input level at which the output crosses level, which it must do exactly once and against the input."""
@@ -153,48 +111,6 @@ def figures(found):
     return {f"{prefix}_{name}": value for prefix, named in values.items() for name, value in named.items()}
 
 
-def read_toml(path):
-    try:
-        import tomllib
-    except ImportError:
-        raise ThresholdError("reading a limits file needs Python 3.11 or later (tomllib)") from None
-    try:
-        with open(path, "rb") as stream:
-            return tomllib.load(stream)
-    except OSError as error:
-        raise ThresholdError(f"{path} cannot be read: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ThresholdError(f"{path}: {error}") from None
-
-
-def read_limits(path, bench="thresholds"):
-    """[(spec row, figure name, min, max)] of the rows about this bench's figures."""
-    table = read_toml(path)
-    rows, seen = [], set()
-    for row in table.get("spec", []):
-        source, _, name = str(row.get("figure", "")).partition(".")
-        if source != bench or (name, row.get("min"), row.get("max")) in seen:
-            continue
-        seen.add((name, row.get("min"), row.get("max")))
-        rows.append((row.get("name", name), name, row.get("min"), row.get("max")))
-    if not rows:
-        raise ThresholdError(f"{path} holds no spec row about {bench}.*")
-    return rows
-
-
-def judge(values, rows):
-    """A line for each row that a figure misses; a figure that the rows name and that is absent is a miss too."""
-    misses = []
-    for row, name, low, high in rows:
-        if name not in values:
-            misses.append(f"{row}: no figure {name}")
-        elif low is not None and values[name] < low:
-            misses.append(f"{row}: {name} = {values[name]:.6f} V is below its minimum of {low:g} V")
-        elif high is not None and values[name] > high:
-            misses.append(f"{row}: {name} = {values[name]:.6f} V is above its maximum of {high:g} V")
-    return misses
-
-
 def main(argv):
     parser = argparse.ArgumentParser(prog="thresholds.py", description="input thresholds from ngspice wrdata files")
     parser.add_argument("--vdd", type=float, required=True, help="VPWR in volts; the thresholds are taken at half of it")
@@ -210,7 +126,7 @@ def main(argv):
     try:
         parts = ramp_parts(*args.files) if args.kind == "ramp" else sweep_parts(args.files)
         values = figures(thresholds(parts, args.vdd))
-        misses = judge(values, read_limits(args.limits)) if args.limits else []
+        misses = judge(values, read_limits(args.limits, "thresholds"), "V") if args.limits else []
     except ThresholdError as error:
         for line in str(error).split("\n"):
             print(f"thresholds: {line}", file=sys.stderr)

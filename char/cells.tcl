@@ -27,3 +27,11 @@ char::cell zh33_schmitt_nand2_1 {
     inputs {A B}
     outputs {Y "!(A & B)"}
 }
+
+char::cell zh33_rnand2_c0y1_1 {
+    area 17.5824
+    inputs {A B CTRL}
+    outputs {Y "!(A & B)"}
+    legal "CTRL | !(A & B)"
+    noarc {CTRL}
+}

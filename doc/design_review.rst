@@ -52,7 +52,10 @@ combined models at schematic level with the plan's initial sizes, not on extract
      - high
      - Every glitch figure is taken from the glitch's leading edge to its trailing edge, and the locked rows
        ``nand2_glitch_upsets`` and ``rnand2_c1y0_hold`` have a minimum of -0.1.
-     - Spec rows at every corner, with ``benches/glitch.sp``. Not built yet.
+     - ``benches/glitch.py`` takes every figure from the start of the leading edge to the start of the
+       trailing edge, and ``tests/benches/glitch.sh`` shows that a dip on the trailing edge is left out.
+       The rows ``rnand2_c0y1_hold`` and ``nand2_glitch_upsets`` are met at every corner after
+       extraction. ``rnand2_c1y0_hold`` waits for zh33_rnand2_c1y0_1.
    * - R6
      - Characterisation with one ngspice process for each cell and corner costs about 16 minutes on two
        cores, 2.7 times the budget, because each process loads the models for 7.4 to 10.1 s.

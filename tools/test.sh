@@ -68,6 +68,8 @@ stage views make views
 stage extract make extract
 stage threshold-sims tests_from build/thresholds_sim.txt tests/benches/thresholds_sim.sh
 broken=0
+stage glitch-sims tests_from build/glitch_sim.txt tests/benches/glitch_sim.sh
+broken=0
 stage characterise make -j"$jobs" lib
 stage signoff signoff_run
 

@@ -1,0 +1,38 @@
+* zh33 reinforced nand2 held against a 10 ns input glitch
+.param vdd=3.3
+.param width=10n
+.param edge=0.1n
+.param start=2n
+
+vpwr vpwr 0 {vdd}
+vglitch glitch 0 pwl(0 0 {start} 0 {start+edge} {vdd} {start+edge+width} {vdd} {start+2*edge+width} 0)
+
+* ctrl low: the glitch on b with a high, and on a with b high
+xc0y1_b vpwr glitch 0 0 0 vpwr vpwr c0y1_b_y zh33_rnand2_c0y1_1
+xc0y1_a glitch vpwr 0 0 0 vpwr vpwr c0y1_a_y zh33_rnand2_c0y1_1
+cc0y1_b c0y1_b_y 0 10f
+cc0y1_a c0y1_a_y 0 10f
+
+* plain nand2 under the same glitch, which it must not survive
+xplain_b vpwr glitch 0 0 vpwr vpwr plain_b_y nand2_plain
+xplain_a glitch vpwr 0 0 vpwr vpwr plain_a_y nand2_plain
+cplain_b plain_b_y 0 10f
+cplain_a plain_a_y 0 10f
+
+* schematic stand-in for zh33_nand2_1, with the reinforced cell's device widths
+.subckt nand2_plain A B VGND VNB VPB VPWR Y
+XNA Y A n VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XNB n B VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XPA Y A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
+XPB Y B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
+.ends
+
+.tran 5p {start+2*edge+width+3n} 0 5p
+
+.control
+set wr_vecnames
+set wr_singlescale
+run
+wrdata glitch.txt v(glitch) v(c0y1_b_y) v(c0y1_a_y) v(plain_b_y) v(plain_a_y)
+.endc
+.end

@@ -1,0 +1,209 @@
+#!/bin/sh
+# glitch figures and the hold study's log reader, on synthetic waveforms and logs
+. tests/lib.sh
+
+extract="python3 benches/glitch.py --vdd 3.3"
+limits=signoff/zh33.limits.toml
+
+# a wrdata file of benches/glitch.sp: the glitch from 2.0 to 2.1 ns up and 12.1 to 12.2 ns down;
+# each output's lowest Y over VPWR at 7 ns, a V-shaped dip from 2.1 to 12.1 ns; a plain output
+# also swings 0.12 V below ground on the trailing edge, as the plain gate does
+wave() {  # file c0y1_a c0y1_b plain_a plain_b [extra dip: output time_ns frac]
+    python3 - "$@" <<'PY'
+import sys
+path, *lows = sys.argv[1:6]
+lows = [float(low) for low in lows]
+extra = sys.argv[6:9]
+names = ["v(glitch)", "v(c0y1_b_y)", "v(c0y1_a_y)", "v(plain_b_y)", "v(plain_a_y)"]
+order = [1, 0, 3, 2]
+
+def glitch(t):
+    if t <= 2.0: return 0.0
+    if t <= 2.1: return 3.3 * (t - 2.0) / 0.1
+    if t <= 12.1: return 3.3
+    if t <= 12.2: return 3.3 * (12.2 - t) / 0.1
+    return 0.0
+
+def output(column, t):
+    low = lows[order[column]]
+    if 2.1 <= t <= 12.1:
+        share = 1 - abs(t - 7.0) / 4.9
+        value = 1 + (low - 1) * share
+    else:
+        value = 1.0
+    if column >= 2 and 12.1 < t < 12.3:
+        value = -0.12 / 3.3
+    if extra and names[column + 1] == extra[0] and abs(t - float(extra[1])) < 0.0051:
+        value = float(extra[2])
+    return 3.3 * value
+
+with open(path, "w") as stream:
+    stream.write(" ".join(["time"] + names) + "\n")
+    for k in range(1501):
+        t = k * 0.01
+        stream.write(" ".join(f"{x:.8e}" for x in [t * 1e-9, glitch(t)] + [output(c, t) for c in range(4)]) + "\n")
+PY
+}
+
+prints() {  # file line...
+    file=$1
+    shift
+    out=$($extract "$file") || return 1
+    for line in "$@"; do
+        if ! printf '%s\n' "$out" | grep -qx -- "$line"; then
+            printf 'no line "%s" in:\n%s\n' "$line" "$out"
+            return 1
+        fi
+    done
+}
+
+# judged against the locked rows: no miss of this row, whatever the rows of cells not yet drawn say
+inside() {  # row file
+    out=$($extract --limits $limits "$2" 2>&1)
+    printf '%s\n' "$out"
+    printf '%s\n' "$out" | grep -q ' = ' || return 1
+    ! printf '%s\n' "$out" | grep -q "outside the limits: $1:"
+}
+
+no_figure() {
+    out=$("$@" 2> "$scratch/stderr")
+    rc=$?
+    cat "$scratch/stderr"
+    if printf '%s\n' "$out" | grep -q ' = '; then
+        printf 'printed a figure:\n%s\n' "$out"
+        return 0
+    fi
+    return "$rc"
+}
+
+# the worse input of the reinforced gate; both inputs of the plain gate, each judged
+wave "$scratch/a_worse.txt" 0.95 0.97 0.02 0.04
+expect_pass "reinforced A dips lower than B" prints "$scratch/a_worse.txt" \
+    "rnand2_c0y1_low_frac = 0.950000" "rnand2_c0y1_a_low_frac = 0.950000" "rnand2_c0y1_b_low_frac = 0.970000"
+wave "$scratch/b_worse.txt" 0.97 0.95 0.04 0.02
+expect_pass "reinforced B dips lower than A" prints "$scratch/b_worse.txt" \
+    "rnand2_c0y1_low_frac = 0.950000" "rnand2_c0y1_a_low_frac = 0.970000" "rnand2_c0y1_b_low_frac = 0.950000"
+expect_pass "plain gate: both inputs' figures printed, A lower" prints "$scratch/a_worse.txt" \
+    "nand2_low_frac = 0.020000" "nand2_low_frac = 0.040000"
+expect_pass "plain gate: both inputs' figures printed, B lower" prints "$scratch/b_worse.txt" \
+    "nand2_low_frac = 0.040000" "nand2_low_frac = 0.020000"
+
+# only from the leading edge to the trailing edge
+expect_pass "the plain gate's swing below ground on the trailing edge is left out" \
+    prints "$scratch/a_worse.txt" "nand2_a_low_frac = 0.020000"
+wave "$scratch/dip_on_trailing_edge.txt" 0.95 0.97 0.02 0.04 "v(c0y1_a_y)" 12.15 0.5
+expect_pass "a dip on the trailing edge is left out" prints "$scratch/dip_on_trailing_edge.txt" "rnand2_c0y1_low_frac = 0.950000"
+wave "$scratch/dip_before_trailing_edge.txt" 0.95 0.97 0.02 0.04 "v(c0y1_a_y)" 12.08 0.5
+expect_pass "a dip just before the trailing edge counts" prints "$scratch/dip_before_trailing_edge.txt" "rnand2_c0y1_low_frac = 0.500000"
+wave "$scratch/dip_before_leading_edge.txt" 0.95 0.97 0.02 0.04 "v(c0y1_b_y)" 1.9 0.5
+expect_pass "a dip before the leading edge is left out" prints "$scratch/dip_before_leading_edge.txt" "rnand2_c0y1_low_frac = 0.950000"
+
+# just past and just inside each limit of the locked rows
+wave "$scratch/hold_past.txt" 0.8995 0.97 0.02 0.04
+expect_fail "reinforced gate held to 0.8995, just past 0.9" "rnand2_c0y1_hold: rnand2_c0y1_low_frac = 0.899500 is below its minimum of 0.9" \
+    $extract --limits $limits "$scratch/hold_past.txt"
+wave "$scratch/hold_inside.txt" 0.97 0.9005 0.02 0.04
+expect_pass "reinforced gate held to 0.9005, just inside 0.9" inside rnand2_c0y1_hold "$scratch/hold_inside.txt"
+wave "$scratch/upset_past.txt" 0.97 0.97 0.02 0.5005
+expect_fail "plain gate down to 0.5005 on B, just past 0.5" "nand2_glitch_upsets: nand2_low_frac = 0.500500 is above its maximum of 0.5" \
+    $extract --limits $limits "$scratch/upset_past.txt"
+wave "$scratch/upset_past_a.txt" 0.97 0.97 0.5005 0.02
+expect_fail "plain gate down to 0.5005 on A, just past 0.5" "nand2_glitch_upsets: nand2_low_frac = 0.500500 is above its maximum of 0.5" \
+    $extract --limits $limits "$scratch/upset_past_a.txt"
+wave "$scratch/upset_inside.txt" 0.97 0.97 0.4995 0.4995
+expect_pass "plain gate down to 0.4995 on both, just inside 0.5" inside nand2_glitch_upsets "$scratch/upset_inside.txt"
+wave "$scratch/below_past.txt" 0.97 0.97 -0.1005 0.02
+expect_fail "plain gate at -0.1005 inside the glitch, just past -0.1" "nand2_low_frac = -0.100500 is below its minimum of -0.1" \
+    $extract --limits $limits "$scratch/below_past.txt"
+wave "$scratch/below_inside.txt" 0.97 0.97 -0.0995 0.02
+expect_pass "plain gate at -0.0995, just inside -0.1" inside nand2_glitch_upsets "$scratch/below_inside.txt"
+
+# broken waveforms
+wave "$scratch/good.txt" 0.97 0.97 0.02 0.04
+sed '7s/^\([^ ]*\) [^ ]*/\1 3.3O000000e+00/' "$scratch/good.txt" > "$scratch/garbled.txt"
+sed '9s/ [^ ]*$//' "$scratch/good.txt" > "$scratch/short_row.txt"
+sed '1s/v(plain_a_y)/v(plain_c_y)/' "$scratch/good.txt" > "$scratch/no_vector.txt"
+sed 1d "$scratch/good.txt" > "$scratch/no_header.txt"
+awk 'NR > 1 { $2 = "0.00000000e+00" } 1' "$scratch/good.txt" > "$scratch/no_glitch.txt"
+awk 'NR > 1 && $1 + 0 > 13.0e-9 && $1 + 0 < 14.0e-9 { $2 = "3.30000000e+00" } 1' "$scratch/good.txt" > "$scratch/two_glitches.txt"
+awk 'NR > 1 && $1 + 0 > 12.0e-9 { $2 = "3.30000000e+00" } 1' "$scratch/good.txt" > "$scratch/never_falls.txt"
+awk 'NR > 1 && $1 + 0 < 2.0e-9 { $2 = "3.30000000e+00" } 1' "$scratch/good.txt" > "$scratch/starts_high.txt"
+awk 'NR == 600 { held = $0 } NR == 601 { print; print held; next } NR != 600' "$scratch/good.txt" > "$scratch/time_back.txt"
+: > "$scratch/empty.txt"
+
+expect_fail "missing waveform" "none.txt cannot be read" no_figure $extract "$scratch/none.txt"
+expect_fail "empty waveform" "empty.txt is empty" no_figure $extract "$scratch/empty.txt"
+expect_fail "garbled number" "garbled.txt:7: garbled number '3.3O000000e+00'" no_figure $extract "$scratch/garbled.txt"
+expect_fail "row with a value missing" "short_row.txt:9: 5 values where the header names 6 vectors" no_figure $extract "$scratch/short_row.txt"
+expect_fail "output vector missing" "has no vector v(plain_a_y)" no_figure $extract "$scratch/no_vector.txt"
+expect_fail "no header line" "no header of vector names" no_figure $extract "$scratch/no_header.txt"
+expect_fail "input never rises" "crosses 0.033 V 0 times" no_figure $extract "$scratch/no_glitch.txt"
+expect_fail "two glitches" "crosses 0.033 V 4 times" no_figure $extract "$scratch/two_glitches.txt"
+expect_fail "glitch that never falls" "crosses 0.033 V 1 times" no_figure $extract "$scratch/never_falls.txt"
+expect_fail "input high from the start" "starts at 3.3 V, not at 0 V" no_figure $extract "$scratch/starts_high.txt"
+expect_fail "time scale turning back" "not a rising time scale" no_figure $extract "$scratch/time_back.txt"
+
+# the hold study's log: six figures a width, and every one read
+hold="python3 benches/glitch_hold.py --corners tt_025C_3v30 --work $scratch/hold"
+{
+    echo "ngspice session"
+    for width in 10n 100n 1u; do
+        for pin in a b; do
+            echo "hold: tt_025C_3v30 ${pin}_${width}_low = 3.25"
+            echo "hold: tt_025C_3v30 ${pin}_${width}_end = 3.3"
+        done
+    done
+} > "$scratch/hold.log"
+sed 's/^hold: tt_025C_3v30 b_1u_end = 3.3$/hold: tt_025C_3v30 b_1u_end = 2.97/' "$scratch/hold.log" > "$scratch/hold_b_lower.log"
+sed 's/^hold: tt_025C_3v30 a_1u_end = 3.3$/hold: tt_025C_3v30 a_1u_end = 2.97/' "$scratch/hold.log" > "$scratch/hold_a_lower.log"
+grep -v 'a_100n_end' "$scratch/hold.log" > "$scratch/hold_missing.log"
+sed 's/a_10n_low = 3.25/a_10n_low = 3.2S/' "$scratch/hold.log" > "$scratch/hold_garbled.log"
+sed 's/a_10n_low = 3.25/a_10n_low = 3.25 V/' "$scratch/hold.log" > "$scratch/hold_unit.log"
+{ cat "$scratch/hold.log"; echo "hold: tt_025C_3v30 a_10n_low = 3.2"; } > "$scratch/hold_twice.log"
+
+table_row() {  # log glitch lowest end
+    $hold --log "$1" > /dev/null || return 1
+    awk -v glitch="$2" -v lowest="$3" -v end="$4" '
+        /^   \* - / { row = 1; cells[row] = $NF; next }
+        /^     - / { cells[++row] = $NF; if (row == 4 && cells[2] == glitch "s" && cells[3] == lowest && cells[4] == end) found = 1 }
+        END { exit !found }' "$scratch/hold/table.rst" || { cat "$scratch/hold/table.rst"; return 1; }
+}
+expect_pass "hold table gives the lower end figure, B lower" table_row "$scratch/hold_b_lower.log" 1u 0.985 0.900
+expect_pass "hold table gives the lower end figure, A lower" table_row "$scratch/hold_a_lower.log" 1u 0.985 0.900
+expect_fail "hold log with a figure missing" "no a_100n_end at tt_025C_3v30" no_figure $hold --log "$scratch/hold_missing.log"
+expect_fail "hold log with a garbled number" "cannot read 'hold: tt_025C_3v30 a_10n_low = 3.2S'" no_figure $hold --log "$scratch/hold_garbled.log"
+expect_fail "hold log with a word after the number" "cannot read" no_figure $hold --log "$scratch/hold_unit.log"
+expect_fail "hold log with a figure given twice" "a_10n_low is given twice" no_figure $hold --log "$scratch/hold_twice.log"
+expect_fail "missing hold log" "cannot be read" no_figure $hold --log "$scratch/none.log"
+expect_fail "hold study at a corner the limits file lacks" "has no corner nokit_025C" no_figure $hold --corners nokit_025C --log "$scratch/hold.log"
+
+# the sizing study's table, at the worse input each way round
+sizing="python3 benches/glitch_hold.py --corners tt_025C_3v30 --sizes 1,2 --work $scratch/sizing"
+{
+    for size in 1 2; do
+        for pin in a b; do
+            echo "hold: tt_025C_3v30 pass_${size}_${pin}_10n_low = 3.3"
+            echo "hold: tt_025C_3v30 pass_${size}_${pin}_10n_end = 3.3"
+        done
+    done
+} > "$scratch/sizing.log"
+sed 's/pass_1_a_10n_low = 3.3$/pass_1_a_10n_low = 1.65/; s/pass_2_b_10n_low = 3.3$/pass_2_b_10n_low = 2.97/' "$scratch/sizing.log" > "$scratch/sizing_ab.log"
+sed 's/pass_1_b_10n_low = 3.3$/pass_1_b_10n_low = 1.65/; s/pass_2_a_10n_low = 3.3$/pass_2_a_10n_low = 2.97/' "$scratch/sizing.log" > "$scratch/sizing_ba.log"
+sizing_rows() {  # log
+    $sizing --log "$1" > /dev/null || return 1
+    awk '/^   \* - [0-9]/ { size = $NF; getline; rows = rows size ":" $NF " " } END { print rows }' "$scratch/sizing/table.rst" |
+        grep -qx '1:0.500 2:0.900 ' || { cat "$scratch/sizing/table.rst"; return 1; }
+}
+expect_pass "sizing table at the worse input, A lower at 1 um, B at 2 um" sizing_rows "$scratch/sizing_ab.log"
+expect_pass "sizing table at the worse input, B lower at 1 um, A at 2 um" sizing_rows "$scratch/sizing_ba.log"
+grep -v '^hold: tt_025C_3v30 pass_2_' "$scratch/sizing.log" > "$scratch/sizing_short.log"
+expect_fail "sizing log without one width's figures" "no pass_2_a_10n_low, pass_2_a_10n_end, pass_2_b_10n_low, pass_2_b_10n_end at" \
+    no_figure $sizing --log "$scratch/sizing_short.log"
+expect_fail "a width that is no number" "--sizes '1,x' is not a list of widths above 0" \
+    no_figure python3 benches/glitch_hold.py --sizes 1,x --log "$scratch/sizing.log"
+mkdir -p "$scratch/one_finger/zh33_rnand2_c0y1_1"
+grep -v '^XPP2' cells/zh33_rnand2_c0y1_1/zh33_rnand2_c0y1_1.spice > "$scratch/one_finger/zh33_rnand2_c0y1_1/zh33_rnand2_c0y1_1.spice"
+expect_fail "sizing a schematic with one pass-device finger" "needs two pass-device fingers" \
+    no_figure python3 benches/glitch_hold.py --sizes 1 --schematics "$scratch/one_finger" --work "$scratch/one_finger_work"
+
+summary

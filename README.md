@@ -15,8 +15,9 @@ reinforced by a CTRL net chosen from a proven logic implication.
 `make update` copies freshly built LEF and Liberty over the committed views in `lef/` and `lib/` and
 rewrites the specify blocks of the Verilog models. Sign-off compares the committed views with rebuilt ones.
 `make study` runs the threshold study (DC sweeps at every corner in one ngspice session) on the extracted
-netlists, and `make datasheet` also writes its table into `doc/datasheet.rst`, where a test holds it to a fresh
-run.
+netlists, and `make hold` the glitch hold study of the reinforced NAND2 (10 ns, 100 ns and 1 us glitches).
+`make datasheet` runs both, with the pass-device sizing study, and writes their tables into
+`doc/datasheet.rst`, where tests hold them to fresh runs.
 
 Both commands need a machine with the SKY130 kit under `$PDK_ROOT` and the EDA tools of this project's
 machine (Magic, Netgen, KLayout, ngspice, OpenSTA, Yosys). `tools/setup.sh` installs the Debian packages that
@@ -56,11 +57,13 @@ Each corner is one ngspice session of 43 to 49 s in that run.
 | zh33_inv_1 | Y = !A | 1.44 | NMOS 0.75/0.5, PMOS 1.5/0.5 |
 | zh33_schmitt_inv_1 | Y = !A | 3.84 | six devices, NMOS 0.75/0.5, PMOS 1.5/0.5 |
 | zh33_schmitt_nand2_1 | Y = !(A & B) | 5.76 | ten devices, NMOS 0.75/0.5, PMOS 1.0/0.5 |
+| zh33_rnand2_c0y1_1 | Y = !(A & B), legal where CTRL \| !(A & B) | 4.32 | eight devices, NMOS 0.75/0.5, PMOS 1.0/0.5, pass device 2.0/0.5 in two fingers |
 | zh33_tap_1 | none | 0.96 | n-tap to VPWR, p-tap to VGND |
 
 Every cell is 4.07 um high, a whole number of 0.48 um sites wide, with VGND along the bottom edge and VPWR
 along the top edge in met1. The row's numbers are held in `tech/rules.tcl` and written into
-`lef/zh33_site.lef` as LIBRARY properties, and `doc/rules.rst` explains them. `doc/datasheet.rst` gives the cells and their input thresholds at every corner, and
+`lef/zh33_site.lef` as LIBRARY properties, and `doc/rules.rst` explains them. `doc/datasheet.rst` gives the cells, their input thresholds at every corner and the reinforced NAND2's
+glitch hold, and
 `doc/design_review.rst` keeps the design review's findings with the test that covers each.
 
 ## Layout
@@ -71,7 +74,7 @@ along the top edge in met1. The row's numbers are held in `tech/rules.tcl` and w
 | `cells/CELL/` | hand-placed Magic layout, schematic and Verilog model of each cell |
 | `magic/` | the batch script that writes GDS and LEF, and the row-frame check of every layout |
 | `char/` | the characteriser, the Liberty writer and the Verilog specify writer |
-| `benches/` | the sign-off threshold testbench, the threshold extraction and the threshold study |
+| `benches/` | the sign-off threshold and glitch testbenches with their figure extraction, and the threshold, glitch hold and sizing studies |
 | `lef/`, `lib/` | committed views, rebuilt and compared in sign-off |
 | `signoff/` | the configuration, the locked limits and the open items |
-| `tests/` | unit tests, their inputs (`cases/`) and deliberate test bugs (`faults/`) |
+| `tests/` | unit tests, their inputs (`cases/`) and deliberate test bugs (`faults/`), each a patch that sign-off plants in a copy |
