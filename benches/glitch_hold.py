@@ -202,7 +202,7 @@ def main(argv):
         begin, end = (SIZING_BEGIN, SIZING_END) if sizes else (BEGIN, END)
         try:
             spice.write_between(Path(args.datasheet), begin, end,
-                                spice.provenance("benches/glitch_hold.py", argv, version) + "\n\n" + text)
+                                spice.provenance("benches/glitch_hold.py", argv, version, args.datasheet) + "\n\n" + text)
         except spice.BenchError as error:
             print(f"glitch_hold: {error}", file=sys.stderr)
             return 1

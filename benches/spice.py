@@ -172,13 +172,16 @@ def run_session(work, deck, names):
     return f"ngspice-{version[1]}" if version else "ngspice"
 
 
-def provenance(script, argv, version):
+def provenance(script, argv, version, written=None):
+    """The run that made a table. Changes to the file being written, which is where the table goes, do not count."""
     def git(*words):
         done = subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True)
         return done.stdout.strip() if done.returncode == 0 else None
 
     commit = git("rev-parse", "--short", "HEAD")
-    where = "outside a git work tree" if commit is None else f"at commit {commit}" + ", with uncommitted changes" * bool(git("status", "--porcelain"))
+    others = [f":(exclude){Path(written).resolve().relative_to(ROOT)}"] if written else []
+    changed = commit is not None and bool(git("status", "--porcelain", "--", ".", *others))
+    where = "outside a git work tree" if commit is None else f"at commit {commit}" + ", with uncommitted changes" * changed
     return f"Made with {version} by ``{shlex.join(['python3', script, *argv])}`` {where}."
 
 

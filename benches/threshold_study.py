@@ -148,7 +148,7 @@ def main(argv):
 
     if args.datasheet:
         try:
-            spice.write_between(Path(args.datasheet), BEGIN, END, spice.provenance("benches/threshold_study.py", argv, version) + "\n\n" + text)
+            spice.write_between(Path(args.datasheet), BEGIN, END, spice.provenance("benches/threshold_study.py", argv, version, args.datasheet) + "\n\n" + text)
         except spice.BenchError as error:
             print(f"threshold_study: {error}", file=sys.stderr)
             return 1
