@@ -191,22 +191,10 @@ def main(argv):
         return 1
 
     text = sizing_table(corners, sizes, results) if sizes else hold_table(corners, results, args.netlists)
-    work.mkdir(parents=True, exist_ok=True)
-    (work / "table.rst").write_text(text)
-    for corner in corners:
-        for figure, value in results[corner["name"]].items():
-            print(f"{corner['name']} {figure} = {value:.6f}")
-    print(f"glitch_hold: {work / 'table.rst'} written")
-
+    spice.keep_table("glitch_hold", work, text, {corner["name"]: results[corner["name"]] for corner in corners})
     if args.datasheet:
         begin, end = (SIZING_BEGIN, SIZING_END) if sizes else (BEGIN, END)
-        try:
-            spice.write_between(Path(args.datasheet), begin, end,
-                                spice.provenance("benches/glitch_hold.py", argv, version, args.datasheet) + "\n\n" + text)
-        except spice.BenchError as error:
-            print(f"glitch_hold: {error}", file=sys.stderr)
-            return 1
-        print(f"glitch_hold: table written into {args.datasheet}")
+        return spice.into_datasheet("glitch_hold", argv, version, args.datasheet, begin, end, text)
     return 0
 
 

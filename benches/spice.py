@@ -4,6 +4,7 @@ import os
 import re
 import shlex
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -179,7 +180,8 @@ def provenance(script, argv, version, written=None):
         return done.stdout.strip() if done.returncode == 0 else None
 
     commit = git("rev-parse", "--short", "HEAD")
-    others = [f":(exclude){Path(written).resolve().relative_to(ROOT)}"] if written else []
+    target = Path(written).resolve() if written else None
+    others = [f":(exclude){target.relative_to(ROOT)}"] if target and target.is_relative_to(ROOT) else []
     changed = commit is not None and bool(git("status", "--porcelain", "--", ".", *others))
     where = "outside a git work tree" if commit is None else f"at commit {commit}" + ", with uncommitted changes" * changed
     return f"Made with {version} by ``{shlex.join(['python3', script, *argv])}`` {where}."
@@ -196,3 +198,25 @@ def write_between(path, begin, end, text):
         raise BenchError(f"{path} needs exactly one pair of marker lines:\n{begin}\n{end}")
     new = lines[:lines.index(begin) + 1] + ["", *text.rstrip("\n").split("\n"), ""] + lines[lines.index(end):]
     path.write_text("\n".join(new))
+
+
+def keep_table(program, work, text, results):
+    """Writes work/table.rst and prints every figure as 'CORNER NAME = VALUE'."""
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "table.rst").write_text(text)
+    for corner, values in results.items():
+        for name, value in values.items():
+            print(f"{corner} {name} = {value:.6f}")
+    print(f"{program}: {work / 'table.rst'} written")
+
+
+def into_datasheet(program, argv, version, datasheet, begin, end, text):
+    """Puts the table, under the line that names its run, between the markers of the datasheet; the exit code."""
+    try:
+        write_between(Path(datasheet), begin, end,
+                      provenance(f"benches/{program}.py", argv, version, datasheet) + "\n\n" + text)
+    except BenchError as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+    print(f"{program}: table written into {datasheet}")
+    return 0

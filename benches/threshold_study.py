@@ -135,24 +135,13 @@ def main(argv):
         return 1
 
     text = table(corners, results, rows, args.netlists)
-    work.mkdir(parents=True, exist_ok=True)
-    (work / "table.rst").write_text(text)
-    for corner in corners:
-        for name, value in results[corner["name"]].items():
-            print(f"{corner['name']} {name} = {value:.6f}")
-    print(f"threshold_study: {work / 'table.rst'} written")
+    spice.keep_table("threshold_study", work, text, {corner["name"]: results[corner["name"]] for corner in corners})
     if misses:
         for line in misses:
             print(f"threshold_study: outside the limits: {line}", file=sys.stderr)
         return 1
-
     if args.datasheet:
-        try:
-            spice.write_between(Path(args.datasheet), BEGIN, END, spice.provenance("benches/threshold_study.py", argv, version, args.datasheet) + "\n\n" + text)
-        except spice.BenchError as error:
-            print(f"threshold_study: {error}", file=sys.stderr)
-            return 1
-        print(f"threshold_study: table written into {args.datasheet}")
+        return spice.into_datasheet("threshold_study", argv, version, args.datasheet, BEGIN, END, text)
     return 0
 
 

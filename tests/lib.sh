@@ -25,6 +25,18 @@ expect_fail() {  # name message command...
     fi
 }
 
+# a command that must fail and print no figure; a printed figure turns the failure into a pass, which expect_fail reports
+no_figure() {
+    out=$("$@" 2> "$scratch/stderr")
+    rc=$?
+    cat "$scratch/stderr"
+    if printf '%s\n' "$out" | grep -q ' = '; then
+        printf 'printed a figure:\n%s\n' "$out"
+        return 0
+    fi
+    return "$rc"
+}
+
 summary() {
     echo "$passed passed, $failed failed"
     [ "$failed" -eq 0 ]

@@ -65,17 +65,6 @@ inside() {  # row file
     ! printf '%s\n' "$out" | grep -q "outside the limits: $1:"
 }
 
-no_figure() {
-    out=$("$@" 2> "$scratch/stderr")
-    rc=$?
-    cat "$scratch/stderr"
-    if printf '%s\n' "$out" | grep -q ' = '; then
-        printf 'printed a figure:\n%s\n' "$out"
-        return 0
-    fi
-    return "$rc"
-}
-
 # the worse input of the reinforced gate; both inputs of the plain gate, each judged
 wave "$scratch/a_worse.txt" 0.95 0.97 0.02 0.04
 expect_pass "reinforced A dips lower than B" prints "$scratch/a_worse.txt" \

@@ -44,18 +44,6 @@ add() {
     awk -v a="$1" -v b="$2" 'BEGIN { printf "%.4f", a + b }'
 }
 
-# the extraction fails; a printed figure turns the failure into a pass, which expect_fail reports
-no_figure() {
-    out=$("$@" 2> "$scratch/stderr")
-    rc=$?
-    cat "$scratch/stderr"
-    if printf '%s\n' "$out" | grep -q ' = '; then
-        printf 'printed a figure:\n%s\n' "$out"
-        return 0
-    fi
-    return "$rc"
-}
-
 has_figures() {  # folder line...
     out=$($extract sweep "$1"/*.txt) || return 1
     shift
