@@ -7,10 +7,11 @@ from spice import BenchError, judge, read_limits, read_wave, vector
 INPUT = "v(glitch)"
 EDGE = 0.01
 
-# figure prefix, then the output vector for the glitch on each input
+# figure prefix, the output vector for the glitch on each input, and whether the figure is the worse
+# input's alone or holds both inputs' values
 GATES = (
-    ("rnand2_c0y1", {"a": "v(c0y1_a_y)", "b": "v(c0y1_b_y)"}),
-    ("nand2", {"a": "v(plain_a_y)", "b": "v(plain_b_y)"}),
+    ("rnand2_c0y1", {"a": "v(c0y1_a_y)", "b": "v(c0y1_b_y)"}, "worse"),
+    ("nand2", {"a": "v(plain_a_y)", "b": "v(plain_b_y)"}, "each"),
 )
 
 
@@ -63,11 +64,11 @@ def figures(path, vdd):
     start, end = window(times, vector(wave, INPUT, path), vdd, path)
 
     values = {}
-    for prefix, outputs in GATES:
+    for prefix, outputs, taken in GATES:
         each = {pin: lowest(times, vector(wave, name, path), start, end) / vdd for pin, name in outputs.items()}
         for pin, value in each.items():
             values[f"{prefix}_{pin}_low_frac"] = value
-        values[f"{prefix}_low_frac"] = min(each.values()) if prefix != "nand2" else [each["a"], each["b"]]
+        values[f"{prefix}_low_frac"] = min(each.values()) if taken == "worse" else list(each.values())
     return values
 
 
