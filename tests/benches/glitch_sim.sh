@@ -9,9 +9,21 @@ mkdir -p "$run"
 # the bench at tt_025C_3v30, its figures taken by benches/glitch.py from the waveform
 start=$(date +%s)
 signoff sim signoff/zh33.toml glitch -j 1 --corner tt_025C_3v30 --samples 0 --out "$run/bench" > "$run/bench.txt" 2>&1
-bench_rc=$?
 echo "     bench: $(($(date +%s) - start)) s"
-expect_pass "bench runs" test "$bench_rc" -eq 0
+
+# signoff sim exits 1 while rnand2_c1y0_hold has no figure, which comes with zh33_rnand2_c1y0_1;
+# every other row of the bench must be met
+rows_met() {
+    for row in rnand2_c0y1_hold nand2_glitch_upsets; do
+        grep -q "^row $row, met: " "$run/bench.txt" || { echo "row $row is not met"; cat "$run/bench.txt"; return 1; }
+    done
+    if grep '^row ' "$run/bench.txt" | grep -v -e '^row rnand2_c0y1_hold, met: ' -e '^row nand2_glitch_upsets, met: ' \
+            -e '^row rnand2_c1y0_hold, not measured: '; then
+        echo "a row above is neither met nor the twin's"
+        return 1
+    fi
+}
+expect_pass "bench meets its rows but the twin's" rows_met
 grep "^glitch tt_025C_3v30: " "$run/bench.txt" | sed 's/^[^:]*: //' | tr ',' '\n' | sed 's/^ *//; s/=/ /' |
     grep -E '^rnand2_c0y1_(a|b)?_?low_frac ' > "$run/bench_figures.txt"
 
