@@ -34,21 +34,22 @@ locked in `signoff/zh33.limits.toml`, an unchanged copy that `signoff lock` comp
 
 ## Measured run
 
-`bash .ci/run` on a fresh clone of commit 67a7ac2, held to two cores with `taskset -c 0,1`, an empty HOME, a
-bare environment and the shared folder beside the clone, took 490 s and ended in `SIGNOFF OPEN` with 133
+`bash .ci/run` on a fresh clone of commit 8225baf, held to two cores with `taskset -c 0,1`, an empty HOME, a
+bare environment and the shared folder beside the clone, took 689 s and ended in `SIGNOFF OPEN` with 181
 passed and 0 failed. Its stages:
 
 | stage | seconds |
 |---|---|
 | setup | 0 |
-| unit tests | 21 |
-| views (GDS and LEF by Magic) | 1 |
+| unit tests | 19 |
+| views (GDS and LEF by Magic) | 0 |
 | extraction (`signoff extract`) | 4 |
-| threshold testbench at two ramp rates (30 s) and the one-session threshold study (135 s) | 165 |
-| characterisation, three cells at five corners two at a time | 133 |
-| sign-off run, lock included (its threshold rows 164 s, arcs 78 s) | 166 |
+| threshold testbench at two ramp rates (16 s) and the one-session threshold study (151 s) | 167 |
+| glitch testbench (3 s), glitch hold study at three corners (73 s) and pass-device sizing study (84 s) | 160 |
+| characterisation, four cells at five corners two at a time | 171 |
+| sign-off run, lock and both planted faults included (its spec rows 159 s, arcs 96 s, logic 51 s) | 168 |
 
-Each corner is one ngspice session of 43 to 49 s in that run.
+Each corner is one ngspice session of 52 to 64 s in that run.
 
 ## Cells
 
