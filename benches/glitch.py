@@ -2,7 +2,7 @@
 import argparse
 import sys
 
-from spice import BenchError, judge, read_limits, read_wave, vector
+from spice import BenchError, judge, read_limits, read_wave, report, vector
 
 INPUT = "v(glitch)"
 EDGE = 0.01
@@ -87,13 +87,7 @@ def main(argv):
     except BenchError as error:
         print(f"glitch: {error}", file=sys.stderr)
         return 1
-
-    for name, value in values.items():
-        for each in value if isinstance(value, list) else [value]:
-            print(f"{name} = {each:.6f}")
-    for line in misses:
-        print(f"glitch: outside the limits: {line}", file=sys.stderr)
-    return 1 if misses else 0
+    return report("glitch", values, misses)
 
 
 if __name__ == "__main__":

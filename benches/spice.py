@@ -100,6 +100,16 @@ def judge(values, rows, unit=""):
     return misses
 
 
+def report(program, values, misses):
+    """Prints each figure as 'NAME = VALUE', a figure of several values once for each, then the misses; the exit code."""
+    for name, value in values.items():
+        for each in value if isinstance(value, (list, tuple)) else [value]:
+            print(f"{name} = {each:.6f}")
+    for line in misses:
+        print(f"{program}: outside the limits: {line}", file=sys.stderr)
+    return 1 if misses else 0
+
+
 def read_corners(path):
     corners = read_toml(path).get("corner", [])
     if not corners:

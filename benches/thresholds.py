@@ -2,7 +2,7 @@
 import argparse
 import sys
 
-from spice import BenchError as ThresholdError, judge, read_limits, read_wave, vector
+from spice import BenchError as ThresholdError, judge, read_limits, read_wave, report, vector
 
 INPUT = "v(in)"
 
@@ -131,12 +131,7 @@ def main(argv):
         for line in str(error).split("\n"):
             print(f"thresholds: {line}", file=sys.stderr)
         return 1
-
-    for name, value in values.items():
-        print(f"{name} = {value:.6f}")
-    for line in misses:
-        print(f"thresholds: outside the limits: {line}", file=sys.stderr)
-    return 1 if misses else 0
+    return report("thresholds", values, misses)
 
 
 if __name__ == "__main__":
