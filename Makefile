@@ -76,3 +76,28 @@ datasheet: $(STUDY_NETLISTS) build/extracted/zh33_rnand2_c0y1_1.spice
 	python3 benches/threshold_study.py --netlists build/extracted --datasheet doc/datasheet.rst
 	python3 benches/glitch_hold.py --netlists build/extracted --datasheet doc/datasheet.rst
 	python3 benches/glitch_hold.py --sizes $(PASS_SIZES) --work build/glitch_sizing --datasheet doc/datasheet.rst
+
+# comparator netlist: Yosys maps the RTL, then the invariant tool picks the reinforced NAND2 gates
+BLOCK_LIBS := lib/zh33__tt_025C_3v30.lib lib/zh33__ss_125C_3v30.lib
+OVERHEAD := 30
+MARGIN := 0.1
+
+.PHONY: netlist netlist-update
+
+netlist: build/block/comparator_reinforced.v
+
+build/block/comparator.v: block/rtl/*.v block/synth/* $(BLOCK_LIBS)
+	mkdir -p build/block
+	TMPDIR=/tmp yosys -q -l build/block/yosys.log block/synth/comparator.ys
+
+build/block/comparator_reinforced.v: build/block/comparator.v invariants/*.py doc/invariants.rst $(BLOCK_LIBS)
+	cp doc/invariants.rst build/block/invariants.rst
+	python3 -m invariants build/block/comparator.v --plain zh33_schmitt_nand2_1 \
+		--liberty tt_025C_3v30=lib/zh33__tt_025C_3v30.lib --liberty ss_125C_3v30=lib/zh33__ss_125C_3v30.lib \
+		--overhead $(OVERHEAD) --margin $(MARGIN) --work build/block/invariants \
+		--out $@ --report build/block/comparator_invariants.txt --doc build/block/invariants.rst
+
+# copy the fresh netlists, report and table over the committed ones
+netlist-update: netlist
+	cp build/block/comparator.v build/block/comparator_reinforced.v build/block/comparator_invariants.txt block/netlist/
+	cp build/block/invariants.rst doc/invariants.rst

@@ -22,8 +22,10 @@ combined models at schematic level with the plan's initial sizes, not on extract
      - high
      - CTRL edges count as fan-in, cones are recomputed after every accepted rewrite, and the final netlist
        is proved loop-free with CTRL pins as inputs.
-     - Invariant tool: a test netlist with such a pair, which must be refused, and a loop check on the
-       comparator in CI. Not built yet.
+     - ``tests/cases/invariants_loop.v`` holds such a pair of c0y1 rewrites, and ``tests/invariants/tool.sh``
+       shows that the tool takes the first and refuses the second through CTRL of the first. The same
+       script shows that the final proof refuses the netlist with both rewrites in place. The tool proves
+       the reinforced comparator loop-free on every run, in CI's ``netlist`` stage.
    * - R2
      - The c1y0 twin sized as the mirror of the c0y1 cell (NP 0.75/0.5) lets Y reach 0.41 of VPWR at
        tt_125C_3v30 and 0.30 at ss_125C_3v30 under a 10 ns low glitch, against a limit of 0.1.
@@ -71,7 +73,10 @@ combined models at schematic level with the plan's initial sizes, not on extract
      - The invariant tool times each candidate with OpenSTA and keeps it only where the enabling edge of
        CTRL leads the data edges it releases by a reported margin. Gates whose disabling edge leads are
        listed with their lead time.
-     - Invariant tool: a test netlist whose only implicant arrives late, which must stay plain. Not built yet.
+     - ``tests/cases/invariants_late.v``, whose only implicant settles after the gate's inputs, stays plain
+       in ``tests/invariants/tool.sh``, and a margin 1 ps either side of a measured lead accepts and refuses
+       the candidate of ``tests/cases/invariants_early.v``. The report of the comparator lists every
+       refused candidate with its lead, and every chosen gate with its disabling lead.
    * - R8
      - Characterisation, a CI-sized upset run, the sign-off benches and the logic and arcs checks sum to
        58.9 minutes before DRC, LVS, abutment, the block and the faults.

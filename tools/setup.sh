@@ -3,7 +3,7 @@
 set -eu
 
 missing=""
-for pair in make:make tclsh:tcl ngspice:ngspice magic:magic netgen:netgen-lvs klayout:klayout yosys:yosys python3:python3 patch:patch; do
+for pair in make:make tclsh:tcl ngspice:ngspice magic:magic netgen:netgen-lvs klayout:klayout yosys:yosys iverilog:iverilog python3:python3 patch:patch; do
     command -v "${pair%%:*}" >/dev/null 2>&1 || missing="$missing ${pair#*:}"
 done
 echo 'package require json; exit 0' | tclsh >/dev/null 2>&1 || missing="$missing tcllib"
@@ -12,6 +12,9 @@ if [ -n "$missing" ]; then
     apt-get update
     DEBIAN_FRONTEND=noninteractive apt-get install -y --no-install-recommends $missing
 fi
+
+# z3 for the invariant tool, at the pinned version
+python3 -m pip install --quiet --disable-pip-version-check -r invariants/requirements.txt
 
 if ! command -v signoff >/dev/null 2>&1; then
     echo "setup: the sign-off command 'signoff' is not on PATH; it is a tool of this machine, not of the project" >&2

@@ -64,6 +64,8 @@ tests_failed=0
 stage setup sh tools/setup.sh
 stage unit-tests tests_from build/unit.txt tests/run.sh
 broken=0
+stage netlist tests_from build/netlist.txt tests/invariants/netlist.sh
+broken=0
 stage views make views
 stage extract make extract
 stage threshold-sims tests_from build/thresholds_sim.txt tests/benches/thresholds_sim.sh

@@ -1,0 +1,42 @@
+// comparator top: every input passes through a Schmitt inverter before the core
+module comparator (
+    input  wire [3:0] A,
+    input  wire [3:0] B,
+    input  wire       GT_IN,
+    input  wire       EQ_IN,
+    input  wire       LT_IN,
+    output wire       GT,
+    output wire       EQ,
+    output wire       LT
+);
+
+    wire [3:0] a_n;
+    wire [3:0] b_n;
+    wire gt_in_n;
+    wire eq_in_n;
+    wire lt_in_n;
+
+    genvar i;
+    generate
+        for (i = 0; i < 4; i = i + 1) begin : word
+            zh33_schmitt_inv_1 in_a (.A(A[i]), .Y(a_n[i]));
+            zh33_schmitt_inv_1 in_b (.A(B[i]), .Y(b_n[i]));
+        end
+    endgenerate
+
+    zh33_schmitt_inv_1 in_gt (.A(GT_IN), .Y(gt_in_n));
+    zh33_schmitt_inv_1 in_eq (.A(EQ_IN), .Y(eq_in_n));
+    zh33_schmitt_inv_1 in_lt (.A(LT_IN), .Y(lt_in_n));
+
+    comparator_core core (
+        .a_n(a_n),
+        .b_n(b_n),
+        .gt_in_n(gt_in_n),
+        .eq_in_n(eq_in_n),
+        .lt_in_n(lt_in_n),
+        .gt(GT),
+        .eq(EQ),
+        .lt(LT)
+    );
+
+endmodule

@@ -1,0 +1,96 @@
+import sys
+
+sys.path.insert(0, ".")
+
+from invariants import ToolError
+from invariants.analysis import Prover, Vectors, simulate
+from invariants.choose import discover, fanout, lead_figures, prove_all
+from invariants.liberty import read_liberty
+from invariants.netlist import read_netlist
+from invariants.verify import verify
+
+CELLS = read_liberty("lib/zh33__tt_025C_3v30.lib")
+PLAIN = {"zh33_schmitt_nand2_1"}
+
+
+def load(name):
+    return read_netlist("tests/cases/invariants_%s.v" % name, CELLS)
+
+
+def find(candidates, net, kind, output):
+    return [c for c in candidates if c.net == net and c.kind == kind and c.gate.output == output]
+
+
+def refuted_one_vector():
+    design = load("and4")
+    every = Vectors(design)
+    assert not find(discover(design, every, simulate(design, every), PLAIN), "a", "c1y1", "y")
+    drawn = Vectors(design, 4, 1)
+    assert all(any(drawn.vector(k)[net] == 0 for net in "abcd") for k in range(drawn.count)), "the draw holds 1111"
+    found = find(discover(design, drawn, simulate(design, drawn), PLAIN), "a", "c1y1", "y")
+    assert found, "a = 1 => y = 1 is not a candidate of the draw"
+    proved, refuted = prove_all(design, found, 100000)
+    assert not proved and refuted[0].counterexample == {"a": 1, "b": 1, "c": 1, "d": 1}, refuted
+    # the counterexample, simulated, breaks the implication
+    one = Vectors(design, 1, 1)
+    one.masks = {net: refuted[0].counterexample[net] for net in design.inputs}
+    values = simulate(design, one)
+    assert values["a"] == 1 and values["y"] == 0
+
+
+def lead_both_orders():
+    early = {"rise": (1.0, 1.2), "fall": (0.8, 2.5)}
+    late = {"rise": (3.0, 3.4), "fall": (1.5, 4.0)}
+    ctrl = {"rise": (0.4, 0.6), "fall": (0.3, 0.5)}
+    for first, second in ((early, late), (late, early)):
+        enable, disable = lead_figures({"A": first, "B": second, "CTRL": ctrl}, "c0y1")
+        # earliest data rise less the latest CTRL rise; latest data fall less the earliest CTRL fall
+        assert (enable, disable) == (0.4, 3.7), (enable, disable)
+        enable, disable = lead_figures({"A": first, "B": second, "CTRL": ctrl}, "c1y0")
+        assert (enable, disable) == (0.3, 3.0), (enable, disable)
+
+
+def loop_single_legal():
+    design = load("loop")
+    gate = {g.instance.name: g for g in design.gates}
+    assert "c2" not in fanout(design, "y2", {})
+    assert "c1" not in fanout(design, "y1", {})
+    assert "c2" in fanout(design, "y2", {gate["ny1"]: "c1"})
+
+
+def expect_error(function, message):
+    try:
+        function()
+    except ToolError as error:
+        assert message in str(error), error
+        return
+    raise AssertionError("no error")
+
+
+def verify_loop():
+    expect_error(lambda: verify(load("loop"), load("loop_both"), 100000), "combinational loop")
+
+
+def verify_illegal():
+    expect_error(lambda: verify(load("late"), load("late_illegal"), 100000), "breaks its legal condition")
+
+
+def verify_unequal():
+    expect_error(lambda: verify(load("late"), load("late_unequal"), 100000), "differs from the original")
+
+
+def verify_good():
+    assert verify(load("early"), load("early_reinforced"), 100000) == ["ny"]
+
+
+def prover_unknown():
+    design = load("and4")
+    expect_error(lambda: Prover(design, 1).implication("a", 1, "y", 1), "never counted as proved")
+
+
+if __name__ == "__main__":
+    try:
+        globals()[sys.argv[1]]()
+    except (AssertionError, ToolError) as error:
+        print("%s: %s" % (sys.argv[1], error))
+        sys.exit(1)

@@ -17,11 +17,16 @@ rewrites the specify blocks of the Verilog models. Sign-off compares the committ
 `make study` runs the threshold study (DC sweeps at every corner in one ngspice session) on the extracted
 netlists, and `make hold` the glitch hold study of the reinforced NAND2 (10 ns, 100 ns and 1 us glitches).
 `make datasheet` runs both, with the pass-device sizing study, and writes their tables into
-`doc/datasheet.rst`, where tests hold them to fresh runs.
+`doc/datasheet.rst`, where tests hold them to fresh runs. `make netlist` maps the comparator block with Yosys
+and runs the invariant tool (`python3 -m invariants`), which proves the block's implications with z3, picks
+the NAND2 gates that become `zh33_rnand2_c0y1_1` and writes the reinforced netlist, its report and the table
+of `doc/invariants.rst` under `build/block`. `make netlist-update` copies them over the committed ones in
+`block/netlist/`, which CI compares with fresh runs.
 
 Both commands need a machine with the SKY130 kit under `$PDK_ROOT` and the EDA tools of this project's
-machine (Magic, Netgen, KLayout, ngspice, OpenSTA, Yosys). `tools/setup.sh` installs the Debian packages that
-are missing (make, Tcl, tcllib, patch) and stops with a message when a tool that Debian cannot supply is
+machine (Magic, Netgen, KLayout, ngspice, OpenSTA, Yosys, Icarus Verilog). `tools/setup.sh` installs the Debian
+packages that are missing (make, Tcl, tcllib, patch, iverilog), installs the pinned `z3-solver` of
+`invariants/requirements.txt` from PyPI, and stops with a message when a tool that Debian cannot supply is
 absent.
 
 ## Sign-off
@@ -63,9 +68,10 @@ Each corner is one ngspice session of 52 to 64 s in that run.
 
 Every cell is 4.07 um high, a whole number of 0.48 um sites wide, with VGND along the bottom edge and VPWR
 along the top edge in met1. The row's numbers are held in `tech/rules.tcl` and written into
-`lef/zh33_site.lef` as LIBRARY properties, and `doc/rules.rst` explains them. `doc/datasheet.rst` gives the cells, their input thresholds at every corner and the reinforced NAND2's
-glitch hold, and
-`doc/design_review.rst` keeps the design review's findings with the test that covers each.
+`lef/zh33_site.lef` as LIBRARY properties, and `doc/rules.rst` explains them. `doc/datasheet.rst` gives the
+cells, their input thresholds at every corner and the reinforced NAND2's glitch hold. `doc/invariants.rst`
+describes the comparator block and its reinforced gates, and `doc/design_review.rst` keeps the design
+review's findings with the test that covers each.
 
 ## Layout
 
@@ -76,6 +82,8 @@ glitch hold, and
 | `magic/` | the batch script that writes GDS and LEF, and the row-frame check of every layout |
 | `char/` | the characteriser, the Liberty writer and the Verilog specify writer |
 | `benches/` | the sign-off threshold and glitch testbenches with their figure extraction, and the threshold, glitch hold and sizing studies |
+| `block/` | the comparator's RTL, its Yosys script and the committed mapped and reinforced netlists with the invariant report |
+| `invariants/` | the Python package that finds and proves implications and chooses the reinforced gates |
 | `lef/`, `lib/` | committed views, rebuilt and compared in sign-off |
 | `signoff/` | the configuration, the locked limits and the open items |
 | `tests/` | unit tests, their inputs (`cases/`) and deliberate test bugs (`faults/`), each a patch that sign-off plants in a copy |
