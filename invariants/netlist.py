@@ -205,10 +205,7 @@ class Parser:
                 self.fail("%s[%d] is outside its declaration" % (name, high))
             step = 1 if low >= high else -1
             return [(name, index) for index in range(high, low + step, step)]
-        if msb is None:
-            return [(name, None)]
-        step = 1 if lsb >= msb else -1
-        return [(name, index) for index in range(msb, lsb + step, step)]
+        return declared_bits(name, msb, lsb)
 
     def assign(self, module):
         self.take("assign")
@@ -278,6 +275,14 @@ class Design:
         self.driver = {}  # net -> gate
 
 
+def declared_bits(name, msb, lsb):
+    """the bits of a declared net, most significant first"""
+    if msb is None:
+        return [(name, None)]
+    step = 1 if lsb >= msb else -1
+    return [(name, index) for index in range(msb, lsb + step, step)]
+
+
 def verilog_bit(bit):
     name, index = bit
     text = name if re.fullmatch(r"[A-Za-z_][A-Za-z0-9_$]*", name) else "\\" + name + " "
@@ -326,12 +331,8 @@ def flatten(design, cells):
 
     def walk(module, path):
         for net, (kind, msb, lsb) in module.nets.items():
-            if msb is None:
-                find(key(path, (net, None)))
-            else:
-                step = 1 if lsb >= msb else -1
-                for index in range(msb, lsb + step, step):
-                    find(key(path, (net, index)))
+            for bit in declared_bits(net, msb, lsb):
+                find(key(path, bit))
         for left, right in module.assigns:
             for first, second in zip(left, right):
                 union(key(path, first), key(path, second))
@@ -346,12 +347,7 @@ def flatten(design, cells):
                 for pin, bits in instance.pins.items():
                     if pin not in child.ports:
                         raise ToolError("%s:%d: %s has no port %s" % (design.path, instance.line, child.name, pin))
-                    _, msb, lsb = child.nets[pin]
-                    if msb is None:
-                        port_bits = [(pin, None)]
-                    else:
-                        step = 1 if lsb >= msb else -1
-                        port_bits = [(pin, index) for index in range(msb, lsb + step, step)]
+                    port_bits = declared_bits(pin, *child.nets[pin][1:])
                     if bits and len(bits) != len(port_bits):
                         raise ToolError("%s:%d: port %s of %s takes %d bits, given %d"
                                         % (design.path, instance.line, pin, instance.name, len(port_bits), len(bits)))
@@ -397,11 +393,7 @@ def flatten(design, cells):
 
     for port in top.ports:
         kind, msb, lsb = top.nets[port]
-        if msb is None:
-            bits = [(port, None)]
-        else:
-            step = 1 if lsb >= msb else -1
-            bits = [(port, index) for index in range(msb, lsb + step, step)]
+        bits = declared_bits(port, msb, lsb)
         target = design.inputs if kind == "input" else design.outputs
         target += [net("", bit) for bit in reversed(bits)]
 
