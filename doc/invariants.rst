@@ -34,7 +34,8 @@ Netlist
 ``block/rtl/comparator_core.v`` holds the core as its own module, marked ``keep_hierarchy`` so that the tie
 constants cannot be folded into it later. It takes the complemented inputs that the Schmitt inverters of
 ``block/rtl/comparator.v`` deliver. ``block/synth/comparator.ys`` maps the core with ``abc -g NAND`` and
-``block/synth/cells_map.v`` onto the library's cells. ``zh33_schmitt_nand2_1`` stands for the plain NAND2
+``block/synth/cells_map.v`` onto the library's cells, because ABC's Liberty mapper refuses a library of only
+two cell classes. ``zh33_schmitt_nand2_1`` stands for the plain NAND2
 until ``zh33_nand2_1`` is drawn, and the reinforced cells are never mapped.
 
 ==========================  =====  ============
@@ -143,6 +144,13 @@ The report lists the ten c1y0 implications that ``zh33_rnand2_c1y0_1`` could use
 leaving out primary inputs, the gate's own inputs and its fan-out. They fall on ``core/_78_``, ``core/_86_``
 and the gates that drive GT and LT. The c1y1 and c0y0 types are counted in the report and not listed, since
 their cells belong to the next release.
+
+Run
+---
+
+The table, the report and the figures above come from ``make netlist`` on the code of commit 2866cb7, which
+took 6.4 s of wall time with 143 OpenSTA runs. CI's ``netlist`` stage made the same files on a fresh clone of that commit
+on two cores (12 s), and they matched the committed ones.
 
 Tests
 -----

@@ -39,22 +39,23 @@ locked in `signoff/zh33.limits.toml`, an unchanged copy that `signoff lock` comp
 
 ## Measured run
 
-`bash .ci/run` on a fresh clone of commit 8225baf, held to two cores with `taskset -c 0,1`, an empty HOME, a
-bare environment and the shared folder beside the clone, took 689 s and ended in `SIGNOFF OPEN` with 181
+`bash .ci/run` on a fresh clone of commit 2866cb7, held to two cores with `taskset -c 0,1`, an empty HOME, a
+bare environment and the shared folder beside the clone, took 789 s and ended in `SIGNOFF OPEN` with 228
 passed and 0 failed. Its stages:
 
 | stage | seconds |
 |---|---|
-| setup | 0 |
-| unit tests | 19 |
+| setup | 2 |
+| unit tests, the invariant tool's included | 59 |
+| comparator netlist mapped and reinforced afresh, and compared with the committed one | 12 |
 | views (GDS and LEF by Magic) | 0 |
-| extraction (`signoff extract`) | 4 |
-| threshold testbench at two ramp rates (16 s) and the one-session threshold study (151 s) | 167 |
-| glitch testbench (3 s), glitch hold study at three corners (73 s) and pass-device sizing study (84 s) | 160 |
-| characterisation, four cells at five corners two at a time | 171 |
-| sign-off run, lock and both planted faults included (its spec rows 159 s, arcs 96 s, logic 51 s) | 168 |
+| extraction (`signoff extract`) | 6 |
+| threshold testbench at two ramp rates (25 s) and the one-session threshold study (98 s) | 123 |
+| glitch testbench (1 s), glitch hold study at three corners (57 s) and pass-device sizing study (112 s) | 170 |
+| characterisation, four cells at five corners two at a time | 204 |
+| sign-off run, lock and both planted faults included (its spec rows 202 s, arcs 109 s, logic 50 s) | 213 |
 
-Each corner is one ngspice session of 52 to 64 s in that run.
+Each corner is one ngspice session of 63 to 76 s in that run.
 
 ## Cells
 
