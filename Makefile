@@ -9,7 +9,7 @@ LIBS := $(foreach corner,$(CORNERS),build/lib/zh33__$(corner).lib)
 
 .PHONY: all setup views extract lib specify signoff update test clean
 
-all: views lib signoff
+all: views lib netlist signoff
 
 setup:
 	sh tools/setup.sh

@@ -9,7 +9,7 @@ reinforced by a CTRL net chosen from a proven logic implication.
 
 | command | what it does |
 |---|---|
-| `make setup all` | installs what is missing, builds every view (GDS, LEF, extracted netlists, Liberty at five corners) from source and runs the sign-off |
+| `make setup all` | installs what is missing, builds every view (GDS, LEF, extracted netlists, Liberty at five corners) from source, maps and reinforces the comparator netlist, and runs the sign-off |
 | `make test` | unit tests, then every view rebuilt from an empty `build/` and the whole sign-off run, with the time of each stage; CI runs this through `.ci/run` |
 
 `make update` copies freshly built LEF and Liberty over the committed views in `lef/` and `lib/` and
