@@ -6,9 +6,8 @@ from . import ToolError
 from .logic import evaluate, to_z3
 
 
-def order(design, ctrl=None):
-    """gates in an order where every gate follows its drivers; ctrl maps gate -> extra input net"""
-    ctrl = ctrl or {}
+def order(design):
+    """gates in an order where every gate follows its drivers, CTRL pins included"""
     placed = []
     state = {}
     for start in design.gates:
@@ -23,12 +22,9 @@ def order(design, ctrl=None):
                 continue
             if state.get(gate) == "placed":
                 continue
-            if state.get(gate) == "open":
-                continue
             state[gate] = "open"
             stack.append((gate, True))
-            sources = list(gate.inputs.values()) + ([ctrl[gate]] if gate in ctrl else [])
-            for net in sources:
+            for net in gate.inputs.values():
                 driver = design.driver.get(net)
                 if driver is None:
                     continue
@@ -89,7 +85,7 @@ class Prover:
         for label, value in design.constants.items():
             self.terms[label] = z3.BoolVal(bool(value))
         forced = forced or {}
-        for gate in order(design, {gate: spec[0] for gate, spec in forced.items()}):
+        for gate in order(design):
             term = to_z3(gate.tree, {pin: self.terms[net] for pin, net in gate.inputs.items()}, z3)
             if gate in forced:
                 # a reinforced gate with its pass device holding Y while CTRL is at the implicant value
