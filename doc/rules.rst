@@ -56,7 +56,11 @@ Wells and devices
      - 0.34 under the n-well edge
    * - lowest p-diffusion
      - 1.90
-     - 0.76 over the tap cell's p-tap (diff/tap.20) and 0.33 inside the n-well
+     - 0.76 from the tap cell's p-tap in a neighbour (diff/tap.20), 0.78 with the p-tap's top at 1.295 and its
+       inset of 0.30, and 0.33 inside the n-well
+   * - tap cell's p-tap inset from its sides
+     - 0.30
+     - a fill cell's hvntm overhang of 0.11 and the 0.185 that Magic keeps hvntm from a p-tap
 
 Implants and the thick-oxide marker
 -----------------------------------
@@ -72,24 +76,35 @@ shapes end at different places in different cells. Each cell therefore carries `
    * - Layer
      - Logic cells
      - Tap cell
+     - Fill cell
    * - hvi
      - the cell grown by 0.19 on every side
+     - the same
      - the same
    * - nsdm
      - 0 to 1.45
      - 0 to 0.70 and 2.0 to 3.69
+     - 0 to 1.45
    * - psdm
      - 1.45 to 4.07
      - 0.70 to 2.0 and 3.69 to 4.07
+     - 1.45 to 4.07
    * - hvntm
      - 0 to 1.45
      - 0 to 0.70
+     - 0 to 1.45, and 0.11 past both sides
 
 Each band runs to its rail edge, where it merges with the mirror image. The tap cell keeps an nsdm and hvntm
 band of 0.70 along VGND and a psdm band of 0.38 along VPWR, so that every rail edge has the same implant in every
 cell and two taps placed corner to corner across a rail leave no checkerboard of implant (nsdm.1, nsdm.2,
-hvntm.1, hvntm.2). Its p-tap sits between that band and 2.0, and its n-tap between 2.0 and the top band.
-The tap cell is 0.96 um wide, so that the hvntm bands of its two neighbours stay 0.7 apart.
+hvntm.1, hvntm.2). Its p-tap (0.885 to 1.295, 0.30 in from both sides) sits between that band and 2.0, and its
+n-tap between 2.0 and the top band. The tap cell is 0.96 um wide, so that the hvntm bands of its two neighbours
+stay 0.7 apart.
+
+The fill cell zh33_fill_1 is one site wide, which is narrower than the 0.7 um of hvntm.1. Between two tap cells
+its hvntm band would stand alone, so the band overhangs both sides by 0.11 to make 0.70. A tap cell between two
+fill cells then keeps a gap of 0.74 in its band (hvntm.2), and the overhang stays 0.19 from the tap's p-tap. In
+every other neighbour the overhang lies on the same band and merges with it.
 
 Magic's full DRC style does not check the hvntm written from the mask hints. It grows hvntm again from the
 n-diffusion by 0.185, bridges gaps under 0.7 and cuts out every p-tap grown by 0.185. Two cells that sit
@@ -100,3 +115,10 @@ rail that the tap's p-tap cuts into a sliver narrower than 0.7 um (hvntm.1). A t
 passes, as zh33_inv_1 and zh33_schmitt_inv_1 do with 0.42 um. The diffusion inset of 0.19 is therefore a least
 value for the left edge only. No rule table entry holds the right-hand figure yet, because the least passing
 value between 0.24 and 0.42 um was not searched for.
+
+The same sliver appeared in sign-off's abutment check once zh33_fill_1 joined the library, with a
+zh33_schmitt_inv_1 turned by 180 degrees, a tap cell to its right and a mirrored zh33_rnand2_c0y1_1 in the row
+above. The tap cell's p-tap was then 0.48 um wide (0.24 to 0.72). Narrowed to 0.36 um (0.30 to 0.66) and made
+taller for the 0.12 um contact enclosure of licon.7, it cuts no sliver there, and the abutment check passes. The
+mechanism is the same, so another arrangement of cells can still meet it, and the routed block's DRC is the
+wider test.

@@ -34,12 +34,12 @@ proc frame_read {path} {
     return [list $shapes $properties $labels]
 }
 
-proc frame_expect {width is_tap} {
+proc frame_expect {width kind} {
     global zh33
     set height [frame_units $zh33(row_height)]
     set hvi [frame_units $zh33(hvi_overhang)]
     set hints [dict create MASKHINTS_HVI [list [expr {-$hvi}] [expr {-$hvi}] [expr {$width + $hvi}] [expr {$height + $hvi}]]]
-    if {$is_tap} {
+    if {$kind eq "tap"} {
         set bottom [frame_units $zh33(tap_bottom_band)]
         set top [expr {$height - [frame_units $zh33(tap_top_band)]}]
         set swap [frame_units $zh33(tap_swap_y)]
@@ -50,7 +50,8 @@ proc frame_expect {width is_tap} {
         set edge [frame_units $zh33(implant_edge)]
         dict set hints MASKHINTS_NSDM [list 0 0 $width $edge]
         dict set hints MASKHINTS_PSDM [list 0 $edge $width $height]
-        dict set hints MASKHINTS_HVNTM [list 0 0 $width [frame_units $zh33(hvntm_top)]]
+        set overhang [expr {$kind eq "fill" ? [frame_units $zh33(fill_hvntm_overhang)] : 0}]
+        dict set hints MASKHINTS_HVNTM [list [expr {-$overhang}] 0 [expr {$width + $overhang}] [frame_units $zh33(hvntm_top)]]
     }
     return $hints
 }
@@ -68,7 +69,9 @@ proc frame_check {path} {
     if {$height != [frame_units $zh33(row_height)]} { lappend problems "height $height is not the row's" }
     if {$width <= 0 || $width % $site} { lappend problems "width $width is not a whole number of sites" }
     if {[dict get $properties LEFsite] ne "zh33_site"} { lappend problems "LEFsite is not zh33_site" }
-    set is_tap [string match *WELLTAP* [dict get $properties LEFclass]]
+    set kind logic
+    if {[string match *WELLTAP* [dict get $properties LEFclass]]} { set kind tap }
+    if {[string match *SPACER* [dict get $properties LEFclass]]} { set kind fill }
 
     # rails, centred on the bottom and top edges
     foreach {layer half} [list metal1 [frame_units [expr {$zh33(rail_width) / 2}]] \
@@ -119,6 +122,15 @@ proc frame_check {path} {
         }
     }
 
+    # the tap's p-tap clear of a neighbouring fill's hvntm
+    if {$kind eq "tap" && [dict exists $shapes mvpsubdiff]} {
+        set inset [frame_units $zh33(tap_ptap_inset)]
+        foreach box [dict get $shapes mvpsubdiff] {
+            lassign $box bx1 by1 bx2 by2
+            if {$bx1 < $inset || $bx2 > $width - $inset} { lappend problems "p-tap $box is within tap_ptap_inset of a side" }
+        }
+    }
+
     # each signal pin label is an mcon-sized box on a pin track crossing, inside one li1 shape
     set x0 [frame_units $zh33(pin_x0)]
     set xpitch [frame_units $zh33(pin_x_pitch)]
@@ -144,7 +156,7 @@ proc frame_check {path} {
     }
 
     # mask hints, and no hint the table does not give
-    set expect [frame_expect $width $is_tap]
+    set expect [frame_expect $width $kind]
     dict for {key box} $expect {
         if {![dict exists $properties $key]} {
             lappend problems "no $key"

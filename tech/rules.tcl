@@ -28,7 +28,7 @@ set zh33(nwell_edge) 1.45
 set zh33(nwell_overhang) 0.19
 
 # device diffusion: held diff_inset off the side edges, n-diffusion below ndiff_top,
-# p-diffusion above pdiff_bottom, which is 0.76 over the top of the tap cell's p-tap
+# p-diffusion above pdiff_bottom, which keeps 0.76 from the tap cell's p-tap in a neighbour
 set zh33(diff_inset) 0.19
 set zh33(ndiff_top) 1.11
 set zh33(pdiff_bottom) 1.9
@@ -48,5 +48,13 @@ set zh33(tap_bottom_band) 0.7
 set zh33(tap_top_band) 0.38
 set zh33(tap_swap_y) 2.0
 
+# tap cell: its p-tap stays tap_ptap_inset in from both sides, so hvntm may come
+# 0.185 short of it from either neighbour
+set zh33(tap_ptap_inset) 0.3
+
 # hvntm band from the bottom edge up to this y, over the whole cell width
 set zh33(hvntm_top) 1.45
+
+# fill cell: hvntm band overhangs both sides to reach the 0.7 width of hvntm.1
+# between two taps, and leaves a tap between two fills a 0.74 gap
+set zh33(fill_hvntm_overhang) 0.11

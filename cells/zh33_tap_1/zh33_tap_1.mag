@@ -7,16 +7,16 @@ rect -38 290 230 852
 << pwell >>
 rect 31 -17 65 17
 << mvpsubdiff >>
-rect 48 177 144 227
+rect 60 177 132 259
 << mvnsubdiff >>
 rect 48 620 144 688
 << mvpsubdiffcont >>
-rect 79 185 113 219
+rect 79 201 113 235
 << mvnsubdiffcont >>
 rect 79 637 113 671
 << locali >>
 rect 0 -17 192 17
-rect 79 17 113 235
+rect 79 17 113 251
 rect 79 621 113 797
 rect 0 797 192 831
 << viali >>

@@ -16,9 +16,10 @@ done
 
 # broken copies of the inverter layout, each with one change
 inverter=cells/zh33_inv_1/zh33_inv_1.mag
-broken() {  # name sed-script
-    sed "$2" $inverter > "$scratch/$1.mag"
-    cmp -s $inverter "$scratch/$1.mag" && echo "frame.sh: the $1 copy is unchanged" >&2
+broken() {  # name sed-script [layout]
+    source=${3:-$inverter}
+    sed "$2" "$source" > "$scratch/$1.mag"
+    cmp -s "$source" "$scratch/$1.mag" && echo "frame.sh: the $1 copy is unchanged" >&2
 }
 broken psdm_hint_off 's/^string MASKHINTS_PSDM 0 290 288 814$/string MASKHINTS_PSDM 0 291 288 814/'
 broken rail_contact_off_grid 's/^rect 127 -17 161 17$/rect 129 -17 163 17/'
@@ -46,5 +47,13 @@ expect_fail "n-diffusion 10 nm inside diff_inset" "within diff_inset" check "$sc
 expect_fail "pin label 40 nm off its track" "pin A label is not an mcon box" check "$scratch/pin_off_track.mag"
 expect_fail "pin label off its li1 shape" "pin Y label is not inside one li1 shape" check "$scratch/pin_off_li.mag"
 expect_fail "layout missing" "cannot read" check "$scratch/no_such_cell.mag"
+
+# the fill cell's hvntm overhang and the tap's p-tap inset
+broken fill_flush 's/^string MASKHINTS_HVNTM -22 0 118 290$/string MASKHINTS_HVNTM 0 0 96 290/' cells/zh33_fill_1/zh33_fill_1.mag
+broken ptap_left 's/^rect 60 177 132 259$/rect 59 177 132 259/' cells/zh33_tap_1/zh33_tap_1.mag
+broken ptap_right 's/^rect 60 177 132 259$/rect 60 177 133 259/' cells/zh33_tap_1/zh33_tap_1.mag
+expect_fail "fill hvntm band flush with its sides" "MASKHINTS_HVNTM is '0 0 96 290'" check "$scratch/fill_flush.mag"
+expect_fail "tap p-tap 5 nm inside the inset on the left" "within tap_ptap_inset" check "$scratch/ptap_left.mag"
+expect_fail "tap p-tap 5 nm inside the inset on the right" "within tap_ptap_inset" check "$scratch/ptap_right.mag"
 
 summary

@@ -66,6 +66,7 @@ Each corner is one ngspice session of 63 to 76 s in that run.
 | zh33_schmitt_nand2_1 | Y = !(A & B) | 5.76 | ten devices, NMOS 0.75/0.5, PMOS 1.0/0.5 |
 | zh33_rnand2_c0y1_1 | Y = !(A & B), legal where CTRL \| !(A & B) | 4.32 | eight devices, NMOS 0.75/0.5, PMOS 1.0/0.5, pass device 2.0/0.5 in two fingers |
 | zh33_tap_1 | none | 0.96 | n-tap to VPWR, p-tap to VGND |
+| zh33_fill_1 | none | 0.48 | wells, implants, thick-oxide marker and rails only |
 
 Every cell is 4.07 um high, a whole number of 0.48 um sites wide, with VGND along the bottom edge and VPWR
 along the top edge in met1. The row's numbers are held in `tech/rules.tcl` and written into
