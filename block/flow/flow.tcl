@@ -1,0 +1,220 @@
+source tech/rules.tcl
+
+proc env_or {name default} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} {
+        return $::env($name)
+    }
+    return $default
+}
+
+proc fail {message} {
+    puts stderr "flow: $message"
+    exit 1
+}
+
+set netlist [env_or BLOCK_NETLIST build/block/comparator_reinforced.v]
+set top [env_or BLOCK_TOP comparator]
+set out [env_or BLOCK_OUT build/block]
+file delete -force $out/$top.odb $out/$top.def
+
+# cell area over core area, taps and fill aside
+set utilisation 0.5
+# core to die edge, in sites and rows
+set margin_sites 10
+set margin_rows 1
+
+set tap_master zh33_tap_1
+set fill_master zh33_fill_1
+# tapcell puts taps twice this apart in a row, alternate rows shifted by it
+set tap_step 14
+# farthest a cell centre may lie from a tap of each of its wells, um
+set tap_limit 15
+
+# power straps on met4, um
+set strap_width 1.6
+set strap_pitch 19.2
+set strap_offset 4.8
+
+set_thread_count 4
+
+# libraries
+read_lef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+read_lef lef/zh33_site.lef
+foreach lef [lsort [glob lef/zh33_*_*.lef]] {
+    read_lef $lef
+}
+read_liberty lib/zh33__tt_025C_3v30.lib
+
+# every instantiated cell needs a LEF, checked here because link names only the first
+if {[catch {open $netlist} handle]} {
+    fail "cannot read netlist $netlist"
+}
+set text [read $handle]
+close $handle
+set modules {}
+foreach {match name} [regexp -all -inline -line {^\s*module\s+([A-Za-z_][\w$]*)} $text] {
+    lappend modules $name
+}
+set missing {}
+foreach {match cell} [regexp -all -inline -line {^\s*([A-Za-z_][\w$]*)\s+(?:\\\S+|[A-Za-z_][\w$]*)\s*\(} $text] {
+    if {$cell eq "module" || [lsearch -exact $modules $cell] >= 0 || [lsearch -exact $missing $cell] >= 0} {
+        continue
+    }
+    if {[[ord::get_db] findMaster $cell] eq "NULL"} {
+        lappend missing $cell
+    }
+}
+if {[llength $missing]} {
+    fail "no LEF for cell [join $missing {, }] in $netlist"
+}
+read_verilog $netlist
+if {[catch {link_design $top} message]} {
+    fail "cannot link $top from $netlist: $message"
+}
+set block [ord::get_db_block]
+set units [$block getDbUnitsPerMicron]
+proc um {value} {
+    return [expr {double($value) / $::units}]
+}
+
+# floorplan, core on whole sites and rows
+set site_width [expr {round($zh33(site_width) * $units)}]
+set row_height [expr {round($zh33(row_height) * $units)}]
+set cell_area 0.0
+foreach inst [$block getInsts] {
+    set master [$inst getMaster]
+    set cell_area [expr {$cell_area + double([$master getWidth]) * [$master getHeight]}]
+}
+set rows [expr {int(ceil(sqrt($cell_area / $utilisation) / $row_height))}]
+set sites [expr {int(ceil($cell_area / $utilisation / ($rows * $row_height) / $site_width))}]
+set core_x [expr {$margin_sites * $site_width}]
+set core_y [expr {$margin_rows * $row_height}]
+set core_w [expr {$sites * $site_width}]
+set core_h [expr {$rows * $row_height}]
+initialize_floorplan -site zh33_site \
+    -die_area [list 0 0 [um [expr {$core_w + 2 * $core_x}]] [um [expr {$core_h + 2 * $core_y}]]] \
+    -core_area [list [um $core_x] [um $core_y] [um [expr {$core_x + $core_w}]] [um [expr {$core_y + $core_h}]]]
+
+# tracks, each layer's other direction on the crossing layer's tracks
+foreach {layer crossing} {li1 met1 met1 met2 met2 met1 met3 met4 met4 met3 met5 met5} {
+    lassign $zh33(track_$layer) offset pitch
+    lassign $zh33(track_$crossing) crossing_offset crossing_pitch
+    if {[[[ord::get_db_tech] findLayer $layer] getDirection] eq "VERTICAL"} {
+        make_tracks $layer -x_offset $offset -x_pitch $pitch -y_offset $crossing_offset -y_pitch $crossing_pitch
+    } else {
+        make_tracks $layer -x_offset $crossing_offset -x_pitch $crossing_pitch -y_offset $offset -y_pitch $pitch
+    }
+}
+
+tapcell -tapcell_master $tap_master -distance $tap_step
+
+# power grid
+add_global_connection -net VPWR -pin_pattern {^VPWR$} -power
+add_global_connection -net VPWR -pin_pattern {^VPB$}
+add_global_connection -net VGND -pin_pattern {^VGND$} -ground
+add_global_connection -net VGND -pin_pattern {^VNB$}
+global_connect
+set_voltage_domain -power VPWR -ground VGND
+define_pdn_grid -name core -pins met4
+add_pdn_stripe -grid core -layer met1 -width $zh33(rail_width) -followpins
+add_pdn_stripe -grid core -layer met4 -width $strap_width -pitch $strap_pitch -offset $strap_offset -extend_to_boundary
+add_pdn_connect -grid core -layers {met1 met4}
+pdngen
+
+# placement
+set density [expr {$utilisation + 0.1}]
+global_placement -skip_io -density $density
+place_pins -hor_layers met3 -ver_layers met2 -corner_avoidance $zh33(row_height) -min_distance 2
+global_placement -density $density
+detailed_placement
+check_placement
+filler_placement $fill_master
+check_placement
+
+# taps of each well: a cell's n-well runs on over its VPWR edge, its p-well over its VGND edge
+set cells {}
+foreach inst [$block getInsts] {
+    set row [expr {([lindex [$inst getOrigin] 1] - $core_y) / $row_height}]
+    set box [$inst getBBox]
+    set centre [expr {([$box xMin] + [$box xMax]) / 2.0}]
+    if {[[$inst getMaster] getName] eq $tap_master} {
+        lappend taps_in($row) $centre
+    } elseif {[[$inst getMaster] getType] ne "CORE_SPACER"} {
+        set flipped [expr {[$inst getOrient] eq "MX"}]
+        lappend cells [list [$inst getName] $row $centre $flipped]
+    }
+}
+set farthest 0.0
+set farthest_cell ""
+foreach cell $cells {
+    lassign $cell name row centre flipped
+    set above [expr {$row + 1}]
+    set below [expr {$row - 1}]
+    if {$flipped} {
+        set wells [list [list $row $below] [list $row $above]]
+    } else {
+        set wells [list [list $row $above] [list $row $below]]
+    }
+    foreach well $wells {
+        set nearest ""
+        foreach tap_row $well {
+            if {![info exists taps_in($tap_row)]} {
+                continue
+            }
+            foreach tap $taps_in($tap_row) {
+                set distance [expr {abs($tap - $centre)}]
+                if {$nearest eq "" || $distance < $nearest} {
+                    set nearest $distance
+                }
+            }
+        }
+        if {$nearest eq ""} {
+            fail "$name has no tap on one of its wells"
+        }
+        if {$nearest > $farthest} {
+            set farthest $nearest
+            set farthest_cell $name
+        }
+    }
+}
+set farthest [um $farthest]
+if {$farthest > $tap_limit} {
+    fail [format "%s lies %.2f um from a tap of its wells, over %s um" $farthest_cell $farthest $tap_limit]
+}
+
+# routing on met1 and above, reaching the li1 pins through mcon
+set_routing_layers -signal met1-met4
+global_route
+file mkdir $out
+detailed_route -or_seed 1 -output_drc $out/${top}_route_drc.rpt
+set category [$block findMarkerCategory DRC]
+if {$category ne "NULL" && [$category getMarkerCount]} {
+    fail "[$category getMarkerCount] routing violations, see $out/${top}_route_drc.rpt"
+}
+
+# results
+write_db $out/$top.odb
+write_def $out/$top.def
+
+set die [$block getDieArea]
+set core [$block getCoreArea]
+set used 0.0
+foreach inst [$block getInsts] {
+    set master [$inst getMaster]
+    incr count([$master getName])
+    if {[$master getType] ne "CORE_SPACER"} {
+        set used [expr {$used + double([$master getWidth]) * [$master getHeight]}]
+    }
+}
+set handle [open $out/${top}_flow.txt w]
+puts $handle [format "die          %.2f x %.2f um" [um [$die dx]] [um [$die dy]]]
+puts $handle [format "core         %.2f x %.2f um, %d rows of %d sites" [um [$core dx]] [um [$core dy]] $rows $sites]
+puts $handle [format "utilisation  %.1f %% (cells and taps over the core)" [expr {100.0 * $used / [$core area]}]]
+puts $handle [format "taps         %d, tapcell distance %.2f um, farthest cell centre %.2f um from a tap of its wells" $count($tap_master) $tap_step $farthest]
+puts $handle [format "straps       met4 %.2f um wide, %.2f um pitch for each net" $strap_width $strap_pitch]
+puts $handle "cells"
+foreach name [lsort [array names count]] {
+    puts $handle [format "  %-24s %4d" $name $count($name)]
+}
+close $handle
+puts "flow: $out/$top.odb and $out/$top.def written"
