@@ -1,0 +1,33 @@
+#!/bin/sh
+# block flow and GDS script refuse broken inputs
+. tests/lib.sh
+
+flow() {  # netlist top
+    env BLOCK_NETLIST="$1" BLOCK_TOP="$2" BLOCK_OUT="$scratch/flow" openroad -exit -no_init block/flow/flow.tcl
+}
+expect_fail "netlist with a cell that has no LEF" "no LEF for cell zh33_nokit_1" \
+    flow tests/cases/block_nokit.v block_nokit
+expect_fail "netlist missing" "cannot read netlist" flow "$scratch/none.v" comparator
+expect_pass "no DEF left by a refused netlist" test ! -e "$scratch/flow/block_nokit.def"
+
+gds() {  # def
+    env BLOCK_DEF="$1" BLOCK_GDS="$scratch/block.gds" \
+        magic -dnull -noconsole -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" block/gds.tcl
+}
+expect_pass "one row of a tap and fill" gds tests/cases/block_row.def
+expect_pass "its GDS written" test -s "$scratch/block.gds"
+
+expect_fail "garbled DEF" "END COMPO inside COMPONENTS" gds tests/cases/block_garbled.def
+expect_pass "no GDS left by a refused DEF" test ! -e "$scratch/block.gds"
+expect_fail "DEF missing" "cannot read DEF" gds "$scratch/none.def"
+
+sed 's/^    - fill_1 zh33_fill_1 /    - fill_1 zh33_nokit_1 /' tests/cases/block_row.def > "$scratch/nokit.def"
+expect_fail "DEF naming a cell with no layout" "no layout cells/zh33_nokit_1/zh33_nokit_1.mag" gds "$scratch/nokit.def"
+
+grep -v '^    - fill_1 ' tests/cases/block_row.def > "$scratch/short.def"
+expect_fail "DEF with fewer components than it declares" "declares 3 COMPONENTS but holds 2" gds "$scratch/short.def"
+
+sed '/^END DESIGN/d' tests/cases/block_row.def > "$scratch/unended.def"
+expect_fail "DEF cut before its end" "has no END DESIGN" gds "$scratch/unended.def"
+
+summary
