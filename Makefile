@@ -7,9 +7,9 @@ MAGS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).mag)
 NETLISTS := $(foreach cell,$(CHAR_CELLS),build/extracted/$(cell).spice)
 LIBS := $(foreach corner,$(CORNERS),build/lib/zh33__$(corner).lib)
 
-.PHONY: all setup views extract lib specify signoff update test clean
+.PHONY: all setup views extract lib specify block signoff update test clean
 
-all: views lib netlist signoff
+all: views lib netlist block signoff
 
 setup:
 	sh tools/setup.sh
@@ -41,7 +41,7 @@ build/lib/zh33__%.lib: $(NETLISTS) char/*.tcl signoff/zh33.limits.toml
 specify: build/lib/zh33__tt_025C_3v30.lib
 	tclsh char/specify.tcl $<
 
-signoff: views lib
+signoff: views lib block
 	signoff run signoff/zh33.toml
 
 # copy freshly built views over the committed ones
@@ -96,6 +96,17 @@ build/block/comparator_reinforced.v: build/block/comparator.v invariants/*.py do
 		--liberty tt_025C_3v30=lib/zh33__tt_025C_3v30.lib --liberty ss_125C_3v30=lib/zh33__ss_125C_3v30.lib \
 		--overhead $(OVERHEAD) --margin $(MARGIN) --work build/block/invariants \
 		--out $@ --report build/block/comparator_invariants.txt --doc build/block/invariants.rst
+
+# comparator block: OpenROAD places and routes it, Magic streams it with the cells' layouts
+block: build/block/comparator.gds
+
+build/block/comparator.def: build/block/comparator_reinforced.v block/flow/flow.tcl tech/rules.tcl $(wildcard lef/*.lef) lib/zh33__tt_025C_3v30.lib
+	openroad -exit -no_init block/flow/flow.tcl > build/block/flow.log 2>&1 || { tail -n 30 build/block/flow.log; exit 1; }
+	cat build/block/comparator_flow.txt
+
+build/block/comparator.gds: build/block/comparator.def block/gds.tcl $(MAGS)
+	$(MAGIC) block/gds.tcl > build/block/gds.log 2>&1 || { tail -n 30 build/block/gds.log; exit 1; }
+	grep '^gds:' build/block/gds.log
 
 # copy the fresh netlists, report and table over the committed ones
 netlist-update: netlist

@@ -73,6 +73,7 @@ broken=0
 stage glitch-sims tests_from build/glitch_sim.txt tests/benches/glitch_sim.sh
 broken=0
 stage characterise make -j"$jobs" lib
+stage block make block
 stage signoff signoff_run
 
 echo "== open items (signoff/pending)"

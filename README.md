@@ -9,7 +9,7 @@ reinforced by a CTRL net chosen from a proven logic implication.
 
 | command | what it does |
 |---|---|
-| `make setup all` | installs what is missing, builds every view (GDS, LEF, extracted netlists, Liberty at five corners) from source, maps and reinforces the comparator netlist, and runs the sign-off |
+| `make setup all` | installs what is missing, builds every view (GDS, LEF, extracted netlists, Liberty at five corners) from source, maps and reinforces the comparator netlist, places and routes it, and runs the sign-off |
 | `make test` | unit tests, then every view rebuilt from an empty `build/` and the whole sign-off run, with the time of each stage; CI runs this through `.ci/run` |
 
 `make update` copies freshly built LEF and Liberty over the committed views in `lef/` and `lib/` and
@@ -21,7 +21,11 @@ netlists, and `make hold` the glitch hold study of the reinforced NAND2 (10 ns, 
 and runs the invariant tool (`python3 -m invariants`), which proves the block's implications with z3, picks
 the NAND2 gates that become `zh33_rnand2_c0y1_1` and writes the reinforced netlist, its report and the table
 of `doc/invariants.rst` under `build/block`. `make netlist-update` copies them over the committed ones in
-`block/netlist/`, which CI compares with fresh runs.
+`block/netlist/`, which CI compares with fresh runs. `make block` places and routes the reinforced netlist
+with OpenROAD (`block/flow/flow.tcl`) and streams it to GDS with Magic from the cells' layouts
+(`block/gds.tcl`). It writes `comparator.odb`, `.def`, `.gds` and the summary `comparator_flow.txt` (die,
+utilisation, taps, straps and cells by master) under `build/block`, and sign-off's routed check runs DRC and
+LVS on the result.
 
 Both commands need a machine with the SKY130 kit under `$PDK_ROOT` and the EDA tools of this project's
 machine (Magic, Netgen, KLayout, ngspice, OpenSTA, Yosys, Icarus Verilog). `tools/setup.sh` installs the Debian
@@ -83,7 +87,7 @@ review's findings with the test that covers each.
 | `magic/` | the batch script that writes GDS and LEF, and the row-frame check of every layout |
 | `char/` | the characteriser, the Liberty writer and the Verilog specify writer |
 | `benches/` | the sign-off threshold and glitch testbenches with their figure extraction, and the threshold, glitch hold and sizing studies |
-| `block/` | the comparator's RTL, its Yosys script and the committed mapped and reinforced netlists with the invariant report |
+| `block/` | the comparator's RTL, its Yosys script, the committed mapped and reinforced netlists with the invariant report, the OpenROAD flow and the Magic GDS script |
 | `invariants/` | the Python package that finds and proves implications and chooses the reinforced gates |
 | `lef/`, `lib/` | committed views, rebuilt and compared in sign-off |
 | `signoff/` | the configuration, the locked limits and the open items |
