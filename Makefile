@@ -7,7 +7,7 @@ MAGS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).mag)
 NETLISTS := $(foreach cell,$(CHAR_CELLS),build/extracted/$(cell).spice)
 LIBS := $(foreach corner,$(CORNERS),build/lib/zh33__$(corner).lib)
 
-.PHONY: all setup views extract lib specify block signoff update test clean
+.PHONY: all setup views extract lib specify block block-doc signoff update test clean
 
 all: views lib netlist block signoff
 
@@ -102,11 +102,16 @@ block: build/block/comparator.gds
 
 build/block/comparator.def: build/block/comparator_reinforced.v block/flow/flow.tcl tech/rules.tcl $(wildcard lef/*.lef) lib/zh33__tt_025C_3v30.lib
 	openroad -exit -no_init block/flow/flow.tcl > build/block/flow.log 2>&1 || { tail -n 30 build/block/flow.log; exit 1; }
-	cat build/block/comparator_flow.txt
+	cat build/block/comparator_flow.rst
 
 build/block/comparator.gds: build/block/comparator.def block/gds.tcl $(MAGS)
 	$(MAGIC) block/gds.tcl > build/block/gds.log 2>&1 || { tail -n 30 build/block/gds.log; exit 1; }
 	grep '^gds:' build/block/gds.log
+
+# the flow's figures and a picture of the layout, into doc/block.rst and doc/block.png
+block-doc: build/block/comparator.gds
+	tclsh block/into_doc.tcl build/block/comparator_flow.rst doc/block.rst
+	klayout -zz -r block/png.py -rd gds=build/block/comparator.gds -rd png=doc/block.png
 
 # copy the fresh netlists, report and table over the committed ones
 netlist-update: netlist

@@ -68,12 +68,13 @@ stage netlist tests_from build/netlist.txt tests/invariants/netlist.sh
 broken=0
 stage views make views
 stage extract make extract
+stage block tests_from build/block.txt tests/block/block.sh
+broken=0
 stage threshold-sims tests_from build/thresholds_sim.txt tests/benches/thresholds_sim.sh
 broken=0
 stage glitch-sims tests_from build/glitch_sim.txt tests/benches/glitch_sim.sh
 broken=0
 stage characterise make -j"$jobs" lib
-stage block make block
 stage signoff signoff_run
 
 echo "== open items (signoff/pending)"

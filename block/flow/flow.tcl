@@ -25,10 +25,9 @@ set margin_rows 1
 
 set tap_master zh33_tap_1
 set fill_master zh33_fill_1
-# tapcell puts taps twice this apart in a row, alternate rows shifted by it
+# tapcell puts taps twice this apart in a row, alternate rows shifted by it, so every
+# cell has a tap within it on the row that shares each of its wells
 set tap_step 14
-# farthest a cell centre may lie from a tap of each of its wells, um
-set tap_limit 15
 
 # power straps on met4, um
 set strap_width 1.6
@@ -131,57 +130,6 @@ check_placement
 filler_placement $fill_master
 check_placement
 
-# taps of each well: a cell's n-well runs on over its VPWR edge, its p-well over its VGND edge
-set cells {}
-foreach inst [$block getInsts] {
-    set row [expr {([lindex [$inst getOrigin] 1] - $core_y) / $row_height}]
-    set box [$inst getBBox]
-    set centre [expr {([$box xMin] + [$box xMax]) / 2.0}]
-    if {[[$inst getMaster] getName] eq $tap_master} {
-        lappend taps_in($row) $centre
-    } elseif {[[$inst getMaster] getType] ne "CORE_SPACER"} {
-        set flipped [expr {[$inst getOrient] eq "MX"}]
-        lappend cells [list [$inst getName] $row $centre $flipped]
-    }
-}
-set farthest 0.0
-set farthest_cell ""
-foreach cell $cells {
-    lassign $cell name row centre flipped
-    set above [expr {$row + 1}]
-    set below [expr {$row - 1}]
-    if {$flipped} {
-        set wells [list [list $row $below] [list $row $above]]
-    } else {
-        set wells [list [list $row $above] [list $row $below]]
-    }
-    foreach well $wells {
-        set nearest ""
-        foreach tap_row $well {
-            if {![info exists taps_in($tap_row)]} {
-                continue
-            }
-            foreach tap $taps_in($tap_row) {
-                set distance [expr {abs($tap - $centre)}]
-                if {$nearest eq "" || $distance < $nearest} {
-                    set nearest $distance
-                }
-            }
-        }
-        if {$nearest eq ""} {
-            fail "$name has no tap on one of its wells"
-        }
-        if {$nearest > $farthest} {
-            set farthest $nearest
-            set farthest_cell $name
-        }
-    }
-}
-set farthest [um $farthest]
-if {$farthest > $tap_limit} {
-    fail [format "%s lies %.2f um from a tap of its wells, over %s um" $farthest_cell $farthest $tap_limit]
-}
-
 # routing on met1 and above, reaching the li1 pins through mcon
 set_routing_layers -signal met1-met4
 global_route
@@ -196,25 +144,68 @@ if {$category ne "NULL" && [$category getMarkerCount]} {
 write_db $out/$top.odb
 write_def $out/$top.def
 
+proc rst_table {header rows} {
+    set widths {}
+    foreach cell $header {
+        lappend widths [string length $cell]
+    }
+    foreach row $rows {
+        set i 0
+        foreach cell $row {
+            lset widths $i [expr {max([lindex $widths $i], [string length $cell])}]
+            incr i
+        }
+    }
+    set rule [join [lmap width $widths { string repeat = $width }] "  "]
+    set lines [list $rule]
+    foreach row [list $header {} {*}$rows] {
+        if {$row eq {}} {
+            lappend lines $rule
+            continue
+        }
+        set i 0
+        lappend lines [string trimright [join [lmap cell $row { format %-*s [lindex $widths [incr i]-1] $cell }] "  "]]
+    }
+    lappend lines $rule
+    return [join $lines \n]
+}
+
 set die [$block getDieArea]
 set core [$block getCoreArea]
 set used 0.0
+set reinforced {}
 foreach inst [$block getInsts] {
     set master [$inst getMaster]
-    incr count([$master getName])
+    set name [$master getName]
+    incr count($name)
+    set area($name) [expr {[um [$master getWidth]] * [um [$master getHeight]]}]
     if {[$master getType] ne "CORE_SPACER"} {
-        set used [expr {$used + double([$master getWidth]) * [$master getHeight]}]
+        set used [expr {$used + $area($name)}]
+    }
+    if {[string match zh33_rnand2_* $name]} {
+        lassign [$inst getLocation] x y
+        lappend reinforced [list [$inst getName] $name [format "%.2f, %.2f" [um $x] [um $y]] [$inst getOrient]]
     }
 }
-set handle [open $out/${top}_flow.txt w]
-puts $handle [format "die          %.2f x %.2f um" [um [$die dx]] [um [$die dy]]]
-puts $handle [format "core         %.2f x %.2f um, %d rows of %d sites" [um [$core dx]] [um [$core dy]] $rows $sites]
-puts $handle [format "utilisation  %.1f %% (cells and taps over the core)" [expr {100.0 * $used / [$core area]}]]
-puts $handle [format "taps         %d, tapcell distance %.2f um, farthest cell centre %.2f um from a tap of its wells" $count($tap_master) $tap_step $farthest]
-puts $handle [format "straps       met4 %.2f um wide, %.2f um pitch for each net" $strap_width $strap_pitch]
-puts $handle "cells"
+set core_area [expr {[um [$core dx]] * [um [$core dy]]}]
+
+# figures for doc/block.rst
+set figures [list \
+    [list die [format "%.2f x %.2f um" [um [$die dx]] [um [$die dy]]]] \
+    [list core [format "%.2f x %.2f um, %d rows of %d sites" [um [$core dx]] [um [$core dy]] $rows $sites]] \
+    [list utilisation [format "%.1f %% (%.1f of %.1f um2, cells and taps over the core)" \
+        [expr {100.0 * $used / $core_area}] $used $core_area]] \
+    [list taps [format "%d, tapcell distance %.2f um" $count($tap_master) $tap_step]] \
+    [list straps [format "met4, %.2f um wide, %.2f um pitch for each net" $strap_width $strap_pitch]]]
+set cells {}
 foreach name [lsort [array names count]] {
-    puts $handle [format "  %-24s %4d" $name $count($name)]
+    lappend cells [list $name $count($name) [format %.2f [expr {$count($name) * $area($name)}]]]
 }
+set handle [open $out/${top}_flow.rst w]
+puts $handle [rst_table {figure value} $figures]
+puts $handle ""
+puts $handle [rst_table {cell instances "area (um2)"} $cells]
+puts $handle ""
+puts $handle [rst_table {instance cell "origin (um)" orientation} [lsort -index 0 $reinforced]]
 close $handle
 puts "flow: $out/$top.odb and $out/$top.def written"

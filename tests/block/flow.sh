@@ -30,4 +30,20 @@ expect_fail "DEF with fewer components than it declares" "declares 3 COMPONENTS 
 sed '/^END DESIGN/d' tests/cases/block_row.def > "$scratch/unended.def"
 expect_fail "DEF cut before its end" "has no END DESIGN" gds "$scratch/unended.def"
 
+# the figures written into the block document
+printf 'figures\n' > "$scratch/figures.rst"
+printf 'title\n\n.. flow figures begin\n\nold\n\n.. flow figures end\n\ntail\n' > "$scratch/doc.rst"
+printf 'title\n\n.. flow figures begin\n\nfigures\n\n.. flow figures end\n\ntail\n' > "$scratch/expected.rst"
+expect_pass "figures between the markers" tclsh block/into_doc.tcl "$scratch/figures.rst" "$scratch/doc.rst"
+expect_pass "only the marked part changed" cmp "$scratch/doc.rst" "$scratch/expected.rst"
+grep -v 'flow figures end' "$scratch/expected.rst" > "$scratch/no_end.rst"
+expect_fail "document without its end marker" "needs exactly one pair" \
+    tclsh block/into_doc.tcl "$scratch/figures.rst" "$scratch/no_end.rst"
+cat "$scratch/expected.rst" "$scratch/expected.rst" > "$scratch/twice.rst"
+expect_fail "document with the markers twice" "needs exactly one pair" \
+    tclsh block/into_doc.tcl "$scratch/figures.rst" "$scratch/twice.rst"
+: > "$scratch/empty.rst"
+expect_fail "empty figures" "is empty" tclsh block/into_doc.tcl "$scratch/empty.rst" "$scratch/doc.rst"
+expect_fail "figures missing" "cannot read" tclsh block/into_doc.tcl "$scratch/none.rst" "$scratch/doc.rst"
+
 summary

@@ -1,0 +1,37 @@
+# tclsh block/into_doc.tcl FIGURES DOC: puts the flow's figures between the marker lines of DOC
+set begin ".. flow figures begin"
+set end ".. flow figures end"
+
+proc fail {message} {
+    puts stderr "into_doc: $message"
+    exit 1
+}
+
+proc slurp {path} {
+    if {[catch {open $path} handle]} {
+        fail "cannot read $path"
+    }
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+if {[llength $argv] != 2} {
+    fail "usage: tclsh block/into_doc.tcl FIGURES DOC"
+}
+lassign $argv figures doc
+set table [string trimright [slurp $figures] \n]
+if {$table eq ""} {
+    fail "$figures is empty"
+}
+set lines [split [slurp $doc] \n]
+set first [lsearch -exact -all $lines $begin]
+set last [lsearch -exact -all $lines $end]
+if {[llength $first] != 1 || [llength $last] != 1 || $first > $last} {
+    fail "$doc needs exactly one pair of marker lines '$begin' and '$end'"
+}
+set lines [concat [lrange $lines 0 $first] [list ""] [split $table \n] [list ""] [lrange $lines $last end]]
+set handle [open $doc w]
+puts -nonewline $handle [join $lines \n]
+close $handle
+puts "into_doc: figures written into $doc"

@@ -23,9 +23,11 @@ the NAND2 gates that become `zh33_rnand2_c0y1_1` and writes the reinforced netli
 of `doc/invariants.rst` under `build/block`. `make netlist-update` copies them over the committed ones in
 `block/netlist/`, which CI compares with fresh runs. `make block` places and routes the reinforced netlist
 with OpenROAD (`block/flow/flow.tcl`) and streams it to GDS with Magic from the cells' layouts
-(`block/gds.tcl`). It writes `comparator.odb`, `.def`, `.gds` and the summary `comparator_flow.txt` (die,
-utilisation, taps, straps and cells by master) under `build/block`, and sign-off's routed check runs DRC and
-LVS on the result.
+(`block/gds.tcl`). It writes `comparator.odb`, `.def`, `.gds` and the figures `comparator_flow.rst` (die,
+utilisation, taps, straps, cells by master and the reinforced gates' places) under `build/block`, and
+sign-off's routed check runs DRC and LVS on the result. `make block-doc` puts those figures into
+`doc/block.rst` and draws `doc/block.png` with KLayout, and CI compares the document's figures with a fresh
+run.
 
 Both commands need a machine with the SKY130 kit under `$PDK_ROOT` and the EDA tools of this project's
 machine (Magic, Netgen, KLayout, ngspice, OpenSTA, Yosys, Icarus Verilog). `tools/setup.sh` installs the Debian
@@ -76,7 +78,8 @@ Every cell is 4.07 um high, a whole number of 0.48 um sites wide, with VGND alon
 along the top edge in met1. The row's numbers are held in `tech/rules.tcl` and written into
 `lef/zh33_site.lef` as LIBRARY properties, and `doc/rules.rst` explains them. `doc/datasheet.rst` gives the
 cells, their input thresholds at every corner and the reinforced NAND2's glitch hold. `doc/invariants.rst`
-describes the comparator block and its reinforced gates, and `doc/design_review.rst` keeps the design
+describes the comparator block and its reinforced gates, `doc/block.rst` its placed and routed layout, and
+`doc/design_review.rst` keeps the design
 review's findings with the test that covers each.
 
 ## Layout
@@ -88,7 +91,7 @@ review's findings with the test that covers each.
 | `magic/` | the batch script that writes GDS and LEF, and the row-frame check of every layout |
 | `char/` | the characteriser, the Liberty writer and the Verilog specify writer |
 | `benches/` | the sign-off threshold and glitch testbenches with their figure extraction, and the threshold, glitch hold and sizing studies |
-| `block/` | the comparator's RTL, its Yosys script, the committed mapped and reinforced netlists with the invariant report, the OpenROAD flow and the Magic GDS script |
+| `block/` | the comparator's RTL, its Yosys script, the committed mapped and reinforced netlists with the invariant report, the OpenROAD flow, the Magic GDS script and the document's figure and picture writers |
 | `invariants/` | the Python package that finds and proves implications and chooses the reinforced gates |
 | `lef/`, `lib/` | committed views, rebuilt and compared in sign-off |
 | `signoff/` | the configuration, the locked limits and the open items |
