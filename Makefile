@@ -100,11 +100,11 @@ build/block/comparator_reinforced.v: build/block/comparator.v invariants/*.py do
 # comparator block: OpenROAD places and routes it, Magic streams it with the cells' layouts
 block: build/block/comparator.gds
 
-build/block/comparator.def: build/block/comparator_reinforced.v block/flow/flow.tcl tech/rules.tcl $(wildcard lef/*.lef) lib/zh33__tt_025C_3v30.lib
+build/block/comparator.def: build/block/comparator_reinforced.v block/flow/flow.tcl block/common.tcl tech/rules.tcl $(wildcard lef/*.lef) lib/zh33__tt_025C_3v30.lib
 	openroad -exit -no_init block/flow/flow.tcl > build/block/flow.log 2>&1 || { tail -n 30 build/block/flow.log; exit 1; }
 	cat build/block/comparator_flow.rst
 
-build/block/comparator.gds: build/block/comparator.def block/gds.tcl $(MAGS)
+build/block/comparator.gds: build/block/comparator.def block/gds.tcl block/common.tcl $(MAGS)
 	$(MAGIC) block/gds.tcl > build/block/gds.log 2>&1 || { tail -n 30 build/block/gds.log; exit 1; }
 	grep '^gds:' build/block/gds.log
 

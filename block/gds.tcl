@@ -1,25 +1,12 @@
-proc env_or {name default} {
-    if {[info exists ::env($name)] && $::env($name) ne ""} {
-        return $::env($name)
-    }
-    return $default
-}
-
-proc fail {message} {
-    puts stderr "gds: $message"
-    exit 1
-}
+set program gds
+source block/common.tcl
 
 set def [env_or BLOCK_DEF build/block/comparator.def]
 set gds [env_or BLOCK_GDS build/block/comparator.gds]
 file delete -force $gds
 
 # outline of the DEF, checked before Magic reads it, because a cut file crashes def read
-if {[catch {open $def} handle]} {
-    fail "cannot read DEF $def"
-}
-set text [read $handle]
-close $handle
+set text [slurp $def DEF]
 set design ""
 set ended 0
 set section ""

@@ -2,29 +2,18 @@
 set begin ".. flow figures begin"
 set end ".. flow figures end"
 
-proc fail {message} {
-    puts stderr "into_doc: $message"
-    exit 1
-}
-
-proc slurp {path} {
-    if {[catch {open $path} handle]} {
-        fail "cannot read $path"
-    }
-    set text [read $handle]
-    close $handle
-    return $text
-}
+set program into_doc
+source block/common.tcl
 
 if {[llength $argv] != 2} {
     fail "usage: tclsh block/into_doc.tcl FIGURES DOC"
 }
 lassign $argv figures doc
-set table [string trimright [slurp $figures] \n]
+set table [string trimright [slurp $figures figures] \n]
 if {$table eq ""} {
     fail "$figures is empty"
 }
-set lines [split [slurp $doc] \n]
+set lines [split [slurp $doc document] \n]
 set first [lsearch -exact -all $lines $begin]
 set last [lsearch -exact -all $lines $end]
 if {[llength $first] != 1 || [llength $last] != 1 || $first > $last} {

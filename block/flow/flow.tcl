@@ -1,16 +1,7 @@
 source tech/rules.tcl
 
-proc env_or {name default} {
-    if {[info exists ::env($name)] && $::env($name) ne ""} {
-        return $::env($name)
-    }
-    return $default
-}
-
-proc fail {message} {
-    puts stderr "flow: $message"
-    exit 1
-}
+set program flow
+source block/common.tcl
 
 set netlist [env_or BLOCK_NETLIST build/block/comparator_reinforced.v]
 set top [env_or BLOCK_TOP comparator]
@@ -45,11 +36,7 @@ foreach lef [lsort [glob lef/zh33_*_*.lef]] {
 read_liberty lib/zh33__tt_025C_3v30.lib
 
 # every instantiated cell needs a LEF, checked here because link names only the first
-if {[catch {open $netlist} handle]} {
-    fail "cannot read netlist $netlist"
-}
-set text [read $handle]
-close $handle
+set text [slurp $netlist netlist]
 set modules {}
 foreach {match name} [regexp -all -inline -line {^\s*module\s+([A-Za-z_][\w$]*)} $text] {
     lappend modules $name
