@@ -81,6 +81,14 @@ The utilisation is the cell and tap area over the core. By hand from the cell si
 11 x 15.629 + 21 x 23.443 + 13 x 3.907 = 949.4 um2 of cells and taps, and 40.32 x 44.77 = 1805.1 um2 of core,
 give 52.6 %.
 
+Run time
+--------
+
+In the run of ``bash .ci/run`` on a fresh clone of commit 3e1996b held to two cores, the block stage took
+11 s. That stage places, routes and streams the block, runs the flow a second time to compare the DEFs, and
+draws the picture. Sign-off's routed check, with both DRC runs and LVS of 368 devices, took 41 s of the
+sign-off run. On this session's eight-core machine, ``make block`` took 3.8 s and 5.9 s in two runs.
+
 Layout
 ------
 
