@@ -30,6 +30,12 @@ expect_fail "DEF with fewer components than it declares" "declares 3 COMPONENTS 
 sed '/^END DESIGN/d' tests/cases/block_row.def > "$scratch/unended.def"
 expect_fail "DEF cut before its end" "has no END DESIGN" gds "$scratch/unended.def"
 
+sed '/^DESIGN /d' tests/cases/block_row.def > "$scratch/unnamed.def"
+expect_fail "DEF with no DESIGN line" "names no DESIGN" gds "$scratch/unnamed.def"
+
+sed '/^END COMPONENTS/d' tests/cases/block_row.def > "$scratch/unclosed.def"
+expect_fail "DEF whose components run into its pins" "PINS starts inside COMPONENTS" gds "$scratch/unclosed.def"
+
 # the figures written into the block document
 printf 'figures\n' > "$scratch/figures.rst"
 printf 'title\n\n.. flow figures begin\n\nold\n\n.. flow figures end\n\ntail\n' > "$scratch/doc.rst"
