@@ -35,3 +35,21 @@ char::cell zh33_rnand2_c0y1_1 {
     legal "CTRL | !(A & B)"
     noarc {CTRL}
 }
+
+char::cell zh33_nand2_1 {
+    area 9.768
+    inputs {A B}
+    outputs {Y "!(A & B)"}
+}
+
+char::cell zh33_nor2_1 {
+    area 9.768
+    inputs {A B}
+    outputs {Y "!(A | B)"}
+}
+
+char::cell zh33_buf_2 {
+    area 13.6752
+    inputs {A}
+    outputs {X "A"}
+}

@@ -1,0 +1,121 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1766217600
+<< nwell >>
+rect -38 290 710 852
+<< pwell >>
+rect 31 -17 65 17
+<< mvnmos >>
+rect 94 68 194 218
+rect 256 68 356 218
+rect 418 68 518 218
+<< mvpmos >>
+rect 94 380 194 680
+rect 256 380 356 680
+rect 418 380 518 680
+<< mvndiff >>
+rect 38 68 94 218
+rect 194 68 256 218
+rect 356 68 418 218
+rect 518 68 574 218
+<< mvpdiff >>
+rect 38 380 94 680
+rect 194 380 256 680
+rect 356 380 418 680
+rect 518 380 574 680
+<< mvndiffc >>
+rect 46 80 80 114
+rect 46 148 80 182
+rect 208 80 242 114
+rect 208 148 242 182
+rect 370 80 404 114
+rect 370 148 404 182
+rect 532 80 566 114
+rect 532 148 566 182
+<< mvpdiffc >>
+rect 46 392 80 426
+rect 46 468 80 502
+rect 46 544 80 578
+rect 46 620 80 654
+rect 208 468 242 502
+rect 208 544 242 578
+rect 208 620 242 654
+rect 370 392 404 426
+rect 370 468 404 502
+rect 370 544 404 578
+rect 370 620 404 654
+rect 532 392 566 426
+rect 532 468 566 502
+rect 532 544 566 578
+rect 532 620 566 654
+<< poly >>
+rect 94 42 194 68
+rect 94 218 194 380
+rect 94 680 194 706
+rect 256 42 356 68
+rect 256 218 356 246
+rect 256 246 518 300
+rect 256 300 356 380
+rect 256 680 356 706
+rect 418 42 518 68
+rect 418 218 518 246
+rect 418 300 518 380
+rect 418 680 518 706
+<< polycont >>
+rect 127 256 161 290
+rect 289 256 323 290
+<< locali >>
+rect 0 -17 672 17
+rect 0 797 672 831
+rect 208 17 242 198
+rect 532 17 566 198
+rect 31 64 80 670
+rect 31 340 323 374
+rect 289 240 323 374
+rect 127 240 161 306
+rect 370 64 404 670
+rect 370 390 449 424
+rect 208 452 242 797
+rect 532 376 566 797
+<< viali >>
+rect 31 -17 65 17
+rect 31 797 65 831
+rect 127 -17 161 17
+rect 127 797 161 831
+rect 223 -17 257 17
+rect 223 797 257 831
+rect 319 -17 353 17
+rect 319 797 353 831
+rect 415 -17 449 17
+rect 415 797 449 831
+rect 511 -17 545 17
+rect 511 797 545 831
+rect 607 -17 641 17
+rect 607 797 641 831
+<< metal1 >>
+rect 0 -48 672 48
+rect 0 766 672 862
+<< labels >>
+flabel locali s 127 242 161 276 0 FreeSans 200 0 0 0 A
+port 1 nsew signal input
+flabel metal1 s 31 -17 65 17 0 FreeSans 200 0 0 0 VGND
+port 2 nsew ground bidirectional
+flabel pwell s 31 -17 65 17 0 FreeSans 200 0 0 0 VNB
+port 3 nsew ground bidirectional
+flabel nwell s 31 797 65 831 0 FreeSans 200 0 0 0 VPB
+port 4 nsew power bidirectional
+flabel metal1 s 31 797 65 831 0 FreeSans 200 0 0 0 VPWR
+port 5 nsew power bidirectional
+flabel locali s 415 390 449 424 0 FreeSans 200 0 0 0 X
+port 6 nsew signal output
+<< properties >>
+string LEFclass CORE
+string LEFsite zh33_site
+string LEFsymmetry X Y
+string FIXED_BBOX 0 0 672 814
+string MASKHINTS_HVI -38 -38 710 852
+string MASKHINTS_NSDM 0 0 672 290
+string MASKHINTS_PSDM 0 290 672 814
+string MASKHINTS_HVNTM 0 0 672 290
+<< end >>
