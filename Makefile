@@ -59,7 +59,7 @@ clean:
 # threshold study, one ngspice session for every corner, in build/threshold_study
 STUDY_NETLISTS := $(foreach cell,zh33_inv_1 zh33_schmitt_inv_1 zh33_schmitt_nand2_1,build/extracted/$(cell).spice)
 
-.PHONY: study hold datasheet
+.PHONY: study hold performance datasheet
 
 study: $(STUDY_NETLISTS)
 	python3 benches/threshold_study.py --netlists build/extracted
@@ -71,11 +71,19 @@ PASS_SIZES := 1,1.2,1.3,1.4,1.6,2
 hold: build/extracted/zh33_rnand2_c0y1_1.spice
 	python3 benches/glitch_hold.py --netlists build/extracted
 
+# delay, energy and input capacitance of every logic cell at tt_025C_3v30, in build/performance
+PERF_CELLS := zh33_inv_1 zh33_schmitt_inv_1 zh33_schmitt_nand2_1 zh33_rnand2_c0y1_1 zh33_nand2_1 zh33_nor2_1 zh33_buf_2
+PERF_NETLISTS := $(foreach cell,$(PERF_CELLS),build/extracted/$(cell).spice)
+
+performance: $(PERF_NETLISTS)
+	python3 benches/performance.py --netlists build/extracted
+
 # the studies, with their tables put into doc/datasheet.rst
-datasheet: $(STUDY_NETLISTS) build/extracted/zh33_rnand2_c0y1_1.spice
+datasheet: $(STUDY_NETLISTS) build/extracted/zh33_rnand2_c0y1_1.spice $(PERF_NETLISTS)
 	python3 benches/threshold_study.py --netlists build/extracted --datasheet doc/datasheet.rst
 	python3 benches/glitch_hold.py --netlists build/extracted --datasheet doc/datasheet.rst
 	python3 benches/glitch_hold.py --sizes $(PASS_SIZES) --work build/glitch_sizing --datasheet doc/datasheet.rst
+	python3 benches/performance.py --netlists build/extracted --datasheet doc/datasheet.rst
 
 # comparator netlist: Yosys maps the RTL, then the invariant tool picks the reinforced NAND2 gates
 BLOCK_LIBS := lib/zh33__tt_025C_3v30.lib lib/zh33__ss_125C_3v30.lib

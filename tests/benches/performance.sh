@@ -1,0 +1,135 @@
+#!/bin/sh
+# the performance table's log reader, figures, targets and datasheet block, on session logs
+. tests/lib.sh
+
+# performance_good.log is the log of "python3 benches/performance.py --cells zh33_inv_1,zh33_schmitt_inv_1,
+# zh33_schmitt_nand2_1,zh33_rnand2_c0y1_1" on the extracted netlists, with figure lines for zh33_nand2_1,
+# zh33_nor2_1 and zh33_buf_2 written by hand before its last two lines. performance_garbled.log is the same log
+# with an O for a 0 in one value.
+good=tests/cases/performance_good.log
+perf="python3 benches/performance.py --work $scratch/work"
+
+# a log with one figure line given a new value
+with() {  # file measure value
+    sed "s/^perf: $2 = .*\$/perf: $2 = $3/" $good > "$1"
+}
+
+# runs on a log, which must exit 0 and print each line, the lines after -- to stderr
+prints() {  # log line... [-- line...]
+    log=$1
+    shift
+    $perf --log "$log" > "$scratch/out" 2> "$scratch/err" || { cat "$scratch/out" "$scratch/err"; return 1; }
+    stream=out
+    for line in "$@"; do
+        if [ "$line" = -- ]; then
+            stream=err
+        elif ! grep -qxF -- "$line" "$scratch/$stream"; then
+            printf 'no line "%s" in std%s:\n' "$line" "$stream"
+            cat "$scratch/$stream"
+            return 1
+        fi
+    done
+}
+
+lacks() {  # log line
+    $perf --log "$1" > "$scratch/out" 2>&1 || { cat "$scratch/out"; return 1; }
+    ! grep -F -- "$2" "$scratch/out"
+}
+
+# figures of a good log
+expect_pass "good log: figures of every input and cell" prints $good \
+    "tt_025C_3v30 zh33_inv_1_a_delay_input_rise_ps = 131.984000" \
+    "tt_025C_3v30 zh33_inv_1_a_delay_input_fall_ps = 152.905000" \
+    "tt_025C_3v30 zh33_inv_1_a_energy_fj = 140.150340" \
+    "tt_025C_3v30 zh33_inv_1_a_capacitance_ff = 4.387788" \
+    "tt_025C_3v30 zh33_inv_1_delay_ps = 142.444500" \
+    "tt_025C_3v30 zh33_nand2_1_delay_ps = 172.500000" \
+    "tt_025C_3v30 zh33_nand2_1_energy_fj = 151.800000" \
+    "tt_025C_3v30 zh33_buf_2_a_delay_input_rise_ps = 260.000000" \
+    "performance: zh33_inv_1 delay 142.4 ps, target 144 ps, met" \
+    "performance: zh33_buf_2 energy 264.0 fJ, target 280 fJ, met"
+expect_pass "good log: a row for each input and each cell" \
+    test "$(grep -c '^   \* - zh33_' "$scratch/work/table.rst")" -eq 18
+expect_pass "good log: no cell without a target is judged" lacks $good "zh33_schmitt_inv_1 delay"
+expect_pass "good log read for two cells" sh -c "$perf --cells zh33_nor2_1,zh33_inv_1 --log $good > $scratch/two.txt &&
+    grep -qx 'tt_025C_3v30 zh33_nor2_1_delay_ps = 197.500000' $scratch/two.txt && ! grep -q schmitt $scratch/two.txt &&
+    test \$(grep -c '^   \* - zh33_' $scratch/work/table.rst) -eq 5"
+
+# the larger energy of a two-input cell, each way round
+with "$scratch/a_larger.log" nand2_1_a_supply -4.8E-14
+with "$scratch/b_larger.log" nand2_1_b_supply -4.8E-14
+sed -i 's/^perf: nand2_1_b_supply = .*$/perf: nand2_1_b_supply = -4.5E-14/' "$scratch/a_larger.log"
+sed -i 's/^perf: nand2_1_a_supply = .*$/perf: nand2_1_a_supply = -4.5E-14/' "$scratch/b_larger.log"
+expect_pass "NAND2 judged by A, which draws more" prints "$scratch/a_larger.log" \
+    "tt_025C_3v30 zh33_nand2_1_a_energy_fj = 158.400000" "tt_025C_3v30 zh33_nand2_1_b_energy_fj = 148.500000" \
+    "tt_025C_3v30 zh33_nand2_1_energy_fj = 158.400000" "performance: zh33_nand2_1 energy 158.4 fJ, target 154 fJ, over" \
+    -- "performance: over target: zh33_nand2_1 energy 158.4 (target 154)"
+expect_pass "NAND2 judged by B, which draws more" prints "$scratch/b_larger.log" \
+    "tt_025C_3v30 zh33_nand2_1_a_energy_fj = 148.500000" "tt_025C_3v30 zh33_nand2_1_b_energy_fj = 158.400000" \
+    "tt_025C_3v30 zh33_nand2_1_energy_fj = 158.400000" "performance: zh33_nand2_1 energy 158.4 fJ, target 154 fJ, over" \
+    -- "performance: over target: zh33_nand2_1 energy 158.4 (target 154)"
+
+# just past and just under the inverter's delay target of 144 ps
+with "$scratch/past.log" inv_1_a_delay_rise 1.32E-10
+sed -i 's/^perf: inv_1_a_delay_fall = .*$/perf: inv_1_a_delay_fall = 1.562E-10/' "$scratch/past.log"
+with "$scratch/under.log" inv_1_a_delay_rise 1.32E-10
+sed -i 's/^perf: inv_1_a_delay_fall = .*$/perf: inv_1_a_delay_fall = 1.558E-10/' "$scratch/under.log"
+expect_pass "inverter at 144.1 ps, just past its target, exits 0" prints "$scratch/past.log" \
+    "performance: zh33_inv_1 delay 144.1 ps, target 144 ps, over" -- "performance: over target: zh33_inv_1 delay 144.1 (target 144)"
+expect_pass "inverter at 143.9 ps, just under its target" prints "$scratch/under.log" \
+    "performance: zh33_inv_1 delay 143.9 ps, target 144 ps, met"
+expect_pass "inverter at 143.9 ps is not over target" lacks "$scratch/under.log" "over target: zh33_inv_1 delay"
+expect_pass "table marks the inverter's delay over target" sh -c \
+    "$perf --log $scratch/past.log > /dev/null 2>&1 && grep -qx '     - 144, over' $scratch/work/table.rst"
+
+# broken logs
+: > "$scratch/empty.log"
+grep -v '^perf: nor2_1_b_supply = ' $good > "$scratch/missing.log"
+{ cat $good; echo "perf: inv_1_a_supply = -4.2E-14"; } > "$scratch/twice.log"
+sed 's/^perf: inv_1_a_input = \(.*\)$/perf: inv_1_a_input = \1 C/' $good > "$scratch/unit.log"
+sed 's/^perf: buf_2_a_delay_fall = .*$/ meas tran buf_2_a_delay_fall trig v(in_buf_2_a) val=1.65 fall=1 targ v(out_buf_2_a) val=1.65 fall=1 failed!\nperf: buf_2_a_delay_fall = /' \
+    $good > "$scratch/failed.log"
+with "$scratch/negative.log" schmitt_inv_1_a_delay_fall -3.94896E-10
+grep -v -e '^perf: nand2_1_' -e '^perf: nor2_1_' -e '^perf: buf_2_' $good > "$scratch/four.log"
+expect_fail "missing log" "none.log cannot be read" no_figure $perf --log "$scratch/none.log"
+expect_fail "empty log" "empty.log holds no figures" no_figure $perf --log "$scratch/empty.log"
+expect_fail "garbled number" "performance_garbled.log:107: cannot read 'perf: schmitt_nand2_1_b_input = -2.5838O-14'" \
+    no_figure $perf --log tests/cases/performance_garbled.log
+expect_fail "figure missing" "missing.log: no nor2_1_b_supply" no_figure $perf --log "$scratch/missing.log"
+expect_fail "figure given twice" "inv_1_a_supply is given twice" no_figure $perf --log "$scratch/twice.log"
+expect_fail "word after the number" "cannot read 'perf: inv_1_a_input = -1.44797E-14 C'" no_figure $perf --log "$scratch/unit.log"
+expect_fail "measure that ngspice reports as failed" "ngspice reports: meas tran buf_2_a_delay_fall .* failed!" \
+    no_figure $perf --log "$scratch/failed.log"
+expect_fail "output crossing before the input" "zh33_schmitt_inv_1 A: the input fall delay of -394.896 is not above 0" \
+    no_figure $perf --log "$scratch/negative.log"
+expect_fail "log of four cells read for all seven" "no nand2_1_a_delay_rise" \
+    no_figure $perf --log "$scratch/four.log"
+
+# options and netlists
+expect_fail "unknown cell" "--cells 'zh33_inv_1,zh33_nokit_1' is not a list of distinct cells" \
+    no_figure $perf --cells zh33_inv_1,zh33_nokit_1 --log $good
+expect_fail "cell given twice" "is not a list of distinct cells" no_figure $perf --cells zh33_inv_1,zh33_inv_1 --log $good
+expect_fail "load that is no capacitance" "--load '10x' is not a capacitance" no_figure $perf --load 10x --log $good
+mkdir -p "$scratch/netlists"
+for cell in zh33_inv_1 zh33_schmitt_inv_1 zh33_schmitt_nand2_1 zh33_rnand2_c0y1_1; do
+    cp cells/$cell/$cell.spice "$scratch/netlists/"
+done
+expect_fail "every cell without the netlists of three" "no netlist for zh33_nand2_1 in" \
+    no_figure $perf --netlists "$scratch/netlists"
+
+# the datasheet block
+printf '%s\n' "Performance" "===========" "" \
+    ".. generated by benches/performance.py, do not edit by hand: make datasheet writes it again" \
+    ".. end of the generated performance table" "" "Other text" > "$scratch/datasheet.rst"
+expect_pass "table written into the datasheet" $perf --log $good --datasheet "$scratch/datasheet.rst"
+sed -n '/^\.\. generated by benches/,/^\.\. end of the generated/p' "$scratch/datasheet.rst" | sed '1d;$d' |
+    grep -v -e '^$' -e '^Made with ' > "$scratch/block.txt"
+expect_pass "datasheet block equals the table" sh -c "grep -v '^\$' $scratch/work/table.rst | diff - $scratch/block.txt"
+expect_pass "datasheet keeps the text around the block" sh -c "tail -n 1 $scratch/datasheet.rst | grep -qx 'Other text'"
+expect_pass "table written twice gives the same datasheet" sh -c \
+    "cp $scratch/datasheet.rst $scratch/once.rst && $perf --log $good --datasheet $scratch/datasheet.rst > /dev/null && cmp $scratch/once.rst $scratch/datasheet.rst"
+echo "Performance" > "$scratch/no_markers.rst"
+expect_fail "datasheet without markers" "needs exactly one pair of marker lines" \
+    $perf --log $good --datasheet "$scratch/no_markers.rst"
+
+summary

@@ -16,7 +16,9 @@ reinforced by a CTRL net chosen from a proven logic implication.
 rewrites the specify blocks of the Verilog models. Sign-off compares the committed views with rebuilt ones.
 `make study` runs the threshold study (DC sweeps at every corner in one ngspice session) on the extracted
 netlists, and `make hold` the glitch hold study of the reinforced NAND2 (10 ns, 100 ns and 1 us glitches).
-`make datasheet` runs both, with the pass-device sizing study, and writes their tables into
+`make performance` measures the delay, energy per cycle and input capacitance of every logic cell at
+tt_025C_3v30 in one ngspice session and compares them with the targets held in `benches/performance.py`.
+`make datasheet` runs all three, with the pass-device sizing study, and writes their tables into
 `doc/datasheet.rst`, where tests hold them to fresh runs. `make netlist` maps the comparator block with Yosys
 and runs the invariant tool (`python3 -m invariants`), which proves the block's implications with z3, picks
 the NAND2 gates that become `zh33_rnand2_c0y1_1` and writes the reinforced netlist, its report and the table
