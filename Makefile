@@ -100,7 +100,7 @@ build/block/comparator.v: block/rtl/*.v block/synth/* $(BLOCK_LIBS)
 
 build/block/comparator_reinforced.v: build/block/comparator.v invariants/*.py doc/invariants.rst $(BLOCK_LIBS)
 	cp doc/invariants.rst build/block/invariants.rst
-	python3 -m invariants build/block/comparator.v --plain zh33_schmitt_nand2_1 \
+	python3 -m invariants build/block/comparator.v --plain zh33_nand2_1 \
 		--liberty tt_025C_3v30=lib/zh33__tt_025C_3v30.lib --liberty ss_125C_3v30=lib/zh33__ss_125C_3v30.lib \
 		--overhead $(OVERHEAD) --margin $(MARGIN) --work build/block/invariants \
 		--out $@ --report build/block/comparator_invariants.txt --doc build/block/invariants.rst

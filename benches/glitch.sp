@@ -14,18 +14,10 @@ cc0y1_b c0y1_b_y 0 10f
 cc0y1_a c0y1_a_y 0 10f
 
 * plain nand2 under the same glitch, which it must not survive
-xplain_b vpwr glitch 0 0 vpwr vpwr plain_b_y nand2_plain
-xplain_a glitch vpwr 0 0 vpwr vpwr plain_a_y nand2_plain
+xplain_b vpwr glitch 0 0 vpwr vpwr plain_b_y zh33_nand2_1
+xplain_a glitch vpwr 0 0 vpwr vpwr plain_a_y zh33_nand2_1
 cplain_b plain_b_y 0 10f
 cplain_a plain_a_y 0 10f
-
-* schematic stand-in for zh33_nand2_1, with the reinforced cell's device widths
-.subckt nand2_plain A B VGND VNB VPB VPWR Y
-XNA Y A n VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XNB n B VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XPA Y A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
-XPB Y B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
-.ends
 
 .tran 5p {start+2*edge+width+3n} 0 5p
 

@@ -122,3 +122,17 @@ above. The tap cell's p-tap was then 0.48 um wide (0.24 to 0.72). Narrowed to 0.
 taller for the 0.12 um contact enclosure of licon.7, it cuts no sliver there, and the abutment check passes. The
 mechanism is the same, so another arrangement of cells can still meet it, and the routed block's DRC is the
 wider test.
+
+It did meet it again once zh33_nand2_1, zh33_nor2_1 and zh33_buf_2 joined the library and the abutment check drew
+a new sample. Two rows facing across VGND hold a tap cell each, one site apart. The cell left of the upper tap
+(zh33_rnand2_c0y1_1 flipped, or zh33_nand2_1) and the cell right of the lower tap, which reaches under the upper
+tap, have n-diffusion 0.19 from their edges. Magic's bridge of 0.7 joins their regrown hvntm diagonally across
+the rail, and the closing that follows fills the corner of the upper tap up to 0.59 from its left edge. The
+upper tap's p-tap, grown by 0.185, cuts that fill at 0.70 above VGND, which leaves a stub 0.595 um wide and
+0.545 um high (hvntm.1). A four-cell layout of two zh33_rnand2_c0y1_1 and two taps gives the same marker.
+The written hvntm is clean there, because the tap's own band covers the stub, and KLayout's hvntm.1 on the
+GDS passes. Magic's rule does not read the mask hints, though, so no change to a cell's hints can remove
+the stub. Within the row's implant plan the p-tap cannot move either. Its cut would have to start 0.855 above
+VGND for the stub to reach 0.7, while the n-well edge (0.13 away) and the fill's hvntm overhang (0.185 away)
+leave too little height and width for the contact enclosure of licon.7. A dummy n-diffusion in the tap does
+not help, because Magic regrows hvntm only from devices. The check stays open in signoff/pending.

@@ -74,6 +74,8 @@ stage threshold-sims tests_from build/thresholds_sim.txt tests/benches/threshold
 broken=0
 stage glitch-sims tests_from build/glitch_sim.txt tests/benches/glitch_sim.sh
 broken=0
+stage performance-sims tests_from build/performance_sim.txt tests/benches/performance_sim.sh
+broken=0
 stage characterise make -j"$jobs" lib
 stage signoff signoff_run
 

@@ -19,17 +19,20 @@ module comparator(A, B, GT_IN, EQ_IN, LT_IN, GT, EQ, LT);
   wire LT;
   wire [3:0] a_n;
   wire [3:0] b_n;
+  wire core_eq;
+  wire core_gt;
+  wire core_lt;
   wire eq_in_n;
   wire gt_in_n;
   wire lt_in_n;
   comparator_core core (
     .a_n(a_n),
     .b_n(b_n),
-    .eq(EQ),
+    .eq(core_eq),
     .eq_in_n(eq_in_n),
-    .gt(GT),
+    .gt(core_gt),
     .gt_in_n(gt_in_n),
-    .lt(LT),
+    .lt(core_lt),
     .lt_in_n(lt_in_n)
   );
   zh33_schmitt_inv_1 in_eq (
@@ -43,6 +46,18 @@ module comparator(A, B, GT_IN, EQ_IN, LT_IN, GT, EQ, LT);
   zh33_schmitt_inv_1 in_lt (
     .A(LT_IN),
     .Y(lt_in_n)
+  );
+  zh33_buf_2 out_eq (
+    .A(core_eq),
+    .X(EQ)
+  );
+  zh33_buf_2 out_gt (
+    .A(core_gt),
+    .X(GT)
+  );
+  zh33_buf_2 out_lt (
+    .A(core_lt),
+    .X(LT)
   );
   zh33_schmitt_inv_1 \word[0].in_a  (
     .A(A[0]),
@@ -138,230 +153,215 @@ module comparator_core(a_n, b_n, gt_in_n, eq_in_n, lt_in_n, gt, eq, lt);
   wire _40_;
   wire _41_;
   wire _42_;
-  wire _43_;
-  wire _44_;
-  wire _45_;
-  zh33_inv_1 _46_ (
+  zh33_inv_1 _43_ (
     .A(b_n[3]),
     .Y(_00_)
   );
-  zh33_inv_1 _47_ (
+  zh33_inv_1 _44_ (
     .A(a_n[3]),
     .Y(_01_)
   );
-  zh33_inv_1 _48_ (
+  zh33_inv_1 _45_ (
     .A(b_n[2]),
     .Y(_02_)
   );
-  zh33_inv_1 _49_ (
+  zh33_inv_1 _46_ (
     .A(a_n[2]),
     .Y(_03_)
   );
-  zh33_inv_1 _50_ (
+  zh33_inv_1 _47_ (
     .A(b_n[1]),
     .Y(_04_)
   );
-  zh33_inv_1 _51_ (
+  zh33_inv_1 _48_ (
     .A(a_n[1]),
     .Y(_05_)
   );
-  zh33_inv_1 _52_ (
+  zh33_inv_1 _49_ (
     .A(b_n[0]),
     .Y(_06_)
   );
-  zh33_inv_1 _53_ (
+  zh33_inv_1 _50_ (
     .A(a_n[0]),
     .Y(_07_)
   );
-  zh33_inv_1 _54_ (
+  zh33_inv_1 _51_ (
     .A(eq_in_n),
     .Y(_08_)
   );
-  zh33_schmitt_nand2_1 _55_ (
+  zh33_nand2_1 _52_ (
     .A(b_n[2]),
     .B(_03_),
     .Y(_09_)
   );
-  zh33_inv_1 _56_ (
+  zh33_inv_1 _53_ (
     .A(_09_),
     .Y(_10_)
   );
-  zh33_schmitt_nand2_1 _57_ (
+  zh33_nand2_1 _54_ (
     .A(b_n[3]),
     .B(_01_),
     .Y(_11_)
   );
-  zh33_schmitt_nand2_1 _58_ (
+  zh33_nand2_1 _55_ (
     .A(_09_),
     .B(_11_),
     .Y(_12_)
   );
-  zh33_inv_1 _59_ (
-    .A(_12_),
-    .Y(_13_)
-  );
-  zh33_schmitt_nand2_1 _60_ (
+  zh33_nand2_1 _56_ (
     .A(_02_),
     .B(a_n[2]),
-    .Y(_14_)
+    .Y(_13_)
   );
-  zh33_schmitt_nand2_1 _61_ (
+  zh33_nand2_1 _57_ (
     .A(_00_),
     .B(a_n[3]),
+    .Y(_14_)
+  );
+  zh33_nand2_1 _58_ (
+    .A(_13_),
+    .B(_14_),
     .Y(_15_)
   );
-  zh33_schmitt_nand2_1 _62_ (
-    .A(_14_),
-    .B(_15_),
-    .Y(_16_)
-  );
-  zh33_inv_1 _63_ (
-    .A(_16_),
-    .Y(_17_)
-  );
-  zh33_schmitt_nand2_1 _64_ (
-    .A(_13_),
-    .B(_17_),
-    .Y(_18_)
-  );
-  zh33_inv_1 _65_ (
-    .A(_18_),
-    .Y(_19_)
-  );
-  zh33_schmitt_nand2_1 _66_ (
+  zh33_nand2_1 _59_ (
     .A(b_n[1]),
     .B(_05_),
+    .Y(_17_)
+  );
+  zh33_inv_1 _60_ (
+    .A(_17_),
+    .Y(_18_)
+  );
+  zh33_nand2_1 _61_ (
+    .A(_16_),
+    .B(_18_),
+    .Y(_19_)
+  );
+  zh33_nand2_1 _62_ (
+    .A(_04_),
+    .B(a_n[1]),
     .Y(_20_)
   );
-  zh33_inv_1 _67_ (
-    .A(_20_),
+  zh33_nand2_1 _63_ (
+    .A(_06_),
+    .B(a_n[0]),
     .Y(_21_)
   );
-  zh33_schmitt_nand2_1 _68_ (
-    .A(_19_),
+  zh33_nand2_1 _64_ (
+    .A(_20_),
     .B(_21_),
     .Y(_22_)
   );
-  zh33_schmitt_nand2_1 _69_ (
-    .A(_04_),
-    .B(a_n[1]),
+  zh33_inv_1 _65_ (
+    .A(_22_),
     .Y(_23_)
   );
-  zh33_schmitt_nand2_1 _70_ (
-    .A(_06_),
-    .B(a_n[0]),
+  zh33_nand2_1 _66_ (
+    .A(_17_),
+    .B(_23_),
     .Y(_24_)
   );
-  zh33_schmitt_nand2_1 _71_ (
-    .A(_23_),
-    .B(_24_),
+  zh33_inv_1 _67_ (
+    .A(_24_),
     .Y(_25_)
   );
-  zh33_inv_1 _72_ (
-    .A(_25_),
+  zh33_nand2_1 _68_ (
+    .A(_16_),
+    .B(_25_),
     .Y(_26_)
   );
-  zh33_schmitt_nand2_1 _73_ (
-    .A(_20_),
-    .B(_26_),
+  zh33_inv_1 _69_ (
+    .A(_26_),
     .Y(_27_)
   );
-  zh33_inv_1 _74_ (
-    .A(_27_),
+  zh33_nand2_1 _70_ (
+    .A(_10_),
+    .B(_14_),
     .Y(_28_)
   );
-  zh33_schmitt_nand2_1 _75_ (
-    .A(_19_),
+  zh33_nand2_1 _71_ (
+    .A(_11_),
     .B(_28_),
     .Y(_29_)
   );
-  zh33_inv_1 _76_ (
+  zh33_inv_1 _72_ (
     .A(_29_),
     .Y(_30_)
   );
-  zh33_schmitt_nand2_1 _77_ (
-    .A(_10_),
-    .B(_15_),
+  zh33_nand2_1 _73_ (
+    .A(_26_),
+    .B(_30_),
     .Y(_31_)
   );
-  zh33_schmitt_nand2_1 _78_ (
-    .A(_11_),
-    .B(_31_),
+  zh33_inv_1 _74_ (
+    .A(_31_),
     .Y(_32_)
   );
-  zh33_inv_1 _79_ (
-    .A(_32_),
+  zh33_nand2_1 _75_ (
+    .A(_19_),
+    .B(_32_),
     .Y(_33_)
   );
-  zh33_schmitt_nand2_1 _80_ (
-    .A(_29_),
-    .B(_33_),
-    .Y(_34_)
-  );
-  zh33_inv_1 _81_ (
-    .A(_34_),
-    .Y(_35_)
-  );
-  zh33_schmitt_nand2_1 _82_ (
-    .A(_22_),
-    .B(_35_),
-    .Y(_36_)
-  );
-  zh33_schmitt_nand2_1 _83_ (
+  zh33_nand2_1 _76_ (
     .A(b_n[0]),
     .B(_07_),
+    .Y(_34_)
+  );
+  zh33_nand2_1 _77_ (
+    .A(_27_),
+    .B(_34_),
+    .Y(_35_)
+  );
+  zh33_inv_1 _78_ (
+    .A(_35_),
+    .Y(_36_)
+  );
+  zh33_nand2_1 _79_ (
+    .A(_33_),
+    .B(_35_),
     .Y(_37_)
   );
-  zh33_schmitt_nand2_1 _84_ (
-    .A(_30_),
-    .B(_37_),
+  zh33_nand2_1 _80_ (
+    .A(eq_in_n),
+    .B(_36_),
     .Y(_38_)
   );
-  zh33_inv_1 _85_ (
+  zh33_inv_1 _81_ (
     .A(_38_),
     .Y(_39_)
   );
-  zh33_schmitt_nand2_1 _86_ (
-    .A(_36_),
-    .B(_38_),
+  zh33_nand2_1 _82_ (
+    .A(lt_in_n),
+    .B(_39_),
     .Y(_40_)
   );
-  zh33_schmitt_nand2_1 _87_ (
-    .A(eq_in_n),
+  zh33_schmitt_nand2_1 _83_ (
+    .A(_37_),
+    .B(_40_),
+    .Y(gt)
+  );
+  zh33_nand2_1 _84_ (
+    .A(gt_in_n),
     .B(_39_),
     .Y(_41_)
   );
-  zh33_inv_1 _88_ (
-    .A(_41_),
-    .Y(_42_)
-  );
-  zh33_schmitt_nand2_1 _89_ (
-    .A(lt_in_n),
-    .B(_42_),
-    .Y(_43_)
-  );
-  zh33_schmitt_nand2_1 _90_ (
-    .A(_40_),
-    .B(_43_),
-    .Y(gt)
-  );
-  zh33_schmitt_nand2_1 _91_ (
-    .A(gt_in_n),
-    .B(_42_),
-    .Y(_44_)
-  );
-  zh33_schmitt_nand2_1 _92_ (
-    .A(_36_),
-    .B(_44_),
+  zh33_schmitt_nand2_1 _85_ (
+    .A(_33_),
+    .B(_41_),
     .Y(lt)
   );
-  zh33_schmitt_nand2_1 _93_ (
+  zh33_nand2_1 _86_ (
     .A(_08_),
-    .B(_39_),
-    .Y(_45_)
+    .B(_36_),
+    .Y(_42_)
   );
-  zh33_inv_1 _94_ (
-    .A(_45_),
+  zh33_inv_1 _87_ (
+    .A(_42_),
     .Y(eq)
+  );
+  zh33_nor2_1 _88_ (
+    .A(_12_),
+    .B(_15_),
+    .Y(_16_)
   );
 endmodule

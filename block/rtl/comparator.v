@@ -1,4 +1,5 @@
-// comparator top: every input passes through a Schmitt inverter before the core
+// comparator top: every input passes through a Schmitt inverter before the core, every output
+// through a buffer after it
 module comparator (
     input  wire [3:0] A,
     input  wire [3:0] B,
@@ -15,6 +16,10 @@ module comparator (
     wire gt_in_n;
     wire eq_in_n;
     wire lt_in_n;
+    // SPICE readers fold case, so these names must not be gt, eq and lt beside the ports GT, EQ and LT
+    wire core_gt;
+    wire core_eq;
+    wire core_lt;
 
     genvar i;
     generate
@@ -34,9 +39,13 @@ module comparator (
         .gt_in_n(gt_in_n),
         .eq_in_n(eq_in_n),
         .lt_in_n(lt_in_n),
-        .gt(GT),
-        .eq(EQ),
-        .lt(LT)
+        .gt(core_gt),
+        .eq(core_eq),
+        .lt(core_lt)
     );
+
+    zh33_buf_2 out_gt (.A(core_gt), .X(GT));
+    zh33_buf_2 out_eq (.A(core_eq), .X(EQ));
+    zh33_buf_2 out_lt (.A(core_lt), .X(LT));
 
 endmodule

@@ -16,7 +16,7 @@ module zh33_schmitt_inv_1 (
     // specify begin: written by char/specify.tcl from lib/zh33__tt_025C_3v30.lib
     // cell_rise and cell_fall at input transition 1 ns and load 0.015 pF
     specify
-        (A => Y) = (0.944, 0.821);
+        (A => Y) = (0.944, 0.822);
     endspecify
     // specify end
 endmodule

@@ -65,6 +65,28 @@ share() {
 expect_pass "the load's share of each static gate's energy is 108.9 fJ within 3 %" share
 share | sort | sed 's/^/     /'
 
+# a missed target is a row of signoff/pending that gives the measured figure, and a met one has no row
+targets_listed() {  # session output, pending list
+    awk '
+        FILENAME == ARGV[1] && /^performance: zh33_[a-z0-9_]* (delay|energy) [0-9.]+ (ps|fJ), target [0-9.]+ (ps|fJ), (met|over)$/ {
+            judged++
+            key = "target:" $2 ":" $3
+            if ($NF == "over") { over[key] = $4 } else { met[key] = 1 }
+            next
+        }
+        FILENAME == ARGV[2] && /^target:/ { listed[$1] = $0 }
+        END {
+            if (!judged) { print "the session judged no target"; exit 1 }
+            for (key in over) {
+                if (!(key in listed)) { print "no row " key " in signoff/pending for " over[key]; bad = 1 }
+                else if (index(listed[key], " " over[key] " ") == 0) { print "the row " key " does not give " over[key]; bad = 1 }
+            }
+            for (key in listed) if (!(key in over)) { print "the row " key " names a target that is met or not judged"; bad = 1 }
+            exit bad
+        }' "$1" "$2"
+}
+expect_pass "each missed target is listed in signoff/pending with its figure, and no other" targets_listed "$run/load.txt" signoff/pending
+
 # the committed table against one just written of every cell, without the line that names the run
 committed_table() {
     if [ -n "$absent" ]; then

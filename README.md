@@ -76,6 +76,9 @@ times slower while doing the same work.
 | zh33_schmitt_inv_1 | Y = !A | 3.84 | six devices, NMOS 0.75/0.5, PMOS 1.5/0.5 |
 | zh33_schmitt_nand2_1 | Y = !(A & B) | 5.76 | ten devices, NMOS 0.75/0.5, PMOS 1.0/0.5 |
 | zh33_rnand2_c0y1_1 | Y = !(A & B), legal where CTRL \| !(A & B) | 4.32 | eight devices, NMOS 0.75/0.5, PMOS 1.0/0.5, pass device 2.0/0.5 in two fingers |
+| zh33_nand2_1 | Y = !(A & B) | 2.40 | NMOS 0.75/0.5 in series, PMOS 1.5/0.5 in parallel |
+| zh33_nor2_1 | Y = !(A \| B) | 2.40 | NMOS 0.75/0.5 in parallel, PMOS 1.5/0.5 in series |
+| zh33_buf_2 | X = A | 3.36 | first stage NMOS 0.75/0.5 and PMOS 1.5/0.5, output stage two fingers of each |
 | zh33_tap_1 | none | 0.96 | n-tap to VPWR, p-tap to VGND |
 | zh33_fill_1 | none | 0.48 | wells, implants, thick-oxide marker and rails only |
 
