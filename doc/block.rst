@@ -4,9 +4,10 @@ Routed comparator block
 The comparator of "Comparator block and its reinforced gates" is the library's routed block. OpenROAD places
 and routes its reinforced netlist on ``zh33_site`` rows, and Magic streams the result to GDS from the cells'
 own layouts. The block holds every row cell of the library, each with a function: the Schmitt inverters at
-the eleven inputs, the Schmitt NAND2 (which stands in for the plain NAND2 until ``zh33_nand2_1`` exists) and
-the inverters of the core, the six reinforced NAND2 gates chosen by the invariant tool, the tap cells and the
-fill cells. Sign-off's routed check runs Magic's full DRC, the kit's KLayout DRC deck and LVS on the GDS.
+the eleven inputs, the plain NAND2 gates, the NOR2 and the inverters of the core, the Schmitt NAND2 gates that
+drive GT and LT, the two reinforced NAND2 gates chosen by the invariant tool, the buffers at the three outputs,
+the tap cells and the fill cells. Sign-off's routed check runs Magic's full DRC, the kit's KLayout DRC deck
+and LVS on the GDS.
 
 Flow
 ----
@@ -46,48 +47,49 @@ run.
 ===========  ==========================================================
 figure       value
 ===========  ==========================================================
-die          49.92 x 52.91 um
-core         40.32 x 44.77 um, 11 rows of 84 sites
-utilisation  52.6 % (949.4 of 1805.1 um2, cells and taps over the core)
-taps         13, tapcell distance 14.00 um
+die          44.16 x 44.77 um
+core         34.56 x 36.63 um, 9 rows of 72 sites
+utilisation  53.2 % (674.0 of 1265.9 um2, cells and taps over the core)
+taps         11, tapcell distance 14.00 um
 straps       met4, 1.60 um wide, 19.20 um pitch for each net
 ===========  ==========================================================
 
 ====================  =========  ==========
 cell                  instances  area (um2)
 ====================  =========  ==========
-zh33_fill_1           438        855.68
-zh33_inv_1            22         128.94
-zh33_rnand2_c0y1_1    6          105.49
+zh33_buf_2            3          41.03
+zh33_fill_1           303        591.94
+zh33_inv_1            19         111.36
+zh33_nand2_1          22         214.90
+zh33_nor2_1           1          9.77
+zh33_rnand2_c0y1_1    2          35.16
 zh33_schmitt_inv_1    11         171.92
-zh33_schmitt_nand2_1  21         492.31
-zh33_tap_1            13         50.79
+zh33_schmitt_nand2_1  2          46.89
+zh33_tap_1            11         42.98
 ====================  =========  ==========
 
 =========  ==================  ============  ===========
 instance   cell                origin (um)   orientation
 =========  ==================  ============  ===========
-core/_64_  zh33_rnand2_c0y1_1  22.08, 32.56  MX
-core/_68_  zh33_rnand2_c0y1_1  12.48, 20.35  R0
-core/_75_  zh33_rnand2_c0y1_1  20.16, 20.35  R0
-core/_77_  zh33_rnand2_c0y1_1  13.92, 36.63  R0
-core/_80_  zh33_rnand2_c0y1_1  21.60, 24.42  MX
-core/_86_  zh33_rnand2_c0y1_1  30.24, 28.49  R0
+core/_61_  zh33_rnand2_c0y1_1  19.68, 12.21  R0
+core/_68_  zh33_rnand2_c0y1_1  18.24, 16.28  MX
 =========  ==================  ============  ===========
 
 .. flow figures end
 
-The utilisation is the cell and tap area over the core. By hand from the cell sizes, 22 x 5.861 + 6 x 17.582 +
-11 x 15.629 + 21 x 23.443 + 13 x 3.907 = 949.4 um2 of cells and taps, and 40.32 x 44.77 = 1805.1 um2 of core,
-give 52.6 %.
+The utilisation is the cell and tap area over the core. By hand from the cell sizes, 3 x 13.675 + 19 x 5.861 +
+23 x 9.768 + 2 x 17.582 + 11 x 15.629 + 2 x 23.443 + 11 x 3.907 = 674.0 um2 of cells and taps (the NAND2 and
+the NOR2 have the same size), and 34.56 x 36.63 = 1265.9 um2 of core, give 53.2 %.
 
 Run time
 --------
 
-In the run of ``bash .ci/run`` on a fresh clone of commit 3e1996b held to two cores, the block stage took
-11 s. That stage places, routes and streams the block, runs the flow a second time to compare the DEFs, and
-draws the picture. Sign-off's routed check, with both DRC runs and LVS of 368 devices, took 41 s of the
-sign-off run. On this session's eight-core machine, ``make block`` took 3.8 s and 5.9 s in two runs.
+The times below belong to the block of commit 3e1996b, which held Schmitt NAND2 gates in place of the plain
+gates and six reinforced gates, and have not been measured again. In the run of ``bash .ci/run`` on a fresh
+clone of that commit held to two cores, the block stage took 11 s. That stage places, routes and streams the
+block, runs the flow a second time to compare the DEFs, and draws the picture. Sign-off's routed check, with
+both DRC runs and LVS of 368 devices, took 41 s of the sign-off run. On this session's eight-core machine,
+``make block`` took 3.8 s and 5.9 s in two runs.
 
 Layout
 ------
@@ -101,6 +103,5 @@ kit's layer colours and the implant and marker layers hidden (``make block-doc``
 Not yet in the block
 --------------------
 
-The outputs leave the core without ``zh33_buf_2``, and the cascade inputs GT_IN, EQ_IN and LT_IN are ports
-rather than tie cells, because those cells are not drawn yet. The routed check does not judge the block's
-timing, antennas or metal density.
+The cascade inputs GT_IN, EQ_IN and LT_IN are ports rather than tie cells, because the tie cells are not drawn
+yet. The routed check does not judge the block's timing, antennas or metal density.

@@ -2,10 +2,13 @@ Comparator block and its reinforced gates
 =========================================
 
 The library's first block is a 4-bit magnitude comparator with the cascade inputs of a 74HC85. Every input
-enters through ``zh33_schmitt_inv_1``, and the logic behind the input stage is a core of NAND2 gates and
-inverters. The invariant tool proves logic implications of the core with z3 and uses them to choose the NAND2
-gates that become ``zh33_rnand2_c0y1_1``, following Sections 3.1 and 5 of "A Noise-immune Sub-threshold
-Circuit Design based on Selective Use of Schmitt-trigger Logic".
+enters through ``zh33_schmitt_inv_1`` and every output leaves through ``zh33_buf_2``. Between them lies a core
+of plain NAND2 gates, one NOR2 and inverters, in which ``zh33_schmitt_nand2_1`` drives GT and LT. The
+invariant tool proves logic implications of the core with z3 and uses them to choose the plain NAND2 gates
+that become ``zh33_rnand2_c0y1_1``, following Sections 3.1 and 5 of "A Noise-immune Sub-threshold Circuit
+Design based on Selective Use of Schmitt-trigger Logic". The Schmitt gate on the last stage is the approach
+that Section 4 of the paper compares against and finds not robust enough by itself. Here it is combined with
+the reinforced gates.
 
 Ports
 -----
@@ -33,22 +36,40 @@ Netlist
 
 ``block/rtl/comparator_core.v`` holds the core as its own module, marked ``keep_hierarchy`` so that the tie
 constants cannot be folded into it later. It takes the complemented inputs that the Schmitt inverters of
-``block/rtl/comparator.v`` deliver. ``block/synth/comparator.ys`` maps the core with ``abc -g NAND`` and
-``block/synth/cells_map.v`` onto the library's cells, because ABC's Liberty mapper refuses a library of only
-two cell classes. ``zh33_schmitt_nand2_1`` stands for the plain NAND2
-until ``zh33_nand2_1`` is drawn, and the reinforced cells are never mapped.
+``block/rtl/comparator.v`` deliver, and the top passes the core's outputs through the buffers ``out_gt``,
+``out_eq`` and ``out_lt``.
+
+``block/synth/comparator.ys`` maps the core with ``abc -g NAND`` into NAND2 gates and inverters. ``extract``
+then finds each group that forms a NOR2 (an inverter on each input, a NAND2 and an inverter on its output), as
+described by ``block/synth/nor2_pattern.v``, and replaces it with one ``zh33_nor2_1``. The comparator holds
+one such group. ``block/synth/cells_map.v`` maps the remaining NAND2 gates onto ``zh33_nand2_1`` and the
+inverters onto ``zh33_inv_1``. Last, ``chtype`` turns each ``zh33_nand2_1`` that drives an output of the core
+into ``zh33_schmitt_nand2_1``, so GT and LT leave the core through a gate with hysteresis. EQ is driven by
+``zh33_inv_1``. Yosys maps no reinforced cell, and the invariant tool inserts them.
+
+The core is mapped to NAND2 gates first because only a plain NAND2 can become a reinforced gate. Mapped with
+``abc -g NAND,NOR``, it held 9 plain NAND2 gates, 16 NOR2 gates and 8 inverters besides the two Schmitt NAND2
+gates on GT and LT. The tool proved 179 implications in that netlist, 72 of them c0y1, but no c0y1 candidate
+that reached the timing check kept the margin. The best enable lead was 0.003 ns at tt_025C_3v30 and -0.017 ns
+at ss_125C_3v30. Mapping with ``abc -g AND,NAND,OR,NOR`` and then ``abc -g NAND,NOR`` gave 17 plain NAND2
+gates, 14 NOR2 gates and 9 inverters, and again no reinforced gate, with a best lead of 0.054 ns at
+tt_025C_3v30. The NOR2 is therefore taken only where it replaces a whole group of four cells.
 
 ==========================  =====  ============
 Cell                        Count  Module
 ==========================  =====  ============
 ``zh33_schmitt_inv_1``      11     top
-``zh33_schmitt_nand2_1``    27     core
-``zh33_inv_1``              22     core
+``zh33_buf_2``              3      top
+``zh33_nand2_1``            24     core
+``zh33_nor2_1``             1      core
+``zh33_inv_1``              19     core
+``zh33_schmitt_nand2_1``    2      core
 ==========================  =====  ============
 
 The mapped netlist is ``block/netlist/comparator.v``, written by Yosys, and the reinforced one is
 ``block/netlist/comparator_reinforced.v``, written by the invariant tool. The tool's report is
-``block/netlist/comparator_invariants.txt``.
+``block/netlist/comparator_invariants.txt``. In the reinforced netlist, two of the 24 ``zh33_nand2_1`` gates
+become ``zh33_rnand2_c0y1_1``.
 
 Implications
 ------------
@@ -56,15 +77,15 @@ Implications
 The tool reads the mapped netlist and the cell functions from the Liberty, and flattens the hierarchy. The
 top's eleven inputs give 2,048 vectors, so every vector is simulated. A design with more than 16 inputs is
 simulated over a fixed-seed draw whose size is given with ``--vectors``. A candidate is an implication
-c = u ⇒ Y = v that every simulated vector upholds, where Y is the output of a plain NAND2, c is any other
-net, and c = u occurs at least once. Each candidate goes to z3 as the query c = u and Y = !v over the
-primary inputs, and counts as proved only when z3 answers unsat. Every query has a resource limit counted in
-z3's own steps (``--rlimit``). An answer of unknown stops the tool, as do a netlist it cannot read, an
-unknown cell and a combinational loop. A refutation under exhaustive simulation would mean that the
-simulator and z3 disagree, so it stops the tool too.
+c = u ⇒ Y = v that every simulated vector upholds, where Y is the output of a plain NAND2 (the cell given with
+``--plain``, here ``zh33_nand2_1``), c is any other net, and c = u occurs at least once. Each candidate goes
+to z3 as the query c = u and Y = !v over the primary inputs, and counts as proved only when z3 answers unsat.
+Every query has a resource limit counted in z3's own steps (``--rlimit``). An answer of unknown stops the
+tool, as do a netlist it cannot read, an unknown cell and a combinational loop. A refutation under exhaustive
+simulation would mean that the simulator and z3 disagree, so it stops the tool too.
 
-For the comparator, 713 candidates were found and all 713 were proved. 364 are of the type c0y1, which
-``zh33_rnand2_c0y1_1`` enforces. 54 are c1y0, which waits for ``zh33_rnand2_c1y0_1``. 215 are c1y1 and 80 are
+For the comparator, 669 candidates were found and all 669 were proved. 333 are of the type c0y1, which
+``zh33_rnand2_c0y1_1`` enforces. 52 are c1y0, which waits for ``zh33_rnand2_c1y0_1``. 222 are c1y1 and 62 are
 c0y0, and no cell of this release enforces those.
 
 Choice of gates
@@ -85,8 +106,9 @@ The netlist timed holds every rewrite accepted so far and the candidate. Every i
 the latest rising arrival at CTRL, since a rising CTRL is what lets Y fall. A candidate whose enable lead is
 below the margin at either corner is refused, and the gate stays plain unless a later candidate passes
 (design review R7). The comparator runs with a margin of 0.1 ns, about a fifth of the cell's delay. When no
-gate is left, all accepted gates are timed again together, because later rewrites change loads and
-replace slower Schmitt NAND2 gates on data paths. A gate that has lost its margin goes back to plain.
+gate is left, all accepted gates are timed again together, because later rewrites change the loads and
+delays on the paths of earlier ones. A gate that has lost its margin goes back to plain. Both gates chosen
+for the comparator kept their margin.
 
 Each rewrite costs three transistors over the plain NAND2 (seven devices against four). The overhead limit is
 given with ``--overhead`` and is 30 transistors for the comparator, which did not bind.
@@ -101,28 +123,29 @@ The table is written by the tool. Leads are at tt_025C_3v30 and ss_125C_3v30.
 =========  =============================  =========  ================  =======================
 gate       implication                    score      enable lead (ns)  worst disable lead (ns)
 =========  =============================  =========  ================  =======================
-core/_64_  core/_09_ = 0 ⇒ core/_18_ = 1  512/2048   0.181 / 0.367     1.201
-core/_68_  b_n[1] = 0 ⇒ core/_22_ = 1     1024/2048  0.781 / 1.178     2.850
-core/_75_  core/_09_ = 0 ⇒ core/_29_ = 1  512/2048   0.475 / 0.752     1.552
-core/_77_  b_n[2] = 0 ⇒ core/_31_ = 1     1024/2048  0.605 / 0.856     1.371
-core/_80_  core/_11_ = 0 ⇒ core/_34_ = 1  512/2048   0.612 / 0.994     2.042
-core/_86_  core/_15_ = 0 ⇒ core/_40_ = 1  512/2048   0.308 / 0.556     3.312
+core/_61_  b_n[1] = 0 ⇒ core/_19_ = 1     1024/2048  0.237 / 0.392     0.652
+core/_68_  core/_13_ = 0 ⇒ core/_26_ = 1  512/2048   0.132 / 0.238     0.567
 =========  =============================  =========  ================  =======================
 
-6 gates, 18 transistors over the plain NAND2s, enabling margin 0.100 ns, leads at tt_025C_3v30 / ss_125C_3v30.
+2 gates, 6 transistors over the plain NAND2s, enabling margin 0.100 ns, leads at tt_025C_3v30 / ss_125C_3v30.
 
 .. chosen gates end
 
-The implicants are bit comparisons of the inputs. ``core/_09_`` is low where A[2] is 1 and B[2]
-is 0, ``core/_11_`` where A[3] is 1 and B[3] is 0, and ``core/_15_`` where B[3] is 1 and A[3] is 0.
-``b_n[1]`` and ``b_n[2]`` are outputs of the input Schmitt inverters, so they are low where B[1] or B[2] is
-high.
+``b_n[1]`` is the output of the Schmitt inverter on B[1], so it is low where B[1] is high. A low ``b_n[1]``
+holds ``core/_17_`` high and ``core/_18_``, the B input of ``core/_61_``, low. ``core/_13_`` is the output of
+``core/_56_`` and is low where B[2] is 1 and A[2] is 0. A low ``core/_13_`` holds ``core/_15_`` high and the
+NOR2 output ``core/_16_`` low, and ``core/_16_`` is the A input of ``core/_68_``. ``core/_16_`` is high where
+A[3:2] equals B[3:2]. ``core/_68_`` tried ``core/_09_`` and ``core/_11_`` first, which have the same score,
+but their leads fell just short of the margin at tt_025C_3v30 (the report rounds them to 0.099 and 0.100 ns).
 
-135 candidates were refused for a late enabling edge, and no candidate was refused for a loop through CTRL.
-``core/_82_`` took ``core/_11_`` when it was judged, and lost its margin in the final timing (enable lead
--0.078 ns at tt_025C_3v30) after its data inputs were sped up by other rewrites, so it stays plain. ``core/_90_`` and
-``core/_92_``, which drive GT and LT, and ``core/_93_``, which drives EQ through an inverter, stay plain
-because every implicant of theirs that passes the structural checks arrives after their data.
+148 candidates were refused for a late enabling edge, and no candidate was refused for a loop through CTRL. Of
+the 22 NAND2 gates that stay plain, 19 had every candidate that reached the timing check refused. Among them
+are ``core/_82_`` and ``core/_84_``, which feed the Schmitt NAND2 gates on GT and LT, and ``core/_86_``, which
+drives the inverter on EQ. Their enable leads are -0.135 ns or less at tt_025C_3v30. ``core/_58_``,
+``core/_64_`` and ``core/_71_`` have no c0y1 implicant apart from their own inputs and nets in their fan-out.
+The plain gates are fast (``zh33_nand2_1`` is about three times faster than ``zh33_schmitt_nand2_1`` at
+tt_025C_3v30), so few implicants reach CTRL well ahead of a gate's data. The Schmitt NAND2 gates and the NOR2
+are not plain NAND2 cells, and the tool does not judge them.
 
 Every chosen gate also has a positive disable lead. The disable lead is the latest falling arrival at A or B
 less the earliest falling arrival at CTRL, which bounds how long the pass device can fight the pull-down
@@ -140,17 +163,17 @@ holding Y high whenever CTRL is low, so a CTRL that could ever act would show up
 Unused implications
 -------------------
 
-The report lists the ten c1y0 implications that ``zh33_rnand2_c1y0_1`` could use once it exists, after
-leaving out primary inputs, the gate's own inputs and its fan-out. They fall on ``core/_78_``, ``core/_86_``
-and the gates that drive GT and LT. The c1y1 and c0y0 types are counted in the report and not listed, since
-their cells belong to the next release.
+The report lists the seven c1y0 implications that ``zh33_rnand2_c1y0_1`` could use once it exists, after
+leaving out primary inputs, the gate's own inputs and its fan-out. Six fall on ``core/_71_`` and one on
+``core/_79_``, which feeds the Schmitt NAND2 on GT. The c1y1 and c0y0 types are counted in the report and not
+listed, since their cells belong to the next release.
 
 Run
 ---
 
-The table, the report and the figures above come from ``make netlist`` on the code of commit 2866cb7, which
-took 6.4 s of wall time with 143 OpenSTA runs. CI's ``netlist`` stage made the same files on a fresh clone of that commit
-on two cores (12 s), and they matched the committed ones.
+The table and the report come from ``make netlist``. Run by hand on the committed mapped netlist, the tool
+wrote the same reinforced netlist, report and table, apart from the file names in their first lines. It made
+151 OpenSTA runs and took 14.0 s and 15.5 s of wall time in two runs on an eight-core machine.
 
 Tests
 -----
