@@ -49,7 +49,7 @@ figure       value
 ===========  ==========================================================
 die          44.16 x 44.77 um
 core         34.56 x 36.63 um, 9 rows of 72 sites
-utilisation  53.2 % (674.0 of 1265.9 um2, cells and taps over the core)
+utilisation  54.9 % (695.5 of 1265.9 um2, cells and taps over the core)
 taps         11, tapcell distance 14.00 um
 straps       met4, 1.60 um wide, 19.20 um pitch for each net
 ===========  ==========================================================
@@ -58,14 +58,14 @@ straps       met4, 1.60 um wide, 19.20 um pitch for each net
 cell                  instances  area (um2)
 ====================  =========  ==========
 zh33_buf_2            3          41.03
-zh33_fill_1           303        591.94
+zh33_fill_1           292        570.45
 zh33_inv_1            19         111.36
 zh33_nand2_1          22         214.90
 zh33_nor2_1           1          9.77
 zh33_rnand2_c0y1_1    2          35.16
 zh33_schmitt_inv_1    11         171.92
 zh33_schmitt_nand2_1  2          46.89
-zh33_tap_1            11         42.98
+zh33_tap_1            11         64.47
 ====================  =========  ==========
 
 =========  ==================  ============  ===========
@@ -78,8 +78,8 @@ core/_68_  zh33_rnand2_c0y1_1  18.24, 16.28  MX
 .. flow figures end
 
 The utilisation is the cell and tap area over the core. By hand from the cell sizes, 3 x 13.675 + 19 x 5.861 +
-23 x 9.768 + 2 x 17.582 + 11 x 15.629 + 2 x 23.443 + 11 x 3.907 = 674.0 um2 of cells and taps (the NAND2 and
-the NOR2 have the same size), and 34.56 x 36.63 = 1265.9 um2 of core, give 53.2 %.
+23 x 9.768 + 2 x 17.582 + 11 x 15.629 + 2 x 23.443 + 11 x 5.861 = 695.5 um2 of cells and taps (the NAND2 and the
+NOR2 share one size, and the tap cell has the inverter's), and 34.56 x 36.63 = 1265.9 um2 of core, give 54.9 %.
 
 Run time
 --------

@@ -56,11 +56,14 @@ Wells and devices
      - 0.34 under the n-well edge
    * - lowest p-diffusion
      - 1.90
-     - 0.76 from the tap cell's p-tap in a neighbour (diff/tap.20), 0.78 with the p-tap's top at 1.295 and its
-       inset of 0.30, and 0.33 inside the n-well
+     - 0.76 from the tap cell's p-tap in a neighbour (diff/tap.20), 0.91 with the p-tap's top at 1.32 and its
+       inset of 0.515, and 0.33 inside the n-well
    * - tap cell's p-tap inset from its sides
      - 0.30
      - a fill cell's hvntm overhang of 0.11 and the 0.185 that Magic keeps hvntm from a p-tap
+   * - tap cell's p-tap bottom
+     - 1.045
+     - Magic's regrown hvntm cut 0.185 below it, at 0.86, leaves at least 0.7 above the 0.155 where it starts
 
 Implants and the thick-oxide marker
 -----------------------------------
@@ -97,13 +100,14 @@ shapes end at different places in different cells. Each cell therefore carries `
 Each band runs to its rail edge, where it merges with the mirror image. The tap cell keeps an nsdm and hvntm
 band of 0.70 along VGND and a psdm band of 0.38 along VPWR, so that every rail edge has the same implant in every
 cell and two taps placed corner to corner across a rail leave no checkerboard of implant (nsdm.1, nsdm.2,
-hvntm.1, hvntm.2). Its p-tap (0.885 to 1.295, 0.30 in from both sides) sits between that band and 2.0, and its
-n-tap between 2.0 and the top band. The tap cell is 0.96 um wide, so that the hvntm bands of its two neighbours
-stay 0.7 apart.
+hvntm.1, hvntm.2). Its p-tap (1.045 to 1.32, 0.515 in from both sides) sits between that band and 2.0, and its
+n-tap between 2.0 and the top band. The p-tap is only 0.275 high, so the 0.12 contact enclosure of licon.7 runs
+across it and makes it 0.41 wide. With the inset of 0.30 on both sides that needs three sites, and the tap cell
+is 1.44 um wide with the p-tap in its middle.
 
 The fill cell zh33_fill_1 is one site wide, which is narrower than the 0.7 um of hvntm.1. Between two tap cells
 its hvntm band would stand alone, so the band overhangs both sides by 0.11 to make 0.70. A tap cell between two
-fill cells then keeps a gap of 0.74 in its band (hvntm.2), and the overhang stays 0.19 from the tap's p-tap. In
+fill cells then keeps a gap of 1.22 in its band (hvntm.2), and the overhang stays 0.405 from the tap's p-tap. In
 every other neighbour the overhang lies on the same band and merges with it.
 
 Magic's full DRC style does not check the hvntm written from the mask hints. It grows hvntm again from the
@@ -124,15 +128,18 @@ mechanism is the same, so another arrangement of cells can still meet it, and th
 wider test.
 
 It did meet it again once zh33_nand2_1, zh33_nor2_1 and zh33_buf_2 joined the library and the abutment check drew
-a new sample. Two rows facing across VGND hold a tap cell each, one site apart. The cell left of the upper tap
-(zh33_rnand2_c0y1_1 flipped, or zh33_nand2_1) and the cell right of the lower tap, which reaches under the upper
-tap, have n-diffusion 0.19 from their edges. Magic's bridge of 0.7 joins their regrown hvntm diagonally across
-the rail, and the closing that follows fills the corner of the upper tap up to 0.59 from its left edge. The
-upper tap's p-tap, grown by 0.185, cuts that fill at 0.70 above VGND, which leaves a stub 0.595 um wide and
-0.545 um high (hvntm.1). A four-cell layout of two zh33_rnand2_c0y1_1 and two taps gives the same marker.
-The written hvntm is clean there, because the tap's own band covers the stub, and KLayout's hvntm.1 on the
-GDS passes. Magic's rule does not read the mask hints, though, so no change to a cell's hints can remove
-the stub. Within the row's implant plan the p-tap cannot move either. Its cut would have to start 0.855 above
-VGND for the stub to reach 0.7, while the n-well edge (0.13 away) and the fill's hvntm overhang (0.185 away)
-leave too little height and width for the contact enclosure of licon.7. A dummy n-diffusion in the tap does
-not help, because Magic regrows hvntm only from devices. The check stays open in signoff/pending.
+a new sample. Two rows facing across VGND held a tap cell each, the lower one a site or two to the left. The
+cell left of the upper tap and the cell right of the lower tap, which reaches under the upper tap, have
+n-diffusion 0.19 from their edges. Magic's bridge of 0.7 joins their regrown hvntm diagonally across the rail,
+and the closing that follows fills the corner of the upper tap from 0.155 above VGND and up to 0.59 from its
+left edge. The p-tap of the 0.96 um tap cell (then 0.885 to 1.295), grown by 0.185, cut that fill at 0.70 and
+left a stub 0.595 um wide and 0.545 um high. The written hvntm was clean there, because the tap's own band
+covers the stub, and KLayout's hvntm.1 on the GDS passed. Magic's rule does not read the mask hints, though,
+and it regrows hvntm only from devices, so neither a hint nor a dummy n-diffusion in the tap changes it.
+
+The p-tap now starts at 1.045, so the cut starts at 0.86 and whatever fill reaches the corner is at least
+0.705 high. A run of this session composed two rows in KLayout and ran Magic's full DRC on each of 140
+arrangements around a pair of taps: four cells or flips left of the upper tap, seven offsets of the lower tap
+from four sites left to two sites right, and five cells or flips right of the lower tap. The 0.96 um tap
+failed hvntm.1 in 18 of them and the 1.44 um tap in none. Sign-off's abutment check passes with the new tap,
+and the check of the routed block is the wider test. The script of that run was not kept.

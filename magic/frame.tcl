@@ -122,12 +122,14 @@ proc frame_check {path} {
         }
     }
 
-    # the tap's p-tap clear of a neighbouring fill's hvntm
+    # the tap's p-tap clear of a neighbouring fill's hvntm, and high enough for Magic's regrown hvntm
     if {$kind eq "tap" && [dict exists $shapes mvpsubdiff]} {
         set inset [frame_units $zh33(tap_ptap_inset)]
+        set bottom [frame_units $zh33(tap_ptap_bottom)]
         foreach box [dict get $shapes mvpsubdiff] {
             lassign $box bx1 by1 bx2 by2
             if {$bx1 < $inset || $bx2 > $width - $inset} { lappend problems "p-tap $box is within tap_ptap_inset of a side" }
+            if {$by1 < $bottom} { lappend problems "p-tap $box starts below tap_ptap_bottom" }
         }
     }
 

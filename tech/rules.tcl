@@ -52,9 +52,14 @@ set zh33(tap_swap_y) 2.0
 # 0.185 short of it from either neighbour
 set zh33(tap_ptap_inset) 0.3
 
+# tap cell: its p-tap starts tap_ptap_bottom above VGND. Magic's DRC regrows hvntm from
+# the n-devices and cuts it 0.185 around every p-tap; where two neighbours diagonally
+# across VGND bridge into the tap's corner, a cut below 0.855 leaves a stub under 0.7
+set zh33(tap_ptap_bottom) 1.045
+
 # hvntm band from the bottom edge up to this y, over the whole cell width
 set zh33(hvntm_top) 1.45
 
 # fill cell: hvntm band overhangs both sides to reach the 0.7 width of hvntm.1
-# between two taps, and leaves a tap between two fills a 0.74 gap
+# between two taps, and leaves a tap between two fills a 1.22 gap
 set zh33(fill_hvntm_overhang) 0.11

@@ -79,7 +79,7 @@ for net in nets:
 # implications from a small draw, so that some are false: each proved one holds at every vector,
 # each refuted one fails at its counterexample
 vectors = Vectors(design, drawn, 1)
-found = discover(design, vectors, simulate(design, vectors), {"zh33_schmitt_nand2_1"})
+found = discover(design, vectors, simulate(design, vectors), {"zh33_nand2_1", "zh33_schmitt_nand2_1"})
 proved, refuted = prove_all(design, found, 2000000)
 for candidate in proved:
     u, v = VALUES[candidate.kind]

@@ -48,12 +48,14 @@ expect_fail "pin label 40 nm off its track" "pin A label is not an mcon box" che
 expect_fail "pin label off its li1 shape" "pin Y label is not inside one li1 shape" check "$scratch/pin_off_li.mag"
 expect_fail "layout missing" "cannot read" check "$scratch/no_such_cell.mag"
 
-# the fill cell's hvntm overhang and the tap's p-tap inset
+# the fill cell's hvntm overhang and the tap's p-tap inset and height
 broken fill_flush 's/^string MASKHINTS_HVNTM -22 0 118 290$/string MASKHINTS_HVNTM 0 0 96 290/' cells/zh33_fill_1/zh33_fill_1.mag
-broken ptap_left 's/^rect 60 177 132 259$/rect 59 177 132 259/' cells/zh33_tap_1/zh33_tap_1.mag
-broken ptap_right 's/^rect 60 177 132 259$/rect 60 177 133 259/' cells/zh33_tap_1/zh33_tap_1.mag
+broken ptap_left 's/^rect 103 209 185 264$/rect 59 209 185 264/' cells/zh33_tap_1/zh33_tap_1.mag
+broken ptap_right 's/^rect 103 209 185 264$/rect 103 209 229 264/' cells/zh33_tap_1/zh33_tap_1.mag
+broken ptap_low 's/^rect 103 209 185 264$/rect 103 208 185 264/' cells/zh33_tap_1/zh33_tap_1.mag
 expect_fail "fill hvntm band flush with its sides" "MASKHINTS_HVNTM is '0 0 96 290'" check "$scratch/fill_flush.mag"
 expect_fail "tap p-tap 5 nm inside the inset on the left" "within tap_ptap_inset" check "$scratch/ptap_left.mag"
 expect_fail "tap p-tap 5 nm inside the inset on the right" "within tap_ptap_inset" check "$scratch/ptap_right.mag"
+expect_fail "tap p-tap starting 5 nm below tap_ptap_bottom" "starts below tap_ptap_bottom" check "$scratch/ptap_low.mag"
 
 summary

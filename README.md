@@ -79,7 +79,7 @@ times slower while doing the same work.
 | zh33_nand2_1 | Y = !(A & B) | 2.40 | NMOS 0.75/0.5 in series, PMOS 1.5/0.5 in parallel |
 | zh33_nor2_1 | Y = !(A \| B) | 2.40 | NMOS 0.75/0.5 in parallel, PMOS 1.5/0.5 in series |
 | zh33_buf_2 | X = A | 3.36 | first stage NMOS 0.75/0.5 and PMOS 1.5/0.5, output stage two fingers of each |
-| zh33_tap_1 | none | 0.96 | n-tap to VPWR, p-tap to VGND |
+| zh33_tap_1 | none | 1.44 | n-tap to VPWR, p-tap to VGND |
 | zh33_fill_1 | none | 0.48 | wells, implants, thick-oxide marker and rails only |
 
 Every cell is 4.07 um high, a whole number of 0.48 um sites wide, with VGND along the bottom edge and VPWR
