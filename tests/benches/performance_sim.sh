@@ -1,5 +1,5 @@
 #!/bin/sh
-# performance table in ngspice: the load's share of the energy, and the datasheet's table
+# performance table in ngspice: the load's share of the energy, the Liberty's delays and capacitances, and the datasheet's table
 . tests/lib.sh
 
 run=build/tests/performance
@@ -64,6 +64,13 @@ share() {
 }
 expect_pass "the load's share of each static gate's energy is 108.9 fJ within 3 %" share
 share | sort | sed 's/^/     /'
+
+# delays and input capacitances at 10 fF against the tables of the characteriser, which runs its own benches
+liberty() {
+    python3 tests/benches/performance_liberty.py "$run/load.txt" lib/zh33__tt_025C_3v30.lib
+}
+expect_pass "delays and input capacitances at 10 fF agree with lib/zh33__tt_025C_3v30.lib" liberty
+liberty 2>&1 | sed 's/^/     /'
 
 # a missed target is a row of signoff/pending that gives the measured figure, and a met one has no row
 targets_listed() {  # session output, pending list
