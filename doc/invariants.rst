@@ -171,9 +171,9 @@ listed, since their cells belong to the next release.
 Run
 ---
 
-The table and the report come from ``make netlist``. Run by hand on the committed mapped netlist, the tool
-wrote the same reinforced netlist, report and table, apart from the file names in their first lines. It made
-151 OpenSTA runs and took 14.0 s and 15.5 s of wall time in two runs on an eight-core machine.
+The table and the report come from ``make netlist``. Run from the command line on the committed mapped
+netlist, the tool wrote the same reinforced netlist, report and table, apart from the file names in their first
+lines. It made 151 OpenSTA runs and took 14.0 s and 15.5 s of wall time in two runs on an eight-core machine.
 
 Tests
 -----
