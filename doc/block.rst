@@ -84,12 +84,9 @@ NOR2 share one size, and the tap cell has the inverter's), and 34.56 x 36.63 = 1
 Run time
 --------
 
-The times below belong to the block of commit 3e1996b, which held Schmitt NAND2 gates in place of the plain
-gates and six reinforced gates, and have not been measured again. In the run of ``bash .ci/run`` on a fresh
-clone of that commit held to two cores, the block stage took 11 s. That stage places, routes and streams the
-block, runs the flow a second time to compare the DEFs, and draws the picture. Sign-off's routed check, with
-both DRC runs and LVS of 368 devices, took 41 s of the sign-off run. On this session's eight-core machine,
-``make block`` took 3.8 s and 5.9 s in two runs.
+In the run of ``bash .ci/run`` on a fresh clone of commit f33204e held to two cores, the block stage took 10 s.
+That stage places, routes and streams the block, runs the flow a second time to compare the DEFs, and draws
+the picture. Sign-off's routed check, with both DRC runs and LVS of 250 devices, took 30 s of the sign-off run.
 
 Layout
 ------

@@ -173,7 +173,9 @@ Run
 
 The table and the report come from ``make netlist``. Run from the command line on the committed mapped
 netlist, the tool wrote the same reinforced netlist, report and table, apart from the file names in their first
-lines. It made 151 OpenSTA runs and took 14.0 s and 15.5 s of wall time in two runs on an eight-core machine.
+lines. It made 151 OpenSTA runs and took 14.0 s and 15.5 s of wall time in two runs on an eight-core machine. In
+the run of ``bash .ci/run`` on a fresh clone of commit f33204e held to two cores, the netlist stage, which maps
+and reinforces the comparator afresh and compares the results with the committed files, took 13 s.
 
 Tests
 -----

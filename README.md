@@ -47,26 +47,26 @@ locked in `signoff/zh33.limits.toml`, an unchanged copy that `signoff lock` comp
 
 ## Measured run
 
-`bash .ci/run` on a fresh clone of commit 3e1996b, held to two cores with `taskset -c 0,1`, an empty HOME, a
-bare environment and the shared folder beside the clone, took 1799 s and ended in `SIGNOFF OPEN` with 256
+`bash .ci/run` on a fresh clone of commit f33204e, held to two cores with `taskset -c 0,1`, an empty HOME, a
+bare environment and the shared folder beside the clone, took 1726 s and ended in `SIGNOFF OPEN` with 299
 passed and 0 failed. Its stages:
 
 | stage | seconds |
 |---|---|
 | setup | 2 |
-| unit tests, the invariant tool's and the block scripts' included | 69 |
-| comparator netlist mapped and reinforced afresh, and compared with the committed one | 14 |
+| unit tests, the invariant tool's and the block scripts' included | 74 |
+| comparator netlist mapped and reinforced afresh, and compared with the committed one | 13 |
 | views (GDS and LEF by Magic) | 1 |
-| extraction (`signoff extract`) | 8 |
-| comparator placed, routed and streamed, run again for the same DEF, and its picture drawn | 11 |
-| threshold testbench at two ramp rates (36 s) and the one-session threshold study (251 s) | 287 |
-| glitch testbench (4 s), glitch hold study at three corners (153 s) and pass-device sizing study (276 s) | 433 |
-| characterisation, four cells at five corners two at a time | 621 |
-| sign-off run, lock, routed block and both planted faults included (its spec rows 331 s, arcs 176 s, logic 83 s, routed 41 s) | 353 |
+| extraction (`signoff extract`) | 13 |
+| comparator placed, routed and streamed, run again for the same DEF, and its picture drawn | 10 |
+| threshold testbench at two ramp rates (29 s) and the one-session threshold study (223 s) | 252 |
+| glitch testbench (5 s), glitch hold study at three corners (110 s) and pass-device sizing study (213 s) | 328 |
+| performance table at 10 fF and without load (11 s and 9 s), checked against the Liberty and the datasheet | 20 |
+| characterisation, seven cells at five corners two at a time | 749 |
+| sign-off run, lock, routed block and both planted faults included (its spec rows 244 s, arcs 223 s, logic 90 s, routed 30 s) | 264 |
 
-Each corner is one ngspice session of 199 to 229 s in that run. The same sessions took 63 to 76 s in the
-run of commit 2866cb7 on an earlier session's machine, so the simulation stages of this run are about three
-times slower while doing the same work.
+Each corner is one ngspice session of characterisation, and the five took 749 s on two cores in that run, against
+621 s for four cells in the run of commit 3e1996b.
 
 ## Cells
 
