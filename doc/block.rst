@@ -14,7 +14,9 @@ Flow
 
 ``block/flow/flow.tcl`` reads the kit's ``sky130_fd_sc_hd__nom.tlef`` in place from ``$PDK_ROOT``, then
 ``lef/zh33_site.lef`` and the cell LEFs, and links ``build/block/comparator_reinforced.v``. A netlist cell with
-no LEF stops the flow with its name. The steps are:
+no LEF stops the flow with its name. So do two nets whose names differ in case alone, because LVS reads the
+block as SPICE, whose readers fold case. The comparator's top met this with its wires gt, eq and lt beside the
+ports GT, EQ and LT, and LVS then counted three nets fewer in the schematic than in the layout. The steps are:
 
 ============================  ==================================================================================
 Step                          Settings

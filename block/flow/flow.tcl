@@ -59,6 +59,17 @@ if {[catch {link_design $top} message]} {
 }
 set block [ord::get_db_block]
 set units [$block getDbUnitsPerMicron]
+
+# LVS reads the block as SPICE, whose readers fold case, so two nets must not differ in case alone
+array set spelling {}
+foreach net [$block getNets] {
+    set name [$net getName]
+    set key [string tolower $name]
+    if {[info exists spelling($key)]} {
+        fail "nets $spelling($key) and $name of $netlist differ in case alone"
+    }
+    set spelling($key) $name
+}
 proc um {value} {
     return [expr {double($value) / $::units}]
 }

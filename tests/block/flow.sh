@@ -8,6 +8,12 @@ flow() {  # netlist top
 expect_fail "netlist with a cell that has no LEF" "no LEF for cell zh33_nokit_1" \
     flow tests/cases/block_nokit.v block_nokit
 expect_fail "netlist missing" "cannot read netlist" flow "$scratch/none.v" comparator
+expect_fail "netlist with nets y and Y" "nets .* differ in case alone" flow tests/cases/block_case.v block_case
+sed 's/wire y;/wire y_mid;/; s/\.Y(y)/.Y(y_mid)/; s/\.A(y)/.A(y_mid)/' tests/cases/block_case.v > "$scratch/block_cased.v"
+flow "$scratch/block_cased.v" block_case > "$scratch/cased.txt" 2>&1
+# a netlist of two cells stops later at the straps, but only after tapcell has run
+expect_pass "the same netlist with the inner net renamed passes the check" sh -c \
+    "grep -q 'TAP-0005' $scratch/cased.txt && ! grep -q 'differ in case alone' $scratch/cased.txt"
 expect_pass "no DEF left by a refused netlist" test ! -e "$scratch/flow/block_nokit.def"
 
 gds() {  # def
