@@ -1,5 +1,5 @@
-CELLS := zh33_inv_1 zh33_schmitt_inv_1 zh33_schmitt_nand2_1 zh33_rnand2_c0y1_1 zh33_nand2_1 zh33_nor2_1 zh33_buf_2 zh33_tap_1 zh33_fill_1
-CHAR_CELLS := zh33_inv_1 zh33_schmitt_inv_1 zh33_schmitt_nand2_1 zh33_rnand2_c0y1_1 zh33_nand2_1 zh33_nor2_1 zh33_buf_2
+CELLS := zh33_inv_1 zh33_schmitt_inv_1 zh33_schmitt_nand2_1 zh33_rnand2_c0y1_1 zh33_nand2_1 zh33_nor2_1 zh33_buf_2 zh33_rnand2_c1y0_1 zh33_tap_1 zh33_fill_1
+CHAR_CELLS := zh33_inv_1 zh33_schmitt_inv_1 zh33_schmitt_nand2_1 zh33_rnand2_c0y1_1 zh33_nand2_1 zh33_nor2_1 zh33_buf_2 zh33_rnand2_c1y0_1
 CORNERS := tt_025C_3v30 tt_n40C_3v30 tt_125C_3v30 ss_n40C_3v30 ss_125C_3v30
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -72,7 +72,7 @@ hold: build/extracted/zh33_rnand2_c0y1_1.spice
 	python3 benches/glitch_hold.py --netlists build/extracted
 
 # delay, energy and input capacitance of every logic cell at tt_025C_3v30, in build/performance
-PERF_CELLS := zh33_inv_1 zh33_schmitt_inv_1 zh33_schmitt_nand2_1 zh33_rnand2_c0y1_1 zh33_nand2_1 zh33_nor2_1 zh33_buf_2
+PERF_CELLS := zh33_inv_1 zh33_schmitt_inv_1 zh33_schmitt_nand2_1 zh33_rnand2_c0y1_1 zh33_nand2_1 zh33_nor2_1 zh33_buf_2 zh33_rnand2_c1y0_1
 PERF_NETLISTS := $(foreach cell,$(PERF_CELLS),build/extracted/$(cell).spice)
 
 performance: $(PERF_NETLISTS)

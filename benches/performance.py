@@ -35,6 +35,7 @@ CELLS = {
     "zh33_nand2_1": Cell(("A", "B"), "high", {}, "Y", True),
     "zh33_nor2_1": Cell(("A", "B"), "low", {}, "Y", True),
     "zh33_buf_2": Cell(("A",), None, {}, "X", False),
+    "zh33_rnand2_c1y0_1": Cell(("A", "B"), "high", {"CTRL": "low"}, "Y", True),
 }
 
 # mean delay (ps) and energy per cycle at the larger input (fJ)

@@ -53,3 +53,11 @@ char::cell zh33_buf_2 {
     inputs {A}
     outputs {X "A"}
 }
+
+char::cell zh33_rnand2_c1y0_1 {
+    area 17.5824
+    inputs {A B CTRL}
+    outputs {Y "!(A & B)"}
+    legal "!CTRL | (A & B)"
+    noarc {CTRL}
+}

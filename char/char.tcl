@@ -7,7 +7,7 @@ source [file join $here liberty.tcl]
 
 proc usage {message} {
     puts stderr "char: $message"
-    puts stderr "usage: tclsh char/char.tcl (--corner NAME | --all) \[--netlists DIR\] \[--out DIR\] \[--limits FILE\] \[--table FILE\] \[--work DIR\] \[--cells LIST\] \[--results LOG\]"
+    puts stderr "usage: tclsh char/char.tcl (--corner NAME | --all) \[--netlists DIR\] \[--out DIR\] \[--limits FILE\] \[--table FILE\] \[--work DIR\] \[--cells LIST\] \[--results LOG \[--errors LOG\]\]"
     exit 2
 }
 
@@ -31,15 +31,17 @@ proc characterise {options corner} {
     # the given log stands in for a run
     if {[dict get $options results] ne ""} {
         set log [dict get $options results]
+        set errors [dict get $options errors]
     } else {
         if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
             error "PDK_ROOT is not set"
         }
         set log [char::simulate $corner $cells $probes \
             [file join [dict get $options work] $name] $::env(PDK_ROOT)]
+        set errors [file rootname $log].err
     }
 
-    set results [char::read_results $log $probes $cells]
+    set results [char::read_results $log $probes $cells $errors]
     set figures [char::figures $corner $cells $probes $results]
     set path [file join [dict get $options out] zh33__$name.lib]
     char::write_atomic $path [char::liberty $corner $cells $figures [dict get $options netlists]]
@@ -50,7 +52,7 @@ proc characterise {options corner} {
 
 set options [dict create corner "" all 0 netlists build/extracted out lib \
     limits signoff/zh33.limits.toml table [file join $here cells.tcl] work build/char \
-    cells "" results ""]
+    cells "" results "" errors ""]
 for {set k 0} {$k < [llength $argv]} {incr k} {
     set flag [lindex $argv $k]
     if {$flag eq "--all"} {
@@ -58,7 +60,7 @@ for {set k 0} {$k < [llength $argv]} {incr k} {
         continue
     }
     set key [string range $flag 2 end]
-    if {![string match --* $flag] || $key ni {corner netlists out limits table work cells results}} {
+    if {![string match --* $flag] || $key ni {corner netlists out limits table work cells results errors}} {
         usage "unknown option $flag"
     }
     if {[incr k] >= [llength $argv]} {

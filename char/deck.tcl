@@ -203,7 +203,8 @@ proc char::simulate {corner cells probes folder pdk} {
     set ::env(SPICE_USERINIT_DIR) [file normalize $folder]
     set here [pwd]
     cd $folder
-    set failed [catch {exec ngspice -b char.sp >& ngspice.log}]
+    # notes such as gmin stepping go to stderr unbuffered, and in one file they split result lines
+    set failed [catch {exec ngspice -b char.sp > ngspice.log 2> ngspice.err}]
     cd $here
     if {$failed} {
         error "ngspice stopped with an error at [dict get $corner name], see $log"
@@ -213,9 +214,18 @@ proc char::simulate {corner cells probes folder pdk} {
 
 # figures from the ngspice output; anything odd stops the run
 
-proc char::read_results {log probes cells} {
+proc char::read_results {log probes cells {errors ""}} {
     variable transitions
     variable loads
+    if {$errors ne ""} {
+        set number 0
+        foreach line [read_lines $errors "error file"] {
+            incr number
+            if {[regexp -nocase {failed} $line] || [regexp {^\s*Error} $line]} {
+                error "$errors:$number: ngspice reports: [string trim $line]"
+            }
+        }
+    }
     set lines [read_lines $log "result file"]
 
     set results {}

@@ -31,7 +31,8 @@ combined models at schematic level with the plan's initial sizes, not on extract
        tt_125C_3v30 and 0.30 at ss_125C_3v30 under a 10 ns low glitch, against a limit of 0.1.
      - medium
      - NP starts at 1.5/0.5, which held Y below 0.03 of VPWR at every corner.
-     - Spec row ``rnand2_c1y0_hold`` at every corner after extraction, once zh33_rnand2_c1y0_1 exists.
+     - Spec row ``rnand2_c1y0_hold`` at every corner after extraction. NP is drawn at 1.5/0.5 as two fingers
+       of 0.75/0.5.
    * - R3
      - ``trnoise`` does not repeat from a seed (maxima of 0.4387 V and 0.4516 V in two runs with
        ``seed=7``), so upset counts are neither repeatable nor paired.

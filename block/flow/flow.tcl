@@ -15,7 +15,8 @@ set margin_sites 10
 set margin_rows 1
 
 set tap_master zh33_tap_1
-set fill_master zh33_fill_1
+# gaps take the widest fill that fits
+set fill_masters {zh33_fill_2 zh33_fill_1}
 # tapcell puts taps twice this apart in a row, alternate rows shifted by it, so every
 # cell has a tap within it on the row that shares each of its wells
 set tap_step 14
@@ -125,7 +126,7 @@ place_pins -hor_layers met3 -ver_layers met2 -corner_avoidance $zh33(row_height)
 global_placement -density $density
 detailed_placement
 check_placement
-filler_placement $fill_master
+filler_placement $fill_masters
 check_placement
 
 # routing on met1 and above, reaching the li1 pins through mcon

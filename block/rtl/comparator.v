@@ -1,11 +1,8 @@
 // comparator top: every input passes through a Schmitt inverter before the core, every output
-// through a buffer after it
+// through a buffer after it, and tie cells hold the core's cascade inputs at EQ in high, GT and LT in low
 module comparator (
     input  wire [3:0] A,
     input  wire [3:0] B,
-    input  wire       GT_IN,
-    input  wire       EQ_IN,
-    input  wire       LT_IN,
     output wire       GT,
     output wire       EQ,
     output wire       LT
@@ -29,9 +26,10 @@ module comparator (
         end
     endgenerate
 
-    zh33_schmitt_inv_1 in_gt (.A(GT_IN), .Y(gt_in_n));
-    zh33_schmitt_inv_1 in_eq (.A(EQ_IN), .Y(eq_in_n));
-    zh33_schmitt_inv_1 in_lt (.A(LT_IN), .Y(lt_in_n));
+    // the core takes its cascade inputs complemented
+    zh33_tiehi_1 tie_gt (.HI(gt_in_n));
+    zh33_tielo_1 tie_eq (.LO(eq_in_n));
+    zh33_tiehi_1 tie_lt (.HI(lt_in_n));
 
     comparator_core core (
         .a_n(a_n),

@@ -30,6 +30,16 @@ expect_fail "garbled result line" "garbled value in 'zh33 1 2 p1_d2 2.18281E-1O'
     tclsh char/char.tcl $small --results tests/cases/char_garbled.txt --out "$scratch/bad"
 expect_fail "results cut short" "no result for 1 2 p1_e1" \
     tclsh char/char.tcl $small --results tests/cases/char_short.txt --out "$scratch/bad"
+printf '%s\n' "Note: Starting dynamic gmin stepping" "Note: Dynamic gmin stepping completed" > "$scratch/notes.err"
+expect_pass "notes on stderr beside complete results" \
+    tclsh char/char.tcl $small --results tests/cases/char_good.txt --errors "$scratch/notes.err" --out "$scratch/good"
+printf '%s\n' "Note: Starting dynamic gmin stepping" "Error: no such vector p1_d2" > "$scratch/error.err"
+expect_fail "an error on stderr beside complete results" "error.err:2: ngspice reports: Error: no such vector" \
+    tclsh char/char.tcl $small --results tests/cases/char_good.txt --errors "$scratch/error.err" --out "$scratch/bad"
+expect_fail "stderr file missing" "error file .*none.err cannot be read" \
+    tclsh char/char.tcl $small --results tests/cases/char_good.txt --errors "$scratch/none.err" --out "$scratch/bad"
+expect_fail "result line split by a note, as ngspice wrote it with both streams in one file" "garbled result line 'zh33 0 0 p1_d1 1Note: Starting dynamic gmin stepping'" \
+    tclsh char/char.tcl $small --results tests/cases/char_split.txt --out "$scratch/bad"
 expect_fail "result file missing" "cannot be read" \
     tclsh char/char.tcl $small --results "$scratch/none.txt" --out "$scratch/bad"
 expect_fail "netlist missing" "no netlist for zh33_inv_1" \
@@ -42,7 +52,9 @@ for cell in $table_cells; do
     mkdir -p "$scratch/cells/$cell"
     cp "cells/$cell/$cell.v" "$scratch/cells/$cell/"
 done
-tclsh char/specify.tcl --cells "$scratch/cells" lib/zh33__tt_025C_3v30.lib > /dev/null 2>&1
+# a failed write leaves the copies as they were, so it must fail here and not pass below
+expect_pass "specify blocks of every cell of the table written from the typical Liberty" \
+    tclsh char/specify.tcl --cells "$scratch/cells" lib/zh33__tt_025C_3v30.lib
 for cell in $table_cells; do
     expect_pass "committed specify block of $cell equals a fresh write from the typical Liberty" \
         cmp "$scratch/cells/$cell/$cell.v" "cells/$cell/$cell.v"

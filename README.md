@@ -79,6 +79,7 @@ Each corner is one ngspice session of characterisation, and the five took 749 s 
 | zh33_nand2_1 | Y = !(A & B) | 2.40 | NMOS 0.75/0.5 in series, PMOS 1.5/0.5 in parallel |
 | zh33_nor2_1 | Y = !(A \| B) | 2.40 | NMOS 0.75/0.5 in parallel, PMOS 1.5/0.5 in series |
 | zh33_buf_2 | X = A | 3.36 | first stage NMOS 0.75/0.5 and PMOS 1.5/0.5, output stage two fingers of each |
+| zh33_rnand2_c1y0_1 | Y = !(A & B), legal where !CTRL \| (A & B) | 4.32 | eight devices, NMOS 0.75/0.5, PMOS 1.0/0.5, pass device 1.5/0.5 in two fingers |
 | zh33_tap_1 | none | 1.44 | n-tap to VPWR, p-tap to VGND |
 | zh33_fill_1 | none | 0.48 | wells, implants, thick-oxide marker and rails only |
 
