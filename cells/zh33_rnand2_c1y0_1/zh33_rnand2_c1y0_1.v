@@ -18,8 +18,8 @@ module zh33_rnand2_c1y0_1 (
     // specify begin: written by char/specify.tcl from lib/zh33__tt_025C_3v30.lib
     // cell_rise and cell_fall at input transition 1 ns and load 0.015 pF
     specify
-        (A => Y) = (0.522, 0.591);
-        (B => Y) = (0.496, 0.594);
+        (A => Y) = (0.808, 0.355);
+        (B => Y) = (0.843, 0.296);
     endspecify
     // specify end
 endmodule
