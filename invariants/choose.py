@@ -31,7 +31,9 @@ DEVICES = {"zh33_rnand2_c0y1_1": 7, "zh33_rnand2_c1y0_1": 7}
 def lead_figures(at, kind):
     """(enable lead, disable lead) in ns from the arrivals at A, B and CTRL"""
     edges = EDGES[kind]
-    data = [at["A"], at["B"]]
+    data = [at[pin] for pin in ("A", "B") if pin in at]
+    if not data or "CTRL" not in at:
+        raise ToolError("no arrival at %s" % " and ".join(pin for pin in ("A", "B", "CTRL") if pin not in at))
     ctrl = at["CTRL"]
     enable = min(pin[edges["enable"]][0] for pin in data) - ctrl[edges["enable"]][1]
     disable = max(pin[edges["disable"]][1] for pin in data) - ctrl[edges["disable"]][0]
@@ -62,6 +64,7 @@ class Result:
         self.refused = []
         self.unjudged = []
         self.plain = []
+        self.held = {}
         self.overhead = 0
 
 
@@ -69,12 +72,35 @@ def popcount(mask):
     return bin(mask).count("1")
 
 
-def discover(design, vectors, values, plain_cells):
-    """candidate implications onto the output of every plain NAND2, from simulation"""
+def switching(design):
+    """nets with a path from a primary input; the rest are driven by tie cells alone and never switch"""
+    reached = set(design.inputs)
+    for gate in order(design):
+        if any(net in reached for net in gate.inputs.values()):
+            reached.add(gate.output)
+    return reached
+
+
+def held_constant(design, vectors, values, plain_cells, rlimit):
+    """gate -> value for every plain NAND2 whose output z3 proves constant, such as one with a tied-off input"""
+    held = {}
+    prover = None
+    for gate in design.gates:
+        if gate.cell.name not in plain_cells or values[gate.output] not in (0, vectors.ones):
+            continue
+        value = 1 if values[gate.output] else 0
+        prover = prover or Prover(design, rlimit)
+        if prover.check(prover.literal(gate.output, 1 - value)) == "unsat":
+            held[gate] = value
+    return held
+
+
+def discover(design, vectors, values, plain_cells, held=()):
+    """candidate implications onto the output of every plain NAND2 that can switch, from simulation"""
     nets = list(design.inputs) + [gate.output for gate in order(design)]
     found = []
     for gate in design.gates:
-        if gate.cell.name not in plain_cells:
+        if gate.cell.name not in plain_cells or gate in held:
             continue
         if not is_nand2(gate.tree, gate.cell.inputs):
             raise ToolError("%s is given as a plain NAND2, but %s is not !(A & B)" % (gate.cell.name, gate.name))
@@ -143,6 +169,7 @@ class Chooser:
         self.options = options
         self.accepted = {}  # gate -> candidate
         self.runs = 0
+        self.switching = switching(design)
 
     def changes(self, extra=None):
         out = {}
@@ -152,7 +179,12 @@ class Chooser:
 
     def time(self, candidates, trial=None):
         """leads of each candidate at each corner, timed with every accepted rewrite and the trial one"""
-        pins = [candidate.gate.name + "/" + pin for candidate in candidates for pin in ("A", "B", "CTRL")]
+        # a pin on a net that never switches has no arrival, and no edge to lead or follow
+        timed = {}
+        for candidate in candidates:
+            nets = {"A": candidate.gate.inputs["A"], "B": candidate.gate.inputs["B"], "CTRL": candidate.net}
+            timed[candidate] = [pin for pin, net in nets.items() if net in self.switching]
+        pins = [candidate.gate.name + "/" + pin for candidate in candidates for pin in timed[candidate]]
         text = rewrite(self.design, self.changes((trial.gate, trial) if trial else None))
         self.runs += 1
         work = os.path.join(self.options.work, "sta")
@@ -160,8 +192,11 @@ class Chooser:
         leads = {}
         for candidate in candidates:
             base = candidate.gate.name + "/"
-            leads[candidate] = {corner: lead_figures({pin: at[base + pin] for pin in ("A", "B", "CTRL")}, candidate.kind)
-                                for corner, at in found.items()}
+            try:
+                leads[candidate] = {corner: lead_figures({pin: at[base + pin] for pin in timed[candidate]}, candidate.kind)
+                                    for corner, at in found.items()}
+            except ToolError as error:
+                raise ToolError("%s: %s" % (candidate.gate.name, error))
         return leads
 
     def fits(self, leads):
@@ -180,7 +215,8 @@ def choose(design, libraries, options):
     result.vectors = vectors
     gates = order(design)
     values = simulate(design, vectors, gates)
-    found = discover(design, vectors, values, plain_cells)
+    result.held = held_constant(design, vectors, values, plain_cells, options.rlimit)
+    found = discover(design, vectors, values, plain_cells, result.held)
     proved, refuted = prove_all(design, found, options.rlimit)
     if vectors.exhaustive and refuted:
         raise ToolError("z3 refuted %s, which every input vector upholds" % refuted[0].implication)
@@ -202,7 +238,7 @@ def choose(design, libraries, options):
         return max(scores) if scores else 0
 
     ranked = sorted(by_gate, key=lambda g: (depth.get(g.output, 1 << 30), -best(g), g.name))
-    rewritable = [g for g in design.gates if g.cell.name in plain_cells]
+    rewritable = [g for g in design.gates if g.cell.name in plain_cells and g not in result.held]
     ranked += sorted([g for g in rewritable if g not in by_gate], key=lambda g: g.name)
 
     chooser = Chooser(design, libraries, options)

@@ -70,6 +70,8 @@ def report(design, result, options, corners, legal):
                                                   ", ".join(candidate.loop_through)))
     put("")
     put("gates left plain after judging (%d): %s" % (len(result.plain), " ".join(sorted(g.name for g in result.plain))))
+    put("gates not judged, their output held constant (%d): %s"
+        % (len(result.held), " ".join("%s = %d" % (g.name, v) for g, v in sorted(result.held.items(), key=lambda item: item[0].name))))
     put("gates not judged, the overhead being spent (%d): %s"
         % (len(result.unjudged), " ".join(sorted(g.name for g in result.unjudged))))
     put("")
