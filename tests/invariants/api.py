@@ -4,7 +4,7 @@ sys.path.insert(0, ".")
 
 from invariants import ToolError
 from invariants.analysis import Prover, Vectors, simulate
-from invariants.choose import discover, fanout, lead_figures, prove_all
+from invariants.choose import discover, fanout, held_constant, lead_figures, prove_all
 from invariants.liberty import read_liberty
 from invariants.netlist import read_netlist
 from invariants.verify import verify
@@ -48,6 +48,29 @@ def lead_both_orders():
         assert (enable, disable) == (0.4, 3.7), (enable, disable)
         enable, disable = lead_figures({"A": first, "B": second, "CTRL": ctrl}, "c1y0")
         assert (enable, disable) == (0.3, 3.0), (enable, disable)
+
+
+def lead_one_data_pin():
+    early = {"rise": (1.0, 1.2), "fall": (0.8, 2.5)}
+    late = {"rise": (3.0, 3.4), "fall": (1.5, 4.0)}
+    ctrl = {"rise": (0.4, 0.6), "fall": (0.3, 0.5)}
+    # a tied-off data pin has no arrival, and the other pin alone sets both leads
+    assert lead_figures({"A": late, "CTRL": ctrl}, "c0y1") == (2.4, 3.7)
+    assert lead_figures({"B": early, "CTRL": ctrl}, "c0y1") == (0.4, 2.2)
+    assert lead_figures({"B": early, "CTRL": ctrl}, "c1y0") == (0.3, 0.8)
+    expect_error(lambda: lead_figures({"CTRL": ctrl}, "c0y1"), "no arrival at A and B")
+    expect_error(lambda: lead_figures({"A": early, "B": late}, "c1y0"), "no arrival at CTRL")
+
+
+def held_by_tie():
+    design = load("tied")
+    every = Vectors(design)
+    values = simulate(design, every)
+    held = held_constant(design, every, values, PLAIN, 100000)
+    assert {gate.instance.name: value for gate, value in held.items()} == {"nheld": 1}, held
+    found = discover(design, every, values, PLAIN, held)
+    assert not [c for c in found if c.gate.output == "y1"], "a held gate got candidates"
+    assert find(found, "ci", "c0y1", "y2")
 
 
 def loop_single_legal():

@@ -55,6 +55,10 @@ expect_pass "loop: y1 reinforced under c1" picks loop ny1 "c1 = 0 => y1 = 1" --o
 expect_pass "loop: y2 under c2 refused through CTRL of ny1" refuses loop "^  ny2  *c2 = 0 => y2 = 1  *through CTRL of ny1$" --overhead 30 --margin 0
 expect_pass "loop: the refusal is counted" refuses loop "^refused for a loop through CTRL (1)$" --overhead 30 --margin 0
 
+# tie cells: a gate they hold constant is listed and not judged, and one with a tied-off input is timed on the other
+expect_pass "tied: ng takes ci with its B tied off" picks tied ng "ci = 0 => y2 = 1" --overhead 30 --margin 0.1
+expect_pass "tied: nheld listed as held at 1" refuses tied "^gates not judged, their output held constant (1): nheld = 1$" --overhead 30 --margin 0.1
+
 # R7: an enabling edge after the data leaves the gate plain
 expect_pass "late enable: nothing chosen" chosen late 0 --overhead 30 --margin 0
 expect_pass "late enable: c refused with its lead" refuses late "^  ny  *c = 0 => y = 1  *enable lead -[0-9.]* -[0-9.]* (timing)$" --overhead 30 --margin 0
@@ -109,7 +113,7 @@ expect_fail "no OpenSTA on PATH" "not on PATH" env PATH="$scratch/bin" \
     || { failed=$((failed + 1)); echo "FAIL a report was written by a failed run"; }
 
 # the package's own checks, and Icarus against the tool on the comparator
-for check in refuted_one_vector lead_both_orders loop_single_legal verify_loop verify_illegal verify_unequal \
+for check in refuted_one_vector lead_both_orders lead_one_data_pin held_by_tie loop_single_legal verify_loop verify_illegal verify_unequal \
         verify_good prover_unknown; do
     expect_pass "$check" python3 tests/invariants/api.py "$check"
 done
