@@ -67,8 +67,10 @@ study: $(STUDY_NETLISTS)
 # widths of the pass device in the sizing table of the datasheet, um
 PASS_SIZES := 1,1.2,1.3,1.4,1.6,2
 
-# how long zh33_rnand2_c0y1_1 holds Y under 10 ns, 100 ns and 1 us glitches, in build/glitch_hold
-hold: build/extracted/zh33_rnand2_c0y1_1.spice
+# how long zh33_rnand2_c0y1_1 and its twin hold Y under 10 ns, 100 ns and 1 us glitches, in build/glitch_hold
+HOLD_NETLISTS := build/extracted/zh33_rnand2_c0y1_1.spice build/extracted/zh33_rnand2_c1y0_1.spice
+
+hold: $(HOLD_NETLISTS)
 	python3 benches/glitch_hold.py --netlists build/extracted
 
 # delay, energy and input capacitance of every logic cell at tt_025C_3v30, in build/performance
@@ -79,7 +81,7 @@ performance: $(PERF_NETLISTS)
 	python3 benches/performance.py --netlists build/extracted
 
 # the studies, with their tables put into doc/datasheet.rst
-datasheet: $(STUDY_NETLISTS) build/extracted/zh33_rnand2_c0y1_1.spice $(PERF_NETLISTS)
+datasheet: $(STUDY_NETLISTS) $(HOLD_NETLISTS) $(PERF_NETLISTS)
 	python3 benches/threshold_study.py --netlists build/extracted --datasheet doc/datasheet.rst
 	python3 benches/glitch_hold.py --netlists build/extracted --datasheet doc/datasheet.rst
 	python3 benches/glitch_hold.py --sizes $(PASS_SIZES) --work build/glitch_sizing --datasheet doc/datasheet.rst

@@ -4,15 +4,19 @@ import sys
 
 from spice import BenchError, judge, read_limits, read_wave, report, vector
 
-INPUT = "v(glitch)"
 EDGE = 0.01
 
-# figure prefix, the output vector for the glitch on each input, and whether the figure is the worse
-# input's alone or holds both inputs' values
+# each glitch input and whether it rests at 0 V and rises, or rests at VPWR and falls
+GLITCHES = {"v(glitch)": "rising", "v(glitch_low)": "falling"}
+
+# figure prefix, the glitch input, the output vector for the glitch on each input, whether the figure is the
+# lowest or the highest Y, and whether it is the worse input's alone or holds both inputs' values
 GATES = (
-    ("rnand2_c0y1", {"a": "v(c0y1_a_y)", "b": "v(c0y1_b_y)"}, "worse"),
-    ("nand2", {"a": "v(plain_a_y)", "b": "v(plain_b_y)"}, "each"),
+    ("rnand2_c0y1", "v(glitch)", {"a": "v(c0y1_a_y)", "b": "v(c0y1_b_y)"}, "low", "worse"),
+    ("nand2", "v(glitch)", {"a": "v(plain_a_y)", "b": "v(plain_b_y)"}, "low", "each"),
+    ("rnand2_c1y0", "v(glitch_low)", {"a": "v(c1y0_a_y)", "b": "v(c1y0_b_y)"}, "high", "worse"),
 )
+PICK = {"low": min, "high": max}
 
 
 def crossings(times, inputs, level):
@@ -25,22 +29,27 @@ def crossings(times, inputs, level):
     return found
 
 
-def window(times, inputs, vdd, path):
-    """From the start of the glitch's leading edge to the start of its trailing edge: the input's
-    first rise 1% above 0 V and its last fall 1% below VPWR. The trailing edge itself is left out,
-    because it couples a plain gate's output below ground."""
-    if inputs[0] > EDGE * vdd:
-        raise BenchError(f"{path}: the glitch input starts at {inputs[0]:g} V, not at 0 V")
-    low, high = crossings(times, inputs, EDGE * vdd), crossings(times, inputs, (1 - EDGE) * vdd)
-    for found, level in ((low, EDGE * vdd), (high, (1 - EDGE) * vdd)):
-        if [rising for _, rising in found] != [True, False]:
-            raise BenchError(f"{path}: the glitch input crosses {level:g} V {len(found)} times, "
-                             "where one glitch from 0 V to VPWR and back crosses it once up and once down")
-    return low[0][0], high[1][0]
+def window(times, inputs, vdd, path, name, sense):
+    """From the start of the glitch's leading edge to the start of its trailing edge. A rising glitch
+    starts with the input's first rise 1% above 0 V and ends with its last fall 1% below VPWR, and a
+    falling one the other way round. The trailing edge itself is left out, because it couples a plain
+    gate's output past the rail."""
+    low_level, high_level = EDGE * vdd, (1 - EDGE) * vdd
+    if sense == "rising" and inputs[0] > low_level:
+        raise BenchError(f"{path}: the glitch input {name} starts at {inputs[0]:g} V, not at 0 V")
+    if sense == "falling" and inputs[0] < high_level:
+        raise BenchError(f"{path}: the glitch input {name} starts at {inputs[0]:g} V, not at VPWR")
+    low, high = crossings(times, inputs, low_level), crossings(times, inputs, high_level)
+    order = [True, False] if sense == "rising" else [False, True]
+    for found, level in ((low, low_level), (high, high_level)):
+        if [rising for _, rising in found] != order:
+            raise BenchError(f"{path}: the glitch input {name} crosses {level:g} V {len(found)} times, "
+                             f"where one {sense} glitch between 0 V and VPWR crosses it once each way")
+    return (low[0][0], high[1][0]) if sense == "rising" else (high[0][0], low[1][0])
 
 
-def lowest(times, values, start, end):
-    """The least value from start to end, the ends taken by linear interpolation."""
+def extreme(times, values, start, end, pick):
+    """The least or greatest value (pick is min or max) from start to end, the ends taken by linear interpolation."""
     def at(t):
         for k in range(1, len(times)):
             if times[k] >= t:
@@ -49,26 +58,28 @@ def lowest(times, values, start, end):
         return values[-1]
 
     inside = [value for t, value in zip(times, values) if start <= t <= end]
-    return min(inside + [at(start), at(end)])
+    return pick(inside + [at(start), at(end)])
 
 
 def figures(path, vdd):
-    """Lowest Y over VPWR from the glitch's leading edge to its trailing edge, for each gate and input.
+    """Lowest or highest Y over VPWR from the glitch's leading edge to its trailing edge, for each gate and input.
 
-    The reinforced gate is given at its worse input. The plain gate's figure holds both inputs' values,
-    so that each is judged: the glitch on either input must take it below half the supply."""
+    A reinforced gate is given at its worse input, the lower for the c0y1 cell and the higher for the twin.
+    The plain gate's figure holds both inputs' values, so that each is judged: the glitch on either input
+    must take it below half the supply."""
     wave = read_wave(path)
     times = next(iter(wave.values()))
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
         raise BenchError(f"{path}: the first column is not a rising time scale")
-    start, end = window(times, vector(wave, INPUT, path), vdd, path)
+    windows = {name: window(times, vector(wave, name, path), vdd, path, name, sense) for name, sense in GLITCHES.items()}
 
     values = {}
-    for prefix, outputs, taken in GATES:
-        each = {pin: lowest(times, vector(wave, name, path), start, end) / vdd for pin, name in outputs.items()}
+    for prefix, glitch, outputs, kind, taken in GATES:
+        start, end = windows[glitch]
+        each = {pin: extreme(times, vector(wave, name, path), start, end, PICK[kind]) / vdd for pin, name in outputs.items()}
         for pin, value in each.items():
-            values[f"{prefix}_{pin}_low_frac"] = value
-        values[f"{prefix}_low_frac"] = min(each.values()) if taken == "worse" else list(each.values())
+            values[f"{prefix}_{pin}_{kind}_frac"] = value
+        values[f"{prefix}_{kind}_frac"] = PICK[kind](each.values()) if taken == "worse" else list(each.values())
     return values
 
 

@@ -55,7 +55,8 @@ combined models at schematic level with the plan's initial sizes, not on extract
      - Every glitch figure is taken from the glitch's leading edge to its trailing edge, and the locked rows
        ``nand2_glitch_upsets`` and ``rnand2_c1y0_hold`` have a minimum of -0.1.
      - ``benches/glitch.py`` takes every figure from the start of the leading edge to the start of the
-       trailing edge, and ``tests/benches/glitch.sh`` shows that a dip on the trailing edge is left out.
+       trailing edge, and ``tests/benches/glitch.sh`` shows that a dip on the trailing edge is left out, as
+       is a rise of the twin's output on the trailing edge of its low glitch.
        The rows ``rnand2_c0y1_hold`` and ``nand2_glitch_upsets`` are met at every corner after
        extraction. ``rnand2_c1y0_hold`` waits for zh33_rnand2_c1y0_1.
    * - R6

@@ -5,17 +5,20 @@
 extract="python3 benches/glitch.py --vdd 3.3"
 limits=signoff/zh33.limits.toml
 
-# a wrdata file of benches/glitch.sp: the glitch from 2.0 to 2.1 ns up and 12.1 to 12.2 ns down;
-# each output's lowest Y over VPWR at 7 ns, a V-shaped dip from 2.1 to 12.1 ns; a plain output
-# also swings 0.12 V below ground on the trailing edge, as the plain gate does
-wave() {  # file c0y1_a c0y1_b plain_a plain_b [extra dip: output time_ns frac]
+# a wrdata file of benches/glitch.sp: the glitch from 2.0 to 2.1 ns up and 12.1 to 12.2 ns down, and the low
+# glitch on the same edges the other way. Each c0y1 and plain output dips to its lowest Y over VPWR at 7 ns in
+# a V from 2.1 to 12.1 ns, and each twin output rises from 0 V to its highest Y in the same way. On the trailing
+# edge a plain output swings 0.12 V below ground and a twin output 0.12 V above it, as the gates do. A twin
+# value below zero is held for the whole run instead.
+waveform() {  # file c0y1_a c0y1_b plain_a plain_b c1y0_a c1y0_b [extra dip: output time_ns frac]
     python3 - "$@" <<'PY'
 import sys
-path, *lows = sys.argv[1:6]
-lows = [float(low) for low in lows]
-extra = sys.argv[6:9]
-names = ["v(glitch)", "v(c0y1_b_y)", "v(c0y1_a_y)", "v(plain_b_y)", "v(plain_a_y)"]
-order = [1, 0, 3, 2]
+path, *fracs = sys.argv[1:8]
+fracs = [float(frac) for frac in fracs]
+extra = sys.argv[8:11]
+names = ["v(glitch)", "v(c0y1_b_y)", "v(c0y1_a_y)", "v(plain_b_y)", "v(plain_a_y)",
+         "v(glitch_low)", "v(c1y0_b_y)", "v(c1y0_a_y)"]
+order = {"v(c0y1_b_y)": 1, "v(c0y1_a_y)": 0, "v(plain_b_y)": 3, "v(plain_a_y)": 2, "v(c1y0_b_y)": 5, "v(c1y0_a_y)": 4}
 
 def glitch(t):
     if t <= 2.0: return 0.0
@@ -24,25 +27,46 @@ def glitch(t):
     if t <= 12.2: return 3.3 * (12.2 - t) / 0.1
     return 0.0
 
-def output(column, t):
-    low = lows[order[column]]
-    if 2.1 <= t <= 12.1:
-        share = 1 - abs(t - 7.0) / 4.9
-        value = 1 + (low - 1) * share
+def output(name, t):
+    frac = fracs[order[name]]
+    share = 1 - abs(t - 7.0) / 4.9 if 2.1 <= t <= 12.1 else 0.0
+    if name.startswith("v(c1y0"):
+        value = frac if frac < 0 else frac * share
+        if frac >= 0 and 12.1 < t < 12.3:
+            value = 0.12 / 3.3
     else:
-        value = 1.0
-    if column >= 2 and 12.1 < t < 12.3:
-        value = -0.12 / 3.3
-    if extra and names[column + 1] == extra[0] and abs(t - float(extra[1])) < 0.0051:
+        value = 1 + (frac - 1) * share
+        if name.startswith("v(plain") and 12.1 < t < 12.3:
+            value = -0.12 / 3.3
+    if extra and name == extra[0] and abs(t - float(extra[1])) < 0.0051:
         value = float(extra[2])
     return 3.3 * value
+
+def column(name, t):
+    if name == "v(glitch)": return glitch(t)
+    if name == "v(glitch_low)": return 3.3 - glitch(t)
+    return output(name, t)
 
 with open(path, "w") as stream:
     stream.write(" ".join(["time"] + names) + "\n")
     for k in range(1501):
         t = k * 0.01
-        stream.write(" ".join(f"{x:.8e}" for x in [t * 1e-9, glitch(t)] + [output(c, t) for c in range(4)]) + "\n")
+        stream.write(" ".join(f"{x:.8e}" for x in [t * 1e-9] + [column(name, t) for name in names]) + "\n")
 PY
+}
+
+# the c0y1 and plain outputs, the twin's at 0.02 on A and 0.01 on B
+wave() {  # file c0y1_a c0y1_b plain_a plain_b [extra dip: output time_ns frac]
+    file=$1 c0y1_a=$2 c0y1_b=$3 plain_a=$4 plain_b=$5
+    shift 5
+    waveform "$file" "$c0y1_a" "$c0y1_b" "$plain_a" "$plain_b" 0.02 0.01 "$@"
+}
+
+# the twin's outputs, the others held well inside their rows
+twin_wave() {  # file c1y0_a c1y0_b [extra rise: output time_ns frac]
+    file=$1 c1y0_a=$2 c1y0_b=$3
+    shift 3
+    waveform "$file" 0.97 0.97 0.02 0.04 "$c1y0_a" "$c1y0_b" "$@"
 }
 
 prints() {  # file line...
@@ -107,6 +131,39 @@ expect_fail "plain gate at -0.1005 inside the glitch, just past -0.1" "nand2_low
 wave "$scratch/below_inside.txt" 0.97 0.97 -0.0995 0.02
 expect_pass "plain gate at -0.0995, just inside -0.1" inside nand2_glitch_upsets "$scratch/below_inside.txt"
 
+# the twin: the higher input, and only from the leading edge to the trailing edge
+twin_wave "$scratch/twin_a_higher.txt" 0.05 0.03
+expect_pass "twin: A rises higher than B" prints "$scratch/twin_a_higher.txt" \
+    "rnand2_c1y0_high_frac = 0.050000" "rnand2_c1y0_a_high_frac = 0.050000" "rnand2_c1y0_b_high_frac = 0.030000"
+twin_wave "$scratch/twin_b_higher.txt" 0.03 0.05
+expect_pass "twin: B rises higher than A" prints "$scratch/twin_b_higher.txt" \
+    "rnand2_c1y0_high_frac = 0.050000" "rnand2_c1y0_a_high_frac = 0.030000" "rnand2_c1y0_b_high_frac = 0.050000"
+expect_pass "twin: the rise above ground on the trailing edge is left out" \
+    prints "$scratch/a_worse.txt" "rnand2_c1y0_high_frac = 0.020000"
+twin_wave "$scratch/twin_rise_on_trailing_edge.txt" 0.05 0.03 "v(c1y0_b_y)" 12.15 0.5
+expect_pass "twin: a rise on the trailing edge is left out" prints "$scratch/twin_rise_on_trailing_edge.txt" "rnand2_c1y0_high_frac = 0.050000"
+twin_wave "$scratch/twin_rise_before_trailing_edge.txt" 0.05 0.03 "v(c1y0_b_y)" 12.08 0.5
+expect_pass "twin: a rise just before the trailing edge counts" prints "$scratch/twin_rise_before_trailing_edge.txt" "rnand2_c1y0_high_frac = 0.500000"
+twin_wave "$scratch/twin_rise_before_leading_edge.txt" 0.05 0.03 "v(c1y0_a_y)" 1.9 0.5
+expect_pass "twin: a rise before the leading edge is left out" prints "$scratch/twin_rise_before_leading_edge.txt" "rnand2_c1y0_high_frac = 0.050000"
+twin_wave "$scratch/twin_rise_on_leading_edge.txt" 0.05 0.03 "v(c1y0_a_y)" 2.05 0.5
+expect_pass "twin: a rise on the leading edge counts" prints "$scratch/twin_rise_on_leading_edge.txt" "rnand2_c1y0_high_frac = 0.500000"
+
+# the twin just past and just inside both limits of its row
+twin_wave "$scratch/twin_past.txt" 0.1005 0.03
+expect_fail "twin held to 0.1005 on A, just past 0.1" "rnand2_c1y0_hold: rnand2_c1y0_high_frac = 0.100500 is above its maximum of 0.1" \
+    $extract --limits $limits "$scratch/twin_past.txt"
+twin_wave "$scratch/twin_past_b.txt" 0.03 0.1005
+expect_fail "twin held to 0.1005 on B, just past 0.1" "rnand2_c1y0_hold: rnand2_c1y0_high_frac = 0.100500 is above its maximum of 0.1" \
+    $extract --limits $limits "$scratch/twin_past_b.txt"
+twin_wave "$scratch/twin_inside.txt" 0.0995 0.0995
+expect_pass "twin held to 0.0995 on both, just inside 0.1" inside rnand2_c1y0_hold "$scratch/twin_inside.txt"
+twin_wave "$scratch/twin_below_past.txt" -0.1005 -0.1005
+expect_fail "twin at -0.1005 through the glitch, just past -0.1" "rnand2_c1y0_hold: rnand2_c1y0_high_frac = -0.100500 is below its minimum of -0.1" \
+    $extract --limits $limits "$scratch/twin_below_past.txt"
+twin_wave "$scratch/twin_below_inside.txt" -0.0995 -0.0995
+expect_pass "twin at -0.0995 through the glitch, just inside -0.1" inside rnand2_c1y0_hold "$scratch/twin_below_inside.txt"
+
 # broken waveforms
 wave "$scratch/good.txt" 0.97 0.97 0.02 0.04
 sed '7s/^\([^ ]*\) [^ ]*/\1 3.3O000000e+00/' "$scratch/good.txt" > "$scratch/garbled.txt"
@@ -123,7 +180,7 @@ awk 'NR == 600 { held = $0 } NR == 601 { print; print held; next } NR != 600' "$
 expect_fail "missing waveform" "none.txt cannot be read" no_figure $extract "$scratch/none.txt"
 expect_fail "empty waveform" "empty.txt is empty" no_figure $extract "$scratch/empty.txt"
 expect_fail "garbled number" "garbled.txt:7: garbled number '3.3O000000e+00'" no_figure $extract "$scratch/garbled.txt"
-expect_fail "row with a value missing" "short_row.txt:9: 5 values where the header names 6 vectors" no_figure $extract "$scratch/short_row.txt"
+expect_fail "row with a value missing" "short_row.txt:9: 8 values where the header names 9 vectors" no_figure $extract "$scratch/short_row.txt"
 expect_fail "output vector missing" "has no vector v(plain_a_y)" no_figure $extract "$scratch/no_vector.txt"
 expect_fail "no header line" "no header of vector names" no_figure $extract "$scratch/no_header.txt"
 expect_fail "input never rises" "crosses 0.033 V 0 times" no_figure $extract "$scratch/no_glitch.txt"
@@ -132,7 +189,24 @@ expect_fail "glitch that never falls" "crosses 0.033 V 1 times" no_figure $extra
 expect_fail "input high from the start" "starts at 3.3 V, not at 0 V" no_figure $extract "$scratch/starts_high.txt"
 expect_fail "time scale turning back" "not a rising time scale" no_figure $extract "$scratch/time_back.txt"
 
-# the hold study's log: six figures a width, and every one read
+# broken waveforms of the twin and its low glitch
+sed '1s/v(c1y0_a_y)/v(c1y0_c_y)/' "$scratch/good.txt" > "$scratch/twin_no_vector.txt"
+sed '1s/v(glitch_low)/v(glitch_c)/' "$scratch/good.txt" > "$scratch/twin_no_glitch_vector.txt"
+awk 'NR == 700 { $9 = "2.0e-0l" } 1' "$scratch/good.txt" > "$scratch/twin_garbled.txt"
+awk 'NR > 1 && $1 + 0 > 12.0e-9 { $7 = "0.00000000e+00" } 1' "$scratch/good.txt" > "$scratch/twin_never_returns.txt"
+awk 'NR > 1 { $7 = "3.30000000e+00" } 1' "$scratch/good.txt" > "$scratch/twin_no_glitch.txt"
+awk 'NR > 1 && $1 + 0 > 13.0e-9 && $1 + 0 < 14.0e-9 { $7 = "0.00000000e+00" } 1' "$scratch/good.txt" > "$scratch/twin_two_glitches.txt"
+awk 'NR > 1 && $1 + 0 < 2.0e-9 { $7 = "0.00000000e+00" } 1' "$scratch/good.txt" > "$scratch/twin_starts_low.txt"
+
+expect_fail "twin output vector missing" "has no vector v(c1y0_a_y)" no_figure $extract "$scratch/twin_no_vector.txt"
+expect_fail "low glitch vector missing" "has no vector v(glitch_low)" no_figure $extract "$scratch/twin_no_glitch_vector.txt"
+expect_fail "garbled number in a twin output" "twin_garbled.txt:700: garbled number '2.0e-0l'" no_figure $extract "$scratch/twin_garbled.txt"
+expect_fail "low glitch that never returns" "v(glitch_low) crosses 0.033 V 1 times" no_figure $extract "$scratch/twin_never_returns.txt"
+expect_fail "low glitch input never falls" "v(glitch_low) crosses 0.033 V 0 times" no_figure $extract "$scratch/twin_no_glitch.txt"
+expect_fail "two low glitches" "v(glitch_low) crosses 0.033 V 4 times" no_figure $extract "$scratch/twin_two_glitches.txt"
+expect_fail "low glitch input low from the start" "v(glitch_low) starts at 0 V, not at VPWR" no_figure $extract "$scratch/twin_starts_low.txt"
+
+# the hold study's log: six figures a width for each cell, and every one read
 hold="python3 benches/glitch_hold.py --corners tt_025C_3v30 --work $scratch/hold"
 {
     echo "ngspice session"
@@ -142,17 +216,25 @@ hold="python3 benches/glitch_hold.py --corners tt_025C_3v30 --work $scratch/hold
             echo "hold: tt_025C_3v30 ${pin}_${width}_end = 3.3"
         done
     done
+    for width in 10n 100n 1u; do
+        for pin in a b; do
+            echo "hold: tt_025C_3v30 c1y0_${pin}_${width}_high = 0.066"
+            echo "hold: tt_025C_3v30 c1y0_${pin}_${width}_end = -0.132"
+        done
+    done
 } > "$scratch/hold.log"
 sed 's/^hold: tt_025C_3v30 b_1u_end = 3.3$/hold: tt_025C_3v30 b_1u_end = 2.97/' "$scratch/hold.log" > "$scratch/hold_b_lower.log"
 sed 's/^hold: tt_025C_3v30 a_1u_end = 3.3$/hold: tt_025C_3v30 a_1u_end = 2.97/' "$scratch/hold.log" > "$scratch/hold_a_lower.log"
-grep -v 'a_100n_end' "$scratch/hold.log" > "$scratch/hold_missing.log"
+grep -v ' a_100n_end ' "$scratch/hold.log" > "$scratch/hold_missing.log"
 sed 's/a_10n_low = 3.25/a_10n_low = 3.2S/' "$scratch/hold.log" > "$scratch/hold_garbled.log"
 sed 's/a_10n_low = 3.25/a_10n_low = 3.25 V/' "$scratch/hold.log" > "$scratch/hold_unit.log"
 { cat "$scratch/hold.log"; echo "hold: tt_025C_3v30 a_10n_low = 3.2"; } > "$scratch/hold_twice.log"
 
-table_row() {  # log glitch lowest end
+table_row() {  # log glitch lowest|highest end [cell]
     $hold --log "$1" > /dev/null || return 1
-    awk -v glitch="$2" -v lowest="$3" -v end="$4" '
+    awk -v glitch="$2" -v lowest="$3" -v end="$4" -v cell="${5:-zh33_rnand2_c0y1_1}" '
+        /^\.\. list-table::/ { table = index($0, " " cell " ") > 0; next }
+        !table { next }
         /^   \* - / { row = 1; cells[row] = $NF; next }
         /^     - / { cells[++row] = $NF; if (row == 4 && cells[2] == glitch "s" && cells[3] == lowest && cells[4] == end) found = 1 }
         END { exit !found }' "$scratch/hold/table.rst" || { cat "$scratch/hold/table.rst"; return 1; }
@@ -160,6 +242,18 @@ table_row() {  # log glitch lowest end
 expect_pass "hold table gives the lower end figure, B lower" table_row "$scratch/hold_b_lower.log" 1u 0.985 0.900
 expect_pass "hold table gives the lower end figure, A lower" table_row "$scratch/hold_a_lower.log" 1u 0.985 0.900
 expect_fail "hold log with a figure missing" "no a_100n_end at tt_025C_3v30" no_figure $hold --log "$scratch/hold_missing.log"
+
+# the twin's hold at its worse input, the higher Y
+sed 's/^hold: tt_025C_3v30 c1y0_b_1u_end = -0.132$/hold: tt_025C_3v30 c1y0_b_1u_end = 0.33/' "$scratch/hold.log" > "$scratch/twin_hold_b_higher.log"
+sed 's/^hold: tt_025C_3v30 c1y0_a_1u_end = -0.132$/hold: tt_025C_3v30 c1y0_a_1u_end = 0.33/' "$scratch/hold.log" > "$scratch/twin_hold_a_higher.log"
+sed 's/^hold: tt_025C_3v30 c1y0_a_100n_high = 0.066$/hold: tt_025C_3v30 c1y0_a_100n_high = 0.165/' "$scratch/hold.log" > "$scratch/twin_hold_high.log"
+grep -v 'c1y0_b_100n_high' "$scratch/hold.log" > "$scratch/twin_hold_missing.log"
+sed 's/c1y0_b_10n_end = -0.132/c1y0_b_10n_end = -O.132/' "$scratch/hold.log" > "$scratch/twin_hold_garbled.log"
+expect_pass "twin hold table gives the higher end figure, B higher" table_row "$scratch/twin_hold_b_higher.log" 1u 0.020 0.100 zh33_rnand2_c1y0_1
+expect_pass "twin hold table gives the higher end figure, A higher" table_row "$scratch/twin_hold_a_higher.log" 1u 0.020 0.100 zh33_rnand2_c1y0_1
+expect_pass "twin hold table gives the higher of the highest figures" table_row "$scratch/twin_hold_high.log" 100n 0.050 -0.040 zh33_rnand2_c1y0_1
+expect_fail "hold log with a twin figure missing" "no c1y0_b_100n_high at tt_025C_3v30" no_figure $hold --log "$scratch/twin_hold_missing.log"
+expect_fail "hold log with a garbled twin number" "cannot read 'hold: tt_025C_3v30 c1y0_b_10n_end = -O.132'" no_figure $hold --log "$scratch/twin_hold_garbled.log"
 expect_fail "hold log with a garbled number" "cannot read 'hold: tt_025C_3v30 a_10n_low = 3.2S'" no_figure $hold --log "$scratch/hold_garbled.log"
 expect_fail "hold log with a word after the number" "cannot read" no_figure $hold --log "$scratch/hold_unit.log"
 expect_fail "hold log with a figure given twice" "a_10n_low is given twice" no_figure $hold --log "$scratch/hold_twice.log"
