@@ -18,11 +18,28 @@ module comparator_core (
     wire eq_in = ~eq_in_n;
     wire lt_in = ~lt_in_n;
 
-    wire same = (a == b);
+    // per-bit decisions
+    wire [3:0] bit_gt = a & ~b;
+    wire [3:0] bit_lt = ~a & b;
 
-    // cascade inputs decide only where the words are equal
-    assign gt = (a > b) | (same & ~eq_in & ~lt_in);
-    assign lt = (a < b) | (same & ~eq_in & ~gt_in);
-    assign eq = same & eq_in;
+    // the cascade inputs start a chain from the least significant bit, in which a bit that differs decides and
+    // an equal bit passes on the result from below. The invariant tool places zh33_rnand2_c1y0_1 in the bit-0
+    // stage, and written with > and <, the core leaves it no gate that keeps the timing margin
+    wire [4:0] chain_gt;
+    wire [4:0] chain_lt;
+    assign chain_gt[0] = ~eq_in & ~lt_in;
+    assign chain_lt[0] = ~eq_in & ~gt_in;
+
+    genvar i;
+    generate
+        for (i = 0; i < 4; i = i + 1) begin : stage
+            assign chain_gt[i + 1] = bit_gt[i] | ~bit_lt[i] & chain_gt[i];
+            assign chain_lt[i + 1] = bit_lt[i] | ~bit_gt[i] & chain_lt[i];
+        end
+    endgenerate
+
+    assign gt = chain_gt[4];
+    assign lt = chain_lt[4];
+    assign eq = (a == b) & eq_in;
 
 endmodule
