@@ -1,5 +1,5 @@
-CELLS := zh33_inv_1 zh33_schmitt_inv_1 zh33_schmitt_nand2_1 zh33_rnand2_c0y1_1 zh33_nand2_1 zh33_nor2_1 zh33_buf_2 zh33_tap_1 zh33_fill_1
-CHAR_CELLS := zh33_inv_1 zh33_schmitt_inv_1 zh33_schmitt_nand2_1 zh33_rnand2_c0y1_1 zh33_nand2_1 zh33_nor2_1 zh33_buf_2
+CELLS := zh33_inv_1 zh33_schmitt_inv_1 zh33_schmitt_nand2_1 zh33_rnand2_c0y1_1 zh33_nand2_1 zh33_nor2_1 zh33_buf_2 zh33_tiehi_1 zh33_tielo_1 zh33_tap_1 zh33_fill_1 zh33_fill_2
+CHAR_CELLS := zh33_inv_1 zh33_schmitt_inv_1 zh33_schmitt_nand2_1 zh33_rnand2_c0y1_1 zh33_nand2_1 zh33_nor2_1 zh33_buf_2 zh33_tiehi_1 zh33_tielo_1
 CORNERS := tt_025C_3v30 tt_n40C_3v30 tt_125C_3v30 ss_n40C_3v30 ss_125C_3v30
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -79,8 +79,11 @@ Each corner is one ngspice session of characterisation, and the five took 749 s 
 | zh33_nand2_1 | Y = !(A & B) | 2.40 | NMOS 0.75/0.5 in series, PMOS 1.5/0.5 in parallel |
 | zh33_nor2_1 | Y = !(A \| B) | 2.40 | NMOS 0.75/0.5 in parallel, PMOS 1.5/0.5 in series |
 | zh33_buf_2 | X = A | 3.36 | first stage NMOS 0.75/0.5 and PMOS 1.5/0.5, output stage two fingers of each |
+| zh33_tiehi_1 | HI = 1 | 1.44 | PMOS 1.0/0.5 drives HI, its gate held low by an NMOS 0.75/0.5 that HI turns on |
+| zh33_tielo_1 | LO = 0 | 1.44 | NMOS 0.75/0.5 drives LO, its gate held high by a PMOS 1.0/0.5 that LO turns on |
 | zh33_tap_1 | none | 1.44 | n-tap to VPWR, p-tap to VGND |
 | zh33_fill_1 | none | 0.48 | wells, implants, thick-oxide marker and rails only |
+| zh33_fill_2 | none | 0.96 | as zh33_fill_1 |
 
 Every cell is 4.07 um high, a whole number of 0.48 um sites wide, with VGND along the bottom edge and VPWR
 along the top edge in met1. The row's numbers are held in `tech/rules.tcl` and written into
