@@ -53,3 +53,15 @@ char::cell zh33_buf_2 {
     inputs {A}
     outputs {X "A"}
 }
+
+char::cell zh33_tiehi_1 {
+    area 5.8608
+    inputs {}
+    outputs {HI "1"}
+}
+
+char::cell zh33_tielo_1 {
+    area 5.8608
+    inputs {}
+    outputs {LO "0"}
+}

@@ -93,6 +93,51 @@ proc char::node {probe edge port} {
     return o${tag}_$port
 }
 
+proc char::header {title corner probes pdk} {
+    set lines {}
+    lappend lines "* $title at [dict get $corner name]"
+    lappend lines ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice [dict get $corner process]"
+    lappend lines ".temp [dict get $corner temp]"
+    lappend lines ".param vdd=[dict get $corner vdd]"
+    lappend lines ".option seed=1 method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+    foreach netlist [lsort -unique [lmap probe $probes {dict get $probe netlist}]] {
+        lappend lines ".include $netlist"
+    }
+    return $lines
+}
+
+# tie cells sit in a circuit of their own, sourced after the grid. Any instance added
+# to the main circuit moves the other cells' figures in the sixth digit, and with them
+# the committed invariant report.
+
+proc char::tied {cells probes} {
+    set tied {}
+    set moving {}
+    foreach probe $probes {
+        if {[constant [dict get $cells [dict get $probe cell]]]} {
+            lappend tied $probe
+        } else {
+            lappend moving $probe
+        }
+    }
+    return [list $tied $moving]
+}
+
+proc char::tied_deck {corner cells probes pdk} {
+    set tied [lindex [tied $cells $probes] 0]
+    if {![llength $tied]} {
+        return ""
+    }
+    set lines [header "zh33 tie cells" $corner $tied $pdk]
+    foreach probe $tied {
+        set id [dict get $probe id]
+        set nodes [lmap port [dict get $probe ports] {node $probe "" $port}]
+        lappend lines "" "vp$id p$id 0 {vdd}" "x$id [join $nodes] [dict get $probe cell]"
+    }
+    lappend lines ".end"
+    return [join $lines \n]\n
+}
+
 proc char::deck {corner cells probes pdk} {
     variable transitions
     variable loads
@@ -101,16 +146,9 @@ proc char::deck {corner cells probes pdk} {
     set mid [expr {$vdd / 2.0}]
     set low [expr {$vdd * 0.2}]
     set high [expr {$vdd * 0.8}]
+    lassign [tied $cells $probes] tied probes
 
-    set lines {}
-    lappend lines "* zh33 characterisation at [dict get $corner name]"
-    lappend lines ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice [dict get $corner process]"
-    lappend lines ".temp [dict get $corner temp]"
-    lappend lines ".param vdd=$vdd"
-    lappend lines ".option seed=1 method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
-    foreach netlist [lsort -unique [lmap probe $probes {dict get $probe netlist}]] {
-        lappend lines ".include $netlist"
-    }
+    set lines [header "zh33 characterisation" $corner $probes $pdk]
     set first [timing [lindex $transitions 0] [lindex $loads 0]]
     lappend lines ".param ramp=[dict get $first ramp] cload=[lindex $loads 0]p"
     lappend lines "vhi hi 0 {vdd}"
@@ -142,7 +180,13 @@ proc char::deck {corner cells probes pdk} {
             lappend lines "let leak$id = -i(vp$id)" "echo zh33 leak $id \$&leak$id"
         }
     }
-    for {set i 0} {$i < [llength $transitions]} {incr i} {
+    set rows 0
+    foreach probe $probes {
+        if {[dict get $probe kind] ne "leak"} {
+            set rows [llength $transitions]
+        }
+    }
+    for {set i 0} {$i < $rows} {incr i} {
         for {set j 0} {$j < [llength $loads]} {incr j} {
             set load [lindex $loads $j]
             set times [timing [lindex $transitions $i] $load]
@@ -183,6 +227,18 @@ proc char::deck {corner cells probes pdk} {
             lappend lines "destroy all"
         }
     }
+
+    # tie cells at the operating point
+    if {[llength $tied]} {
+        lappend lines "source tied.sp" "op"
+        foreach probe $tied {
+            set id [dict get $probe id]
+            lappend lines "let leak$id = -i(vp$id)" "echo zh33 leak $id \$&leak$id"
+            foreach output [dict keys [dict get $cells [dict get $probe cell] outputs]] {
+                lappend lines "let level${id}_$output = v(o${id}_$output)" "echo zh33 level $id $output \$&level${id}_$output"
+            }
+        }
+    }
     lappend lines ".endc" ".end"
     return [join $lines \n]\n
 }
@@ -196,6 +252,12 @@ proc char::simulate {corner cells probes folder pdk} {
     set channel [open $deck w]
     puts -nonewline $channel [deck $corner $cells $probes $pdk]
     close $channel
+    set tied [tied_deck $corner $cells $probes $pdk]
+    if {$tied ne ""} {
+        set channel [open [file join $folder tied.sp] w]
+        puts -nonewline $channel $tied
+        close $channel
+    }
     set channel [open [file join $folder .spiceinit] w]
     puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
     close $channel
@@ -230,6 +292,8 @@ proc char::read_results {log probes cells} {
         }
         if {[regexp {^zh33 leak (\d+) (\S+)$} $line -> id value]} {
             set key [list leak $id]
+        } elseif {[regexp {^zh33 level (\d+) (\w+) (\S+)$} $line -> id output value]} {
+            set key [list level $id $output]
         } elseif {[regexp {^zh33 (\d+) (\d+) (p\d+_\w+) (\S+)$} $line -> i j name value]} {
             set key [list $i $j $name]
         } else {
@@ -250,6 +314,12 @@ proc char::read_results {log probes cells} {
     foreach probe $probes {
         if {[dict get $probe kind] eq "leak"} {
             set keys [list [list leak [dict get $probe id]]]
+            set entry [dict get $cells [dict get $probe cell]]
+            if {[constant $entry]} {
+                foreach output [dict keys [dict get $entry outputs]] {
+                    lappend keys [list level [dict get $probe id] $output]
+                }
+            }
         } else {
             set keys {}
             foreach name [expected $probe $cells] {

@@ -7,12 +7,24 @@ proc char::figures {corner cells probes results} {
     set rows [llength $transitions]
     set columns [llength $loads]
 
-    # leakage current of every legal state
+    # leakage current of every legal state, and the level of every constant output
     set leakage {}
     foreach probe $probes {
         if {[dict get $probe kind] eq "leak"} {
-            set current [dict get $results [list leak [dict get $probe id]]]
-            dict set leakage [dict get $probe cell] [when [dict get $probe state]] $current
+            set id [dict get $probe id]
+            set name [dict get $probe cell]
+            set current [dict get $results [list leak $id]]
+            dict set leakage $name [when [dict get $probe state]] $current
+            set entry [dict get $cells $name]
+            if {[constant $entry]} {
+                foreach {output function} [dict get $entry outputs] {
+                    set level [dict get $results [list level $id $output]]
+                    set want [evaluate $function {}]
+                    if {abs($level - $want * $vdd) > 0.05 * $vdd} {
+                        error "$name $output does not hold $want (probe $id: $level V)"
+                    }
+                }
+            }
         }
     }
 
@@ -239,7 +251,9 @@ proc char::liberty {corner cells figures source} {
         lappend out "        cell_leakage_power : [format %.6g [expr {$total / [dict size $leakage]}]];"
         dict for {state current} $leakage {
             lappend out "        leakage_power () \{"
-            lappend out "            when : \"$state\";"
+            if {$state ne ""} {
+                lappend out "            when : \"$state\";"
+            }
             lappend out "            value : [format %.6g [expr {$current * $vdd * 1e9}]];"
             lappend out "        \}"
         }

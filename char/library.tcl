@@ -136,10 +136,28 @@ proc char::cell {name body} {
             error "cell $name: noarc pin $pin is not an input"
         }
     }
+    set zeros {}
+    foreach pin [dict get $entry inputs] {
+        dict set zeros $pin 0
+    }
+    foreach {output function} [dict get $entry outputs] {
+        if {[constant $entry] && [string trim $function] ni {0 1}} {
+            error "cell $name: output $output of a cell with no inputs must be \"0\" or \"1\", not '$function'"
+        }
+        if {[catch {evaluate $function $zeros} message]} {
+            error "cell $name: output $output: $message"
+        }
+    }
     if {[dict exists $cells $name]} {
         error "cell $name is listed twice"
     }
     dict set cells $name $entry
+}
+
+# tie cells have no inputs, and their outputs are checked at the operating point
+
+proc char::constant {entry} {
+    return [expr {![llength [dict get $entry inputs]]}]
 }
 
 proc char::load_table {path} {

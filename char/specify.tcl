@@ -191,6 +191,10 @@ if {[catch {
     }
     set library [read_liberty [dict get $options lib]]
     foreach cell [dict keys $cells] {
+        # a tie cell has no arc, so its model is left as written
+        if {[char::constant [dict get $cells $cell]]} {
+            continue
+        }
         set path [file join [dict get $options cells] $cell $cell.v]
         fill $path [dict get $options lib] [specify_lines $library $cell {*}$point]
         puts "specify: $path filled from [dict get $options lib]"

@@ -56,11 +56,35 @@ same "schmitt nand2 leaks in four states" [llength [lmap state [char::states {A 
 set arcs [char::arcs [dict get $library zh33_schmitt_inv_1]]
 same "schmitt inverter has one negative unate arc" [lmap arc $arcs {list [dict get $arc pin] [dict get $arc sense]}] {{A negative_unate}}
 
+set entry [dict get $library zh33_tiehi_1]
+same "tie cell has no arc" [char::arcs $entry] {}
+same "tie cell leaks in one state with no pin set" [char::states [dict get $entry inputs]] {{}}
+
+# tie cells leave the main circuit as it was, so the other cells' figures stay put
+source char/deck.tcl
+set corner {name tt_025C_3v30 process tt vdd 3.3 temp 25}
+set inverter [char::load_table tests/cases/char_table.tcl]
+set alone [char::deck $corner $inverter [char::plan $inverter cells] /pdk]
+set both [dict merge $inverter [char::load_table tests/cases/char_table_tie.tcl]]
+set probes [char::plan $both cells]
+set together [char::deck $corner $both $probes /pdk]
+set cut [string first "source tied.sp" $together]
+set kept [expr {[string range $together 0 $cut-1] eq [string range $alone 0 end-[string length ".endc\n.end\n"]]}]
+same "main circuit unchanged by tie cells" $kept 1
+same "tie cells in their own circuit" [regexp -all -line {^x\d+ .* zh33_tie(hi|lo)_1$} [char::tied_deck $corner $both $probes /pdk]] 2
+
 refused "a non-unate arc is refused" "is not unate" {char::arcs [dict get $cells test_xor2]}
 refused "an unknown pin in a function is refused" "unknown pin" {char::evaluate "A & C" {A 1 B 0}}
 refused "a garbled function is refused" "unreadable" {char::evaluate "A # B" {A 1 B 0}}
 refused "a table key the characteriser lacks is refused" "unknown key" {
     char::cell test_bad {area 1 inputs {A} outputs {Y "!A"} drive 2}
+}
+
+refused "a tie cell's output that names a pin is refused" "must be" {
+    char::cell test_tie {area 1 inputs {} outputs {HI "A"}}
+}
+refused "an output naming a pin the cell lacks is refused" "unknown pin" {
+    char::cell test_buf {area 1 inputs {A} outputs {X "B"}}
 }
 
 puts "$passed passed, $failed failed"

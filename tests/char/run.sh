@@ -36,6 +36,30 @@ expect_fail "netlist missing" "no netlist for zh33_inv_1" \
     tclsh char/char.tcl $small --netlists "$scratch/none" --results tests/cases/char_good.txt --out "$scratch/bad"
 expect_pass "no Liberty left behind by a failed run" test ! -e "$scratch/bad"
 
+# tie cells, with a constant function, one leakage state and no arc or pin capacitance
+tie="--corner tt_025C_3v30 --netlists cells --table tests/cases/char_table_tie.tcl"
+expect_pass "tie cells give a Liberty" \
+    tclsh char/char.tcl $tie --results tests/cases/char_tie.txt --out "$scratch/tie"
+lib="$scratch/tie/zh33__tt_025C_3v30.lib"
+expect_pass "tiehi output is the constant 1" \
+    sh -c "sed -n '/cell (zh33_tiehi_1)/,/^    }/p' $lib | grep -q 'function : \"1\";'"
+expect_pass "tielo output is the constant 0" \
+    sh -c "sed -n '/cell (zh33_tielo_1)/,/^    }/p' $lib | grep -q 'function : \"0\";'"
+for word in timing capacitance when internal_power; do
+    expect_pass "tie cells have no $word" sh -c "! grep -q '^ *$word ' $lib"
+done
+expect_pass "tie cells leak in one state" \
+    test "$(grep -c 'leakage_power ()' "$scratch/tie/zh33__tt_025C_3v30.lib")" -eq 2
+expect_fail "constant written the Verilog way" "must be \"0\" or \"1\", not '1'b1'" \
+    tclsh char/char.tcl $tie --table tests/cases/char_table_tie_garbled.tcl --results tests/cases/char_tie.txt --out "$scratch/bad"
+sed 's/^zh33 level 1 HI .*/zh33 level 1 HI 0.21/' tests/cases/char_tie.txt > "$scratch/tie_low.txt"
+expect_fail "tiehi output that sits low" "zh33_tiehi_1 HI does not hold 1" \
+    tclsh char/char.tcl $tie --results "$scratch/tie_low.txt" --out "$scratch/bad"
+grep -v '^zh33 level 2' tests/cases/char_tie.txt > "$scratch/tie_short.txt"
+expect_fail "tielo level missing" "no result for level 2 LO" \
+    tclsh char/char.tcl $tie --results "$scratch/tie_short.txt" --out "$scratch/bad"
+expect_pass "no Liberty left behind by a failed tie run" test ! -e "$scratch/bad"
+
 # verilog specify blocks of every cell in the table
 table_cells=$(echo 'source char/library.tcl; puts [dict keys [char::load_table char/cells.tcl]]' | tclsh)
 for cell in $table_cells; do

@@ -1,0 +1,9 @@
+# a tie cell whose constant is written the Verilog way
+set char::transitions {0.08 0.25}
+set char::loads {0.002 0.006 0.015}
+
+char::cell zh33_tiehi_1 {
+    area 5.8608
+    inputs {}
+    outputs {HI "1'b1"}
+}
