@@ -61,3 +61,15 @@ char::cell zh33_rnand2_c1y0_1 {
     legal "!CTRL | (A & B)"
     noarc {CTRL}
 }
+
+char::cell zh33_tiehi_1 {
+    area 5.8608
+    inputs {}
+    outputs {HI "1"}
+}
+
+char::cell zh33_tielo_1 {
+    area 5.8608
+    inputs {}
+    outputs {LO "0"}
+}
