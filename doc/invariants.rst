@@ -2,10 +2,11 @@ Comparator block and its reinforced gates
 =========================================
 
 The library's first block is a 4-bit magnitude comparator with the cascade inputs of a 74HC85. Every input
-enters through ``zh33_schmitt_inv_1`` and every output leaves through ``zh33_buf_2``. Between them lies a core
-of plain NAND2 gates, one NOR2 and inverters, in which ``zh33_schmitt_nand2_1`` drives GT and LT. The
-invariant tool proves logic implications of the core with z3 and uses them to choose the plain NAND2 gates
-that become ``zh33_rnand2_c0y1_1``, following Sections 3.1 and 5 of "A Noise-immune Sub-threshold Circuit
+enters through ``zh33_schmitt_inv_1`` and every output leaves through ``zh33_buf_2``, and tie cells hold the
+cascade inputs. Between them lies a core of plain NAND2 gates, two NOR2 gates and inverters, in which
+``zh33_schmitt_nand2_1`` drives GT and LT. The invariant tool proves logic implications of the core with z3
+and uses them to choose the plain NAND2 gates that become ``zh33_rnand2_c0y1_1`` or ``zh33_rnand2_c1y0_1``,
+following Sections 3.1 and 5 of "A Noise-immune Sub-threshold Circuit
 Design based on Selective Use of Schmitt-trigger Logic". The Schmitt gate on the last stage is the approach
 that Section 4 of the paper compares against and finds not robust enough by itself. Here it is combined with
 the reinforced gates.
@@ -18,64 +19,66 @@ Port       Direction  Function
 =========  =========  ===================================================
 A[3:0]     input      first word
 B[3:0]     input      second word
-GT_IN      input      cascade input, A > B of the less significant stage
-EQ_IN      input      cascade input, A = B of the less significant stage
-LT_IN      input      cascade input, A < B of the less significant stage
 GT         output     A > B
 EQ         output     A = B
 LT         output     A < B
 =========  =========  ===================================================
 
-Where the words differ, GT or LT follows them and the cascade inputs are ignored. Where they are equal, the
-outputs follow the 74HC85: EQ_IN high gives EQ alone, GT_IN alone gives GT, LT_IN alone gives LT, GT_IN and
-LT_IN together give neither, and all three low give GT and LT together. The cascade inputs are ports of the
-top until the tie cells exist, when they are tied inside it (EQ_IN high, GT_IN and LT_IN low).
+The core keeps the cascade inputs of the 74HC85, and the top ties them as for the least significant stage of
+a chain: EQ in high, GT in and LT in low. The core takes them complemented, so ``tie_eq`` is a
+``zh33_tielo_1`` and ``tie_gt`` and ``tie_lt`` are ``zh33_tiehi_1`` cells. Where the words differ, GT or LT
+follows them, and where they are equal, EQ alone is high.
 
 Netlist
 -------
 
 ``block/rtl/comparator_core.v`` holds the core as its own module, marked ``keep_hierarchy`` so that the tie
-constants cannot be folded into it later. It takes the complemented inputs that the Schmitt inverters of
+constants are not folded into it. It takes the complemented inputs that the Schmitt inverters of
 ``block/rtl/comparator.v`` deliver, and the top passes the core's outputs through the buffers ``out_gt``,
-``out_eq`` and ``out_lt``.
+``out_eq`` and ``out_lt``. The core is written as a chain from the least significant bit, which the cascade
+inputs start: a bit where the words differ decides GT or LT, and an equal bit passes on the result from
+below. EQ is the equality of the words and EQ in.
 
 ``block/synth/comparator.ys`` maps the core with ``abc -g NAND`` into NAND2 gates and inverters. ``extract``
 then finds each group that forms a NOR2 (an inverter on each input, a NAND2 and an inverter on its output), as
 described by ``block/synth/nor2_pattern.v``, and replaces it with one ``zh33_nor2_1``. The comparator holds
-one such group. ``block/synth/cells_map.v`` maps the remaining NAND2 gates onto ``zh33_nand2_1`` and the
+two such groups. ``block/synth/cells_map.v`` maps the remaining NAND2 gates onto ``zh33_nand2_1`` and the
 inverters onto ``zh33_inv_1``. Last, ``chtype`` turns each ``zh33_nand2_1`` that drives an output of the core
 into ``zh33_schmitt_nand2_1``, so GT and LT leave the core through a gate with hysteresis. EQ is driven by
-``zh33_inv_1``. Yosys maps no reinforced cell, and the invariant tool inserts them.
+a ``zh33_nor2_1`` whose other input is the tied EQ in. Yosys maps no reinforced cell, and the invariant tool
+inserts them.
 
-The core is mapped to NAND2 gates first because only a plain NAND2 can become a reinforced gate. Mapped with
-``abc -g NAND,NOR``, it held 9 plain NAND2 gates, 16 NOR2 gates and 8 inverters besides the two Schmitt NAND2
-gates on GT and LT. The tool proved 179 implications in that netlist, 72 of them c0y1, but no c0y1 candidate
-that reached the timing check kept the margin. The best enable lead was 0.003 ns at tt_025C_3v30 and -0.017 ns
-at ss_125C_3v30. Mapping with ``abc -g AND,NAND,OR,NOR`` and then ``abc -g NAND,NOR`` gave 17 plain NAND2
-gates, 14 NOR2 gates and 9 inverters, and again no reinforced gate, with a best lead of 0.054 ns at
-tt_025C_3v30. The NOR2 is therefore taken only where it replaces a whole group of four cells.
+The core is mapped to NAND2 gates first because only a plain NAND2 can become a reinforced gate. In a trial
+run on this core mapped with ``abc -g NAND,NOR`` (9 inverters, 22 plain NAND2 and 12 NOR2 gates), the tool
+reinforced four gates, against five here. The NOR2 is therefore taken only where it replaces a whole group of
+four cells. The core was first written with ``>`` and ``<`` and mapped the same way. The tool then chose two
+c0y1 gates and no c1y0 gate, because every c1y0 candidate had an enable lead of -0.32 ns or less at
+tt_025C_3v30.
 
 ==========================  =====  ============
 Cell                        Count  Module
 ==========================  =====  ============
-``zh33_schmitt_inv_1``      11     top
+``zh33_schmitt_inv_1``      8      top
 ``zh33_buf_2``              3      top
-``zh33_nand2_1``            24     core
-``zh33_nor2_1``             1      core
-``zh33_inv_1``              19     core
+``zh33_tiehi_1``            2      top
+``zh33_tielo_1``            1      top
+``zh33_nand2_1``            25     core
+``zh33_nor2_1``             2      core
+``zh33_inv_1``              13     core
 ``zh33_schmitt_nand2_1``    2      core
 ==========================  =====  ============
 
 The mapped netlist is ``block/netlist/comparator.v``, written by Yosys, and the reinforced one is
 ``block/netlist/comparator_reinforced.v``, written by the invariant tool. The tool's report is
-``block/netlist/comparator_invariants.txt``. In the reinforced netlist, two of the 24 ``zh33_nand2_1`` gates
-become ``zh33_rnand2_c0y1_1``.
+``block/netlist/comparator_invariants.txt``. In the reinforced netlist, three of the 25 ``zh33_nand2_1`` gates
+become ``zh33_rnand2_c0y1_1`` and two become ``zh33_rnand2_c1y0_1``.
 
 Implications
 ------------
 
 The tool reads the mapped netlist and the cell functions from the Liberty, and flattens the hierarchy. The
-top's eleven inputs give 2,048 vectors, so every vector is simulated. A design with more than 16 inputs is
+top's eight inputs give 256 vectors, so every vector is simulated. A tie cell's output enters as the constant
+that its Liberty function gives. A design with more than 16 inputs is
 simulated over a fixed-seed draw whose size is given with ``--vectors``. A candidate is an implication
 c = u ⇒ Y = v that every simulated vector upholds, where Y is the output of a plain NAND2 (the cell given with
 ``--plain``, here ``zh33_nand2_1``), c is any other net, and c = u occurs at least once. Each candidate goes
@@ -84,9 +87,13 @@ Every query has a resource limit counted in z3's own steps (``--rlimit``). An an
 tool, as do a netlist it cannot read, an unknown cell and a combinational loop. A refutation under exhaustive
 simulation would mean that the simulator and z3 disagree, so it stops the tool too.
 
-For the comparator, 669 candidates were found and all 669 were proved. 333 are of the type c0y1, which
-``zh33_rnand2_c0y1_1`` enforces. 52 are c1y0, which waits for ``zh33_rnand2_c1y0_1``. 222 are c1y1 and 62 are
-c0y0, and no cell of this release enforces those.
+A NAND2 whose output z3 proves constant is listed in the report and not judged, since no implication can
+change it. In the comparator these are ``core/_65_`` and ``core/_72_``, whose inputs are both tied, and
+both are held high.
+
+For the comparator, 430 candidates were found and all 430 were proved. 199 are of the type c0y1, which
+``zh33_rnand2_c0y1_1`` enforces, and 48 are c1y0, which ``zh33_rnand2_c1y0_1`` enforces. 139 are c1y1 and 44
+are c0y0, and no cell of this release enforces those.
 
 Choice of gates
 ---------------
@@ -102,13 +109,15 @@ recomputed with every accepted CTRL edge before the next gate is judged.
 
 A candidate that passes these checks is timed with OpenSTA on the Liberty of tt_025C_3v30 and ss_125C_3v30.
 The netlist timed holds every rewrite accepted so far and the candidate. Every input switches at 0 ns with a
-1 ns transition, and every output drives 15 fF. The enable lead is the earliest rising arrival at A or B less
-the latest rising arrival at CTRL, since a rising CTRL is what lets Y fall. A candidate whose enable lead is
+1 ns transition, and every output drives 15 fF. For a c0y1 gate the enable lead is the earliest rising arrival
+at A or B less the latest rising arrival at CTRL, since a rising CTRL is what lets Y fall. For a c1y0 gate it
+is the earliest falling arrival at A or B less the latest falling arrival at CTRL. A pin on a net driven by
+tie cells alone never switches, has no arrival, and is left out. A candidate whose enable lead is
 below the margin at either corner is refused, and the gate stays plain unless a later candidate passes
 (design review R7). The comparator runs with a margin of 0.1 ns, about a fifth of the cell's delay. When no
 gate is left, all accepted gates are timed again together, because later rewrites change the loads and
-delays on the paths of earlier ones. A gate that has lost its margin goes back to plain. Both gates chosen
-for the comparator kept their margin.
+delays on the paths of earlier ones. A gate that has lost its margin goes back to plain. All five gates
+chosen for the comparator kept their margin.
 
 Each rewrite costs three transistors over the plain NAND2 (seven devices against four). The overhead limit is
 given with ``--overhead`` and is 30 transistors for the comparator, which did not bind.
@@ -120,62 +129,68 @@ The table is written by the tool. Leads are at tt_025C_3v30 and ss_125C_3v30.
 
 .. chosen gates begin
 
-=========  =============================  =========  ================  =======================
-gate       implication                    score      enable lead (ns)  worst disable lead (ns)
-=========  =============================  =========  ================  =======================
-core/_61_  b_n[1] = 0 ⇒ core/_19_ = 1     1024/2048  0.237 / 0.392     0.652
-core/_68_  core/_13_ = 0 ⇒ core/_26_ = 1  512/2048   0.132 / 0.238     0.567
-=========  =============================  =========  ================  =======================
+=========  =============================  =======  ================  =======================
+gate       implication                    score    enable lead (ns)  worst disable lead (ns)
+=========  =============================  =======  ================  =======================
+core/_64_  core/_08_ = 0 ⇒ core/_26_ = 1  64/256   0.192 / 0.308     0.741
+core/_66_  a_n[0] = 1 ⇒ core/_28_ = 0     128/256  0.318 / 0.426     0.350
+core/_67_  b_n[0] = 0 ⇒ core/_29_ = 1     128/256  0.332 / 0.509     0.773
+core/_73_  b_n[0] = 1 ⇒ core/_34_ = 0     128/256  0.324 / 0.383     0.346
+core/_74_  a_n[0] = 0 ⇒ core/_35_ = 1     128/256  0.417 / 0.633     0.999
+=========  =============================  =======  ================  =======================
 
-2 gates, 6 transistors over the plain NAND2s, enabling margin 0.100 ns, leads at tt_025C_3v30 / ss_125C_3v30.
+5 gates, 15 transistors over the plain NAND2s, enabling margin 0.100 ns, leads at tt_025C_3v30 / ss_125C_3v30.
 
 .. chosen gates end
 
-``b_n[1]`` is the output of the Schmitt inverter on B[1], so it is low where B[1] is high. A low ``b_n[1]``
-holds ``core/_17_`` high and ``core/_18_``, the B input of ``core/_61_``, low. ``core/_13_`` is the output of
-``core/_56_`` and is low where B[2] is 1 and A[2] is 0. A low ``core/_13_`` holds ``core/_15_`` high and the
-NOR2 output ``core/_16_`` low, and ``core/_16_`` is the A input of ``core/_68_``. ``core/_16_`` is high where
-A[3:2] equals B[3:2]. ``core/_68_`` tried ``core/_09_`` and ``core/_11_`` first, which have the same score,
-but their leads fell just short of the margin at tt_025C_3v30 (the report rounds them to 0.099 and 0.100 ns).
+The three c0y1 gates take nets of the upper bits and of bit 0 as CTRL. ``core/_64_`` drives the NOR2 on EQ,
+and its CTRL ``core/_08_`` is low where B[2] is 1 and A[2] is 0, so that the words differ. ``core/_67_`` and
+``core/_74_`` take the Schmitt inverter outputs ``b_n[0]`` and ``a_n[0]``.
 
-148 candidates were refused for a late enabling edge, and no candidate was refused for a loop through CTRL. Of
-the 22 NAND2 gates that stay plain, 19 had every candidate that reached the timing check refused. Among them
-are ``core/_82_`` and ``core/_84_``, which feed the Schmitt NAND2 gates on GT and LT, and ``core/_86_``, which
-drives the inverter on EQ. Their enable leads are -0.135 ns or less at tt_025C_3v30. ``core/_58_``,
-``core/_64_`` and ``core/_71_`` have no c0y1 implicant apart from their own inputs and nets in their fan-out.
-The plain gates are fast (``zh33_nand2_1`` is about three times faster than ``zh33_schmitt_nand2_1`` at
-tt_025C_3v30), so few implicants reach CTRL well ahead of a gate's data. The Schmitt NAND2 gates and the NOR2
-are not plain NAND2 cells, and the tool does not judge them.
+The two c1y0 gates form the bit-0 stage of the chain. Each has one input driven by a NAND2 whose inputs are
+both tied (``core/_65_`` and ``core/_72_``), so each works as an inverter of its other input.
+``core/_66_`` gives A[0] high and B[0] low with CTRL on ``a_n[0]``, and ``core/_73_`` gives A[0] low and B[0]
+high with CTRL on ``b_n[0]``. Their implications hold only because the cascade inputs are tied, and in a stage
+whose cascade inputs switch, these gates would stay plain. No c1y0 candidate with both data inputs switching
+kept the margin. The best, ``core/_23_`` = 1 ⇒ ``core/_28_`` = 0 on ``core/_66_``, had enable leads of
+-0.279 ns and -0.335 ns. A CTRL that holds both data inputs of a NAND2 high must carry a stronger condition
+than either of them, and in this core every such net is as deep as those inputs or deeper.
 
-Every chosen gate also has a positive disable lead. The disable lead is the latest falling arrival at A or B
-less the earliest falling arrival at CTRL, which bounds how long the pass device can fight the pull-down
-stack before the data lets Y rise. It is taken over all paths, so it is pessimistic. The upset study
+53 candidates were refused for a late enabling edge, and no candidate was refused for a loop through CTRL. Of
+the 25 NAND2 gates, 18 stay plain after judging. Among them are ``core/_70_`` and ``core/_76_``, which feed
+the Schmitt NAND2 gates on GT and LT. The plain gates are fast (``zh33_nand2_1`` is about three times faster
+than ``zh33_schmitt_nand2_1`` at tt_025C_3v30), so few implicants reach CTRL well ahead of a gate's data. The
+Schmitt NAND2 gates and the NOR2 gates are not plain NAND2 cells, and the tool does not judge them.
+
+Every chosen gate also has a positive disable lead. For a c0y1 gate the disable lead is the latest falling
+arrival at A or B less the earliest falling arrival at CTRL, which bounds how long the pass device can fight
+the pull-down stack before the data lets Y rise. A c1y0 gate's disable lead is taken from the rising edges in
+the same way. It is taken over all paths, so it is pessimistic. The upset study
 counts the mid-level pulses that such a fight can cause.
 
 Proofs of the reinforced netlist
 --------------------------------
 
 The tool reads back the netlist it has written and proves three properties with z3. Each reinforced gate's
-legal condition, CTRL | !(A & B), holds for every input. The netlist has no combinational loop when every
-CTRL pin is counted as an input. Each output equals the original's, with every reinforced gate modelled as
-holding Y high whenever CTRL is low, so a CTRL that could ever act would show up as a difference.
+legal condition holds for every input, CTRL | !(A & B) for a c0y1 gate and !CTRL | (A & B) for a c1y0 gate.
+The netlist has no combinational loop when every CTRL pin is counted as an input. Each output equals the
+original's, with every reinforced gate modelled as holding Y at its forced value whenever CTRL is at the
+implicant's value, so a CTRL that could ever act would show up as a difference.
 
 Unused implications
 -------------------
 
-The report lists the seven c1y0 implications that ``zh33_rnand2_c1y0_1`` could use once it exists, after
-leaving out primary inputs, the gate's own inputs and its fan-out. Six fall on ``core/_71_`` and one on
-``core/_79_``, which feeds the Schmitt NAND2 on GT. The c1y1 and c0y0 types are counted in the report and not
-listed, since their cells belong to the next release.
+Both implication types of this release have their cell, so the report lists no implication left for want of
+one. The c1y1 and c0y0 types are counted in the report and not listed, since their cells belong to the next
+release.
 
 Run
 ---
 
 The table and the report come from ``make netlist``. Run from the command line on the committed mapped
-netlist, the tool wrote the same reinforced netlist, report and table, apart from the file names in their first
-lines. It made 151 OpenSTA runs and took 14.0 s and 15.5 s of wall time in two runs on an eight-core machine. In
-the run of ``bash .ci/run`` on a fresh clone of commit f33204e held to two cores, the netlist stage, which maps
-and reinforces the comparator afresh and compares the results with the committed files, took 13 s.
+netlist, the tool wrote the same reinforced netlist and report, apart from the file names in their first
+lines. It made 59 OpenSTA runs and took 5.6 s and 6.4 s of wall time in two runs on an eight-core machine.
+CI_NETLIST_FIGURE
 
 Tests
 -----
@@ -194,10 +209,14 @@ Tests
 - a missing or truncated netlist, an unknown cell, a loop, an undriven input, 17 inputs without a draw, a
   missing or truncated Liberty, a corner given twice, z3 out of resources, a plain cell that is not a NAND2,
   a negative margin and a missing OpenSTA each stop the tool with an error and no report;
-- the final proofs refuse an illegal CTRL, a changed connection and a CTRL loop, and pass a correct rewrite.
+- the final proofs refuse an illegal CTRL, a changed connection and a CTRL loop, and pass a correct rewrite;
+- in ``invariants_tied.v``, a NAND2 with a tied input is listed as held at 1 and not judged, and a NAND2
+  whose other input is tied takes a CTRL timed against its one switching input;
+- the lead figures come from the one data pin that has an arrival, and a candidate with no arrival at CTRL
+  or at both data pins stops the tool.
 
 As a second method, ``tests/invariants/second_sim.py`` runs the mapped and reinforced comparators in Icarus
-Verilog with the cells' own models over all 2,048 vectors. Every net agrees with the tool's simulator. The
+Verilog with the cells' own models over all 256 vectors. Every net agrees with the tool's simulator. The
 script then draws 32 vectors, so that some candidates are false, and checks every implication z3 proves
 against all vectors and every refuted one against its counterexample. CI's ``netlist`` stage builds the
 netlists again and compares them, the report and the table above with the committed ones.
