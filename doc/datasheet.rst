@@ -79,8 +79,14 @@ stack and the two B devices at its ends. This order lets the pull-down and pull-
 columns in the layout, and it gives the two inputs different thresholds (table below). zh33_buf_2 takes seven sites. Its three gate columns, with contacted diffusion between them and at both ends,
 need 2.68 um at the least pitches, and six sites leave 2.50 um inside the diffusion inset of 0.19 um on each
 side. None of the logic cells ties its wells, and a row needs zh33_tap_1 within 15 um of every cell.
-zh33_fill_1 fills the gaps of a placed row, which would otherwise break the well spacing of the thick-oxide
-rows and leave pieces of well untied.
+zh33_fill_2 and zh33_fill_1 fill the gaps of a placed row, which would otherwise break the well spacing of
+the thick-oxide rows and leave pieces of well untied.
+
+The tie cells drive their output through a device whose gate is held by the other device of the pair, never
+by a rail. In zh33_tiehi_1 the PMOS drives HI and its gate is held low by an NMOS that HI turns on, and
+zh33_tielo_1 is the same drawing with the pin on the other node. The pair has one stable state, so the cells
+start at their constant from the operating point. Their Liberty gives the constant as the
+function, with leakage and no arc.
 
 Input thresholds
 ----------------

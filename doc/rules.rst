@@ -105,7 +105,8 @@ n-tap between 2.0 and the top band. The p-tap is only 0.275 high, so the 0.12 co
 across it and makes it 0.41 wide. With the inset of 0.30 on both sides that needs three sites, and the tap cell
 is 1.44 um wide with the p-tap in its middle.
 
-The fill cell zh33_fill_1 is one site wide, which is narrower than the 0.7 um of hvntm.1. Between two tap cells
+The fill cell zh33_fill_1 is one site wide, which is narrower than the 0.7 um of hvntm.1 (zh33_fill_2 is two
+sites wide and carries the same overhang). Between two tap cells
 its hvntm band would stand alone, so the band overhangs both sides by 0.11 to make 0.70. A tap cell between two
 fill cells then keeps a gap of 1.22 in its band (hvntm.2), and the overhang stays 0.405 from the tap's p-tap. In
 every other neighbour the overhang lies on the same band and merges with it.
