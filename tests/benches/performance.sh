@@ -4,8 +4,9 @@
 
 # performance_good.log is the log of "python3 benches/performance.py --cells zh33_inv_1,zh33_schmitt_inv_1,
 # zh33_schmitt_nand2_1,zh33_rnand2_c0y1_1" on the extracted netlists, with figure lines for zh33_nand2_1,
-# zh33_nor2_1 and zh33_buf_2 written by hand before its last two lines. performance_garbled.log is the same log
-# with an O for a 0 in one value.
+# zh33_nor2_1 and zh33_buf_2 written by hand before its last two lines, then the figure lines of
+# zh33_rnand2_c1y0_1 copied from the session that made the datasheet's table. performance_garbled.log is the same
+# log with an O for a 0 in one value.
 good=tests/cases/performance_good.log
 perf="python3 benches/performance.py --work $scratch/work"
 
@@ -49,7 +50,7 @@ expect_pass "good log: figures of every input and cell" prints $good \
     "performance: zh33_inv_1 delay 142.4 ps, target 144 ps, met" \
     "performance: zh33_buf_2 energy 264.0 fJ, target 280 fJ, met"
 expect_pass "good log: a row for each input and each cell" \
-    test "$(grep -c '^   \* - zh33_' "$scratch/work/table.rst")" -eq 18
+    test "$(grep -c '^   \* - zh33_' "$scratch/work/table.rst")" -eq 21
 expect_pass "good log: no cell without a target is judged" lacks $good "zh33_schmitt_inv_1 delay"
 expect_pass "good log read for two cells" sh -c "$perf --cells zh33_nor2_1,zh33_inv_1 --log $good > $scratch/two.txt &&
     grep -qx 'tt_025C_3v30 zh33_nor2_1_delay_ps = 197.500000' $scratch/two.txt && ! grep -q schmitt $scratch/two.txt &&

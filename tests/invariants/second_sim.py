@@ -17,7 +17,9 @@ netlist = sys.argv[1]
 drawn = int(sys.argv[2])
 cells = read_liberty("lib/zh33__tt_025C_3v30.lib")
 design = read_netlist(netlist, cells)
-nets = sorted(design.local)
+# every net that something drives; Yosys leaves declared bits that logic optimisation emptied, such as
+# chain_gt[0] of the core, and Icarus shows those as z
+nets = sorted(net for net in design.local if net in design.inputs or net in design.driver or net in design.constants)
 
 
 def reference(net):
