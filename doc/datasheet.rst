@@ -461,6 +461,14 @@ and PB1 from z to Y). An NMOS pass device NP, gated by CTRL, connects z to VGND.
 near VGND, so the upper pair cannot charge Y. The cell is only correct where !CTRL | (A & B) holds, and its
 Liberty times A and B with CTRL low. A late fall of CTRL delays the rise of Y.
 
+NP is 1.5/0.5, drawn as two fingers of 0.75/0.5 beside the pull-down pair. During a low glitch on A, PA2
+lifts z against NP only to a few hundred millivolts, which leaves PA1 below its threshold, so Y stays at
+ground whatever the width of NP. With NP at 0.84, 1 and 1.5 um in the schematic, the highest Y over VPWR
+under the sign-off glitch was 0.000 at every corner, and Y at the trailing edge lay between -0.070 and
+-0.041 of VPWR. These figures come from ``python3 benches/glitch_hold.py --twin --sizes 0.84,1,1.5`` at
+commit be1e66f, which is not rerun in CI. Two fingers cannot be narrower than 0.84 um, the kit's least
+width of 0.42 um each.
+
 PP is 2.0/0.5, drawn as two fingers of 1.0/0.5 beside the pull-up pair. The table below comes from the
 schematic with PP at other widths under the sign-off glitch (10 ns, 0.1 ns edges, 10 fF, CTRL low). Below
 1.4 um the lower pair pulls x far enough down that the upper pair discharges Y during the glitch, and the

@@ -32,7 +32,9 @@ combined models at schematic level with the plan's initial sizes, not on extract
      - medium
      - NP starts at 1.5/0.5, which held Y below 0.03 of VPWR at every corner.
      - Spec row ``rnand2_c1y0_hold`` at every corner after extraction. NP is drawn at 1.5/0.5 as two fingers
-       of 0.75/0.5.
+       of 0.75/0.5. The failure was not reproduced with the drawn topology: with NP at 0.84 um, the least that
+       two fingers allow, the schematic's highest Y under the glitch was 0.000 of VPWR at every corner (see the
+       datasheet).
    * - R3
      - ``trnoise`` does not repeat from a seed (maxima of 0.4387 V and 0.4516 V in two runs with
        ``seed=7``), so upset counts are neither repeatable nor paired.

@@ -289,4 +289,32 @@ grep -v '^XPP2' cells/zh33_rnand2_c0y1_1/zh33_rnand2_c0y1_1.spice > "$scratch/on
 expect_fail "sizing a schematic with one pass-device finger" "needs two pass-device fingers" \
     no_figure python3 benches/glitch_hold.py --sizes 1 --schematics "$scratch/one_finger" --work "$scratch/one_finger_work"
 
+# the twin's sizing study, judged by the higher Y each way round
+twin_sizing="python3 benches/glitch_hold.py --twin --corners tt_025C_3v30 --sizes 1,2 --work $scratch/twin_sizing"
+{
+    for size in 1 2; do
+        for pin in a b; do
+            echo "hold: tt_025C_3v30 pass_${size}_${pin}_10n_high = 0"
+            echo "hold: tt_025C_3v30 pass_${size}_${pin}_10n_end = 0"
+        done
+    done
+} > "$scratch/twin_sizing.log"
+sed 's/pass_1_a_10n_high = 0$/pass_1_a_10n_high = 1.65/; s/pass_2_b_10n_high = 0$/pass_2_b_10n_high = 0.33/' "$scratch/twin_sizing.log" > "$scratch/twin_sizing_ab.log"
+sed 's/pass_1_b_10n_high = 0$/pass_1_b_10n_high = 1.65/; s/pass_2_a_10n_high = 0$/pass_2_a_10n_high = 0.33/' "$scratch/twin_sizing.log" > "$scratch/twin_sizing_ba.log"
+twin_sizing_rows() {  # log
+    $twin_sizing --log "$1" > /dev/null || return 1
+    grep -q 'Highest Y over VPWR of the zh33_rnand2_c1y0_1 schematic .* for each width of NP$' "$scratch/twin_sizing/table.rst" &&
+    awk '/^   \* - [0-9]/ { size = $NF; getline; rows = rows size ":" $NF " " } END { print rows }' "$scratch/twin_sizing/table.rst" |
+        grep -qx '1:0.500 2:0.100 ' || { cat "$scratch/twin_sizing/table.rst"; return 1; }
+}
+expect_pass "twin sizing table at the worse input, A higher at 1 um, B at 2 um" twin_sizing_rows "$scratch/twin_sizing_ab.log"
+expect_pass "twin sizing table at the worse input, B higher at 1 um, A at 2 um" twin_sizing_rows "$scratch/twin_sizing_ba.log"
+expect_fail "twin sizing log with the c0y1 cell's figures" "no pass_1_a_10n_high" \
+    no_figure $twin_sizing --log "$scratch/sizing.log"
+expect_fail "--twin without --sizes" "--twin needs --sizes" no_figure python3 benches/glitch_hold.py --twin --log "$scratch/twin_sizing.log"
+mkdir -p "$scratch/one_finger/zh33_rnand2_c1y0_1"
+grep -v '^XNP2' cells/zh33_rnand2_c1y0_1/zh33_rnand2_c1y0_1.spice > "$scratch/one_finger/zh33_rnand2_c1y0_1/zh33_rnand2_c1y0_1.spice"
+expect_fail "sizing the twin's schematic with one pass-device finger" "needs two pass-device fingers XNP1 and XNP2" \
+    no_figure python3 benches/glitch_hold.py --twin --sizes 1 --schematics "$scratch/one_finger" --work "$scratch/one_finger_work"
+
 summary
