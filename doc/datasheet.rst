@@ -466,7 +466,7 @@ lifts z against NP only to a few hundred millivolts, which leaves PA1 below its 
 ground whatever the width of NP. With NP at 0.84, 1 and 1.5 um in the schematic, the highest Y over VPWR
 under the sign-off glitch was 0.000 at every corner, and Y at the trailing edge lay between -0.070 and
 -0.041 of VPWR. These figures come from ``python3 benches/glitch_hold.py --twin --sizes 0.84,1,1.5`` at
-commit be1e66f, which is not rerun in CI. Two fingers cannot be narrower than 0.84 um, the kit's least
+commit 745559e, which is not rerun in CI. Two fingers cannot be narrower than 0.84 um, the kit's least
 width of 0.42 um each.
 
 PP is 2.0/0.5, drawn as two fingers of 1.0/0.5 beside the pull-up pair. The table below comes from the
