@@ -461,6 +461,14 @@ and PB1 from z to Y). An NMOS pass device NP, gated by CTRL, connects z to VGND.
 near VGND, so the upper pair cannot charge Y. The cell is only correct where !CTRL | (A & B) holds, and its
 Liberty times A and B with CTRL low. A late fall of CTRL delays the rise of Y.
 
+In both cells the middle node of the split network (x, or z in the twin) floats in the state that the Liberty
+times, and the Liberty, like sign-off, starts each arc from the DC operating point. Where the pass device acted
+last, the node starts at its rail and the switching edge is slower. In a deck run by hand on the extracted
+netlists at tt_025C_3v30, with 0.25 ns ramps into 10 fF, the fall of zh33_rnand2_c0y1_1 from A took 355 ps
+after CTRL had held x at VPWR, against 327 ps from the operating point, and the rise of the twin from A took
+422 ps after CTRL had held z at VGND, against 348 ps with z left at VPWR by an earlier low A and 389 ps in the
+Liberty. Static timing with this Liberty can therefore be up to about 10 % short on these arcs.
+
 NP is 1.5/0.5, drawn as two fingers of 0.75/0.5 beside the pull-down pair. During a low glitch on A, PA2
 lifts z against NP only to a few hundred millivolts, which leaves PA1 below its threshold, so Y stays at
 ground whatever the width of NP. With NP at 0.84, 1 and 1.5 um in the schematic, the highest Y over VPWR

@@ -104,4 +104,19 @@ expect_fail "figures of another corner" "holds figures at ss_125C_3v30, $liberty
 expect_fail "arc without cell_fall" "zh33_buf_2 X timing from A has no single cell_fall" $check $figures "$scratch/no_table.lib"
 expect_fail "input without an arc" "no_arc.lib has no arc from zh33_buf_2 A" $check $figures "$scratch/no_arc.lib"
 
+# the listed miss of the twin's A fall delay, on a copy where zh33_nand2_1 stands in for the twin
+sed 's/zh33_nand2_1/zh33_rnand2_c1y0_1/' $liberty > "$scratch/twin.lib"
+twin_with() {  # file figure value
+    sed "s/zh33_nand2_1/zh33_rnand2_c1y0_1/; s/^\(tt_025C_3v30 $2 = \).*\$/\1$3/" $figures > "$1"
+}
+twin_with "$scratch/twin_a_fall.txt" zh33_rnand2_c1y0_1_a_delay_input_fall_ps 130.000000
+twin_with "$scratch/twin_b_fall.txt" zh33_rnand2_c1y0_1_b_delay_input_fall_ps 130.000000
+twin_with "$scratch/twin_a_rise.txt" zh33_rnand2_c1y0_1_a_delay_input_rise_ps 230.000000
+expect_pass "twin A fall delay 17.6 % fast is a listed miss and passes" sh -c "$check $scratch/twin_a_fall.txt $scratch/twin.lib > $scratch/twin.out &&
+    grep -qx 'zh33_rnand2_c1y0_1 A input fall delay 130.0 ps, Liberty cell_rise 157.8 ps, -17.6 % (limit 10 %), too far, listed miss: z starts higher in the table than in the Liberty' $scratch/twin.out"
+expect_fail "twin B fall delay 17.6 % fast is no listed miss" "zh33_rnand2_c1y0_1 B input fall delay 130.0 ps, .* too far$" \
+    $check "$scratch/twin_b_fall.txt" "$scratch/twin.lib"
+expect_fail "twin A rise delay 24 % slow is no listed miss" "zh33_rnand2_c1y0_1 A input rise delay 230.0 ps, .* too far$" \
+    $check "$scratch/twin_a_rise.txt" "$scratch/twin.lib"
+
 summary

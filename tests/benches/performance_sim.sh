@@ -8,7 +8,10 @@ mkdir -p "$run"
 
 present=""
 absent=""
-for cell in zh33_inv_1 zh33_schmitt_inv_1 zh33_schmitt_nand2_1 zh33_rnand2_c0y1_1 zh33_nand2_1 zh33_nor2_1 zh33_buf_2; do
+# every cell of the table that benches/performance.py writes
+cells=$(cd benches && python3 -c 'import performance; print(" ".join(performance.CELLS))')
+[ -n "$cells" ] || { echo "FAIL no cell list from benches/performance.py"; exit 1; }
+for cell in $cells; do
     if [ -f "build/extracted/$cell.spice" ]; then
         present="$present,$cell"
     else

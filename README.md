@@ -21,7 +21,7 @@ tt_025C_3v30 in one ngspice session and compares them with the targets held in `
 `make datasheet` runs all three, with the pass-device sizing study, and writes their tables into
 `doc/datasheet.rst`, where tests hold them to fresh runs. `make netlist` maps the comparator block with Yosys
 and runs the invariant tool (`python3 -m invariants`), which proves the block's implications with z3, picks
-the NAND2 gates that become `zh33_rnand2_c0y1_1` and writes the reinforced netlist, its report and the table
+the NAND2 gates that become `zh33_rnand2_c0y1_1` or `zh33_rnand2_c1y0_1` and writes the reinforced netlist, its report and the table
 of `doc/invariants.rst` under `build/block`. `make netlist-update` copies them over the committed ones in
 `block/netlist/`, which CI compares with fresh runs. `make block` places and routes the reinforced netlist
 with OpenROAD (`block/flow/flow.tcl`) and streams it to GDS with Magic from the cells' layouts
