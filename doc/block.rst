@@ -95,9 +95,10 @@ one size, and the inverter, the tap and both tie cells another), and 33.60 x 36.
 Run time
 --------
 
-In the run of ``bash .ci/run`` on a fresh clone of commit f33204e held to two cores, the block stage took 10 s.
+In the run of ``bash .ci/run`` on a fresh clone of commit be1e66f held to two cores, the block stage took 15 s.
 That stage places, routes and streams the block, runs the flow a second time to compare the DEFs, and draws
-the picture. Sign-off's routed check, with both DRC runs and LVS of 250 devices, took 30 s of the sign-off run.
+the picture. Sign-off's routed check, with both DRC runs and LVS of 246 devices, took 35 s of the
+sign-off run.
 
 Layout
 ------

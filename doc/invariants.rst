@@ -190,7 +190,8 @@ Run
 The table and the report come from ``make netlist``. Run from the command line on the committed mapped
 netlist, the tool wrote the same reinforced netlist and report, apart from the file names in their first
 lines. It made 59 OpenSTA runs and took 5.6 s and 6.4 s of wall time in two runs on an eight-core machine.
-CI_NETLIST_FIGURE
+In the run of ``bash .ci/run`` on a fresh clone of commit be1e66f held to two cores, the netlist stage, which
+maps and reinforces the comparator afresh and compares the results with the committed files, took 7 s.
 
 Tests
 -----
