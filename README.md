@@ -47,26 +47,29 @@ locked in `signoff/zh33.limits.toml`, an unchanged copy that `signoff lock` comp
 
 ## Measured run
 
-`bash .ci/run` on a fresh clone of commit f33204e, held to two cores with `taskset -c 0,1`, an empty HOME, a
-bare environment and the shared folder beside the clone, took 1726 s and ended in `SIGNOFF OPEN` with 299
+`bash .ci/run` on a fresh clone of commit 69f664c, held to two cores with `taskset -c 2,3`, an empty HOME, a
+bare environment and the shared folder beside the clone, took 2641 s and ended in `SIGNOFF PASS` with 392
 passed and 0 failed. Its stages:
 
 | stage | seconds |
 |---|---|
 | setup | 2 |
-| unit tests, the invariant tool's and the block scripts' included | 74 |
-| comparator netlist mapped and reinforced afresh, and compared with the committed one | 13 |
+| unit tests, the invariant tool's and the block scripts' included | 102 |
+| comparator netlist mapped and reinforced afresh, and compared with the committed one | 6 |
 | views (GDS and LEF by Magic) | 1 |
-| extraction (`signoff extract`) | 13 |
-| comparator placed, routed and streamed, run again for the same DEF, and its picture drawn | 10 |
-| threshold testbench at two ramp rates (29 s) and the one-session threshold study (223 s) | 252 |
-| glitch testbench (5 s), glitch hold study at three corners (110 s) and pass-device sizing study (213 s) | 328 |
-| performance table at 10 fF and without load (11 s and 9 s), checked against the Liberty and the datasheet | 20 |
-| characterisation, seven cells at five corners two at a time | 749 |
-| sign-off run, lock, routed block and both planted faults included (its spec rows 244 s, arcs 223 s, logic 90 s, routed 30 s) | 264 |
+| extraction (`signoff extract`) | 21 |
+| comparator placed, routed and streamed, run again for the same DEF, and its picture drawn | 11 |
+| threshold testbench at two ramp rates (28 s) and the one-session threshold study (235 s) | 263 |
+| glitch testbench (6 s), glitch hold study of both reinforced cells at three corners (235 s) and pass-device sizing study (258 s) | 499 |
+| performance table at 10 fF and without load (12 s each), checked against the Liberty and the datasheet | 25 |
+| characterisation, ten cells at five corners two at a time | 1364 |
+| sign-off run, lock, routed block and both planted faults included (its spec rows 314 s, arcs 283 s, logic 181 s, routed 42 s) | 347 |
 
-Each corner is one ngspice session of characterisation, and the five took 749 s on two cores in that run, against
-621 s for four cells in the run of commit 3e1996b.
+Each corner is one ngspice session of characterisation, with the tie cells in a second circuit of the same
+session. The five corners took 1364 s on two cores in that run, against 749 s for seven cells in the run of
+commit f33204e. A CI run of commit 54b14ed on two other cores overlapped the first minutes of that stage, and
+in the run of commit be1e66f the same stage took 1102 s. The run's total leaves 359 s below the 50 minutes at
+which CI fails.
 
 ## Cells
 
