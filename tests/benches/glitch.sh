@@ -312,6 +312,8 @@ expect_pass "twin sizing table at the worse input, B higher at 1 um, A at 2 um" 
 expect_fail "twin sizing log with the c0y1 cell's figures" "no pass_1_a_10n_high" \
     no_figure $twin_sizing --log "$scratch/sizing.log"
 expect_fail "--twin without --sizes" "--twin needs --sizes" no_figure python3 benches/glitch_hold.py --twin --log "$scratch/twin_sizing.log"
+expect_fail "--twin into the datasheet" "has no place in the datasheet" \
+    no_figure python3 benches/glitch_hold.py --twin --sizes 1,2 --log "$scratch/twin_sizing.log" --datasheet doc/datasheet.rst
 mkdir -p "$scratch/one_finger/zh33_rnand2_c1y0_1"
 grep -v '^XNP2' cells/zh33_rnand2_c1y0_1/zh33_rnand2_c1y0_1.spice > "$scratch/one_finger/zh33_rnand2_c1y0_1/zh33_rnand2_c1y0_1.spice"
 expect_fail "sizing the twin's schematic with one pass-device finger" "needs two pass-device fingers XNP1 and XNP2" \
