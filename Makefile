@@ -2,6 +2,9 @@ CELLS := zh33_inv_1 zh33_schmitt_inv_1 zh33_schmitt_nand2_1 zh33_rnand2_c0y1_1 z
 CHAR_CELLS := zh33_inv_1 zh33_schmitt_inv_1 zh33_schmitt_nand2_1 zh33_rnand2_c0y1_1 zh33_nand2_1 zh33_nor2_1 zh33_buf_2 zh33_rnand2_c1y0_1 zh33_tiehi_1 zh33_tielo_1
 CORNERS := tt_025C_3v30 tt_n40C_3v30 tt_125C_3v30 ss_n40C_3v30 ss_125C_3v30
 
+# python steps run in the project's environment, where setup installs z3
+export PATH := $(CURDIR)/.venv/bin:$(PATH)
+
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).mag)
 NETLISTS := $(foreach cell,$(CHAR_CELLS),build/extracted/$(cell).spice)

@@ -1,5 +1,9 @@
 # shared by the shell tests: run a command, expect it to pass or to fail with a message
 
+# python3 is the project's environment, where setup installs z3
+PATH="$(pwd)/.venv/bin:$PATH"
+export PATH
+
 passed=0
 failed=0
 scratch=$(mktemp -d)

@@ -8,6 +8,10 @@ passed=0
 failed=0
 broken=0
 
+# python steps run in the project's environment, which setup makes
+PATH="$(pwd)/.venv/bin:$PATH"
+export PATH
+
 rm -rf build
 mkdir -p build
 : > build/stages.txt

@@ -104,10 +104,11 @@ expect_fail "plain cell that is not a NAND2" "is not !(A & B)" \
     python3 -m invariants "$cases/invariants_late.v" --plain zh33_inv_1 --liberty "$tt" --overhead 30 --margin 0 \
     --work "$scratch/work" --out "$scratch/bad.v" --report "$scratch/bad.txt"
 expect_fail "negative margin" "must not be negative" run "$cases/invariants_late.v" --liberty "$tt" --margin -0.1
+# the interpreter is named by its path, since a link to a virtual environment's python leaves the environment
 mkdir -p "$scratch/bin"
-ln -s "$(python3 -c 'import sys; print(sys.executable)')" "$scratch/bin/python3"
+python=$(python3 -c 'import sys; print(sys.executable)')
 expect_fail "no OpenSTA on PATH" "not on PATH" env PATH="$scratch/bin" \
-    "$scratch/bin/python3" -m invariants "$cases/invariants_early.v" --plain zh33_schmitt_nand2_1 --overhead 30 --margin 0 \
+    "$python" -m invariants "$cases/invariants_early.v" --plain zh33_schmitt_nand2_1 --overhead 30 --margin 0 \
     --liberty "$tt" --liberty "$ss" --work "$scratch/work" --out "$scratch/bad.v" --report "$scratch/bad.txt"
 [ ! -e "$scratch/bad.txt" ] && passed=$((passed + 1)) && echo "ok   no report after any error" \
     || { failed=$((failed + 1)); echo "FAIL a report was written by a failed run"; }

@@ -33,9 +33,13 @@ run.
 
 Both commands need a machine with the SKY130 kit under `$PDK_ROOT` and the EDA tools of this project's
 machine (Magic, Netgen, KLayout, ngspice, OpenSTA, Yosys, Icarus Verilog). `tools/setup.sh` installs the Debian
-packages that are missing (make, Tcl, tcllib, patch, iverilog), installs the pinned `z3-solver` of
-`invariants/requirements.txt` from PyPI, and stops with a message when a tool that Debian cannot supply is
-absent.
+packages that are missing (make, Tcl, tcllib, patch, iverilog, python3-venv), and stops with a message when a
+tool that Debian cannot supply is absent. It installs the pinned `z3-solver` of `invariants/requirements.txt`
+from PyPI into a virtual environment, `.venv/` at the project's root, made with the first `python3` on PATH.
+A distribution's own Python refuses packages installed into it, so the environment is used on every machine.
+The Makefile, the test command and the test scripts put `.venv/bin` first on PATH, and neither `make clean`
+nor the test run's fresh `build/` removes it. `tests/tools/distribution.sh` runs the setup and the invariant
+tests on a copy of the tree with only the system's folders on PATH and an empty HOME.
 
 ## Sign-off
 
