@@ -106,30 +106,34 @@ proc char::header {title corner probes pdk} {
     return $lines
 }
 
-# tie cells sit in a circuit of their own, sourced after the grid. Any instance added
-# to the main circuit moves the other cells' figures in the sixth digit, and with them
-# the committed invariant report.
+# leakage states and tie cells sit in a circuit of their own, solved only at its
+# operating point after the grid. In the main circuit every such instance was solved
+# at every time step of every transient: the tt_025C_3v30 session took 505 s that way
+# and 214 s with the static circuit and only the measured vectors saved, run side by
+# side. Delays and slews moved by 0.13% at most. Any instance added to the main
+# circuit moves the other cells' figures in the sixth digit.
 
-proc char::tied {cells probes} {
-    set tied {}
+proc char::static {cells probes} {
+    set static {}
     set moving {}
     foreach probe $probes {
-        if {[constant [dict get $cells [dict get $probe cell]]]} {
-            lappend tied $probe
+        if {[dict get $probe kind] eq "leak" || [constant [dict get $cells [dict get $probe cell]]]} {
+            lappend static $probe
         } else {
             lappend moving $probe
         }
     }
-    return [list $tied $moving]
+    return [list $static $moving]
 }
 
-proc char::tied_deck {corner cells probes pdk} {
-    set tied [lindex [tied $cells $probes] 0]
-    if {![llength $tied]} {
+proc char::static_deck {corner cells probes pdk} {
+    set static [lindex [static $cells $probes] 0]
+    if {![llength $static]} {
         return ""
     }
-    set lines [header "zh33 tie cells" $corner $tied $pdk]
-    foreach probe $tied {
+    set lines [header "zh33 leakage and tie cells" $corner $static $pdk]
+    lappend lines "vhi hi 0 {vdd}"
+    foreach probe $static {
         set id [dict get $probe id]
         set nodes [lmap port [dict get $probe ports] {node $probe "" $port}]
         lappend lines "" "vp$id p$id 0 {vdd}" "x$id [join $nodes] [dict get $probe cell]"
@@ -146,45 +150,36 @@ proc char::deck {corner cells probes pdk} {
     set mid [expr {$vdd / 2.0}]
     set low [expr {$vdd * 0.2}]
     set high [expr {$vdd * 0.8}]
-    lassign [tied $cells $probes] tied probes
+    lassign [static $cells $probes] static probes
 
     set lines [header "zh33 characterisation" $corner $probes $pdk]
     set first [timing [lindex $transitions 0] [lindex $loads 0]]
     lappend lines ".param ramp=[dict get $first ramp] cload=[lindex $loads 0]p"
     lappend lines "vhi hi 0 {vdd}"
 
-    # instances, one for leakage or two for edges: 1 with the input rising, 2 falling
+    # two instances a probe: 1 with the input rising, 2 falling
+    set saved {}
     foreach probe $probes {
         set id [dict get $probe id]
-        if {[dict get $probe kind] eq "leak"} {
-            set nodes [lmap port [dict get $probe ports] {node $probe "" $port}]
-            lappend lines "" "vp$id p$id 0 {vdd}" "x$id [join $nodes] [dict get $probe cell]"
-            continue
-        }
         foreach edge {1 2} wave [list "0 $start 0 {$start+ramp} {vdd}" "{vdd} $start {vdd} {$start+ramp} 0"] {
             set tag [tag $probe $edge]
             set nodes [lmap port [dict get $probe ports] {node $probe $edge $port}]
             lappend lines "" "vp$tag p$tag 0 {vdd}" "va$tag i$tag 0 pwl(0 $wave)"
             lappend lines "x$tag [join $nodes] [dict get $probe cell]"
+            lappend saved v(i$tag) i(vp$tag) i(va$tag)
             foreach output [dict keys [dict get $cells [dict get $probe cell] outputs]] {
                 lappend lines "cl${tag}_$output o${tag}_$output 0 {cload}"
+                lappend saved v(o${tag}_$output)
             }
         }
     }
 
-    # leakage, then the grid
-    lappend lines "" ".control" "op"
-    foreach probe $probes {
-        if {[dict get $probe kind] eq "leak"} {
-            set id [dict get $probe id]
-            lappend lines "let leak$id = -i(vp$id)" "echo zh33 leak $id \$&leak$id"
-        }
-    }
+    # the grid, keeping only the vectors that are measured
+    lappend lines "" ".control"
     set rows 0
-    foreach probe $probes {
-        if {[dict get $probe kind] ne "leak"} {
-            set rows [llength $transitions]
-        }
+    if {[llength $probes]} {
+        set rows [llength $transitions]
+        lappend lines "save [join $saved]"
     }
     for {set i 0} {$i < $rows} {incr i} {
         for {set j 0} {$j < [llength $loads]} {incr j} {
@@ -195,9 +190,6 @@ proc char::deck {corner cells probes pdk} {
             lappend lines "reset" "tran 1e-12 $end 0 $step"
             set names {}
             foreach probe $probes {
-                if {[dict get $probe kind] eq "leak"} {
-                    continue
-                }
                 set id [dict get $probe id]
                 set cell [dict get $cells [dict get $probe cell]]
                 foreach edge {1 2} input {rise fall} {
@@ -228,13 +220,17 @@ proc char::deck {corner cells probes pdk} {
         }
     }
 
-    # tie cells at the operating point
-    if {[llength $tied]} {
-        lappend lines "source tied.sp" "op"
-        foreach probe $tied {
+    # leakage and tie levels at the operating point
+    if {[llength $static]} {
+        lappend lines "source static.sp" "op"
+        foreach probe $static {
             set id [dict get $probe id]
             lappend lines "let leak$id = -i(vp$id)" "echo zh33 leak $id \$&leak$id"
-            foreach output [dict keys [dict get $cells [dict get $probe cell] outputs]] {
+            set entry [dict get $cells [dict get $probe cell]]
+            if {![constant $entry]} {
+                continue
+            }
+            foreach output [dict keys [dict get $entry outputs]] {
                 lappend lines "let level${id}_$output = v(o${id}_$output)" "echo zh33 level $id $output \$&level${id}_$output"
             }
         }
@@ -252,10 +248,10 @@ proc char::simulate {corner cells probes folder pdk} {
     set channel [open $deck w]
     puts -nonewline $channel [deck $corner $cells $probes $pdk]
     close $channel
-    set tied [tied_deck $corner $cells $probes $pdk]
-    if {$tied ne ""} {
-        set channel [open [file join $folder tied.sp] w]
-        puts -nonewline $channel $tied
+    set static [static_deck $corner $cells $probes $pdk]
+    if {$static ne ""} {
+        set channel [open [file join $folder static.sp] w]
+        puts -nonewline $channel $static
         close $channel
     }
     set channel [open [file join $folder .spiceinit] w]

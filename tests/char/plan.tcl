@@ -60,7 +60,7 @@ set entry [dict get $library zh33_tiehi_1]
 same "tie cell has no arc" [char::arcs $entry] {}
 same "tie cell leaks in one state with no pin set" [char::states [dict get $entry inputs]] {{}}
 
-# tie cells leave the main circuit as it was, so the other cells' figures stay put
+# tie cells and leakage states sit in the static circuit, and leave the main circuit as it was
 source char/deck.tcl
 set corner {name tt_025C_3v30 process tt vdd 3.3 temp 25}
 set inverter [char::load_table tests/cases/char_table.tcl]
@@ -68,10 +68,13 @@ set alone [char::deck $corner $inverter [char::plan $inverter cells] /pdk]
 set both [dict merge $inverter [char::load_table tests/cases/char_table_tie.tcl]]
 set probes [char::plan $both cells]
 set together [char::deck $corner $both $probes /pdk]
-set cut [string first "source tied.sp" $together]
-set kept [expr {[string range $together 0 $cut-1] eq [string range $alone 0 end-[string length ".endc\n.end\n"]]}]
-same "main circuit unchanged by tie cells" $kept 1
-same "tie cells in their own circuit" [regexp -all -line {^x\d+ .* zh33_tie(hi|lo)_1$} [char::tied_deck $corner $both $probes /pdk]] 2
+set main [string range $together 0 [string first "source static.sp" $together]-1]
+same "main circuit unchanged by tie cells" $main [string range $alone 0 [string first "source static.sp" $alone]-1]
+same "main circuit holds two edge instances of the one arc probe" [regexp -all -line {^x\S+ } $main] 2
+set static [char::static_deck $corner $both $probes /pdk]
+same "leakage states and tie cells in the static circuit" [regexp -all -line {^x\d+ .* zh33_(inv_1|tiehi_1|tielo_1)$} $static] 4
+same "static circuit solved at its operating point" [regexp -all -line {^(tran|op)$} [string range $together [string first "source static.sp" $together] end]] 1
+same "only measured vectors saved" [regexp -line -inline {^save .*$} $together] {{save v(i1_1) i(vp1_1) i(va1_1) v(o1_1_Y) v(i1_2) i(vp1_2) i(va1_2) v(o1_2_Y)}}
 
 refused "a non-unate arc is refused" "is not unate" {char::arcs [dict get $cells test_xor2]}
 refused "an unknown pin in a function is refused" "unknown pin" {char::evaluate "A & C" {A 1 B 0}}
