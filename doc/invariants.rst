@@ -221,3 +221,34 @@ Verilog with the cells' own models over all 256 vectors. Every net agrees with t
 script then draws 32 vectors, so that some candidates are false, and checks every implication z3 proves
 against all vectors and every refuted one against its counterexample. CI's ``netlist`` stage builds the
 netlists again and compares them, the report and the table above with the committed ones.
+
+The enable leads come from OpenSTA alone, so ``benches/lead.py`` measures two of them again in ngspice on
+the extracted cells, at tt_025C_3v30. They are the leads of ``core/_64_``, the first gate of the report, and of
+``core/_66_``. Each path that sets a lead in OpenSTA, the latest enabling edge at CTRL and the earliest edge
+at A or B, is launched from its primary input by a linear ramp from rail to rail of 1 ns / 0.6, which is the
+tool's 1 ns transition between the Liberty's slew thresholds of 20 % and 80 %. The other inputs are held
+where every net of the path switches. No single step launches both paths of ``core/_64_``, because the
+earliest rise of ``core/_14_`` needs ``core/_08_`` high already, so each input vector drives a copy of its
+own. Every instance of the reinforced netlist is simulated, so each net carries its real load, and the tie
+nets are held at their levels. A lead is the difference of the two arrivals at half VPWR, each taken from
+the 50 % point of its launching input. ``tests/benches/lead_sim.sh`` checks that the bench's paths are the
+ones that OpenSTA reports with the tool's settings, and that each lead is within 20 % of the report's or
+30 ps, whichever is larger.
+
+=========  =============  ==============  ===============  ==========
+gate       OpenSTA (ns)   ngspice (ns)    difference (ns)  limit (ns)
+=========  =============  ==============  ===============  ==========
+core/_64_  0.192          0.157           -0.035           0.038
+core/_66_  0.318          0.289           -0.029           0.064
+=========  =============  ==============  ===============  ==========
+
+Every stage on these paths is 2 % to 15 % faster in ngspice than in OpenSTA. A zh33_schmitt_inv_1 driven by
+the same ramp took 830 ps into a lumped 8.8 fF, against 826 ps in the Liberty, and 816 ps into the inverter
+and NAND2 inputs that make up that load (the NAND2's other input high), so the real inputs draw less charge up
+to half VPWR than their Liberty capacitance. The data path of ``core/_64_`` has one stage more than its CTRL
+path and arrives 77 ps earlier than in OpenSTA, against 43 ps for the CTRL path, so the simulated lead is
+35 ps shorter. That is 3.6 ps inside the limit, and the lead is still above the margin of 0.1 ns. Both gates are needed to catch a swapped edge. At ``core/_64_`` the rise and fall arrivals lie within
+45 ps of each other, and a lead taken from the falling edges (0.186 ns) or from falling data edges (0.147 ns)
+stays within the limit, while at ``core/_66_`` these give 0.083 ns and 0.205 ns. An earliest CTRL arrival
+taken for the latest gives 0.354 ns at ``core/_64_``, and a latest data arrival taken for the earliest gives
+0.489 ns and 0.369 ns, each outside the limit.

@@ -1,0 +1,153 @@
+#!/bin/sh
+# the enable lead bench's log reader, limits, report reader and path checks, on session logs and netlist copies
+. tests/lib.sh
+
+# lead_good.log is the log of "python3 benches/lead.py" on the extracted netlists, its listing of the operating
+# point cut out. lead_never.log is the same log where ngspice never saw core/_14_ rise, as ngspice words a failed
+# measure. lead_report.txt is the committed invariant report up to its chosen gates.
+good=tests/cases/lead_good.log
+report=tests/cases/lead_report.txt
+bench="python3 benches/lead.py --work $scratch/work"
+
+# a log with figure lines given new values
+with() {  # file measure value [measure value]
+    file=$1
+    shift
+    cp $good "$file"
+    while [ $# -ge 2 ]; do
+        sed -i "s/^lead: $1 = .*\$/lead: $1 = $2/" "$file"
+        shift 2
+    done
+}
+
+# runs on a log and a report, which must exit 0 and print each line
+prints() {  # log report line...
+    log=$1 against=$2
+    shift 2
+    $bench --log "$log" --report "$against" > "$scratch/out" 2>&1 || { cat "$scratch/out"; return 1; }
+    for line in "$@"; do
+        if ! grep -qxF -- "$line" "$scratch/out"; then
+            printf 'no line "%s" in:\n' "$line"
+            cat "$scratch/out"
+            return 1
+        fi
+    done
+    ! grep 'too far' "$scratch/out"
+}
+
+# figures of the good log
+expect_pass "good log: arrivals, leads and comparisons" prints $good $report \
+    "lead: core/_64_ ctrl path B[2] fall 0.0000, b_n[2] rise 0.8061, core/_06_ fall 0.8954, core/_08_ rise 1.0460 ns" \
+    "lead: core/_64_ data path A[1] rise 0.0000, a_n[1] fall 0.6849, core/_09_ rise 0.8248, core/_10_ fall 0.9682, core/_14_ rise 1.2033 ns" \
+    "core_64_ctrl_arrival_ns = 1.046030" "core_64_data_arrival_ns = 1.203260" "core_64_enable_lead_ns = 0.157230" \
+    "core/_64_ enable lead at tt_025C_3v30: ngspice 0.1572 ns, OpenSTA 0.192 ns, -0.0348 ns (limit 0.0384 ns)" \
+    "core_66_ctrl_arrival_ns = 0.782440" "core_66_data_arrival_ns = 1.071170" "core_66_enable_lead_ns = 0.288730" \
+    "core/_66_ enable lead at tt_025C_3v30: ngspice 0.2887 ns, OpenSTA 0.318 ns, -0.0293 ns (limit 0.0636 ns)"
+expect_pass "good log without a report: figures and no comparison" sh -c "$bench --log $good > $scratch/alone.txt &&
+    grep -qx 'core_64_enable_lead_ns = 0.157230' $scratch/alone.txt && ! grep -q OpenSTA $scratch/alone.txt"
+
+# just past and just inside 20 % of 0.192 ns (0.0384 ns), with the data late and with CTRL early
+with "$scratch/low_past.log" core_64_data_4_cross 2.69953E-09
+with "$scratch/low_inside.log" core_64_data_4_cross 2.69973E-09
+with "$scratch/high_past.log" core_64_ctrl_3_cross 2.47276E-09
+with "$scratch/high_inside.log" core_64_ctrl_3_cross 2.47296E-09
+expect_fail "lead 0.0385 ns under the report's" \
+    "core/_64_ enable lead at tt_025C_3v30: ngspice 0.1535 ns, OpenSTA 0.192 ns, -0.0385 ns (limit 0.0384 ns), too far" \
+    $bench --log "$scratch/low_past.log" --report $report
+expect_pass "lead 0.0383 ns under the report's" prints "$scratch/low_inside.log" $report \
+    "core/_64_ enable lead at tt_025C_3v30: ngspice 0.1537 ns, OpenSTA 0.192 ns, -0.0383 ns (limit 0.0384 ns)"
+expect_fail "lead 0.0385 ns over the report's" \
+    "core/_64_ enable lead at tt_025C_3v30: ngspice 0.2305 ns, OpenSTA 0.192 ns, +0.0385 ns (limit 0.0384 ns), too far" \
+    $bench --log "$scratch/high_past.log" --report $report
+expect_pass "lead 0.0383 ns over the report's" prints "$scratch/high_inside.log" $report \
+    "core/_64_ enable lead at tt_025C_3v30: ngspice 0.2303 ns, OpenSTA 0.192 ns, +0.0383 ns (limit 0.0384 ns)"
+with "$scratch/twin_past.log" core_66_data_3_cross 2.53674E-09
+expect_fail "core/_66_ lead 0.0637 ns under the report's" \
+    "core/_66_ enable lead at tt_025C_3v30: ngspice 0.2543 ns, OpenSTA 0.318 ns, -0.0637 ns (limit 0.0636 ns), too far" \
+    $bench --log "$scratch/twin_past.log" --report $report
+
+# just past and just inside 30 ps, against a report lead of 0.100 ns whose 20 % is less
+sed 's/^\(  core\/_64_ .* z3 unsat  *\)0\.192 /\10.100 /' $report > "$scratch/short.txt"
+with "$scratch/abs_high_past.log" core_64_data_4_cross 2.67613E-09
+with "$scratch/abs_high_inside.log" core_64_data_4_cross 2.67593E-09
+with "$scratch/abs_low_past.log" core_64_data_4_cross 2.61593E-09
+with "$scratch/abs_low_inside.log" core_64_data_4_cross 2.61613E-09
+expect_fail "lead 0.0301 ns over a report's 0.100 ns" \
+    "core/_64_ enable lead at tt_025C_3v30: ngspice 0.1301 ns, OpenSTA 0.100 ns, +0.0301 ns (limit 0.0300 ns), too far" \
+    $bench --log "$scratch/abs_high_past.log" --report "$scratch/short.txt"
+expect_pass "lead 0.0299 ns over a report's 0.100 ns" prints "$scratch/abs_high_inside.log" "$scratch/short.txt" \
+    "core/_64_ enable lead at tt_025C_3v30: ngspice 0.1299 ns, OpenSTA 0.100 ns, +0.0299 ns (limit 0.0300 ns)"
+expect_fail "lead 0.0301 ns under a report's 0.100 ns" \
+    "core/_64_ enable lead at tt_025C_3v30: ngspice 0.0699 ns, OpenSTA 0.100 ns, -0.0301 ns (limit 0.0300 ns), too far" \
+    $bench --log "$scratch/abs_low_past.log" --report "$scratch/short.txt"
+expect_pass "lead 0.0299 ns under a report's 0.100 ns" prints "$scratch/abs_low_inside.log" "$scratch/short.txt" \
+    "core/_64_ enable lead at tt_025C_3v30: ngspice 0.0701 ns, OpenSTA 0.100 ns, -0.0299 ns (limit 0.0300 ns)"
+
+# logs that cannot be read or hold no full edge
+: > "$scratch/empty.log"
+sed 's/^\(lead: core_64_ctrl_3_cross = \)2\.5/\12.S/' $good > "$scratch/garbled.log"
+grep -v '^lead: core_66_data_2_end' $good > "$scratch/short.log"
+sed '/^lead: core_64_ctrl_1_start/p' $good > "$scratch/twice.log"
+grep -v 'failed!$' tests/cases/lead_never.log > "$scratch/empty_value.log"
+with "$scratch/partial.log" core_64_data_4_end 2.5
+with "$scratch/early.log" core_66_data_3_cross 1.4E-09
+with "$scratch/slow_input.log" core_64_ctrl_0_slew 1.66667E-09
+expect_fail "missing log" "none.log cannot be read" no_figure $bench --log "$scratch/none.log"
+expect_fail "empty log" "empty.log holds no figures" no_figure $bench --log "$scratch/empty.log"
+expect_fail "garbled number" "garbled.log:.*: cannot read 'lead: core_64_ctrl_3_cross = 2.S4603E-09'" \
+    no_figure $bench --log "$scratch/garbled.log"
+expect_fail "figure missing" "short.log: no core_66_data_2_end" no_figure $bench --log "$scratch/short.log"
+expect_fail "figure given twice" "twice.log:.*: core_64_ctrl_1_start is given twice" no_figure $bench --log "$scratch/twice.log"
+expect_fail "crossing that never happens" "lead_never.log:66: ngspice reports: meas tran core_64_data_4_cross .* failed!" \
+    no_figure $bench --log tests/cases/lead_never.log
+expect_fail "crossing without a value" "empty_value.log:.*: cannot read 'lead: core_64_data_4_cross ='" \
+    no_figure $bench --log "$scratch/empty_value.log"
+expect_fail "edge that stops at 2.5 V" "core/_64_ data path: core/_14_ goes from 0.000 V to 2.500 V, not a full rise" \
+    no_figure $bench --log "$scratch/partial.log"
+expect_fail "crossing before the launch" "core/_66_ data path: core/_21_ crosses half VPWR 0.1000 ns before the launch" \
+    no_figure $bench --log "$scratch/early.log"
+expect_fail "input ramp of 1 ns from rail to rail" "core/_64_ ctrl path: B\[2\] takes 1.6667 ns from 20% to 80%, not 1 ns" \
+    no_figure $bench --log "$scratch/slow_input.log"
+
+# reports that cannot be read or name another gate
+grep -v '^  core/_64_ ' $report > "$scratch/no_gate.txt"
+sed '/^  core\/_64_ /p' $report > "$scratch/gate_twice.txt"
+sed 's/^\(  core\/_64_ .*\)core\/_08_ = 0/\1core\/_18_ = 0/' $report > "$scratch/other_ctrl.txt"
+sed 's/^\(  core\/_64_ .* z3 unsat  *\)0\.192 /\10.1g2 /' $report > "$scratch/garbled_lead.txt"
+sed 's/^\(  core\/_64_ .* z3 unsat  *\)0\.192 /\1/' $report > "$scratch/no_lead.txt"
+sed 's/^liberty: .*/liberty: ss_125C_3v30 lib\/zh33__ss_125C_3v30.lib/' $report > "$scratch/other_corner.txt"
+sed 's/^chosen gates (5)$/chosen (5)/' $report > "$scratch/no_list.txt"
+sed 's/^\(  core\/_64_    \)c0y1/\1c1y0/' $report > "$scratch/other_kind.txt"
+expect_fail "missing report" "none.txt cannot be read" no_figure $bench --log $good --report "$scratch/none.txt"
+expect_fail "gate not chosen" "no_gate.txt lists core/_64_ 0 times among the chosen gates" \
+    no_figure $bench --log $good --report "$scratch/no_gate.txt"
+expect_fail "gate listed twice" "gate_twice.txt lists core/_64_ 2 times among the chosen gates" \
+    no_figure $bench --log $good --report "$scratch/gate_twice.txt"
+expect_fail "CTRL on another net" "other_ctrl.txt puts CTRL of core/_64_ on core/_18_, the bench on core/_08_" \
+    no_figure $bench --log $good --report "$scratch/other_ctrl.txt"
+expect_fail "garbled lead" "garbled_lead.txt: the enable lead '0.1g2' of core/_64_ is not a number" \
+    no_figure $bench --log $good --report "$scratch/garbled_lead.txt"
+expect_fail "lead missing" "no_lead.txt: cannot read 'core/_64_ " no_figure $bench --log $good --report "$scratch/no_lead.txt"
+expect_fail "report of another corner" "other_corner.txt gives no leads at tt_025C_3v30, only at ss_125C_3v30" \
+    no_figure $bench --log $good --report "$scratch/other_corner.txt"
+expect_fail "report without chosen gates" "no_list.txt has no single list of chosen gates" \
+    no_figure $bench --log $good --report "$scratch/no_list.txt"
+expect_fail "report of another cell" "other_kind.txt gives core/_64_ as c1y0, block/netlist/comparator_reinforced.v as zh33_rnand2_c0y1_1" \
+    $bench --paths --report "$scratch/other_kind.txt"
+
+# the paths against the reinforced netlist, before any simulation
+netlist=block/netlist/comparator_reinforced.v
+expect_pass "paths of the committed netlist" sh -c "$bench --paths > $scratch/paths.txt &&
+    grep -qxF 'core/_64_ ctrl: B[2] v word[2].in_b/A v word[2].in_b/Y ^ core/_45_/A ^ core/_45_/Y v core/_47_/A v core/_47_/Y ^ core/_64_/CTRL ^' $scratch/paths.txt &&
+    test \$(grep -c ': ' $scratch/paths.txt) -eq 4"
+sed '/zh33_rnand2_c0y1_1 _64_ (/,/);/ s/\.CTRL(_08_)/.CTRL(_18_)/' $netlist > "$scratch/ctrl.v"
+sed '/zh33_nand2_1 _49_ (/,/);/ s/\.B(_09_)/.B(_19_)/' $netlist > "$scratch/rewired.v"
+sed 's/zh33_nand2_1 _47_ (/zh33_nor2_1 _47_ (/' $netlist > "$scratch/nor.v"
+sed 's/zh33_rnand2_c0y1_1 _64_ (/zh33_nand2_1 _64_ (/; /zh33_nand2_1 _64_ (/,/);/ { s/\.Y(_26_),/.Y(_26_)/; /\.CTRL(/d }' $netlist > "$scratch/plain.v"
+expect_fail "CTRL moved" "core/_64_ CTRL is on core/_18_, not on core/_08_" $bench --paths --block "$scratch/ctrl.v"
+expect_fail "path broken" "the core/_64_ data path has no gate from core/_09_ to core/_10_" $bench --paths --block "$scratch/rewired.v"
+expect_fail "vector that does not switch the path" "the core/_64_ ctrl path vector takes core/_08_ from 0 to 0, not a rise" \
+    $bench --paths --block "$scratch/nor.v"
+expect_fail "gate left plain" "plain.v has no reinforced gate core/_64_" $bench --paths --block "$scratch/plain.v"
+
+summary
