@@ -328,6 +328,9 @@ def reported_lead(path, gate, ctrl, corner):
     named = [item.split()[0] for item in corners[0].removeprefix("liberty: ").split(", ")]
     if corner not in named:
         raise spice.BenchError(f"{path} gives no leads at {corner}, only at {', '.join(named)}")
+    setting = f"timing: OpenSTA, inputs at 0 ns with {TRANSITION * 1e9:g} ns transitions, outputs loaded with {LOAD * 1e12:g} pF"
+    if setting not in lines:
+        raise spice.BenchError(f"{path} has no line '{setting}', which the bench simulates")
     heads = [number for number, line in enumerate(lines) if re.fullmatch(r"chosen gates \(\d+\)", line)]
     if len(heads) != 1:
         raise spice.BenchError(f"{path} has no single list of chosen gates")

@@ -117,6 +117,7 @@ sed 's/^\(  core\/_64_ .* z3 unsat  *\)0\.192 /\10.1g2 /' $report > "$scratch/ga
 sed 's/^\(  core\/_64_ .* z3 unsat  *\)0\.192 /\1/' $report > "$scratch/no_lead.txt"
 sed 's/^liberty: .*/liberty: ss_125C_3v30 lib\/zh33__ss_125C_3v30.lib/' $report > "$scratch/other_corner.txt"
 sed 's/^chosen gates (5)$/chosen (5)/' $report > "$scratch/no_list.txt"
+sed 's/with 1 ns transitions/with 0.6 ns transitions/' $report > "$scratch/other_setting.txt"
 sed 's/^\(  core\/_64_    \)c0y1/\1c1y0/' $report > "$scratch/other_kind.txt"
 expect_fail "missing report" "none.txt cannot be read" no_figure $bench --log $good --report "$scratch/none.txt"
 expect_fail "gate not chosen" "no_gate.txt lists core/_64_ 0 times among the chosen gates" \
@@ -132,6 +133,9 @@ expect_fail "report of another corner" "other_corner.txt gives no leads at tt_02
     no_figure $bench --log $good --report "$scratch/other_corner.txt"
 expect_fail "report without chosen gates" "no_list.txt has no single list of chosen gates" \
     no_figure $bench --log $good --report "$scratch/no_list.txt"
+expect_fail "report timed with another transition" \
+    "other_setting.txt has no line 'timing: OpenSTA, inputs at 0 ns with 1 ns transitions, outputs loaded with 0.015 pF'" \
+    no_figure $bench --log $good --report "$scratch/other_setting.txt"
 expect_fail "report of another cell" "other_kind.txt gives core/_64_ as c1y0, block/netlist/comparator_reinforced.v as zh33_rnand2_c0y1_1" \
     $bench --paths --report "$scratch/other_kind.txt"
 
