@@ -247,8 +247,10 @@ the same ramp took 830 ps into a lumped 8.8 fF, against 826 ps in the Liberty, a
 and NAND2 inputs that make up that load (the NAND2's other input high), so the real inputs draw less charge up
 to half VPWR than their Liberty capacitance. The data path of ``core/_64_`` has one stage more than its CTRL
 path and arrives 77 ps earlier than in OpenSTA, against 43 ps for the CTRL path, so the simulated lead is
-35 ps shorter. That is 3.6 ps inside the limit, and the lead is still above the margin of 0.1 ns. Both gates are needed to catch a swapped edge. At ``core/_64_`` the rise and fall arrivals lie within
-45 ps of each other, and a lead taken from the falling edges (0.186 ns) or from falling data edges (0.147 ns)
+35 ps shorter. That is 3.6 ps inside the limit, and the lead is still above the margin of 0.1 ns.
+
+Both gates are needed to catch a swapped edge. At ``core/_64_`` the rise and fall arrivals lie within 45 ps
+of each other, and a lead taken from the falling edges (0.186 ns) or from falling data edges (0.147 ns)
 stays within the limit, while at ``core/_66_`` these give 0.083 ns and 0.205 ns. An earliest CTRL arrival
 taken for the latest gives 0.354 ns at ``core/_64_``, and a latest data arrival taken for the earliest gives
 0.489 ns and 0.369 ns, each outside the limit.

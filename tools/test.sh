@@ -74,6 +74,8 @@ stage views make views
 stage extract make extract
 stage block tests_from build/block.txt tests/block/block.sh
 broken=0
+stage lead-sims tests_from build/lead_sim.txt tests/benches/lead_sim.sh
+broken=0
 stage threshold-sims tests_from build/thresholds_sim.txt tests/benches/thresholds_sim.sh
 broken=0
 stage glitch-sims tests_from build/glitch_sim.txt tests/benches/glitch_sim.sh
