@@ -233,7 +233,7 @@ own. Every instance of the reinforced netlist is simulated, so each net carries 
 nets are held at their levels. A lead is the difference of the two arrivals at half VPWR, each taken from
 the 50 % point of its launching input. ``tests/benches/lead_sim.sh`` checks that the bench's paths are the
 ones that OpenSTA reports with the tool's settings, and that each lead is within 20 % of the report's or
-30 ps, whichever is larger.
+30 ps, whichever is larger. The figures below come from that script's run on commit 1254deb.
 
 =========  =============  ==============  ===============  ==========
 gate       OpenSTA (ns)   ngspice (ns)    difference (ns)  limit (ns)
