@@ -355,6 +355,9 @@ def flatten(design, cells):
                         union(key(path, outer), key(child_path, inner))
                 walk(child, child_path)
             elif instance.cell in cells:
+                for bits in instance.pins.values():
+                    for bit in bits:
+                        find(key(path, bit))
                 placed.append((path, module, instance))
             else:
                 raise ToolError("%s:%d: unknown cell %s (instance %s): not in the Liberty and not a module of the netlist"
@@ -364,8 +367,10 @@ def flatten(design, cells):
     walk(top, "")
 
     def rank(member):
+        if member[0] == "const":
+            return (0,)
         path, bit = member
-        return (member[0] != "const", path.count("/"), path, bit[0], -1 if bit[1] is None else bit[1])
+        return (1, path.count("/"), path, bit[0], -1 if bit[1] is None else bit[1])
 
     classes = {}
     for member in list(parent):
