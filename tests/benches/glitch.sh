@@ -111,6 +111,21 @@ expect_pass "a dip just before the trailing edge counts" prints "$scratch/dip_be
 wave "$scratch/dip_before_leading_edge.txt" 0.95 0.97 0.02 0.04 "v(c0y1_b_y)" 1.9 0.5
 expect_pass "a dip before the leading edge is left out" prints "$scratch/dip_before_leading_edge.txt" "rnand2_c0y1_low_frac = 0.950000"
 
+# the window's ends to within a sample: 2.001 ns on the leading edge and 12.101 ns on the trailing edge
+wave "$scratch/dip_after_start.txt" 0.97 0.97 0.02 0.04 "v(c0y1_b_y)" 2.01 0.5
+expect_pass "a dip at 2.01 ns, 9 ps inside the window, counts" prints "$scratch/dip_after_start.txt" "rnand2_c0y1_low_frac = 0.500000"
+wave "$scratch/dip_before_start.txt" 0.97 0.97 0.02 0.04 "v(c0y1_b_y)" 1.99 0.5
+expect_pass "a dip at 1.99 ns, back up 1 ps before the window, is left out" prints "$scratch/dip_before_start.txt" "rnand2_c0y1_low_frac = 0.970000"
+wave "$scratch/dip_before_end.txt" 0.97 0.97 0.02 0.04 "v(c0y1_b_y)" 12.10 0.5
+expect_pass "a dip at 12.10 ns, 1 ps before the window ends, counts" prints "$scratch/dip_before_end.txt" "rnand2_c0y1_low_frac = 0.500000"
+wave "$scratch/dip_after_end.txt" 0.97 0.97 0.02 0.04 "v(c0y1_b_y)" 12.12 0.5
+expect_pass "a dip at 12.12 ns, starting 9 ps after the window, is left out" prints "$scratch/dip_after_end.txt" "rnand2_c0y1_low_frac = 0.970000"
+
+# uneven time steps, and a glitch input that moves on the samples either side of each crossing: the window runs
+# from 1.01 to 10.01 ns, and B is lowest at its start and A at its end, each between two samples unlike the next
+expect_pass "lowest points at the window's ends, interpolated between samples" prints tests/cases/glitch_between_samples.txt \
+    "rnand2_c0y1_b_low_frac = 0.505000" "rnand2_c0y1_a_low_frac = 0.951000"
+
 # just past and just inside each limit of the locked rows
 wave "$scratch/hold_past.txt" 0.8995 0.97 0.02 0.04
 expect_fail "reinforced gate held to 0.8995, just past 0.9" "rnand2_c0y1_hold: rnand2_c0y1_low_frac = 0.899500 is below its minimum of 0.9" \

@@ -77,6 +77,11 @@ expect_pass "DC sweeps up and down give every figure" sh -c "$extract sweep $up 
 expect_pass "the sweeps in the other order give the same" sh -c "$extract sweep $down $up | diff - $scratch/expected.txt"
 expect_pass "a ramp split at its peak gives the same" \
     sh -c "$extract ramp tests/cases/thresholds_ramp.txt | diff - $scratch/expected.txt"
+# ngspice writes two points at one input value at a breakpoint
+awk '{ print } $2 == "2.08000000e+00" || $2 == "1.14000000e+00" { $1 = sprintf("%.8e", $1 + 5e-7); print }' \
+    tests/cases/thresholds_ramp.txt > "$scratch/ramp_held.txt"
+expect_pass "a ramp that holds 2.08 V up and 1.14 V down for two samples gives the same" \
+    sh -c "$extract ramp $scratch/ramp_held.txt | diff - $scratch/expected.txt"
 
 # broken sweeps and ramps
 sed 's/2.08000000e+00/2.08000000e+0O/' $up > "$scratch/garbled.txt"

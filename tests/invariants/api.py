@@ -1,5 +1,7 @@
 import sys
 
+import z3
+
 sys.path.insert(0, ".")
 
 from invariants import ToolError
@@ -102,8 +104,29 @@ def verify_unequal():
     expect_error(lambda: verify(load("late"), load("late_unequal"), 100000), "differs from the original")
 
 
+def verify_output_renamed():
+    expect_error(lambda: verify(load("early"), load("early_renamed"), 100000), "other ports than the original")
+
+
+def verify_output_missing():
+    expect_error(lambda: verify(load("early"), load("early_no_output"), 100000), "other ports than the original")
+
+
 def verify_good():
     assert verify(load("early"), load("early_reinforced"), 100000) == ["ny"]
+
+
+def constants_agree():
+    design = load("const")
+    every = Vectors(design)
+    values = simulate(design, every)
+    prover = Prover(design, 100000)
+    for k in range(every.count):
+        fixed = [(z3.Bool("in:" + net), z3.BoolVal(bool(value))) for net, value in every.vector(k).items()]
+        for net, term in prover.terms.items():
+            solved = int(z3.is_true(z3.simplify(z3.substitute(term, *fixed))))
+            assert (values[net] >> k) & 1 == solved, "%s in vector %d: simulated %d, z3 %d" % (net, k, (values[net] >> k) & 1, solved)
+    assert values["y1"] == values["a"], "y1 is not a"
 
 
 def prover_unknown():

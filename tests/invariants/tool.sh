@@ -54,6 +54,13 @@ expect_pass "overhead 6: two gates" chosen pair_ab 2 --overhead 6 --margin 0
 expect_pass "loop: y1 reinforced under c1" picks loop ny1 "c1 = 0 => y1 = 1" --overhead 30 --margin 0
 expect_pass "loop: y2 under c2 refused through CTRL of ny1" refuses loop "^  ny2  *c2 = 0 => y2 = 1  *through CTRL of ny1$" --overhead 30 --margin 0
 expect_pass "loop: the refusal is counted" refuses loop "^refused for a loop through CTRL (1)$" --overhead 30 --margin 0
+# beside the loop, nq drives c2 under a CTRL outside the cone of y2, and nz has its CTRL in that cone but drives
+# o3 alone: neither is named
+expect_pass "loop beside nq and nz: nq reinforced under d2" picks loop_beside nq "d2 = 0 => q = 1" --overhead 30 --margin 0
+expect_pass "loop beside nq and nz: y2 under c2 refused through CTRL of ny1 alone" \
+    refuses loop_beside "^  ny2  *c2 = 0 => y2 = 1  *through CTRL of ny1$" --overhead 30 --margin 0
+expect_pass "loop beside nq and nz: nz reinforced under k2" \
+    refuses loop_beside "^  nz  *c1y0  *k2 = 1 => o3 = 0 " --overhead 30 --margin 0
 
 # tie cells: a gate they hold constant is listed and not judged, and one with a tied-off input is timed on the other
 expect_pass "tied: ng takes ci with its B tied off" picks tied ng "ci = 0 => y2 = 1" --overhead 30 --margin 0.1
@@ -104,6 +111,7 @@ expect_fail "plain cell that is not a NAND2" "is not !(A & B)" \
     python3 -m invariants "$cases/invariants_late.v" --plain zh33_inv_1 --liberty "$tt" --overhead 30 --margin 0 \
     --work "$scratch/work" --out "$scratch/bad.v" --report "$scratch/bad.txt"
 expect_fail "negative margin" "must not be negative" run "$cases/invariants_late.v" --liberty "$tt" --margin -0.1
+expect_fail "a draw of 0 vectors" "the vector count must be at least 1" run "$cases/invariants_late.v" --liberty "$tt" --vectors 0
 mkdir -p "$scratch/bin"
 ln -s "$(python3 -c 'import sys; print(sys.executable)')" "$scratch/bin/python3"
 expect_fail "no OpenSTA on PATH" "not on PATH" env PATH="$scratch/bin" \
@@ -114,7 +122,7 @@ expect_fail "no OpenSTA on PATH" "not on PATH" env PATH="$scratch/bin" \
 
 # the package's own checks, and Icarus against the tool on the comparator
 for check in refuted_one_vector lead_both_orders lead_one_data_pin held_by_tie loop_single_legal verify_loop verify_illegal verify_unequal \
-        verify_good prover_unknown; do
+        verify_output_renamed verify_output_missing verify_good constants_agree prover_unknown; do
     expect_pass "$check" python3 tests/invariants/api.py "$check"
 done
 expect_pass "Icarus agrees on the mapped comparator" python3 tests/invariants/second_sim.py block/netlist/comparator.v 32
