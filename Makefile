@@ -56,7 +56,7 @@ test:
 clean:
 	rm -rf build
 
-# threshold study, one ngspice session for every corner, in build/threshold_study
+# threshold study, one ngspice process a corner, in build/threshold_study
 STUDY_NETLISTS := $(foreach cell,zh33_inv_1 zh33_schmitt_inv_1 zh33_schmitt_nand2_1,build/extracted/$(cell).spice)
 
 .PHONY: study hold performance datasheet

@@ -74,24 +74,23 @@ def figures(holds, widths):
     return [f"{tag}{pin}_{width}_{kind}" for tag, hold in holds for width, _ in widths for pin, _ in INPUTS for kind in (hold, "end")]
 
 
-def session(corners, holds, widths):
+def session(corner, holds, widths):
     """ngspice's own measure lines: the lowest Y (or the highest, for a hold of Y low) from the start of the
     leading edge to the start of the trailing edge, and Y at the start of the trailing edge."""
     longest = max(seconds for _, seconds in widths)
-    lines = ["* glitch hold study, every corner in one session", ".control"]
-    for corner in corners:
-        name = corner["name"]
-        lines += [f"source {name}.cir", f"tran 20p {START + 2 * EDGE + longest + 1e-9:g} 0 20p"]
-        for tag, hold in holds:
-            for width, seconds in widths:
-                end = START + EDGE + seconds
-                for pin, _ in INPUTS:
-                    figure = f"{tag}{pin}_{width}"
-                    lines += [f"meas tran {figure}_{hold} {HOLDS[hold]['measure']} v(y_{figure}) from={START:g} to={end:g}",
-                              f"meas tran {figure}_end find v(y_{figure}) at={end:g}",
-                              f"echo \"hold: {name} {figure}_{hold} = $&{figure}_{hold}\"",
-                              f"echo \"hold: {name} {figure}_end = $&{figure}_end\""]
-        lines += ["destroy all", "remcirc", f"echo study: done {name}"]
+    name = corner["name"]
+    lines = [f"* glitch hold study at {name}", ".control",
+             f"source {name}.cir", f"tran 20p {START + 2 * EDGE + longest + 1e-9:g} 0 20p"]
+    for tag, hold in holds:
+        for width, seconds in widths:
+            end = START + EDGE + seconds
+            for pin, _ in INPUTS:
+                figure = f"{tag}{pin}_{width}"
+                lines += [f"meas tran {figure}_{hold} {HOLDS[hold]['measure']} v(y_{figure}) from={START:g} to={end:g}",
+                          f"meas tran {figure}_end find v(y_{figure}) at={end:g}",
+                          f"echo \"hold: {name} {figure}_{hold} = $&{figure}_{hold}\"",
+                          f"echo \"hold: {name} {figure}_end = $&{figure}_end\""]
+    lines += ["destroy all", "remcirc", f"echo study: done {name}"]
     return "\n".join(lines + ["quit", ".endc", ".end"]) + "\n"
 
 
@@ -178,21 +177,26 @@ def main(argv):
     parser.add_argument("--work", default="build/glitch_hold", help="run folder, also holds table.rst")
     parser.add_argument("--log", help="read the figures from this session log instead of running ngspice")
     parser.add_argument("--datasheet", help="put the table between the marker lines of this file")
+    parser.add_argument("--against", help="compare the table with the one between the marker lines of this file, "
+                                          "in the rows or columns of the corners run and the rows of the widths run")
     args = parser.parse_args(argv)
     work = Path(args.work)
     if args.twin and not args.sizes:
         parser.error("--twin needs --sizes")
-    if args.twin and args.datasheet:
+    if args.twin and (args.datasheet or args.against):
         parser.error("the twin's sizing table has no place in the datasheet")
+    if args.datasheet and args.against:
+        parser.error("--datasheet and --against do not go together")
     study = SIZED[args.twin]
+    markers = study["markers"] if args.sizes else (BEGIN, END)
 
     try:
-        known = {corner["name"]: corner for corner in spice.read_corners(args.limits)}
-        names = args.corners.split(",") if args.corners else list(known) if args.sizes else list(HOLD_CORNERS)
-        unknown = [name for name in names if name not in known]
-        if unknown:
-            raise spice.BenchError(f"{args.limits} has no corner {', '.join(unknown)}")
-        corners = [known[name] for name in names]
+        every = [corner["name"] for corner in spice.read_corners(args.limits)]
+        whole = every if args.sizes else list(HOLD_CORNERS)
+        names = args.corners.split(",") if args.corners else whole
+        corners = spice.pick_corners(args.limits, names)
+        if args.datasheet and names != whole:
+            raise spice.BenchError(f"--datasheet writes the whole table, which needs the corners {','.join(whole)}")
 
         sizes, widths = [], WIDTHS
         if args.sizes:
@@ -214,8 +218,9 @@ def main(argv):
             models = spice.models()
             for corner in corners:
                 (work / f"{corner['name']}.cir").write_text(circuit(corner, models, variants, widths))
-            (work / "study.sp").write_text(session(corners, holds, widths))
-            version = spice.run_session(work.resolve(), "study.sp", names)
+                (work / f"{corner['name']}.sp").write_text(session(corner, holds, widths))
+            # one ngspice process a corner, because in one session every source of the kit takes longer than the last
+            version = spice.run_decks(work.resolve(), [f"{name}.sp" for name in names], names)
             log = work / "ngspice.log"
         results = read_results(log, corners, figures(holds, widths))
     except spice.BenchError as error:
@@ -229,8 +234,12 @@ def main(argv):
         text = "\n".join(hold_table(corners, results, args.netlists, *held) for held in HELD)
     spice.keep_table("glitch_hold", work, text, {corner["name"]: results[corner["name"]] for corner in corners})
     if args.datasheet:
-        begin, end = study["markers"] if sizes else (BEGIN, END)
-        return spice.into_datasheet("glitch_hold", argv, version, args.datasheet, begin, end, text)
+        return spice.into_datasheet("glitch_hold", argv, version, args.datasheet, *markers, text)
+    if args.against:
+        others = [name for name in every if name not in names]
+        keys = {f"{size:g}" for size in sizes} if sizes else None
+        return spice.hold_against("glitch_hold", args.against, *markers, text, names, others, keys,
+                                  f"{study['device']} widths (um)")
     return 0
 
 

@@ -1,5 +1,6 @@
-"""Reading ngspice output and the limits file, and running one ngspice session, for the benches and studies."""
+"""Reading ngspice output and the limits file, and running ngspice, for the benches and studies."""
 
+import difflib
 import os
 import re
 import shlex
@@ -123,6 +124,18 @@ def read_corners(path):
     return corners
 
 
+def pick_corners(path, names):
+    """The corners of the limits file named, in the order given."""
+    known = {corner["name"]: corner for corner in read_corners(path)}
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise BenchError(f"{path} has no corner {', '.join(unknown)}")
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise BenchError(f"the corner {', '.join(twice)} is named twice")
+    return [known[name] for name in names]
+
+
 def netlist(folder, cell):
     """The file and the port order of a cell, as build/extracted/CELL.spice or cells/CELL/CELL.spice lay it out."""
     for path in (folder / f"{cell}.spice", folder / cell / f"{cell}.spice"):
@@ -155,23 +168,33 @@ def models():
 def run_session(work, deck, names):
     """Runs work/deck in one ngspice process with one thread; every name must echo 'study: done NAME'.
     Returns the ngspice version."""
+    return run_decks(work, [deck], names)
+
+
+def run_decks(work, decks, names):
+    """Runs each deck of work in its own ngspice process with one thread, one after the other, into one log;
+    every name must echo 'study: done NAME'. Returns the ngspice version."""
     # this folder's start-up file is the only user one that ngspice can find
     (work / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset rndseed=1\nset numdgt=10\n")
     environment = os.environ | {"HOME": str(work), "SPICE_USERINIT_DIR": str(work), "OMP_NUM_THREADS": "1"}
     log = work / "ngspice.log"
-    try:
-        with open(log, "w") as stream:
-            done = subprocess.run(["ngspice", "-b", deck], cwd=work, env=environment,
-                                  stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
-    except OSError as error:
-        raise BenchError(f"ngspice did not start: {error.strerror}") from None
+    log.write_text("")
+    for deck in decks:
+        try:
+            with open(log, "a") as stream:
+                done = subprocess.run(["ngspice", "-b", deck], cwd=work, env=environment,
+                                      stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
+        except OSError as error:
+            raise BenchError(f"ngspice did not start: {error.strerror}") from None
+        if done.returncode != 0:
+            break
 
     text = log.read_text(errors="replace")
     for number, line in enumerate(text.split("\n"), 1):
         if ERROR.search(line):
             raise BenchError(f"{log}:{number}: ngspice reports: {line.strip()}")
     if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode}, see {log}")
+        raise BenchError(f"ngspice exited with {done.returncode} on {deck}, see {log}")
 
     # the kit's own start-up file sets ngbehavior=hsa, under which a DC sweep of a Schmitt gate jumps between branches
     if "Compatibility modes selected" in text or text.count("No compatibility mode selected") < len(names):
@@ -197,17 +220,109 @@ def provenance(script, argv, version, written=None):
     return f"Made with {version} by ``{shlex.join(['python3', script, *argv])}`` {where}."
 
 
-def write_between(path, begin, end, text):
-    """Puts text between the one pair of marker lines in path."""
+def between(path, begin, end):
+    """The lines of path and the places of its one pair of marker lines."""
     try:
-        old = path.read_text()
+        lines = path.read_text().split("\n")
     except OSError as error:
         raise BenchError(f"{path} cannot be read: {error.strerror}") from None
-    lines = old.split("\n")
     if lines.count(begin) != 1 or lines.count(end) != 1 or lines.index(begin) > lines.index(end):
         raise BenchError(f"{path} needs exactly one pair of marker lines:\n{begin}\n{end}")
-    new = lines[:lines.index(begin) + 1] + ["", *text.rstrip("\n").split("\n"), ""] + lines[lines.index(end):]
+    return lines, lines.index(begin), lines.index(end)
+
+
+def write_between(path, begin, end, text):
+    """Puts text between the one pair of marker lines in path."""
+    lines, first, last = between(path, begin, end)
+    new = lines[:first + 1] + ["", *text.rstrip("\n").split("\n"), ""] + lines[last:]
     path.write_text("\n".join(new))
+
+
+def list_tables(lines, where):
+    """[(head lines, rows)] of the list-tables in lines, a row being a list of cells and a cell a list of lines,
+    its first without the bullet."""
+    tables = []
+    for line in lines:
+        rows = tables[-1][1] if tables else None
+        if line.startswith(".. list-table::"):
+            tables.append(([line], []))
+        elif rows == [] and line.startswith("   :"):
+            tables[-1][0].append(line)
+        elif rows is not None and line.startswith("   * - "):
+            rows.append([[line[7:]]])
+        elif rows and line.startswith("     - "):
+            rows[-1].append([line[7:]])
+        elif rows and line.startswith("       "):
+            rows[-1][-1].append(line)
+        else:
+            raise BenchError(f"{where}: cannot read the table line '{line}'")
+    return tables
+
+
+def table_lines(head, rows):
+    lines = list(head)
+    for row in rows:
+        for index, (first, *more) in enumerate(row):
+            lines += [("   * - " if index == 0 else "     - ") + first, *more]
+    return lines
+
+
+def pick(tables, others, keys=None):
+    """The tables without the rows and columns of the corners not run: a body row whose Corner cell names one
+    goes, as does a column headed by one, and with keys, a body row whose first cell is not a key.
+    Returns the tables, the corners that went and the first cells of the other rows that went, in order."""
+    picked, corners, firsts = [], [], []
+    for head, rows in tables:
+        if not rows:
+            picked.append((head, rows))
+            continue
+        header = [cell[0] for cell in rows[0]]
+        kept = [index for index, name in enumerate(header) if name not in others]
+        corners += [name for name in header if name in others]
+        corner = header.index("Corner") if "Corner" in header else None
+        body = []
+        for row in rows[1:]:
+            if corner is not None and corner < len(row) and row[corner][0] in others:
+                corners.append(row[corner][0])
+            elif keys is not None and row[0][0] not in keys:
+                firsts.append(row[0][0])
+            else:
+                body.append(row)
+        picked.append((head, [[row[index] for index in kept if index < len(row)] for row in [rows[0], *body]]))
+    return picked, list(dict.fromkeys(corners)), list(dict.fromkeys(firsts))
+
+
+def hold_against(program, datasheet, begin, end, text, names, others, keys=None, key_name="rows"):
+    """Compares the table just made with the committed one between the markers, cut to the corners run (and
+    with keys, to the rows whose first cell is a key); the exit code."""
+    try:
+        lines, first, last = between(Path(datasheet), begin, end)
+        committed = [line for line in lines[first + 1:last] if line.strip() and not line.startswith("Made with ")]
+        picked, corners, firsts = pick(list_tables(committed, datasheet), others, keys)
+        fresh = list_tables([line for line in text.split("\n") if line.strip()], "this run")
+    except BenchError as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+
+    held = [line for table in picked for line in table_lines(*table)]
+    made = [line for table in fresh for line in table_lines(*table)]
+    run = ", ".join(names)
+    if held != made:
+        print(f"{program}: the table in {datasheet} differs from this run at {run}", file=sys.stderr)
+        if len(picked) != len(fresh):
+            print(f"{program}: {datasheet} holds {len(picked)} tables, this run {len(fresh)}", file=sys.stderr)
+        for number, (old, new) in enumerate(zip(picked, fresh), 1):
+            if len(old[1]) != len(new[1]):
+                print(f"{program}: table {number} has {len(old[1]) - 1} rows of these corners in {datasheet}, "
+                      f"{len(new[1]) - 1} in this run", file=sys.stderr)
+        for line in difflib.unified_diff(held, made, datasheet, "this run", lineterm="", n=1):
+            print(line, file=sys.stderr)
+        return 1
+    print(f"{program}: the table in {datasheet} equals this run at {run}")
+    left = ([f"corners {', '.join(corners)}"] if corners else []) + ([f"{key_name} {', '.join(firsts)}"] if firsts else [])
+    if left:
+        print(f"{program}: not run here, so not compared: {' and '.join(left)}")
+    return 0
 
 
 def keep_table(program, work, text, results):

@@ -46,33 +46,34 @@ def waves(corner):
     return [f"{corner['name']}_{prefix}_{direction}.txt" for prefix, _, _ in INSTANCES for direction in ("up", "down")]
 
 
-def session(corners):
+def session(corner):
     """Each input is swept alone. In a shared sweep, ngspice's restart at one cell's switching point
     can drop another bistable cell onto its other branch early."""
     outputs = dict(thresholds.OUTPUTS)
-    lines = ["* threshold study, every corner in one session", ".control", "set wr_vecnames", "set wr_singlescale"]
-    for corner in corners:
-        name, vdd = corner["name"], corner["vdd"]
-        lines.append(f"source {name}.cir")
-        for prefix, _, _ in INSTANCES:
-            lines += [f"dc v{prefix}_in 0 {vdd} {STEP}",
-                      f"wrdata {name}_{prefix}_up.txt {outputs[prefix]}",
-                      f"dc v{prefix}_in {vdd} 0 -{STEP}",
-                      f"wrdata {name}_{prefix}_down.txt {outputs[prefix]}",
-                      "destroy all"]
-        lines += ["remcirc", f"echo study: done {name}"]
+    name, vdd = corner["name"], corner["vdd"]
+    lines = [f"* threshold study at {name}", ".control", "set wr_vecnames", "set wr_singlescale", f"source {name}.cir"]
+    for prefix, _, _ in INSTANCES:
+        lines += [f"dc v{prefix}_in 0 {vdd} {STEP}",
+                  f"wrdata {name}_{prefix}_up.txt {outputs[prefix]}",
+                  f"dc v{prefix}_in {vdd} 0 -{STEP}",
+                  f"wrdata {name}_{prefix}_down.txt {outputs[prefix]}",
+                  "destroy all"]
+    lines += ["remcirc", f"echo study: done {name}"]
     return "\n".join(lines + ["quit", ".endc", ".end"]) + "\n"
 
 
 def simulate(corners, netlists, work):
     models = spice.models()
     work.mkdir(parents=True, exist_ok=True)
-    for old in work.glob("*.txt"):
+    for old in [*work.glob("*.txt"), *work.glob("*.sp")]:
         old.unlink()
     for corner in corners:
         (work / f"{corner['name']}.cir").write_text(circuit(corner, netlists, models))
-    (work / "study.sp").write_text(session(corners))
-    return spice.run_session(work, "study.sp", [corner["name"] for corner in corners])
+        (work / f"{corner['name']}.sp").write_text(session(corner))
+    # one ngspice process a corner: in one session every source of the kit took longer than the one before,
+    # remcirc or not (11, 28, 54, 78 and 82 s for the five corners)
+    names = [corner["name"] for corner in corners]
+    return spice.run_decks(work, [f"{name}.sp" for name in names], names)
 
 
 def measure(corners, work, rows):
@@ -111,17 +112,26 @@ def table(corners, results, rows, netlists):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(prog="threshold_study.py", description="DC threshold study of every corner in one ngspice session")
+    parser = argparse.ArgumentParser(prog="threshold_study.py", description="DC threshold study, one ngspice process a corner")
     parser.add_argument("--netlists", default="build/extracted", help="folder of CELL.spice or CELL/CELL.spice (default build/extracted)")
     parser.add_argument("--limits", default="signoff/zh33.limits.toml")
+    parser.add_argument("--corners", help="default: every corner of the limits file")
     parser.add_argument("--work", default="build/threshold_study", help="run folder, also holds table.rst")
     parser.add_argument("--waves", help="read the sweeps CORNER_PREFIX_up.txt and CORNER_PREFIX_down.txt from this folder instead of running ngspice")
     parser.add_argument("--datasheet", help="put the table between the marker lines of this file")
+    parser.add_argument("--against", help="compare the table with the one between the marker lines of this file, "
+                                          "in the rows of the corners run")
     args = parser.parse_args(argv)
     work = Path(args.work)
+    if args.datasheet and args.against:
+        parser.error("--datasheet and --against do not go together")
 
     try:
-        corners = spice.read_corners(args.limits)
+        every = [corner["name"] for corner in spice.read_corners(args.limits)]
+        names = args.corners.split(",") if args.corners else every
+        corners = spice.pick_corners(args.limits, names)
+        if args.datasheet and names != every:
+            raise spice.BenchError(f"--datasheet writes the whole table, which needs every corner: {','.join(every)}")
         rows = spice.read_limits(args.limits, "thresholds")
         if args.waves:
             folder, version = Path(args.waves), "sweeps read from a folder"
@@ -142,6 +152,9 @@ def main(argv):
         return 1
     if args.datasheet:
         return spice.into_datasheet("threshold_study", argv, version, args.datasheet, BEGIN, END, text)
+    if args.against:
+        others = [name for name in every if name not in names]
+        return spice.hold_against("threshold_study", args.against, BEGIN, END, text, names, others)
     return 0
 
 

@@ -46,7 +46,7 @@ combined models at schematic level with the plan's initial sizes, not on extract
        the Schmitt inverter lands on the wrong branch (VT+ 1.08 V, VT- 2.11 V at tt, 25 C).
      - high
      - The sign-off bench ramps the input 0 V to VPWR and back in 20 us each way and fails unless the output
-       crosses VPWR/2 exactly once in each direction. The DC sweep stays in the one-session study with the
+       crosses VPWR/2 exactly once in each direction. The DC sweep stays in the threshold study with the
        same crossing check.
      - ``tests/benches/thresholds_sim.sh``: halving the ramp rate moves no threshold by more than 5 mV, and
        the study agrees with the bench within 10 mV at tt_025C_3v30. The study refuses to run under any

@@ -14,6 +14,17 @@ expect_pass() {  # name command...
     fi
 }
 
+# as expect_pass, with the command's lines shown either way, all but its figures and the files it wrote
+expect_pass_shown() {  # name command...
+    name=$1; shift
+    if out=$("$@" 2>&1); then
+        passed=$((passed + 1)); echo "ok   $name"
+    else
+        failed=$((failed + 1)); echo "FAIL $name: expected success"
+    fi
+    printf '%s\n' "$out" | grep -v -e ' = ' -e ' written$' | sed 's/^/     /'
+}
+
 expect_fail() {  # name message command...
     name=$1; message=$2; shift 2
     if out=$("$@" 2>&1); then

@@ -208,4 +208,59 @@ expect_fail "datasheet without markers" "needs exactly one pair of marker lines"
 expect_fail "study of a netlist folder without the cells" "no netlist for zh33_inv_1" \
     python3 benches/threshold_study.py --limits $limits --netlists "$scratch/none" --work "$scratch/study_none"
 
+# --corners and --against: the committed table's rows of the corners run, the others named and left alone
+first=$(echo $corners | awk '{ print $1 }')
+expect_fail "study at a corner the limits file lacks" "has no corner nokit_025C" \
+    no_figure $study --corners "$first,nokit_025C" --waves "$scratch/study" --work "$scratch/study_work"
+expect_fail "study with a corner named twice" "the corner $first is named twice" \
+    no_figure $study --corners "$first,$last,$first" --waves "$scratch/study" --work "$scratch/study_work"
+expect_fail "study of two corners into the datasheet" "writes the whole table, which needs every corner" \
+    $study --corners "$first,$last" --waves "$scratch/study" --work "$scratch/study_work" --datasheet "$scratch/once.rst"
+expect_pass "datasheet untouched by a study of two corners" cmp "$scratch/once.rst" "$scratch/datasheet.rst"
+
+# the committed table of five corners, each corner's rows told apart by the plain inverter's threshold
+index=0
+for corner in $corners; do
+    index=$((index + 1))
+    level=$(add 1.5005 "${index}e-2")
+    sweeps "$scratch/marked" "$corner" "$level" "$level" 2.0905 1.1105 2.2105 1.0905 2.2305 1.1305
+done
+cp "$scratch/pristine.rst" "$scratch/marked.rst"
+$study --waves "$scratch/marked" --work "$scratch/marked_work" --datasheet "$scratch/marked.rst" > /dev/null
+subset="$first,$last"
+held_rows() {  # datasheet
+    out=$($study --corners "$subset" --waves "$scratch/marked" --work "$scratch/subset_work" --against "$1") || { echo "$out"; return 1; }
+    printf '%s\n' "$out" | grep -qx "threshold_study: the table in $1 equals this run at $first, $last" &&
+    printf '%s\n' "$out" | grep -qx "threshold_study: not run here, so not compared: corners $(echo $corners | cut -d ' ' -f 2-4 | sed 's/ /, /g')" &&
+    test "$(grep -c '^     - [a-z]*_[0-9n]*C_' "$scratch/subset_work/table.rst")" -eq 8 || { echo "$out"; return 1; }
+}
+expect_pass "table of two corners against the committed one of five" held_rows "$scratch/marked.rst"
+
+# VT+ of the corner's first row set to 9.999, the study run against it; a table left as it was passes
+changed() {  # corner
+    awk -v corner="$1" '!done && $0 == "     - " corner { mark = 1; print; next }
+        mark { $0 = "     - 9.999"; mark = 0; done = 1 } 1' "$scratch/marked.rst" > "$scratch/changed.rst"
+    cmp -s "$scratch/marked.rst" "$scratch/changed.rst" && { echo "no row of $1 to change"; return 0; }
+    $study --corners "$subset" --waves "$scratch/marked" --work "$scratch/subset_work" --against "$scratch/changed.rst"
+}
+expect_pass "committed row of a corner not run, changed, is left alone" changed "$(echo $corners | cut -d ' ' -f 3)"
+expect_fail "committed row of a corner run, changed" "differs from this run at $first, $last" changed "$last"
+
+# the last corner's row of the Schmitt inverter taken out of the committed table
+awk -v corner="$last" '
+    /^   \* - / { flush(); held = $0 "\n"; inrow = 1; next }
+    inrow && /^     - / { held = held $0 "\n"; if ($0 == "     - " corner) hit = 1; next }
+    { flush(); print }
+    function flush() { if (inrow && !(hit && held ~ /zh33_schmitt_inv_1/)) printf "%s", held; held = ""; inrow = 0; hit = 0 }
+    END { flush() }' "$scratch/marked.rst" > "$scratch/row_missing.rst"
+expect_pass "the committed table lost exactly one row" \
+    test "$(grep -c '^   \* - ' "$scratch/row_missing.rst")" -eq $(($(grep -c '^   \* - ' "$scratch/marked.rst") - 1))
+expect_fail "committed table without a row of a corner run" "table 1 has 7 rows of these corners in .*, 8 in this run" \
+    $study --corners "$subset" --waves "$scratch/marked" --work "$scratch/subset_work" --against "$scratch/row_missing.rst"
+expect_fail "committed table without its markers" "needs exactly one pair of marker lines" \
+    $study --corners "$subset" --waves "$scratch/marked" --work "$scratch/subset_work" --against "$scratch/no_markers.rst"
+sed 's/^     - A (B high)$/   - A (B high)/' "$scratch/marked.rst" > "$scratch/garbled_table.rst"
+expect_fail "committed table with a garbled line" "cannot read the table line '   - A (B high)'" \
+    $study --corners "$subset" --waves "$scratch/marked" --work "$scratch/subset_work" --against "$scratch/garbled_table.rst"
+
 summary

@@ -14,13 +14,15 @@ reinforced by a CTRL net chosen from a proven logic implication.
 
 `make update` copies freshly built LEF and Liberty over the committed views in `lef/` and `lib/` and
 rewrites the specify blocks of the Verilog models. Sign-off compares the committed views with rebuilt ones.
-`make study` runs the threshold study (DC sweeps at every corner in one ngspice session) on the extracted
+`make study` runs the threshold study (DC sweeps at every corner, one ngspice process a corner) on the extracted
 netlists, and `make hold` the glitch hold study of both reinforced NAND2 cells (10 ns, 100 ns and 1 us glitches).
 `make performance` measures the delay, energy per cycle and input capacitance of every logic cell at
 tt_025C_3v30 in one ngspice session and compares them with the targets held in `benches/performance.py`.
 `make datasheet` runs all three, with the pass-device sizing study, and writes their tables into
-`doc/datasheet.rst`, where tests hold them to fresh runs. `make netlist` maps the comparator block with Yosys
-and runs the invariant tool (`python3 -m invariants`), which proves the block's implications with z3, picks
+`doc/datasheet.rst`. CI runs the threshold, hold and sizing studies at tt_025C_3v30 and one slow corner only,
+and holds the tables' rows of those corners to the fresh runs, as the datasheet says for each table.
+`make netlist` maps the comparator block with Yosys and runs the invariant tool (`python3 -m invariants`),
+which proves the block's implications with z3, picks
 the NAND2 gates that become `zh33_rnand2_c0y1_1` or `zh33_rnand2_c1y0_1` and writes the reinforced netlist, its report and the table
 of `doc/invariants.rst` under `build/block`. `make netlist-update` copies them over the committed ones in
 `block/netlist/`, which CI compares with fresh runs. `make block` places and routes the reinforced netlist
