@@ -16,8 +16,6 @@ from invariants.logic import evaluate
 from invariants.netlist import read_netlist
 
 CORNER = "tt_025C_3v30"
-RESULT = re.compile(r"^lead: (\S+) = (\S+)\s*$")
-FAILED = re.compile(r"\bfailed\b", re.I)
 
 # the invariant tool's OpenSTA setting: inputs at 0 ns with 1 ns transitions, 0.015 pF on every output.
 # OpenSTA takes the transition between the Liberty's slew thresholds of 20 % and 80 %, so the linear
@@ -269,30 +267,9 @@ def run(work, corner):
 
 def read_log(log):
     """{measure: value} of every wanted measure, each given once as a number."""
-    try:
-        text = log.read_text(errors="replace")
-    except OSError as error:
-        raise spice.BenchError(f"{log} cannot be read: {error.strerror}") from None
-    found = {}
-    for number, line in enumerate(text.split("\n"), 1):
-        if FAILED.search(line) or spice.ERROR.search(line):
-            raise spice.BenchError(f"{log}:{number}: ngspice reports: {line.strip()}")
-        if not line.startswith("lead:"):
-            continue
-        match = RESULT.match(line)
-        if not match or not spice.NUMBER.fullmatch(match[2]):
-            raise spice.BenchError(f"{log}:{number}: cannot read '{line.strip()}'")
-        if match[1] in found:
-            raise spice.BenchError(f"{log}:{number}: {match[1]} is given twice")
-        found[match[1]] = float(match[2])
-    if not found:
-        raise spice.BenchError(f"{log} holds no figures")
     wanted = [f"{name}_{kind}" for name, *_ in measures() for kind in ("cross", "start", "end")]
     wanted += [f"{name}_slew" for name, *_ in measures() if name.endswith("_0")]
-    missing = [name for name in wanted if name not in found]
-    if missing:
-        raise spice.BenchError(f"{log}: no {', '.join(missing)}")
-    return found
+    return spice.read_figures(log, "lead", wanted)
 
 
 def arrivals(found, vdd):

@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+FAILED = re.compile(r"\bfailed\b", re.I)
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 ERROR = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                    r"no such command|unable to open|unknown subckt|could not find|can't find|iteration limit reached|"
@@ -122,6 +123,34 @@ def read_corners(path):
         if corner["process"] not in ("tt", "ss", "ff", "sf", "fs"):
             raise BenchError(f"{path}: corner {corner['name']} has the unknown process {corner['process']}")
     return corners
+
+
+def read_figures(log, tag, wanted):
+    """{name: value} of the 'TAG: NAME = VALUE' lines of an ngspice log, each given once as a number, with
+    every wanted name present; a failed measure or an ngspice error stops it."""
+    try:
+        text = log.read_text(errors="replace")
+    except OSError as error:
+        raise BenchError(f"{log} cannot be read: {error.strerror}") from None
+    result = re.compile(rf"^{re.escape(tag)}: (\S+) = (\S+)\s*$")
+    found = {}
+    for number, line in enumerate(text.split("\n"), 1):
+        if FAILED.search(line) or ERROR.search(line):
+            raise BenchError(f"{log}:{number}: ngspice reports: {line.strip()}")
+        if not line.startswith(f"{tag}:"):
+            continue
+        match = result.match(line)
+        if not match or not NUMBER.fullmatch(match[2]):
+            raise BenchError(f"{log}:{number}: cannot read '{line.strip()}'")
+        if match[1] in found:
+            raise BenchError(f"{log}:{number}: {match[1]} is given twice")
+        found[match[1]] = float(match[2])
+    if not found:
+        raise BenchError(f"{log} holds no figures")
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise BenchError(f"{log}: no {', '.join(missing)}")
+    return found
 
 
 def pick_corners(path, names):
