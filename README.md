@@ -53,29 +53,39 @@ locked in `signoff/zh33.limits.toml`, an unchanged copy that `signoff lock` comp
 
 ## Measured run
 
-`bash .ci/run` on a fresh clone of commit 69f664c, held to two cores with `taskset -c 2,3`, an empty HOME, a
-bare environment and the shared folder beside the clone, took 2641 s and ended in `SIGNOFF PASS` with 392
-passed and 0 failed. Its stages:
+`bash .ci/run` on a fresh clone of commit 533bec2, held to two cores with `taskset -c 0,1`, an empty HOME, a
+bare environment and the shared folder beside the clone, took 1272 s from the first stage to the last and
+ended in `SIGNOFF PASS` with 486 passed and 0 failed. That run is of the whole first-release library (13
+cells at the five 3.3 V corners), so it is also the library's projected two-core time, 21 minutes against the
+40 minutes that the first release must stay under. Its stages:
 
-| stage | seconds |
-|---|---|
-| setup | 2 |
-| unit tests, the invariant tool's and the block scripts' included | 102 |
-| comparator netlist mapped and reinforced afresh, and compared with the committed one | 6 |
-| views (GDS and LEF by Magic) | 1 |
-| extraction (`signoff extract`) | 21 |
-| comparator placed, routed and streamed, run again for the same DEF, and its picture drawn | 11 |
-| threshold testbench at two ramp rates (28 s) and the one-session threshold study (235 s) | 263 |
-| glitch testbench (6 s), glitch hold study of both reinforced cells at three corners (235 s) and pass-device sizing study (258 s) | 499 |
-| performance table at 10 fF and without load (12 s each), checked against the Liberty and the datasheet | 25 |
-| characterisation, ten cells at five corners two at a time | 1364 |
-| sign-off run, lock, routed block and both planted faults included (its spec rows 314 s, arcs 283 s, logic 181 s, routed 42 s) | 347 |
+| stage | seconds | share | grows with |
+|---|---|---|---|
+| setup (the environment is made by `.ci/run`'s own first call) | 1 | 0 % | nothing |
+| unit tests, with the distribution-Python copy (about 55 s) | 176 | 14 % | test cases |
+| comparator netlist mapped and reinforced afresh, and compared with the committed one | 9 | 1 % | gates of the block |
+| views (GDS and LEF by Magic) | 1 | 0 % | cells |
+| extraction (`signoff extract`) | 27 | 2 % | cells |
+| comparator placed, routed and streamed, run again for the same DEF, and its picture drawn | 18 | 1 % | size of the block |
+| enable leads of two reinforced gates in ngspice, one session of three copies of the block | 53 | 4 % | gates checked and size of the block |
+| threshold bench at two ramp rates, and the threshold study at tt_025C_3v30 and ss_n40C_3v30 | 76 | 6 % | corners held in CI |
+| glitch bench, and the hold and sizing studies at tt_025C_3v30 and ss_125C_3v30 | 172 | 14 % | corners held in CI (the hold study is about 60 s a corner) |
+| performance table at 10 fF and without load, checked against the Liberty and the datasheet | 22 | 2 % | logic cells |
+| characterisation, ten cells at five corners two at a time (113 s to 152 s a corner) | 371 | 29 % | cells times corners |
+| sign-off run, lock, routed block and both planted faults included (its spec rows 303 s, arcs 244 s, logic 125 s, routed 28 s) | 346 | 27 % | spec rows times corners, and cells times corners |
 
-Each corner is one ngspice session of characterisation, with the tie cells in a second circuit of the same
-session. The five corners took 1364 s on two cores in that run, against 749 s for seven cells in the run of
-commit f33204e. A CI run of commit 54b14ed on two other cores overlapped the first minutes of that stage, and
-in the run of commit be1e66f the same stage took 1102 s. The run's total leaves 359 s below the 50 minutes at
-which CI fails.
+Each corner of characterisation is one ngspice process. The cells' edge instances share the main circuit,
+and the leakage states and tie cells sit in a second circuit of the same session that is solved only at its
+operating point. Only the measured vectors are saved. Run side by side on this machine, the tt_025C_3v30
+session took 505 s with the leakage instances in the main circuit and 214 s without them, and the stage fell
+from 1364 s in the run of commit 69f664c to 371 s here. The threshold and glitch studies used to run every
+corner of their tables in CI (263 s and 499 s). They now hold the tables' rows of one typical and one slow
+corner to fresh runs, each corner in its own ngspice process, and `make datasheet` runs them in full.
+
+The next release adds two cells and six corners. At this run's rates that is about 160 s a corner of
+characterisation for twelve cells, or about 880 s for eleven corners on two cores, twice the study stages for
+the second corner set, and a second sign-off run of about the same length as this one scaled to six corners.
+That estimate comes to about 2,400 s, which is below the plan's stage budget of 2,700 s but has not been run.
 
 ## Cells
 
@@ -111,7 +121,7 @@ review's findings with the test that covers each.
 | `cells/CELL/` | hand-placed Magic layout, schematic and Verilog model of each cell |
 | `magic/` | the batch script that writes GDS and LEF, and the row-frame check of every layout |
 | `char/` | the characteriser, the Liberty writer and the Verilog specify writer |
-| `benches/` | the sign-off threshold and glitch testbenches with their figure extraction, and the threshold, glitch hold and sizing studies |
+| `benches/` | the sign-off threshold and glitch testbenches with their figure extraction, the threshold, glitch hold, sizing and performance studies, and the enable lead bench that checks two of the invariant report's leads in ngspice |
 | `block/` | the comparator's RTL, its Yosys script, the committed mapped and reinforced netlists with the invariant report, the OpenROAD flow, the Magic GDS script and the document's figure and picture writers |
 | `invariants/` | the Python package that finds and proves implications and chooses the reinforced gates |
 | `lef/`, `lib/` | committed views, rebuilt and compared in sign-off |
