@@ -57,7 +57,10 @@ locked in `signoff/zh33.limits.toml`, an unchanged copy that `signoff lock` comp
 bare environment and the shared folder beside the clone, took 1272 s from the first stage to the last and
 ended in `SIGNOFF PASS` with 486 passed and 0 failed. That run is of the whole first-release library (13
 cells at the five 3.3 V corners), so it is also the library's projected two-core time, 21 minutes against the
-40 minutes that the first release must stay under. Its stages:
+40 minutes that the first release must stay under. A second run of the same kind on commit a1ad252, which
+changes only this file, took 1479 s, also with `SIGNOFF PASS` and 486 passed. Most of the difference is
+characterisation, which took 575 s there (175 s to 204 s a corner) on the same two cores. The stages of the
+first run:
 
 | stage | seconds | share | grows with |
 |---|---|---|---|
