@@ -34,7 +34,7 @@ proc frame_read {path} {
     return [list $shapes $properties $labels]
 }
 
-proc frame_expect {width kind} {
+proc frame_expect {width kind {ptap {}}} {
     global zh33
     set height [frame_units $zh33(row_height)]
     set hvi [frame_units $zh33(hvi_overhang)]
@@ -45,13 +45,22 @@ proc frame_expect {width kind} {
         set swap [frame_units $zh33(tap_swap_y)]
         dict set hints MASKHINTS_NSDM [list 0 0 $width $bottom 0 $swap $width $top]
         dict set hints MASKHINTS_PSDM [list 0 $bottom $width $swap 0 $top $width $height]
-        dict set hints MASKHINTS_HVNTM [list 0 0 $width $bottom]
+        # the band runs to both sides, with a notch that keeps it tap_hvntm_clear from the p-tap
+        set band [frame_units $zh33(hvntm_top)]
+        set clear [frame_units $zh33(tap_hvntm_clear)]
+        lassign $ptap px1 py1 px2 py2
+        set nx1 [expr {$px1 - $clear}]
+        set ny1 [expr {$py1 - $clear}]
+        set nx2 [expr {$px2 + $clear}]
+        set ny2 [expr {$py2 + $clear}]
+        set hvntm [list 0 0 $width $ny1 0 $ny1 $nx1 $band $nx2 $ny1 $width $band]
+        if {$ny2 < $band} { lappend hvntm $nx1 $ny2 $nx2 $band }
+        dict set hints MASKHINTS_HVNTM $hvntm
     } else {
         set edge [frame_units $zh33(implant_edge)]
         dict set hints MASKHINTS_NSDM [list 0 0 $width $edge]
         dict set hints MASKHINTS_PSDM [list 0 $edge $width $height]
-        set overhang [expr {$kind eq "fill" ? [frame_units $zh33(fill_hvntm_overhang)] : 0}]
-        dict set hints MASKHINTS_HVNTM [list [expr {-$overhang}] 0 [expr {$width + $overhang}] [frame_units $zh33(hvntm_top)]]
+        dict set hints MASKHINTS_HVNTM [list 0 0 $width [frame_units $zh33(hvntm_top)]]
     }
     return $hints
 }
@@ -158,7 +167,14 @@ proc frame_check {path} {
     }
 
     # mask hints, and no hint the table does not give
-    set expect [frame_expect $width $kind]
+    set ptap {}
+    if {$kind eq "tap"} {
+        if {![dict exists $shapes mvpsubdiff] || [llength [dict get $shapes mvpsubdiff]] != 1} {
+            error "$path: a tap cell needs exactly one p-tap rectangle"
+        }
+        set ptap [lindex [dict get $shapes mvpsubdiff] 0]
+    }
+    set expect [frame_expect $width $kind $ptap]
     dict for {key box} $expect {
         if {![dict exists $properties $key]} {
             lappend problems "no $key"

@@ -48,9 +48,9 @@ set zh33(tap_bottom_band) 0.7
 set zh33(tap_top_band) 0.38
 set zh33(tap_swap_y) 2.0
 
-# tap cell: its p-tap stays tap_ptap_inset in from both sides, so hvntm may come
-# 0.185 short of it from either neighbour
-set zh33(tap_ptap_inset) 0.3
+# tap cell: its p-tap stays tap_ptap_inset in from both sides, so the hvntm band keeps
+# tap_hvntm_clear from it and still leaves 0.7 of hvntm.1 beside it at the end of a row
+set zh33(tap_ptap_inset) 0.885
 
 # tap cell: its p-tap starts tap_ptap_bottom above VGND. Magic's DRC regrows hvntm from
 # the n-devices and cuts it 0.185 around every p-tap; where two neighbours diagonally
@@ -60,6 +60,5 @@ set zh33(tap_ptap_bottom) 1.045
 # hvntm band from the bottom edge up to this y, over the whole cell width
 set zh33(hvntm_top) 1.45
 
-# fill cell: hvntm band overhangs both sides to reach the 0.7 width of hvntm.1
-# between two taps, and leaves a tap between two fills a 1.22 gap
-set zh33(fill_hvntm_overhang) 0.11
+# tap cell: hvntm kept this far from its p-tap, as Magic's GDS writer cuts it
+set zh33(tap_hvntm_clear) 0.185

@@ -3,7 +3,7 @@
 
 set scalars {site_width row_height rail_width li_rail_width rail_contact_x0 rail_contact_pitch
     pin_x0 pin_x_pitch pin_y0 pin_y_pitch diff_inset ndiff_top pdiff_bottom nwell_edge nwell_overhang hvi_overhang
-    implant_edge tap_bottom_band tap_top_band tap_swap_y tap_ptap_inset tap_ptap_bottom hvntm_top fill_hvntm_overhang}
+    implant_edge tap_bottom_band tap_top_band tap_swap_y tap_ptap_inset tap_ptap_bottom hvntm_top tap_hvntm_clear}
 set pairs {track_li1 track_met1 track_met2 track_met3 track_met4 track_met5}
 
 proc fail {message} {

@@ -32,5 +32,5 @@ string FIXED_BBOX 0 0 96 814
 string MASKHINTS_HVI -38 -38 134 852
 string MASKHINTS_NSDM 0 0 96 290
 string MASKHINTS_PSDM 0 290 96 814
-string MASKHINTS_HVNTM -22 0 118 290
+string MASKHINTS_HVNTM 0 0 96 290
 << end >>

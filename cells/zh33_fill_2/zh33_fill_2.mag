@@ -34,5 +34,5 @@ string FIXED_BBOX 0 0 192 814
 string MASKHINTS_HVI -38 -38 230 852
 string MASKHINTS_NSDM 0 0 192 290
 string MASKHINTS_PSDM 0 290 192 814
-string MASKHINTS_HVNTM -22 0 214 290
+string MASKHINTS_HVNTM 0 0 192 290
 << end >>
