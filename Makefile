@@ -130,3 +130,40 @@ block-doc: build/block/comparator.gds
 netlist-update: netlist
 	cp build/block/comparator.v build/block/comparator_reinforced.v build/block/comparator_invariants.txt block/netlist/
 	cp build/block/invariants.rst doc/invariants.rst
+
+# 16-bit comparator of four cores: the same mapping and tool, over a seeded draw of its 32 inputs
+WIDE_VECTORS := 4096
+WIDE_SEED := 1
+
+.PHONY: netlist-wide netlist-wide-update block-wide block-wide-doc
+
+netlist-wide: build/block/comparator_wide_reinforced.v
+
+build/block/comparator_wide.v: block/rtl/comparator_core.v block/rtl/comparator_wide.v block/synth/* $(BLOCK_LIBS)
+	mkdir -p build/block
+	TMPDIR=/tmp yosys -q -l build/block/yosys_wide.log block/synth/comparator_wide.ys
+
+build/block/comparator_wide_reinforced.v: build/block/comparator_wide.v invariants/*.py $(BLOCK_LIBS)
+	python3 -m invariants build/block/comparator_wide.v --plain zh33_nand2_1 \
+		--liberty tt_025C_3v30=lib/zh33__tt_025C_3v30.lib --liberty ss_125C_3v30=lib/zh33__ss_125C_3v30.lib \
+		--overhead $(OVERHEAD) --margin $(MARGIN) --vectors $(WIDE_VECTORS) --seed $(WIDE_SEED) \
+		--work build/block/invariants_wide --out $@ --report build/block/comparator_wide_invariants.txt
+
+netlist-wide-update: netlist-wide
+	cp build/block/comparator_wide.v build/block/comparator_wide_reinforced.v build/block/comparator_wide_invariants.txt block/netlist/
+
+# two router threads, to share the machine in CI
+block-wide: build/block/comparator_wide.gds
+
+build/block/comparator_wide.def: build/block/comparator_wide_reinforced.v block/flow/flow.tcl block/common.tcl tech/rules.tcl $(wildcard lef/*.lef) lib/zh33__tt_025C_3v30.lib
+	env BLOCK_NETLIST=build/block/comparator_wide_reinforced.v BLOCK_TOP=comparator_wide BLOCK_THREADS=2 \
+		openroad -exit -no_init block/flow/flow.tcl > build/block/flow_wide.log 2>&1 || { tail -n 30 build/block/flow_wide.log; exit 1; }
+	cat build/block/comparator_wide_flow.rst
+
+build/block/comparator_wide.gds: build/block/comparator_wide.def block/gds.tcl block/common.tcl $(MAGS)
+	env BLOCK_DEF=build/block/comparator_wide.def BLOCK_GDS=build/block/comparator_wide.gds \
+		$(MAGIC) block/gds.tcl > build/block/gds_wide.log 2>&1 || { tail -n 30 build/block/gds_wide.log; exit 1; }
+	grep '^gds:' build/block/gds_wide.log
+
+block-wide-doc: build/block/comparator_wide.gds
+	tclsh block/into_doc.tcl build/block/comparator_wide_flow.rst doc/block.rst "wide flow figures"

@@ -1,14 +1,16 @@
-# tclsh block/into_doc.tcl FIGURES DOC: puts the flow's figures between the marker lines of DOC
-set begin ".. flow figures begin"
-set end ".. flow figures end"
-
+# tclsh block/into_doc.tcl FIGURES DOC [MARKER]: puts the flow's figures between the marker lines of DOC
 set program into_doc
 source block/common.tcl
 
-if {[llength $argv] != 2} {
-    fail "usage: tclsh block/into_doc.tcl FIGURES DOC"
+if {[llength $argv] < 2 || [llength $argv] > 3} {
+    fail "usage: tclsh block/into_doc.tcl FIGURES DOC \[MARKER\]"
 }
-lassign $argv figures doc
+lassign $argv figures doc marker
+if {$marker eq ""} {
+    set marker "flow figures"
+}
+set begin ".. $marker begin"
+set end ".. $marker end"
 set table [string trimright [slurp $figures figures] \n]
 if {$table eq ""} {
     fail "$figures is empty"

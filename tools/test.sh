@@ -41,9 +41,11 @@ stage() {  # name command...
 }
 
 # a test script, whose own "N passed, N failed" line adds to the totals
-tests_from() {  # log script
+tests_from() {  # log script [argument...]
     log=$1
-    sh "$2" > "$log" 2>&1
+    script=$2
+    shift 2
+    sh "$script" "$@" > "$log" 2>&1
     rc=$?
     cat "$log"
     set -- $(grep -E '^[0-9]+ passed, [0-9]+ failed$' "$log" | tail -n 1)
@@ -63,6 +65,19 @@ signoff_run() {
     esac
 }
 
+# the wide block's routed check alone, whose verdict with --only is SIGNOFF PARTIAL when every item passed
+signoff_wide() {
+    signoff run signoff/zh33_wide.toml --only routed > build/signoff_wide.txt 2>&1
+    rc=$?
+    cat build/signoff_wide.txt
+    verdict=$(tail -n 1 build/signoff_wide.txt)
+    case "$verdict" in
+        "SIGNOFF PARTIAL"*) [ "$rc" -eq 0 ] && return 0 ;;
+    esac
+    echo "wide routed check ended in: $verdict"
+    return 1
+}
+
 tests_passed=0
 tests_failed=0
 stage setup sh tools/setup.sh
@@ -73,6 +88,12 @@ broken=0
 stage views make views
 stage extract make extract
 stage block tests_from build/block.txt tests/block/block.sh
+broken=0
+stage wide-mapping tests_from build/wide_mapping.txt tests/block/wide.sh mapping
+stage wide-invariants tests_from build/wide_invariants.txt tests/block/wide.sh invariants
+stage wide-flow tests_from build/wide_flow.txt tests/block/wide.sh flow
+stage wide-gds tests_from build/wide_gds.txt tests/block/wide.sh gds
+stage wide-routed signoff_wide
 broken=0
 stage lead-sims tests_from build/lead_sim.txt tests/benches/lead_sim.sh
 broken=0

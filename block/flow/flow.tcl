@@ -26,7 +26,7 @@ set strap_width 1.6
 set strap_pitch 19.2
 set strap_offset 4.8
 
-set_thread_count 4
+set_thread_count [env_or BLOCK_THREADS 4]
 
 # libraries
 read_lef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef

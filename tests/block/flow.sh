@@ -58,4 +58,15 @@ expect_fail "document with the markers twice" "needs exactly one pair" \
 expect_fail "empty figures" "is empty" tclsh block/into_doc.tcl "$scratch/empty.rst" "$scratch/doc.rst"
 expect_fail "figures missing" "cannot read" tclsh block/into_doc.tcl "$scratch/none.rst" "$scratch/doc.rst"
 
+# a second pair of markers, named, as for the wide block
+printf 'title\n\n.. flow figures begin\n\nold\n\n.. flow figures end\n\n.. wide flow figures begin\n\nold\n\n.. wide flow figures end\n' > "$scratch/two.rst"
+printf 'title\n\n.. flow figures begin\n\nold\n\n.. flow figures end\n\n.. wide flow figures begin\n\nfigures\n\n.. wide flow figures end\n' > "$scratch/two_expected.rst"
+expect_pass "figures between the named markers" \
+    tclsh block/into_doc.tcl "$scratch/figures.rst" "$scratch/two.rst" "wide flow figures"
+expect_pass "only the named pair changed" cmp "$scratch/two.rst" "$scratch/two_expected.rst"
+expect_fail "named markers absent" "needs exactly one pair of marker lines '.. wide flow figures begin'" \
+    tclsh block/into_doc.tcl "$scratch/figures.rst" "$scratch/doc.rst" "wide flow figures"
+expect_fail "four arguments" "usage" \
+    tclsh block/into_doc.tcl "$scratch/figures.rst" "$scratch/doc.rst" "wide flow figures" extra
+
 summary

@@ -1,0 +1,41 @@
+#!/bin/sh
+# the 16-bit comparator built afresh one step at a time (mapping, invariants, flow or gds), against the committed files
+. tests/lib.sh
+
+case "${1:-}" in
+    mapping)
+        rm -f build/block/comparator_wide.v
+        expect_pass "make build/block/comparator_wide.v" make -s build/block/comparator_wide.v
+        expect_pass "block/netlist/comparator_wide.v as built" \
+            diff block/netlist/comparator_wide.v build/block/comparator_wide.v
+        ;;
+    invariants)
+        rm -f build/block/comparator_wide_reinforced.v build/block/comparator_wide_invariants.txt
+        expect_pass "make netlist-wide" make -s netlist-wide
+        for file in comparator_wide_reinforced.v comparator_wide_invariants.txt; do
+            expect_pass "block/netlist/$file as built" diff "block/netlist/$file" "build/block/$file"
+        done
+        ;;
+    flow)
+        rm -f build/block/comparator_wide.def
+        expect_pass "make build/block/comparator_wide.def" make -s build/block/comparator_wide.def
+        cp doc/block.rst "$scratch/block.rst"
+        expect_pass "fresh figures written into a copy of doc/block.rst" \
+            tclsh block/into_doc.tcl build/block/comparator_wide_flow.rst "$scratch/block.rst" "wide flow figures"
+        expect_pass "doc/block.rst wide figures as built" diff doc/block.rst "$scratch/block.rst"
+        expect_pass "flow run again" env BLOCK_NETLIST=build/block/comparator_wide_reinforced.v BLOCK_TOP=comparator_wide \
+            BLOCK_THREADS=2 BLOCK_OUT=build/block/again_wide openroad -exit -no_init block/flow/flow.tcl
+        expect_pass "the same DEF from the same inputs" \
+            cmp build/block/comparator_wide.def build/block/again_wide/comparator_wide.def
+        ;;
+    gds)
+        rm -f build/block/comparator_wide.gds
+        expect_pass "make block-wide" make -s block-wide
+        expect_pass "its GDS written" test -s build/block/comparator_wide.gds
+        ;;
+    *)
+        echo "usage: sh tests/block/wide.sh mapping|invariants|flow|gds"
+        failed=1
+        ;;
+esac
+summary
