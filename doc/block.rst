@@ -109,6 +109,109 @@ Layout
 ``block/png.py`` draws the picture with KLayout in batch mode from ``build/block/comparator.gds``, with the
 kit's layer colours and the implant and marker layers hidden (``make block-doc``).
 
+Wide block
+----------
+
+The 16-bit comparator ``comparator_wide`` of ``block/rtl/comparator_wide.v`` is a second routed block, built
+to place many more cells beside one another than the comparator does. It joins four comparator cores in
+cascade, ``core0`` on bits 3 to 0 and ``core3`` on bits 15 to 12. As in the comparator, every input passes
+through ``zh33_schmitt_inv_1``, GT, EQ and LT leave through ``zh33_buf_2``, and tie cells hold the cascade
+inputs of ``core0`` at EQ in high, GT in and LT in low. A core gives its outputs true and takes its cascade
+inputs complemented, so each of the upper three cores takes those of the core below through three
+``zh33_inv_1`` of the top. The comparator stays the library's main block.
+
+``block/synth/comparator_wide.ys`` maps the block with the comparator's steps and files, and each of the
+four cores maps to exactly the comparator's core netlist. The invariant tool refuses a netlist in which one
+module is instantiated more than once, because it rewrites modules in place and a CTRL that is legal in one
+core need not be legal in another. Only ``core0`` has tied cascade inputs. The script therefore gives each
+core a module of its own (``comparator_core_0`` to ``comparator_core_3``) with Yosys's ``uniquify`` before it
+writes the netlist. The 32 inputs are too many to enumerate, so the tool simulates a draw of 4096 vectors with
+seed 1, with the comparator's plain cell, Liberty files, overhead limit of 30 transistors and margin of
+0.1 ns. It found 1863 candidates, of which z3 proved 1817 and refuted 46, and reinforced eight gates with 24
+transistors, so the limit did not bind. ``core0`` takes the comparator's pattern of three c0y1 and two c1y0
+gates, and each upper core one c0y1 gate. The c1y0 gates of ``core0`` rely on its tied cascade inputs, and
+the upper cores, whose cascade inputs switch, have none. The mapped netlist
+``block/netlist/comparator_wide.v`` is written by Yosys, and the reinforced netlist
+``block/netlist/comparator_wide_reinforced.v`` and the report ``block/netlist/comparator_wide_invariants.txt``
+by the invariant tool. ``make netlist-wide`` builds them and ``make netlist-wide-update`` copies them over the
+committed ones.
+
+``make block-wide`` places, routes and fills the block with ``block/flow/flow.tcl`` (``BLOCK_NETLIST``,
+``BLOCK_TOP`` and two router threads given by ``BLOCK_THREADS``, whose default of 4 the comparator keeps) and
+streams it with ``block/gds.tcl``. Every other setting is the comparator's, and the die follows from the same
+utilisation target. ``signoff/zh33_wide.toml`` is the library's configuration with this block as its routed
+block. It shares ``signoff/zh33_library.toml`` (cells, paths, legal inputs, corners' Liberty, benches, rebuilt
+views and faults) with ``signoff/zh33.toml``, since included files cannot override one another. CI runs
+``signoff run signoff/zh33_wide.toml --only routed``, whose last line is ``SIGNOFF PARTIAL`` when every item
+passes, and fails on any other verdict.
+
+The tables below are written by the flow. ``make block-wide-doc`` puts them here, and CI compares them with a
+fresh run.
+
+.. wide flow figures begin
+
+===========  ===========================================================
+figure       value
+===========  ===========================================================
+die          73.92 x 77.33 um
+core         64.32 x 69.19 um, 17 rows of 134 sites
+utilisation  54.9 % (2444.0 of 4450.3 um2, cells and taps over the core)
+taps         38, tapcell distance 14.00 um
+straps       met4, 1.60 um wide, 19.20 um pitch for each net
+===========  ===========================================================
+
+====================  =========  ==========
+cell                  instances  area (um2)
+====================  =========  ==========
+zh33_buf_2            3          41.03
+zh33_fill_1           65         126.98
+zh33_fill_2           481        1879.36
+zh33_inv_1            61         357.51
+zh33_nand2_1          92         898.66
+zh33_nor2_1           8          78.14
+zh33_rnand2_c0y1_1    6          105.49
+zh33_rnand2_c1y0_1    2          35.16
+zh33_schmitt_inv_1    32         500.12
+zh33_schmitt_nand2_1  8          187.55
+zh33_tap_1            38         222.71
+zh33_tiehi_1          2          11.72
+zh33_tielo_1          1          5.86
+====================  =========  ==========
+
+==========  ==================  ============  ===========
+instance    cell                origin (um)   orientation
+==========  ==================  ============  ===========
+core0/_64_  zh33_rnand2_c0y1_1  25.92, 16.28  MX
+core0/_66_  zh33_rnand2_c1y0_1  30.24, 12.21  R0
+core0/_67_  zh33_rnand2_c0y1_1  25.92, 12.21  R0
+core0/_73_  zh33_rnand2_c1y0_1  21.60, 12.21  R0
+core0/_74_  zh33_rnand2_c0y1_1  25.92, 8.14   MX
+core1/_64_  zh33_rnand2_c0y1_1  42.24, 24.42  MX
+core2/_64_  zh33_rnand2_c0y1_1  25.44, 44.77  R0
+core3/_64_  zh33_rnand2_c0y1_1  41.28, 56.98  MX
+==========  ==================  ============  ===========
+
+.. wide flow figures end
+
+The cells and taps cover 2444.0 um2, and 64.32 x 69.19 = 4450.3 um2 of core gives 54.9 %. Of the 799
+instances, 546 are fill cells. Of the 100 NAND2 gates of the four cores, 92 stay plain.
+
+The figures come from commit 081777e, built with ``make netlist-wide block-wide`` and judged with ``signoff run
+signoff/zh33_wide.toml --only routed``, which passed all 16 of its items: every row cell used as now drawn,
+LVS with 882 devices matched, Magic's full DRC and the kit's KLayout deck with no violation. The top cell of
+the GDS holds no hvntm shape. Each CI stage was run alone under ``taskset -c 0,1`` on a machine shared with
+other jobs, through ``tests/block/wide.sh`` for the first four:
+
+=================================================================  =======
+Stage                                                              Seconds
+=================================================================  =======
+mapping, compared with the committed netlist                       1
+invariant tool, compared with the committed netlist and report     39
+flow, compared with the figures above, and run again for the DEF   22
+GDS                                                                2
+routed check                                                       13
+=================================================================  =======
+
 Not checked
 -----------
 
