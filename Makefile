@@ -135,7 +135,7 @@ netlist-update: netlist
 WIDE_VECTORS := 4096
 WIDE_SEED := 1
 
-.PHONY: netlist-wide netlist-wide-update block-wide block-wide-doc
+.PHONY: netlist-wide netlist-wide-update block-wide block-wide-again block-wide-doc
 
 netlist-wide: build/block/comparator_wide_reinforced.v
 
@@ -152,13 +152,21 @@ build/block/comparator_wide_reinforced.v: build/block/comparator_wide.v invarian
 netlist-wide-update: netlist-wide
 	cp build/block/comparator_wide.v build/block/comparator_wide_reinforced.v build/block/comparator_wide_invariants.txt block/netlist/
 
-# two router threads, to share the machine in CI
+# rows denser than the comparator's put more cells beside one another and beside taps. At its 0.5, the top cell of
+# this block's GDS held no hvntm written by Magic. Two router threads share the machine in CI
+WIDE_FLOW := BLOCK_NETLIST=build/block/comparator_wide_reinforced.v BLOCK_TOP=comparator_wide BLOCK_UTILISATION=0.75 BLOCK_THREADS=2
+
 block-wide: build/block/comparator_wide.gds
 
 build/block/comparator_wide.def: build/block/comparator_wide_reinforced.v block/flow/flow.tcl block/common.tcl tech/rules.tcl $(wildcard lef/*.lef) lib/zh33__tt_025C_3v30.lib
-	env BLOCK_NETLIST=build/block/comparator_wide_reinforced.v BLOCK_TOP=comparator_wide BLOCK_THREADS=2 \
-		openroad -exit -no_init block/flow/flow.tcl > build/block/flow_wide.log 2>&1 || { tail -n 30 build/block/flow_wide.log; exit 1; }
+	env $(WIDE_FLOW) openroad -exit -no_init block/flow/flow.tcl > build/block/flow_wide.log 2>&1 \
+		|| { tail -n 30 build/block/flow_wide.log; exit 1; }
 	cat build/block/comparator_wide_flow.rst
+
+# the same flow into build/block/again_wide, for the test that it gives the same DEF
+block-wide-again: build/block/comparator_wide_reinforced.v
+	env $(WIDE_FLOW) BLOCK_OUT=build/block/again_wide openroad -exit -no_init block/flow/flow.tcl \
+		> build/block/again_wide.log 2>&1 || { tail -n 30 build/block/again_wide.log; exit 1; }
 
 build/block/comparator_wide.gds: build/block/comparator_wide.def block/gds.tcl block/common.tcl $(MAGS)
 	env BLOCK_DEF=build/block/comparator_wide.def BLOCK_GDS=build/block/comparator_wide.gds \

@@ -8,8 +8,11 @@ set top [env_or BLOCK_TOP comparator]
 set out [env_or BLOCK_OUT build/block]
 file delete -force $out/$top.odb $out/$top.def
 
-# cell area over core area, taps and fill aside
-set utilisation 0.5
+# cell area over core area, taps and fill aside; placement density is 0.1 more and cannot pass 1
+set utilisation [env_or BLOCK_UTILISATION 0.5]
+if {![string is double -strict $utilisation] || $utilisation <= 0 || $utilisation > 0.9} {
+    fail "BLOCK_UTILISATION must lie above 0 and at most 0.9, not $utilisation"
+}
 # core to die edge, in sites and rows
 set margin_sites 10
 set margin_rows 1
@@ -26,7 +29,11 @@ set strap_width 1.6
 set strap_pitch 19.2
 set strap_offset 4.8
 
-set_thread_count [env_or BLOCK_THREADS 4]
+set threads [env_or BLOCK_THREADS 4]
+if {![string is digit -strict $threads] || $threads < 1} {
+    fail "BLOCK_THREADS must be a whole number of 1 or more, not $threads"
+}
+set_thread_count $threads
 
 # libraries
 read_lef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef

@@ -23,8 +23,7 @@ case "${1:-}" in
         expect_pass "fresh figures written into a copy of doc/block.rst" \
             tclsh block/into_doc.tcl build/block/comparator_wide_flow.rst "$scratch/block.rst" "wide flow figures"
         expect_pass "doc/block.rst wide figures as built" diff doc/block.rst "$scratch/block.rst"
-        expect_pass "flow run again" env BLOCK_NETLIST=build/block/comparator_wide_reinforced.v BLOCK_TOP=comparator_wide \
-            BLOCK_THREADS=2 BLOCK_OUT=build/block/again_wide openroad -exit -no_init block/flow/flow.tcl
+        expect_pass "flow run again" make -s block-wide-again
         expect_pass "the same DEF from the same inputs" \
             cmp build/block/comparator_wide.def build/block/again_wide/comparator_wide.def
         ;;
