@@ -136,14 +136,17 @@ the upper cores, whose cascade inputs switch, have none. The mapped netlist
 by the invariant tool. ``make netlist-wide`` builds them and ``make netlist-wide-update`` copies them over the
 committed ones.
 
-``make block-wide`` places, routes and fills the block with ``block/flow/flow.tcl`` (``BLOCK_NETLIST``,
-``BLOCK_TOP`` and two router threads given by ``BLOCK_THREADS``, whose default of 4 the comparator keeps) and
-streams it with ``block/gds.tcl``. Every other setting is the comparator's, and the die follows from the same
-utilisation target. ``signoff/zh33_wide.toml`` is the library's configuration with this block as its routed
-block. It shares ``signoff/zh33_library.toml`` (cells, paths, legal inputs, corners' Liberty, benches, rebuilt
-views and faults) with ``signoff/zh33.toml``, since included files cannot override one another. CI runs
-``signoff run signoff/zh33_wide.toml --only routed``, whose last line is ``SIGNOFF PARTIAL`` when every item
-passes, and fails on any other verdict.
+``make block-wide`` places, routes and fills the block with ``block/flow/flow.tcl`` and streams it with
+``block/gds.tcl``. The flow takes ``BLOCK_NETLIST`` and ``BLOCK_TOP``, a utilisation target of 0.75 given by
+``BLOCK_UTILISATION`` and two router threads given by ``BLOCK_THREADS``. The comparator keeps the defaults of
+0.5 and four threads, and every other setting is the comparator's. The denser rows put more logic cells beside
+one another and beside taps. At 0.5, the wide block held 546 fill cells among 799 instances, and its top cell
+held no hvntm of Magic's own. In trial runs at 0.55, 0.6, 0.65 and 0.7, the top cell held 9, 2, 2 and 3 hvntm
+shapes written by Magic, and the routed check passed each time. ``signoff/zh33_wide.toml`` is the library's
+configuration with this block as its routed block. It shares ``signoff/zh33_library.toml`` (cells, paths, legal
+inputs, corners' Liberty, benches, rebuilt views and faults) with ``signoff/zh33.toml``, since included files
+cannot override one another. CI runs ``signoff run signoff/zh33_wide.toml --only routed``, whose last line is
+``SIGNOFF PARTIAL`` when every item passes, and fails on any other verdict.
 
 The tables below are written by the flow. ``make block-wide-doc`` puts them here, and CI compares them with a
 fresh run.
@@ -153,10 +156,10 @@ fresh run.
 ===========  ===========================================================
 figure       value
 ===========  ===========================================================
-die          73.92 x 77.33 um
-core         64.32 x 69.19 um, 17 rows of 134 sites
-utilisation  54.9 % (2444.0 of 4450.3 um2, cells and taps over the core)
-taps         38, tapcell distance 14.00 um
+die          61.92 x 65.12 um
+core         52.32 x 56.98 um, 14 rows of 109 sites
+utilisation  79.2 % (2361.9 of 2981.2 um2, cells and taps over the core)
+taps         24, tapcell distance 14.00 um
 straps       met4, 1.60 um wide, 19.20 um pitch for each net
 ===========  ===========================================================
 
@@ -164,8 +167,8 @@ straps       met4, 1.60 um wide, 19.20 um pitch for each net
 cell                  instances  area (um2)
 ====================  =========  ==========
 zh33_buf_2            3          41.03
-zh33_fill_1           65         126.98
-zh33_fill_2           481        1879.36
+zh33_fill_1           55         107.45
+zh33_fill_2           131        511.84
 zh33_inv_1            61         357.51
 zh33_nand2_1          92         898.66
 zh33_nor2_1           8          78.14
@@ -173,7 +176,7 @@ zh33_rnand2_c0y1_1    6          105.49
 zh33_rnand2_c1y0_1    2          35.16
 zh33_schmitt_inv_1    32         500.12
 zh33_schmitt_nand2_1  8          187.55
-zh33_tap_1            38         222.71
+zh33_tap_1            24         140.66
 zh33_tiehi_1          2          11.72
 zh33_tielo_1          1          5.86
 ====================  =========  ==========
@@ -181,36 +184,54 @@ zh33_tielo_1          1          5.86
 ==========  ==================  ============  ===========
 instance    cell                origin (um)   orientation
 ==========  ==================  ============  ===========
-core0/_64_  zh33_rnand2_c0y1_1  25.92, 16.28  MX
-core0/_66_  zh33_rnand2_c1y0_1  30.24, 12.21  R0
-core0/_67_  zh33_rnand2_c0y1_1  25.92, 12.21  R0
-core0/_73_  zh33_rnand2_c1y0_1  21.60, 12.21  R0
-core0/_74_  zh33_rnand2_c0y1_1  25.92, 8.14   MX
-core1/_64_  zh33_rnand2_c0y1_1  42.24, 24.42  MX
-core2/_64_  zh33_rnand2_c0y1_1  25.44, 44.77  R0
-core3/_64_  zh33_rnand2_c0y1_1  41.28, 56.98  MX
+core0/_64_  zh33_rnand2_c0y1_1  22.56, 16.28  MX
+core0/_66_  zh33_rnand2_c1y0_1  26.88, 8.14   MX
+core0/_67_  zh33_rnand2_c0y1_1  23.04, 12.21  R0
+core0/_73_  zh33_rnand2_c1y0_1  22.56, 4.07   R0
+core0/_74_  zh33_rnand2_c0y1_1  22.56, 8.14   MX
+core1/_64_  zh33_rnand2_c0y1_1  36.48, 20.35  R0
+core2/_64_  zh33_rnand2_c0y1_1  20.16, 36.63  R0
+core3/_64_  zh33_rnand2_c0y1_1  33.60, 48.84  MX
 ==========  ==================  ============  ===========
 
 .. wide flow figures end
 
-The cells and taps cover 2444.0 um2, and 64.32 x 69.19 = 4450.3 um2 of core gives 54.9 %. Of the 799
-instances, 546 are fill cells. Of the 100 NAND2 gates of the four cores, 92 stay plain.
+The cells and taps cover 2361.9 um2, and 52.32 x 56.98 = 2981.2 um2 of core gives 79.2 %. Of the 425
+instances, 186 are fill cells. Of the 100 NAND2 gates of the four cores, 92 stay plain.
 
-The figures come from commit 081777e, built with ``make netlist-wide block-wide`` and judged with ``signoff run
-signoff/zh33_wide.toml --only routed``, which passed all 16 of its items: every row cell used as now drawn,
-LVS with 882 devices matched, Magic's full DRC and the kit's KLayout deck with no violation. The top cell of
-the GDS holds no hvntm shape. Each CI stage was run alone under ``taskset -c 0,1`` on a machine shared with
-other jobs, through ``tests/block/wide.sh`` for the first four:
+The figures come from commit a51ecf3, built with ``make netlist-wide block-wide`` and judged with ``signoff run
+signoff/zh33_wide.toml --only routed``. With the cells of that commit, 15 of the check's 16 items pass: every
+row cell is used as now drawn, LVS matches 882 devices, and Magic's full DRC finds no violation. The kit's
+KLayout deck finds one hvntm.2 error (0.7 um spacing) at (32.60, 43.88), which the next table places. Magic
+wrote a 0.665 x 0.155 um hvntm sliver into the top cell from x 32.935 to 33.600 at y 43.915, at the right
+edge of the tap, and the fill cell's hvntm, which overhangs its right edge by 0.11 um, ends at x 32.27. The
+gap between them is 0.665 um. The top cell holds seven hvntm shapes written by Magic, and KLayout flags only
+this one. The check stays failed until the cells are mended, and CI fails with it.
+
+====================  ====================  ===========  ================  ===========
+instance              cell                  x (um)       row y (um)        orientation
+====================  ====================  ===========  ================  ===========
+FILLER_9_56           zh33_fill_1           31.68-32.16  40.70-44.77       FS
+TAP_TAPCELL_ROW_9_15  zh33_tap_1            32.16-33.60  40.70-44.77       FS
+core3/_65_            zh33_nand2_1          33.60-36.00  40.70-44.77       FS
+core3/_73_            zh33_nand2_1          30.72-33.12  44.77-48.84       N
+core3/_80_            zh33_nor2_1           33.12-35.52  44.77-48.84       N
+====================  ====================  ===========  ================  ===========
+
+Each CI stage was run alone under ``taskset -c 0,1`` on a machine shared with other jobs, through
+``tests/block/wide.sh`` for the first four:
 
 =================================================================  =======
 Stage                                                              Seconds
 =================================================================  =======
 mapping, compared with the committed netlist                       1
-invariant tool, compared with the committed netlist and report     39
-flow, compared with the figures above, and run again for the DEF   22
+invariant tool, compared with the committed netlist and report     33
+flow, compared with the figures above, and run again for the DEF   23
 GDS                                                                2
-routed check                                                       13
+routed check                                                       14
 =================================================================  =======
+
+The five stages took 73 s together, with the machine's load average near 8.
 
 Not checked
 -----------

@@ -31,7 +31,8 @@ with OpenROAD (`block/flow/flow.tcl`) and streams it to GDS with Magic from the 
 utilisation, taps, straps, cells by master and the reinforced gates' places) under `build/block`, and
 sign-off's routed check runs DRC and LVS on the result. `make block-doc` puts those figures into
 `doc/block.rst` and draws `doc/block.png` with KLayout, and CI compares the document's figures with a fresh
-run.
+run. `make netlist-wide` and `make block-wide` do the same for the 16-bit comparator of four cores
+(`comparator_wide`), and `make block-wide-doc` puts its figures into `doc/block.rst`.
 
 Both commands need a machine with the SKY130 kit under `$PDK_ROOT` and the EDA tools of this project's
 machine (Magic, Netgen, KLayout, ngspice, OpenSTA, Yosys, Icarus Verilog). `tools/setup.sh` installs the Debian
@@ -49,7 +50,10 @@ The project needs the sign-off command `signoff`, which is a tool of the machine
 repository. `signoff run signoff/zh33.toml` judges the library. Only a last line of `SIGNOFF PASS` means the
 library is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which
 CI prints and which holds every cell, row and fault of the plan that is not built yet. The specification is
-locked in `signoff/zh33.limits.toml`, an unchanged copy that `signoff lock` compares.
+locked in `signoff/zh33.limits.toml`, an unchanged copy that `signoff lock` compares. The cells, paths,
+Liberty of each corner, benches, rebuilt views and faults are in `signoff/zh33_library.toml`, which
+`signoff/zh33.toml` shares with `signoff/zh33_wide.toml`. The second configuration differs only in its routed
+block, the 16-bit comparator, and CI runs it with `--only routed`.
 
 ## Measured run
 
