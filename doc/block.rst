@@ -218,20 +218,26 @@ core3/_73_            zh33_nand2_1          30.72-33.12  44.77-48.84       N
 core3/_80_            zh33_nor2_1           33.12-35.52  44.77-48.84       N
 ====================  ====================  ===========  ================  ===========
 
+The mapping and invariant stages also run the mapped and the reinforced netlist in Icarus Verilog with the
+cells' own models, and compare GT, EQ and LT with A > B, A = B and A < B over 2048 vectors. They are equal
+words, words one bit apart, words equal above each bit and random below it, and 2000 random pairs (seed 1). A
+copy whose GT buffer takes LT must fail.
+
 Each CI stage was run alone under ``taskset -c 0,1`` on a machine shared with other jobs, through
-``tests/block/wide.sh`` for the first four:
+``tests/block/wide.sh`` for the first four. The mapping and invariant stages were timed on commit df42401, which
+adds the Icarus runs, and the others on a51ecf3:
 
-=================================================================  =======
-Stage                                                              Seconds
-=================================================================  =======
-mapping, compared with the committed netlist                       1
-invariant tool, compared with the committed netlist and report     33
-flow, compared with the figures above, and run again for the DEF   23
-GDS                                                                2
-routed check                                                       14
-=================================================================  =======
+=====================================================================  =======
+Stage                                                                  Seconds
+=====================================================================  =======
+mapping, compared with the committed netlist                           1
+invariant tool, compared with the committed netlist and report         37
+flow, compared with the figures above, and run again for the DEF       23
+GDS                                                                    2
+routed check                                                           14
+=====================================================================  =======
 
-The five stages took 73 s together, with the machine's load average near 8.
+The five stages took 77 s together, with the machine's load average near 8.
 
 Not checked
 -----------
