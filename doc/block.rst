@@ -109,6 +109,136 @@ Layout
 ``block/png.py`` draws the picture with KLayout in batch mode from ``build/block/comparator.gds``, with the
 kit's layer colours and the implant and marker layers hidden (``make block-doc``).
 
+Wide block
+----------
+
+The 16-bit comparator ``comparator_wide`` of ``block/rtl/comparator_wide.v`` is a second routed block, built
+to place many more cells beside one another than the comparator does. It joins four comparator cores in
+cascade, ``core0`` on bits 3 to 0 and ``core3`` on bits 15 to 12. As in the comparator, every input passes
+through ``zh33_schmitt_inv_1``, GT, EQ and LT leave through ``zh33_buf_2``, and tie cells hold the cascade
+inputs of ``core0`` at EQ in high, GT in and LT in low. A core gives its outputs true and takes its cascade
+inputs complemented, so each of the upper three cores takes those of the core below through three
+``zh33_inv_1`` of the top. The comparator stays the library's main block.
+
+``block/synth/comparator_wide.ys`` maps the block with the comparator's steps and files, and each of the
+four cores maps to exactly the comparator's core netlist. The invariant tool refuses a netlist in which one
+module is instantiated more than once, because it rewrites modules in place and a CTRL that is legal in one
+core need not be legal in another. Only ``core0`` has tied cascade inputs. The script therefore gives each
+core a module of its own (``comparator_core_0`` to ``comparator_core_3``) with Yosys's ``uniquify`` before it
+writes the netlist. The 32 inputs are too many to enumerate, so the tool simulates a draw of 4096 vectors with
+seed 1, with the comparator's plain cell, Liberty files, overhead limit of 30 transistors and margin of
+0.1 ns. It found 1863 candidates, of which z3 proved 1817 and refuted 46, and reinforced eight gates with 24
+transistors, so the limit did not bind. ``core0`` takes the comparator's pattern of three c0y1 and two c1y0
+gates, and each upper core one c0y1 gate. The c1y0 gates of ``core0`` rely on its tied cascade inputs, and
+the upper cores, whose cascade inputs switch, have none. The mapped netlist
+``block/netlist/comparator_wide.v`` is written by Yosys, and the reinforced netlist
+``block/netlist/comparator_wide_reinforced.v`` and the report ``block/netlist/comparator_wide_invariants.txt``
+by the invariant tool. ``make netlist-wide`` builds them and ``make netlist-wide-update`` copies them over the
+committed ones.
+
+``make block-wide`` places, routes and fills the block with ``block/flow/flow.tcl`` and streams it with
+``block/gds.tcl``. The flow takes ``BLOCK_NETLIST`` and ``BLOCK_TOP``, a utilisation target of 0.75 given by
+``BLOCK_UTILISATION`` and two router threads given by ``BLOCK_THREADS``. The comparator keeps the defaults of
+0.5 and four threads, and every other setting is the comparator's. The denser rows put more logic cells beside
+one another and beside taps. At 0.5, the wide block held 546 fill cells among 799 instances, and its top cell
+held no hvntm of Magic's own. In trial runs at 0.55, 0.6, 0.65 and 0.7, the top cell held 9, 2, 2 and 3 hvntm
+shapes written by Magic, and the routed check passed each time. ``signoff/zh33_wide.toml`` is the library's
+configuration with this block as its routed block. It shares ``signoff/zh33_library.toml`` (cells, paths, legal
+inputs, corners' Liberty, benches, rebuilt views and faults) with ``signoff/zh33.toml``, since included files
+cannot override one another. CI runs ``signoff run signoff/zh33_wide.toml --only routed``, whose last line is
+``SIGNOFF PARTIAL`` when every item passes, and fails on any other verdict.
+
+The tables below are written by the flow. ``make block-wide-doc`` puts them here, and CI compares them with a
+fresh run.
+
+.. wide flow figures begin
+
+===========  ===========================================================
+figure       value
+===========  ===========================================================
+die          61.92 x 65.12 um
+core         52.32 x 56.98 um, 14 rows of 109 sites
+utilisation  79.2 % (2361.9 of 2981.2 um2, cells and taps over the core)
+taps         24, tapcell distance 14.00 um
+straps       met4, 1.60 um wide, 19.20 um pitch for each net
+===========  ===========================================================
+
+====================  =========  ==========
+cell                  instances  area (um2)
+====================  =========  ==========
+zh33_buf_2            3          41.03
+zh33_fill_1           55         107.45
+zh33_fill_2           131        511.84
+zh33_inv_1            61         357.51
+zh33_nand2_1          92         898.66
+zh33_nor2_1           8          78.14
+zh33_rnand2_c0y1_1    6          105.49
+zh33_rnand2_c1y0_1    2          35.16
+zh33_schmitt_inv_1    32         500.12
+zh33_schmitt_nand2_1  8          187.55
+zh33_tap_1            24         140.66
+zh33_tiehi_1          2          11.72
+zh33_tielo_1          1          5.86
+====================  =========  ==========
+
+==========  ==================  ============  ===========
+instance    cell                origin (um)   orientation
+==========  ==================  ============  ===========
+core0/_64_  zh33_rnand2_c0y1_1  22.56, 16.28  MX
+core0/_66_  zh33_rnand2_c1y0_1  26.88, 8.14   MX
+core0/_67_  zh33_rnand2_c0y1_1  23.04, 12.21  R0
+core0/_73_  zh33_rnand2_c1y0_1  22.56, 4.07   R0
+core0/_74_  zh33_rnand2_c0y1_1  22.56, 8.14   MX
+core1/_64_  zh33_rnand2_c0y1_1  36.48, 20.35  R0
+core2/_64_  zh33_rnand2_c0y1_1  20.16, 36.63  R0
+core3/_64_  zh33_rnand2_c0y1_1  33.60, 48.84  MX
+==========  ==================  ============  ===========
+
+.. wide flow figures end
+
+The cells and taps cover 2361.9 um2, and 52.32 x 56.98 = 2981.2 um2 of core gives 79.2 %. Of the 425
+instances, 186 are fill cells. Of the 100 NAND2 gates of the four cores, 92 stay plain.
+
+The figures come from commit a51ecf3, built with ``make netlist-wide block-wide`` and judged with ``signoff run
+signoff/zh33_wide.toml --only routed``. With the cells of that commit, 15 of the check's 16 items pass: every
+row cell is used as now drawn, LVS matches 882 devices, and Magic's full DRC finds no violation. The kit's
+KLayout deck finds one hvntm.2 error (0.7 um spacing) at (32.60, 43.88), which the next table places. Magic
+wrote a 0.665 x 0.155 um hvntm sliver into the top cell from x 32.935 to 33.600 at y 43.915, at the right
+edge of the tap, and the fill cell's hvntm, which overhangs its right edge by 0.11 um, ends at x 32.27. The
+gap between them is 0.665 um. The top cell holds seven hvntm shapes written by Magic, and KLayout flags only
+this one. The check stays failed until the cells are mended, and CI fails with it.
+
+====================  ====================  ===========  ================  ===========
+instance              cell                  x (um)       row y (um)        orientation
+====================  ====================  ===========  ================  ===========
+FILLER_9_56           zh33_fill_1           31.68-32.16  40.70-44.77       FS
+TAP_TAPCELL_ROW_9_15  zh33_tap_1            32.16-33.60  40.70-44.77       FS
+core3/_65_            zh33_nand2_1          33.60-36.00  40.70-44.77       FS
+core3/_73_            zh33_nand2_1          30.72-33.12  44.77-48.84       N
+core3/_80_            zh33_nor2_1           33.12-35.52  44.77-48.84       N
+====================  ====================  ===========  ================  ===========
+
+The mapping and invariant stages also run the mapped and the reinforced netlist in Icarus Verilog with the
+cells' own models, and compare GT, EQ and LT with A > B, A = B and A < B over 2048 vectors. They are equal
+words, words one bit apart, words equal above each bit and random below it, and 2000 random pairs (seed 1). A
+copy whose GT buffer takes LT must fail.
+
+Each CI stage was run alone under ``taskset -c 0,1`` on a machine shared with other jobs, through
+``tests/block/wide.sh`` for the first four. The mapping and invariant stages were timed on commit df42401, which
+adds the Icarus runs, and the others on a51ecf3:
+
+=====================================================================  =======
+Stage                                                                  Seconds
+=====================================================================  =======
+mapping, compared with the committed netlist                           1
+invariant tool, compared with the committed netlist and report         37
+flow, compared with the figures above, and run again for the DEF       23
+GDS                                                                    2
+routed check                                                           14
+=====================================================================  =======
+
+The five stages took 77 s together, with the machine's load average near 8.
+
 Not checked
 -----------
 
