@@ -45,31 +45,47 @@ def arrivals(netlist_text, top, libraries, pins, work, slew, load):
         raise ToolError("OpenSTA did not finish in 600 s")
     with open(os.path.join(work, "sta.out"), "w") as handle:
         handle.write(run.stdout + run.stderr)
-    if run.returncode != 0 or "end of arrivals" not in run.stdout:
+    if run.returncode != 0:
         raise ToolError("OpenSTA failed (exit %d), see %s: %s"
                         % (run.returncode, os.path.join(work, "sta.out"), (run.stderr or run.stdout).strip()[-400:]))
+    try:
+        return read_arrivals(run.stdout, list(libraries), pins)
+    except ToolError as error:
+        raise ToolError("%s, see %s" % (error, os.path.join(work, "sta.out")))
+
+
+def read_arrivals(text, corners, pins):
+    """{corner: {pin: {"rise": (min, max), "fall": (min, max)}}} from OpenSTA's output of the script above: a line
+    'pin CORNER PIN' and its arrival line for each pin and corner, then 'end of arrivals'"""
     found = {}
     current = None
-    for line in run.stdout.splitlines():
+    ended = False
+    for line in text.splitlines():
         line = line.strip()
-        if line.startswith("pin "):
-            _, corner, pin = line.split(" ", 2)
-            current = (corner, pin)
+        if not line:
             continue
-        match = ARRIVAL.match(line)
-        if match and current is not None:
-            if current in found:
-                raise ToolError("OpenSTA gave %s two arrivals at %s" % (current[1], current[0]))
-            values = [float(value) for value in match.groups()]
-            found[current] = {"rise": (values[0], values[1]), "fall": (values[2], values[3])}
-            current = None
-        elif line == "end of arrivals":
+        if line == "end of arrivals":
+            ended = True
             break
-        elif line and current is not None:
-            raise ToolError("cannot read OpenSTA's line %r" % line)
-    result = {corner: {} for corner in libraries}
+        words = line.split(" ", 2)
+        if words[0] == "pin" and len(words) == 3:
+            current = (words[1], words[2])
+            continue
+        if current is None:
+            raise ToolError("cannot read OpenSTA's line %r before the first pin" % line)
+        match = ARRIVAL.match(line)
+        if not match:
+            raise ToolError("cannot read OpenSTA's line %r after pin %s at %s" % (line, current[1], current[0]))
+        if current in found:
+            raise ToolError("OpenSTA gave %s two arrivals at %s" % (current[1], current[0]))
+        values = [float(value) for value in match.groups()]
+        found[current] = {"rise": (values[0], values[1]), "fall": (values[2], values[3])}
+    if not ended:
+        place = "after pin %s at %s" % (current[1], current[0]) if current else "before the first pin"
+        raise ToolError("OpenSTA's output ends %s, without the line 'end of arrivals'" % place)
+    result = {corner: {} for corner in corners}
     for pin in pins:
-        for corner in libraries:
+        for corner in corners:
             if (corner, pin) not in found:
                 raise ToolError("OpenSTA gave no arrival at %s at %s" % (pin, corner))
             result[corner][pin] = found[(corner, pin)]

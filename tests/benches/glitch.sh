@@ -126,6 +126,16 @@ expect_pass "a dip at 12.12 ns, starting 9 ps after the window, is left out" pri
 expect_pass "lowest points at the window's ends, interpolated between samples" prints tests/cases/glitch_between_samples.txt \
     "rnand2_c0y1_b_low_frac = 0.505000" "rnand2_c0y1_a_low_frac = 0.951000"
 
+# samples exactly at 1 % and 99 % of VPWR on both edges of each glitch, so each window runs from the sample at
+# 2 ns to the one at 10 ns: Y on those samples counts, and a Y further from its level a sample outside does not
+expect_pass "samples exactly at the crossing levels" prints tests/cases/glitch_on_level.txt \
+    "rnand2_c0y1_a_low_frac = 0.900000" "rnand2_c0y1_b_low_frac = 0.950000" \
+    "rnand2_c1y0_a_high_frac = 0.100000" "rnand2_c1y0_b_high_frac = 0.050000"
+# each glitch leaves its resting level by 1 % of VPWR at 0.02 ns, between the first two samples, where Y is
+# interpolated on those two
+expect_pass "crossings between the first two samples" prints tests/cases/glitch_first_interval.txt \
+    "rnand2_c0y1_b_low_frac = 0.510000" "rnand2_c1y0_a_high_frac = 0.490000"
+
 # just past and just inside each limit of the locked rows
 wave "$scratch/hold_past.txt" 0.8995 0.97 0.02 0.04
 expect_fail "reinforced gate held to 0.8995, just past 0.9" "rnand2_c0y1_hold: rnand2_c0y1_low_frac = 0.899500 is below its minimum of 0.9" \
@@ -274,6 +284,11 @@ expect_fail "hold log with a word after the number" "cannot read" no_figure $hol
 expect_fail "hold log with a figure given twice" "a_10n_low is given twice" no_figure $hold --log "$scratch/hold_twice.log"
 expect_fail "missing hold log" "cannot be read" no_figure $hold --log "$scratch/none.log"
 expect_fail "hold study at a corner the limits file lacks" "has no corner nokit_025C" no_figure $hold --corners nokit_025C --log "$scratch/hold.log"
+
+# the hold study's decks
+expect_pass "hold decks: a source for each glitch read, the low glitch only for a high hold" python3 tests/benches/decks.py hold_sources
+expect_pass "hold decks: the longest glitch sets the run's length, the widths in either order" python3 tests/benches/decks.py hold_run_length
+expect_pass "hold decks: each window from the leading edge to the start of the trailing edge" python3 tests/benches/decks.py hold_windows
 
 # the sizing study's table, at the worse input each way round
 sizing="python3 benches/glitch_hold.py --corners tt_025C_3v30 --sizes 1,2 --work $scratch/sizing"

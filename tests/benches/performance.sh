@@ -82,6 +82,12 @@ expect_pass "inverter at 143.9 ps, just under its target" prints "$scratch/under
 expect_pass "inverter at 143.9 ps is not over target" lacks "$scratch/under.log" "over target: zh33_inv_1 delay"
 expect_pass "table marks the inverter's delay over target" sh -c \
     "$perf --log $scratch/past.log > /dev/null 2>&1 && grep -qx '     - 144, over' $scratch/work/table.rst"
+with "$scratch/at.log" inv_1_a_delay_rise 1.44E-10
+sed -i 's/^perf: inv_1_a_delay_fall = .*$/perf: inv_1_a_delay_fall = 1.44E-10/' "$scratch/at.log"
+expect_pass "inverter at exactly 144 ps, its target, is met" prints "$scratch/at.log" \
+    "performance: zh33_inv_1 delay 144.0 ps, target 144 ps, met"
+expect_pass "table marks the inverter's delay of exactly 144 ps met" sh -c \
+    "$perf --log $scratch/at.log > /dev/null 2>&1 && grep -qx '     - 144, met' $scratch/work/table.rst"
 
 # broken logs
 : > "$scratch/empty.log"
@@ -105,18 +111,32 @@ expect_fail "output crossing before the input" "zh33_schmitt_inv_1 A: the input 
     no_figure $perf --log "$scratch/negative.log"
 expect_fail "log of four cells read for all seven" "no nand2_1_a_delay_rise" \
     no_figure $perf --log "$scratch/four.log"
+# a figure of exactly 0, and the energy of a window that ends before it starts, which ngspice gives as 0
+with "$scratch/zero_delay.log" inv_1_a_delay_rise 0
+sed -e 's/^schmitt_inv_1_a_supply= .*$/schmitt_inv_1_a_supply=  0.00000e+00 from=  nan to=  5.00000e-10/' \
+    -e 's/^perf: schmitt_inv_1_a_supply = .*$/perf: schmitt_inv_1_a_supply = 0/' $good > "$scratch/reversed.log"
+expect_fail "input rise delay of exactly 0" "zh33_inv_1 A: the input rise delay of 0 is not above 0" \
+    no_figure $perf --log "$scratch/zero_delay.log"
+expect_fail "energy window that ends before it starts" "zh33_schmitt_inv_1 A: the energy of -\?0 is not above 0" \
+    no_figure $perf --log "$scratch/reversed.log"
 
 # options and netlists
 expect_fail "unknown cell" "--cells 'zh33_inv_1,zh33_nokit_1' is not a list of distinct cells" \
     no_figure $perf --cells zh33_inv_1,zh33_nokit_1 --log $good
 expect_fail "cell given twice" "is not a list of distinct cells" no_figure $perf --cells zh33_inv_1,zh33_inv_1 --log $good
 expect_fail "load that is no capacitance" "--load '10x' is not a capacitance" no_figure $perf --load 10x --log $good
+expect_pass "load of exactly 0" sh -c "$perf --load 0 --log $good > /dev/null && grep -q ', no load on the output, ' $scratch/work/table.rst"
 mkdir -p "$scratch/netlists"
 for cell in zh33_inv_1 zh33_schmitt_inv_1 zh33_schmitt_nand2_1 zh33_rnand2_c0y1_1; do
     cp cells/$cell/$cell.spice "$scratch/netlists/"
 done
 expect_fail "every cell without the netlists of three" "no netlist for zh33_nand2_1 in" \
     no_figure $perf --netlists "$scratch/netlists"
+
+# the session's decks
+expect_pass "decks: each delay ends on the output edge of the Liberty's timing_sense" python3 tests/benches/decks.py performance_sense
+expect_pass "decks: the energy and input charge windows" python3 tests/benches/decks.py performance_window
+expect_pass "decks: a load capacitor on each output at 10 fF, none at 0" python3 tests/benches/decks.py performance_load
 
 # the datasheet block
 printf '%s\n' "Performance" "===========" "" \

@@ -123,7 +123,9 @@ expect_fail "no OpenSTA on PATH" "not on PATH" env PATH="$scratch/bin" \
 
 # the package's own checks, and Icarus against the tool on the comparator
 for check in refuted_one_vector lead_both_orders lead_one_data_pin held_by_tie loop_single_legal verify_loop verify_illegal verify_unequal \
-        verify_output_renamed verify_output_missing verify_good constants_agree prover_unknown; do
+        verify_output_renamed verify_output_missing verify_good constants_agree prover_unknown \
+        report_early_order report_early_zero doc_markers choose_no_usable report_unused_filter overhead_cheapest_usable \
+        arrivals_good arrivals_outside arrivals_no_end arrivals_twice liberty_direction liberty_line_end; do
     expect_pass "$check" python3 tests/invariants/api.py "$check"
 done
 expect_pass "Icarus agrees on the mapped comparator" python3 tests/invariants/second_sim.py block/netlist/comparator.v 32
