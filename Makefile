@@ -175,3 +175,14 @@ build/block/comparator_wide.gds: build/block/comparator_wide.def block/gds.tcl b
 
 block-wide-doc: build/block/comparator_wide.gds
 	tclsh block/into_doc.tcl build/block/comparator_wide_flow.rst doc/block.rst "wide flow figures"
+
+# the row arrangement that failed hvntm.2 with the narrower tap, streamed from its hand-written DEF
+.PHONY: arrangement
+
+arrangement: build/block/block_hvntm.gds
+
+build/block/block_hvntm.gds: tests/cases/block_hvntm.def block/gds.tcl block/common.tcl $(MAGS)
+	mkdir -p build/block
+	env BLOCK_DEF=tests/cases/block_hvntm.def BLOCK_GDS=$@ $(MAGIC) block/gds.tcl > build/block/gds_hvntm.log 2>&1 \
+		|| { tail -n 30 build/block/gds_hvntm.log; exit 1; }
+	grep '^gds:' build/block/gds_hvntm.log

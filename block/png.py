@@ -1,10 +1,14 @@
 # klayout -zz -r block/png.py -rd gds=build/block/comparator.gds -rd png=doc/block.png
 import os
+import sys
+
 import pya
 
 layers = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+# KLayout exits 0 on SystemExit with a message, so print it and exit 1
 if not os.path.isfile(gds):
-    raise SystemExit(f"png: cannot read {gds}")
+    print(f"png: cannot read {gds}", file=sys.stderr)
+    sys.exit(1)
 
 view = pya.LayoutView()
 view.load_layout(gds, True)

@@ -61,7 +61,7 @@ Cells
      - MN (VGND to LO, gate m) at 0.75/0.5, MP (VPWR to m, gate LO) at 1.0/0.5
    * - zh33_tap_1
      - none
-     - 1.44
+     - 2.40
      - n-tap to VPWR, p-tap to VGND
    * - zh33_fill_1
      - none
@@ -78,7 +78,9 @@ has B above A and the pair next to VGND has A above B, so the two A devices sit 
 stack and the two B devices at its ends. This order lets the pull-down and pull-up networks share straight gate
 columns in the layout, and it gives the two inputs different thresholds (table below). zh33_buf_2 takes seven sites. Its three gate columns, with contacted diffusion between them and at both ends,
 need 2.68 um at the least pitches, and six sites leave 2.50 um inside the diffusion inset of 0.19 um on each
-side. None of the logic cells ties its wells, and a row needs zh33_tap_1 within 15 um of every cell.
+side. None of the logic cells ties its wells, and a row needs zh33_tap_1 within 15 um of every cell. The tap
+cell takes five sites because its hvntm band is cut around the p-tap and must still be 0.7 um wide on each side
+of the cut (Row rules, hvntm at the cell edges).
 zh33_fill_2 and zh33_fill_1 fill the gaps of a placed row, which would otherwise break the well spacing of
 the thick-oxide rows and leave pieces of well untied.
 

@@ -111,3 +111,18 @@ combined models at schematic level with the plan's initial sizes, not on extract
        the 0.34 um n-diffusion to n-well spacing and leaves 2.9 um between facing wells across VGND.
      - Sign-off ``drc`` and ``abutment`` on every cell, and the frame check of ``magic/frame.tcl`` that
        holds each layout's n-well to the rule table.
+   * - R17
+     - Two easy fixes of the hvntm spacing error beside the tap cell are wrong. A hinted hvntm band run
+       through the tap covers its thick-oxide p-tap (1.045 to 1.32 um above VGND), which Magic otherwise
+       clears by 0.185 um, and the kit's deck does not flag hvntm over a p-tap inside hvi. A band cut around
+       the p-tap of the 1.44 um tap leaves a 0.66 um strip between two abutted taps, under the 0.7 um of
+       hvntm.1.
+     - medium
+     - The tap cell is five sites wide. Its hvntm band is cut around the p-tap grown by 0.185 um, and the
+       p-tap's inset of 0.885 um leaves 0.81 um of band on each side of the cut, enough alone at the end of
+       a row. Every other cell's band runs to its sides, and the fill cells no longer overhang.
+     - The test arrangement ``tests/cases/block_hvntm.def`` in CI's ``arrangement`` and ``arrangement-routed``
+       stages, tap beside tap in every flip in sign-off's ``abutment`` check, and the wide block's ``routed``
+       check. ``block/hvntm.py`` refuses a band through the p-tap and a cut 5 nm short
+       (``tests/block/hvntm.sh``). The frame check refuses a band through the p-tap and a p-tap 5 nm inside its
+       inset (``tests/magic/frame.sh``).

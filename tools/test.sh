@@ -65,16 +65,16 @@ signoff_run() {
     esac
 }
 
-# the wide block's routed check alone, whose verdict with --only is SIGNOFF PARTIAL when every item passed
-signoff_wide() {
-    signoff run signoff/zh33_wide.toml --only routed > build/signoff_wide.txt 2>&1
+# a routed check alone, whose verdict with --only is SIGNOFF PARTIAL when every item passed
+signoff_routed() {  # configuration
+    signoff run "signoff/$1.toml" --only routed > "build/signoff_$1.txt" 2>&1
     rc=$?
-    cat build/signoff_wide.txt
-    verdict=$(tail -n 1 build/signoff_wide.txt)
+    cat "build/signoff_$1.txt"
+    verdict=$(tail -n 1 "build/signoff_$1.txt")
     case "$verdict" in
         "SIGNOFF PARTIAL"*) [ "$rc" -eq 0 ] && return 0 ;;
     esac
-    echo "wide routed check ended in: $verdict"
+    echo "routed check of $1 ended in: $verdict"
     return 1
 }
 
@@ -93,7 +93,10 @@ stage wide-mapping tests_from build/wide_mapping.txt tests/block/wide.sh mapping
 stage wide-invariants tests_from build/wide_invariants.txt tests/block/wide.sh invariants
 stage wide-flow tests_from build/wide_flow.txt tests/block/wide.sh flow
 stage wide-gds tests_from build/wide_gds.txt tests/block/wide.sh gds
-stage wide-routed signoff_wide
+stage wide-routed signoff_routed zh33_wide
+broken=0
+stage arrangement tests_from build/arrangement.txt tests/block/arrangement.sh
+stage arrangement-routed signoff_routed zh33_arrangement
 broken=0
 stage lead-sims tests_from build/lead_sim.txt tests/benches/lead_sim.sh
 broken=0

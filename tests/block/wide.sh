@@ -45,6 +45,8 @@ case "${1:-}" in
         rm -f build/block/comparator_wide.gds
         expect_pass "make block-wide" make -s block-wide
         expect_pass "its GDS written" test -s build/block/comparator_wide.gds
+        expect_pass "no hvntm in its top cell, and its p-taps clear" \
+            klayout -b -r block/hvntm.py -rd gds=build/block/comparator_wide.gds
         ;;
     *)
         echo "usage: sh tests/block/wide.sh mapping|invariants|flow|gds"

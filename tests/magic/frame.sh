@@ -48,12 +48,22 @@ expect_fail "pin label 40 nm off its track" "pin A label is not an mcon box" che
 expect_fail "pin label off its li1 shape" "pin Y label is not inside one li1 shape" check "$scratch/pin_off_li.mag"
 expect_fail "layout missing" "cannot read" check "$scratch/no_such_cell.mag"
 
-# the fill cell's hvntm overhang and the tap's p-tap inset and height
-broken fill_flush 's/^string MASKHINTS_HVNTM -22 0 118 290$/string MASKHINTS_HVNTM 0 0 96 290/' cells/zh33_fill_1/zh33_fill_1.mag
-broken ptap_left 's/^rect 103 209 185 264$/rect 59 209 185 264/' cells/zh33_tap_1/zh33_tap_1.mag
-broken ptap_right 's/^rect 103 209 185 264$/rect 103 209 229 264/' cells/zh33_tap_1/zh33_tap_1.mag
-broken ptap_low 's/^rect 103 209 185 264$/rect 103 208 185 264/' cells/zh33_tap_1/zh33_tap_1.mag
-expect_fail "fill hvntm band flush with its sides" "MASKHINTS_HVNTM is '0 0 96 290'" check "$scratch/fill_flush.mag"
+# the fill cell's hvntm band and the tap's notch, p-tap inset and height
+tap=cells/zh33_tap_1/zh33_tap_1.mag
+broken fill_overhang 's/^string MASKHINTS_HVNTM 0 0 96 290$/string MASKHINTS_HVNTM -22 0 118 290/' cells/zh33_fill_1/zh33_fill_1.mag
+broken tap_band_through 's/^string MASKHINTS_HVNTM .*/string MASKHINTS_HVNTM 0 0 480 290/' $tap
+broken tap_band_low 's/^string MASKHINTS_HVNTM .*/string MASKHINTS_HVNTM 0 0 480 140/' $tap
+broken tap_notch_narrow 's/^string MASKHINTS_HVNTM 0 0 480 172 0 172 162 290 318 172 480 290$/string MASKHINTS_HVNTM 0 0 480 172 0 172 162 290 317 172 480 290/' $tap
+broken tap_two_ptaps 's/^rect 199 209 281 264$/&\nrect 199 150 281 160/' $tap
+broken ptap_left 's/^rect 199 209 281 264$/rect 176 209 281 264/' $tap
+broken ptap_right 's/^rect 199 209 281 264$/rect 199 209 304 264/' $tap
+broken ptap_low 's/^rect 199 209 281 264$/rect 199 208 281 264/' $tap
+expect_fail "fill hvntm band past its sides" "MASKHINTS_HVNTM is '-22 0 118 290'" check "$scratch/fill_overhang.mag"
+expect_fail "tap hvntm band straight through the p-tap" "MASKHINTS_HVNTM is '0 0 480 290'" check "$scratch/tap_band_through.mag"
+expect_fail "tap hvntm band only along VGND" "MASKHINTS_HVNTM is '0 0 480 140'" check "$scratch/tap_band_low.mag"
+expect_fail "tap notch 5 nm short of tap_hvntm_clear" "the rule table gives '0 0 480 172 0 172 162 290 318 172 480 290'" \
+    check "$scratch/tap_notch_narrow.mag"
+expect_fail "tap with two p-taps" "exactly one p-tap" check "$scratch/tap_two_ptaps.mag"
 expect_fail "tap p-tap 5 nm inside the inset on the left" "within tap_ptap_inset" check "$scratch/ptap_left.mag"
 expect_fail "tap p-tap 5 nm inside the inset on the right" "within tap_ptap_inset" check "$scratch/ptap_right.mag"
 expect_fail "tap p-tap starting 5 nm below tap_ptap_bottom" "starts below tap_ptap_bottom" check "$scratch/ptap_low.mag"

@@ -108,7 +108,7 @@ That estimate comes to about 2,400 s, which is below the plan's stage budget of 
 | zh33_rnand2_c1y0_1 | Y = !(A & B), legal where !CTRL \| (A & B) | 4.32 | eight devices, NMOS 0.75/0.5, PMOS 1.0/0.5, pass device 1.5/0.5 in two fingers |
 | zh33_tiehi_1 | HI = 1 | 1.44 | PMOS 1.0/0.5 drives HI, its gate held low by an NMOS 0.75/0.5 that HI turns on |
 | zh33_tielo_1 | LO = 0 | 1.44 | NMOS 0.75/0.5 drives LO, its gate held high by a PMOS 1.0/0.5 that LO turns on |
-| zh33_tap_1 | none | 1.44 | n-tap to VPWR, p-tap to VGND |
+| zh33_tap_1 | none | 2.40 | n-tap to VPWR, p-tap to VGND |
 | zh33_fill_1 | none | 0.48 | wells, implants, thick-oxide marker and rails only |
 | zh33_fill_2 | none | 0.96 | as zh33_fill_1 |
 
