@@ -52,7 +52,7 @@ figure       value
 ===========  ==========================================================
 die          43.20 x 44.77 um
 core         33.60 x 36.63 um, 9 rows of 70 sites
-utilisation  54.8 % (674.0 of 1230.8 um2, cells and taps over the core)
+utilisation  58.3 % (717.0 of 1230.8 um2, cells and taps over the core)
 taps         11, tapcell distance 14.00 um
 straps       met4, 1.60 um wide, 19.20 um pitch for each net
 ===========  ==========================================================
@@ -62,7 +62,7 @@ cell                  instances  area (um2)
 ====================  =========  ==========
 zh33_buf_2            3          41.03
 zh33_fill_1           15         29.30
-zh33_fill_2           135        527.47
+zh33_fill_2           124        484.49
 zh33_inv_1            13         76.19
 zh33_nand2_1          20         195.36
 zh33_nor2_1           2          19.54
@@ -70,7 +70,7 @@ zh33_rnand2_c0y1_1    3          52.75
 zh33_rnand2_c1y0_1    2          35.16
 zh33_schmitt_inv_1    8          125.03
 zh33_schmitt_nand2_1  2          46.89
-zh33_tap_1            11         64.47
+zh33_tap_1            11         107.45
 zh33_tiehi_1          2          11.72
 zh33_tielo_1          1          5.86
 ====================  =========  ==========
@@ -78,11 +78,11 @@ zh33_tielo_1          1          5.86
 =========  ==================  ============  ===========
 instance   cell                origin (um)   orientation
 =========  ==================  ============  ===========
-core/_64_  zh33_rnand2_c0y1_1  22.08, 24.42  MX
-core/_66_  zh33_rnand2_c1y0_1  24.48, 32.56  MX
-core/_67_  zh33_rnand2_c0y1_1  24.48, 28.49  R0
-core/_73_  zh33_rnand2_c1y0_1  13.92, 28.49  R0
-core/_74_  zh33_rnand2_c0y1_1  13.44, 24.42  MX
+core/_64_  zh33_rnand2_c0y1_1  22.08, 16.28  MX
+core/_66_  zh33_rnand2_c1y0_1  26.40, 12.21  R0
+core/_67_  zh33_rnand2_c0y1_1  22.56, 20.35  R0
+core/_73_  zh33_rnand2_c1y0_1  31.20, 20.35  R0
+core/_74_  zh33_rnand2_c0y1_1  26.88, 20.35  R0
 =========  ==================  ============  ===========
 
 .. flow figures end
@@ -139,10 +139,11 @@ committed ones.
 ``make block-wide`` places, routes and fills the block with ``block/flow/flow.tcl`` and streams it with
 ``block/gds.tcl``. The flow takes ``BLOCK_NETLIST`` and ``BLOCK_TOP``, a utilisation target of 0.75 given by
 ``BLOCK_UTILISATION`` and two router threads given by ``BLOCK_THREADS``. The comparator keeps the defaults of
-0.5 and four threads, and every other setting is the comparator's. The denser rows put more logic cells beside
-one another and beside taps. At 0.5, the wide block held 546 fill cells among 799 instances, and its top cell
-held no hvntm of Magic's own. In trial runs at 0.55, 0.6, 0.65 and 0.7, the top cell held 9, 2, 2 and 3 hvntm
-shapes written by Magic, and the routed check passed each time. ``signoff/zh33_wide.toml`` is the library's
+0.5 and four threads, and every other setting is the comparator's. The denser rows put more logic cells beside one another and beside taps. With the 1.44 um tap cell of commit
+a51ecf3, the block at 0.5 held 546 fill cells among 799 instances and its top cell no hvntm written by Magic,
+and trial runs at 0.55, 0.6, 0.65 and 0.7 held 9, 2, 2 and 3 such shapes without a DRC error. 0.75 was
+kept because it was the first of those runs to fail hvntm.2, so the wide block samples the arrangement that the
+repair of Row rules (hvntm at the cell edges) had to cure. ``signoff/zh33_wide.toml`` is the library's
 configuration with this block as its routed block. It shares ``signoff/zh33_library.toml`` (cells, paths, legal
 inputs, corners' Liberty, benches, rebuilt views and faults) with ``signoff/zh33.toml``, since included files
 cannot override one another. CI runs ``signoff run signoff/zh33_wide.toml --only routed``, whose last line is
@@ -158,8 +159,8 @@ figure       value
 ===========  ===========================================================
 die          61.92 x 65.12 um
 core         52.32 x 56.98 um, 14 rows of 109 sites
-utilisation  79.2 % (2361.9 of 2981.2 um2, cells and taps over the core)
-taps         24, tapcell distance 14.00 um
+utilisation  83.0 % (2475.2 of 2981.2 um2, cells and taps over the core)
+taps         26, tapcell distance 14.00 um
 straps       met4, 1.60 um wide, 19.20 um pitch for each net
 ===========  ===========================================================
 
@@ -168,7 +169,7 @@ cell                  instances  area (um2)
 ====================  =========  ==========
 zh33_buf_2            3          41.03
 zh33_fill_1           55         107.45
-zh33_fill_2           131        511.84
+zh33_fill_2           102        398.53
 zh33_inv_1            61         357.51
 zh33_nand2_1          92         898.66
 zh33_nor2_1           8          78.14
@@ -176,7 +177,7 @@ zh33_rnand2_c0y1_1    6          105.49
 zh33_rnand2_c1y0_1    2          35.16
 zh33_schmitt_inv_1    32         500.12
 zh33_schmitt_nand2_1  8          187.55
-zh33_tap_1            24         140.66
+zh33_tap_1            26         253.97
 zh33_tiehi_1          2          11.72
 zh33_tielo_1          1          5.86
 ====================  =========  ==========
@@ -185,28 +186,28 @@ zh33_tielo_1          1          5.86
 instance    cell                origin (um)   orientation
 ==========  ==================  ============  ===========
 core0/_64_  zh33_rnand2_c0y1_1  22.56, 16.28  MX
-core0/_66_  zh33_rnand2_c1y0_1  26.88, 8.14   MX
+core0/_66_  zh33_rnand2_c1y0_1  26.40, 8.14   MX
 core0/_67_  zh33_rnand2_c0y1_1  23.04, 12.21  R0
-core0/_73_  zh33_rnand2_c1y0_1  22.56, 4.07   R0
-core0/_74_  zh33_rnand2_c0y1_1  22.56, 8.14   MX
+core0/_73_  zh33_rnand2_c1y0_1  22.08, 4.07   R0
+core0/_74_  zh33_rnand2_c0y1_1  22.08, 8.14   MX
 core1/_64_  zh33_rnand2_c0y1_1  36.48, 20.35  R0
-core2/_64_  zh33_rnand2_c0y1_1  20.16, 36.63  R0
+core2/_64_  zh33_rnand2_c0y1_1  20.64, 32.56  MX
 core3/_64_  zh33_rnand2_c0y1_1  33.60, 48.84  MX
 ==========  ==================  ============  ===========
 
 .. wide flow figures end
 
-The cells and taps cover 2361.9 um2, and 52.32 x 56.98 = 2981.2 um2 of core gives 79.2 %. Of the 425
-instances, 186 are fill cells. Of the 100 NAND2 gates of the four cores, 92 stay plain.
+The cells and taps cover 2475.2 um2, and 52.32 x 56.98 = 2981.2 um2 of core gives 83.0 %. Of the 398
+instances, 157 are fill cells. Of the 100 NAND2 gates of the four cores, 92 stay plain.
 
-The figures come from commit a51ecf3, built with ``make netlist-wide block-wide`` and judged with ``signoff run
-signoff/zh33_wide.toml --only routed``. With the cells of that commit, 15 of the check's 16 items pass: every
-row cell is used as now drawn, LVS matches 882 devices, and Magic's full DRC finds no violation. The kit's
-KLayout deck finds one hvntm.2 error (0.7 um spacing) at (32.60, 43.88), which the next table places. Magic
-wrote a 0.665 x 0.155 um hvntm sliver into the top cell from x 32.935 to 33.600 at y 43.915, at the right
-edge of the tap, and the fill cell's hvntm, which overhangs its right edge by 0.11 um, ends at x 32.27. The
-gap between them is 0.665 um. The top cell holds seven hvntm shapes written by Magic, and KLayout flags only
-this one. The check stays failed until the cells are mended, and CI fails with it.
+With the present cells, ``signoff run signoff/zh33_wide.toml --only routed`` passes all 16 items of the routed
+check: every row cell is used as now drawn, LVS matches 882 devices, and neither Magic's full DRC nor the kit's
+KLayout deck finds a violation. ``block/hvntm.py`` finds no hvntm in the top cell. With the cells of commit
+a51ecf3, whose tap cell was 1.44 um wide, 15 of the 16 items passed. The kit's KLayout deck found one hvntm.2
+error (0.7 um spacing) at (32.60, 43.88). Magic had written a 0.665 x 0.155 um hvntm sliver into the top cell
+from x 32.935 to 33.600 at y 43.915, at the right edge of the tap, and the fill cell's hvntm, which then
+overhung its right edge by 0.11 um, ended at x 32.27, 0.665 um away. The top cell held seven hvntm shapes
+written by Magic, and KLayout flagged only this one. The cells involved were:
 
 ====================  ====================  ===========  ================  ===========
 instance              cell                  x (um)       row y (um)        orientation
