@@ -131,7 +131,7 @@ proc frame_check {path} {
         }
     }
 
-    # the tap's p-tap clear of a neighbouring fill's hvntm, and high enough for Magic's regrown hvntm
+    # the tap's p-tap far enough in for the hvntm beside its cut, and high enough for Magic's regrown hvntm
     if {$kind eq "tap" && [dict exists $shapes mvpsubdiff]} {
         set inset [frame_units $zh33(tap_ptap_inset)]
         set bottom [frame_units $zh33(tap_ptap_bottom)]
