@@ -8,13 +8,13 @@ hvntm() {  # gds [klayout -rd settings...]
     klayout -b -r block/hvntm.py -rd gds="$gds" "$@"
 }
 
-# a tap layout written by Magic from a copy of the cell with one change
-tap=cells/zh33_tap_1/zh33_tap_1.mag
-streamed() {  # name sed-script
+# a cell layout written by Magic from a copy with one change
+streamed() {  # name sed-script [cell]
+    cell=${3:-zh33_tap_1}
     mkdir -p "$scratch/$1"
-    sed "$2" "$tap" > "$scratch/$1/zh33_tap_1.mag"
+    sed "$2" "cells/$cell/$cell.mag" > "$scratch/$1/$cell.mag"
     magic -dnull -noconsole -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" > "$scratch/$1.log" 2>&1 <<END
-load $scratch/$1/zh33_tap_1.mag
+load $scratch/$1/$cell.mag
 select top cell
 gds write $scratch/$1.gds
 quit -noprompt
@@ -51,13 +51,7 @@ klayout -b -r "$scratch/add.py" -rd source="$scratch/block_hvntm.gds" -rd target
 expect_fail "a sliver of hvntm in the top cell" "1 hvntm shapes in the top cell block_hvntm" hvntm "$scratch/sliver.gds"
 
 # inputs it cannot judge
-cp cells/zh33_fill_1/zh33_fill_1.mag "$scratch/zh33_fill_1.mag"
-magic -dnull -noconsole -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" > "$scratch/fill.log" 2>&1 <<END
-load $scratch/zh33_fill_1.mag
-select top cell
-gds write $scratch/fill.gds
-quit -noprompt
-END
+streamed fill '' zh33_fill_1
 expect_fail "a fill cell, which has no p-tap" "holds no thick-oxide p-tap" hvntm "$scratch/fill.gds" -rd cell=1
 expect_fail "GDS missing" "cannot read GDS" hvntm "$scratch/none.gds"
 echo "not a stream" > "$scratch/garbled.gds"

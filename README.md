@@ -53,7 +53,11 @@ CI prints and which holds every cell, row and fault of the plan that is not buil
 locked in `signoff/zh33.limits.toml`, an unchanged copy that `signoff lock` compares. The cells, paths,
 Liberty of each corner, benches, rebuilt views and faults are in `signoff/zh33_library.toml`, which
 `signoff/zh33.toml` shares with `signoff/zh33_wide.toml`. The second configuration differs only in its routed
-block, the 16-bit comparator, and CI runs it with `--only routed`.
+block, the 16-bit comparator, and CI runs it with `--only routed`. `signoff/zh33_arrangement.toml` does the
+same for the hand-written row arrangement `tests/cases/block_hvntm.def` (zh33_fill_2, zh33_tap_1 and
+zh33_nand2_1 beside a cell boundary in the row above, with every other row cell), which `make arrangement`
+streams. CI also runs `block/hvntm.py` on the three blocks' GDS, which fails where Magic wrote hvntm into the top
+cell or where hvntm comes within 0.185 um of a thick-oxide p-tap.
 
 ## Measured run
 
