@@ -95,10 +95,10 @@ one size, and the inverter, the tap and both tie cells another), and 33.60 x 36.
 Run time
 --------
 
-In the run of ``bash .ci/run`` on a fresh clone of commit be1e66f held to two cores, the block stage took 15 s.
-That stage places, routes and streams the block, runs the flow a second time to compare the DEFs, and draws
-the picture. Sign-off's routed check, with both DRC runs and LVS of 246 devices, took 35 s of the
-sign-off run.
+In the run of ``bash .ci/run`` on a fresh clone of commit 0e104c9 held to two cores, the block stage took 23 s.
+That stage places, routes and streams the block, runs the flow a second time to compare the DEFs, checks the
+GDS with ``block/hvntm.py`` and draws the picture. Sign-off's routed check, with both DRC runs and LVS of 246
+devices, took 43 s of the sign-off run.
 
 Layout
 ------
@@ -224,21 +224,29 @@ cells' own models, and compare GT, EQ and LT with A > B, A = B and A < B over 20
 words, words one bit apart, words equal above each bit and random below it, and 2000 random pairs (seed 1). A
 copy whose GT buffer takes LT must fail.
 
-Each CI stage was run alone under ``taskset -c 0,1`` on a machine shared with other jobs, through
-``tests/block/wide.sh`` for the first four. The mapping and invariant stages were timed on commit df42401, which
-adds the Icarus runs, and the others on a51ecf3:
+In the same CI run of commit 0e104c9, the wide block's stages took:
 
 =====================================================================  =======
 Stage                                                                  Seconds
 =====================================================================  =======
-mapping, compared with the committed netlist                           1
-invariant tool, compared with the committed netlist and report         37
-flow, compared with the figures above, and run again for the DEF       23
-GDS                                                                    2
-routed check                                                           14
+mapping, compared with the committed netlist, both netlists in Icarus  1
+invariant tool, compared with the committed netlist and report         34
+flow, compared with the figures above, and run again for the DEF       24
+GDS, and ``block/hvntm.py`` on it                                      6
+routed check                                                           12
 =====================================================================  =======
 
-The five stages took 77 s together, with the machine's load average near 8.
+The figures above come from that commit's ``make netlist-wide block-wide``, which CI repeats and compares.
+
+Test arrangement
+----------------
+
+``tests/cases/block_hvntm.def`` is a hand-written placement of three rows that holds the arrangement in which
+the 1.44 um tap cell failed hvntm.2 (Row rules, hvntm at the cell edges), every other row cell, a tap at each
+end of a row and two taps side by side. Two met2 stripes with vias on the rails join each power net across the
+rows, so that LVS sees one VPWR and one VGND. ``make arrangement`` streams it with ``block/gds.tcl``, and
+``signoff/zh33_arrangement.toml`` is the library's configuration with it as the routed block. In the CI run of
+commit 0e104c9 its routed check passed all 16 items, with LVS of 70 devices, in 10 s.
 
 Not checked
 -----------
