@@ -152,8 +152,8 @@ build/block/comparator_wide_reinforced.v: build/block/comparator_wide.v invarian
 netlist-wide-update: netlist-wide
 	cp build/block/comparator_wide.v build/block/comparator_wide_reinforced.v build/block/comparator_wide_invariants.txt block/netlist/
 
-# rows denser than the comparator's put more cells beside one another and beside taps. At its 0.5, the top cell of
-# this block's GDS held no hvntm written by Magic. Two router threads share the machine in CI
+# rows denser than the comparator's put more cells beside one another and beside taps, where the 1.44 um tap met
+# hvntm.2 at 0.75 and at no lower trial. Two router threads share the machine in CI
 WIDE_FLOW := BLOCK_NETLIST=build/block/comparator_wide_reinforced.v BLOCK_TOP=comparator_wide BLOCK_UTILISATION=0.75 BLOCK_THREADS=2
 
 block-wide: build/block/comparator_wide.gds

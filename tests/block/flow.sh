@@ -17,28 +17,22 @@ expect_pass "the same netlist with the inner net renamed passes the check" sh -c
 expect_pass "no DEF left by a refused netlist" test ! -e "$scratch/flow/block_nokit.def"
 
 # utilisation and router threads from the environment, refused before any tool step
+flow_with() {  # variable value netlist top
+    env "$1=$2" BLOCK_NETLIST="$3" BLOCK_TOP="$4" BLOCK_OUT="$scratch/flow" openroad -exit -no_init block/flow/flow.tcl
+}
 reaches_taps() {  # variable value
-    env "$1=$2" BLOCK_NETLIST="$scratch/block_cased.v" BLOCK_TOP=block_case BLOCK_OUT="$scratch/flow" \
-        openroad -exit -no_init block/flow/flow.tcl > "$scratch/env.txt" 2>&1
+    flow_with "$1" "$2" "$scratch/block_cased.v" block_case > "$scratch/env.txt" 2>&1
     grep -q 'TAP-0005' "$scratch/env.txt"
 }
 expect_pass "utilisation 0.9 accepted" reaches_taps BLOCK_UTILISATION 0.9
 expect_fail "utilisation 0.91" "BLOCK_UTILISATION must lie above 0 and at most 0.9, not 0.91" \
-    env BLOCK_UTILISATION=0.91 BLOCK_NETLIST=tests/cases/block_case.v BLOCK_TOP=block_case BLOCK_OUT="$scratch/flow" \
-    openroad -exit -no_init block/flow/flow.tcl
-expect_fail "utilisation 0" "not 0$" \
-    env BLOCK_UTILISATION=0 BLOCK_NETLIST=tests/cases/block_case.v BLOCK_TOP=block_case BLOCK_OUT="$scratch/flow" \
-    openroad -exit -no_init block/flow/flow.tcl
-expect_fail "utilisation garbled" "not half" \
-    env BLOCK_UTILISATION=half BLOCK_NETLIST=tests/cases/block_case.v BLOCK_TOP=block_case BLOCK_OUT="$scratch/flow" \
-    openroad -exit -no_init block/flow/flow.tcl
+    flow_with BLOCK_UTILISATION 0.91 tests/cases/block_case.v block_case
+expect_fail "utilisation 0" "not 0$" flow_with BLOCK_UTILISATION 0 tests/cases/block_case.v block_case
+expect_fail "utilisation garbled" "not half" flow_with BLOCK_UTILISATION half tests/cases/block_case.v block_case
 expect_pass "one router thread accepted" reaches_taps BLOCK_THREADS 1
 expect_fail "no router thread" "BLOCK_THREADS must be a whole number of 1 or more, not 0" \
-    env BLOCK_THREADS=0 BLOCK_NETLIST=tests/cases/block_case.v BLOCK_TOP=block_case BLOCK_OUT="$scratch/flow" \
-    openroad -exit -no_init block/flow/flow.tcl
-expect_fail "router threads garbled" "not 2.5" \
-    env BLOCK_THREADS=2.5 BLOCK_NETLIST=tests/cases/block_case.v BLOCK_TOP=block_case BLOCK_OUT="$scratch/flow" \
-    openroad -exit -no_init block/flow/flow.tcl
+    flow_with BLOCK_THREADS 0 tests/cases/block_case.v block_case
+expect_fail "router threads garbled" "not 2.5" flow_with BLOCK_THREADS 2.5 tests/cases/block_case.v block_case
 
 gds() {  # def
     env BLOCK_DEF="$1" BLOCK_GDS="$scratch/block.gds" \
