@@ -124,7 +124,8 @@ def figures(found, cells, vdd):
                        f"{prefix}_energy_fj": energy, f"{prefix}_capacitance_ff": capacitance}
             delays += pair.values()
             energies.append(energy)
-        values |= {f"{cell}_delay_ps": sum(delays) / len(delays), f"{cell}_energy_fj": max(energies)}
+        mean, energy = sum(delays) / len(delays), max(energies)
+        values |= {f"{cell}_delay_ps": mean, f"{cell}_energy_fj": energy, f"{cell}_energy_delay_fj_ns": energy * mean / 1000}
     return values
 
 
@@ -160,10 +161,10 @@ def table(values, cells, load, netlists):
                       f"     - {values[f'{prefix}_capacitance_ff']:.2f}"]
 
     lines += ["", ".. list-table:: Mean of the delays of each cell, both edges of every input, and its energy per cycle "
-              "at the input that draws more, against the targets",
+              "at the input that draws more, against the targets, and the product of the two",
               "   :header-rows: 1", "",
               "   * - Cell", "     - Mean delay (ps)", "     - Delay target (ps)", "     - Energy per cycle, larger input (fJ)",
-              "     - Energy target (fJ)"]
+              "     - Energy target (fJ)", "     - Energy-delay product (fJ ns)"]
     judged = {(cell, quantity): (value, target) for cell, quantity, value, target, _ in verdicts(values, cells)}
 
     def target(cell, quantity):
@@ -174,7 +175,8 @@ def table(values, cells, load, netlists):
 
     for cell in cells:
         lines += [f"   * - {cell}", f"     - {values[f'{cell}_delay_ps']:.1f}", f"     - {target(cell, 'delay')}",
-                  f"     - {values[f'{cell}_energy_fj']:.1f}", f"     - {target(cell, 'energy')}"]
+                  f"     - {values[f'{cell}_energy_fj']:.1f}", f"     - {target(cell, 'energy')}",
+                  f"     - {values[f'{cell}_energy_delay_fj_ns']:.2f}"]
     return "\n".join(lines) + "\n"
 
 

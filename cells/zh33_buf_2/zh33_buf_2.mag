@@ -7,28 +7,29 @@ rect -38 290 710 852
 << pwell >>
 rect 31 -17 65 17
 << mvnmos >>
-rect 94 68 194 218
+rect 91 98 191 218
 rect 256 68 356 218
 rect 418 68 518 218
 << mvpmos >>
-rect 94 380 194 680
+rect 91 380 191 620
 rect 256 380 356 680
 rect 418 380 518 680
 << mvndiff >>
-rect 38 68 94 218
-rect 194 68 256 218
+rect 38 98 91 218
+rect 191 98 256 218
+rect 206 68 256 98
 rect 356 68 418 218
 rect 518 68 574 218
 << mvpdiff >>
-rect 38 380 94 680
-rect 194 380 256 680
+rect 38 380 91 620
+rect 191 380 256 620
+rect 206 620 256 680
 rect 356 380 418 680
 rect 518 380 574 680
 << mvndiffc >>
-rect 46 80 80 114
-rect 46 148 80 182
-rect 208 80 242 114
-rect 208 148 242 182
+rect 46 141 80 175
+rect 211 107 245 141
+rect 211 175 245 209
 rect 370 80 404 114
 rect 370 148 404 182
 rect 532 80 566 114
@@ -37,10 +38,8 @@ rect 532 148 566 182
 rect 46 392 80 426
 rect 46 468 80 502
 rect 46 544 80 578
-rect 46 620 80 654
-rect 208 468 242 502
-rect 208 544 242 578
-rect 208 620 242 654
+rect 211 468 245 502
+rect 211 544 245 578
 rect 370 392 404 426
 rect 370 468 404 502
 rect 370 544 404 578
@@ -50,9 +49,9 @@ rect 532 468 566 502
 rect 532 544 566 578
 rect 532 620 566 654
 << poly >>
-rect 94 42 194 68
-rect 94 218 194 380
-rect 94 680 194 706
+rect 91 72 191 98
+rect 91 218 191 380
+rect 91 620 191 646
 rect 256 42 356 68
 rect 256 218 356 246
 rect 256 246 518 300
@@ -68,15 +67,15 @@ rect 289 256 323 290
 << locali >>
 rect 0 -17 672 17
 rect 0 797 672 831
-rect 208 17 242 198
+rect 211 17 245 225
 rect 532 17 566 198
-rect 31 64 80 670
+rect 31 125 80 594
 rect 31 340 323 374
 rect 289 240 323 374
 rect 127 240 161 306
 rect 370 64 404 670
 rect 370 390 449 424
-rect 208 452 242 797
+rect 211 452 245 797
 rect 532 376 566 797
 << viali >>
 rect 31 -17 65 17

@@ -7,56 +7,62 @@ rect -38 290 518 852
 << pwell >>
 rect 31 -17 65 17
 << mvnmos >>
-rect 94 68 194 218
-rect 256 68 356 218
+rect 94 102 194 222
+rect 259 47 359 222
 << mvpmos >>
 rect 94 380 194 680
-rect 256 380 356 680
+rect 250 380 350 680
 << mvndiff >>
-rect 38 68 94 218
-rect 194 68 256 218
-rect 356 68 412 218
+rect 41 102 94 222
+rect 194 102 259 222
+rect 209 47 259 102
+rect 359 47 412 222
 << mvpdiff >>
-rect 38 380 94 680
-rect 194 380 256 680
-rect 356 380 412 680
+rect 41 380 94 680
+rect 194 380 250 680
+rect 350 380 403 680
 << mvndiffc >>
-rect 46 80 80 114
-rect 46 148 80 182
-rect 370 80 404 114
-rect 370 148 404 182
+rect 49 145 83 179
+rect 370 83 404 117
+rect 370 151 404 185
 << mvpdiffc >>
-rect 46 468 80 502
-rect 46 544 80 578
-rect 46 620 80 654
-rect 208 392 242 426
-rect 208 468 242 502
-rect 208 544 242 578
-rect 208 620 242 654
-rect 370 468 404 502
-rect 370 544 404 578
-rect 370 620 404 654
+rect 49 420 83 454
+rect 49 488 83 522
+rect 49 556 83 590
+rect 49 624 83 658
+rect 205 400 239 434
+rect 205 468 239 502
+rect 361 400 395 434
+rect 361 468 395 502
+rect 361 536 395 570
+rect 361 604 395 638
 << poly >>
-rect 94 42 194 68
-rect 94 218 194 380
+rect 94 76 194 102
+rect 94 222 194 248
+rect 127 248 194 310
+rect 150 310 180 354
+rect 94 354 194 380
 rect 94 680 194 706
-rect 256 42 356 68
-rect 256 218 356 380
-rect 256 680 356 706
+rect 259 21 359 47
+rect 259 222 359 248
+rect 250 248 359 354
+rect 250 354 350 380
+rect 250 680 350 706
 << polycont >>
-rect 127 256 161 290
-rect 305 256 339 290
+rect 143 260 177 294
+rect 305 260 339 294
 << locali >>
 rect 0 -17 480 17
 rect 0 797 480 831
-rect 370 17 404 198
-rect 31 64 80 374
-rect 31 340 242 374
-rect 208 340 242 670
-rect 46 452 80 797
-rect 370 452 404 797
-rect 127 240 161 306
-rect 305 240 353 306
+rect 49 129 83 362
+rect 49 328 239 362
+rect 205 328 239 518
+rect 205 390 257 424
+rect 370 17 404 201
+rect 49 404 83 797
+rect 361 384 395 797
+rect 127 242 193 294
+rect 305 242 353 310
 << viali >>
 rect 31 -17 65 17
 rect 31 797 65 831
@@ -84,7 +90,7 @@ flabel nwell s 31 797 65 831 0 FreeSans 200 0 0 0 VPB
 port 5 nsew power bidirectional
 flabel metal1 s 31 797 65 831 0 FreeSans 200 0 0 0 VPWR
 port 6 nsew power bidirectional
-flabel locali s 31 316 65 350 0 FreeSans 200 0 0 0 Y
+flabel locali s 223 390 257 424 0 FreeSans 200 0 0 0 Y
 port 7 nsew signal output
 << properties >>
 string LEFclass CORE

@@ -17,8 +17,8 @@ module zh33_nand2_1 (
     // specify begin: written by char/specify.tcl from lib/zh33__tt_025C_3v30.lib
     // cell_rise and cell_fall at input transition 1 ns and load 0.015 pF
     specify
-        (A => Y) = (0.408, 0.393);
-        (B => Y) = (0.432, 0.328);
+        (A => Y) = (0.398, 0.418);
+        (B => Y) = (0.432, 0.293);
     endspecify
     // specify end
 endmodule

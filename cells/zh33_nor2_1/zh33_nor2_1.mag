@@ -7,56 +7,57 @@ rect -38 290 518 852
 << pwell >>
 rect 31 -17 65 17
 << mvnmos >>
-rect 94 68 194 218
-rect 256 68 356 218
+rect 94 47 194 222
+rect 250 47 350 222
 << mvpmos >>
-rect 94 380 194 680
-rect 256 380 356 680
+rect 94 380 194 750
+rect 259 380 359 570
 << mvndiff >>
-rect 38 68 94 218
-rect 194 68 256 218
-rect 356 68 412 218
+rect 41 47 94 222
+rect 194 47 250 222
+rect 350 47 403 222
 << mvpdiff >>
-rect 38 380 94 680
-rect 194 380 256 680
-rect 356 380 412 680
+rect 41 380 94 750
+rect 194 380 259 570
+rect 194 570 244 750
+rect 359 380 412 570
 << mvndiffc >>
-rect 46 80 80 114
-rect 46 148 80 182
-rect 208 80 242 114
-rect 208 148 242 182
-rect 370 80 404 114
-rect 370 148 404 182
+rect 49 83 83 117
+rect 49 151 83 185
+rect 205 180 239 214
+rect 361 83 395 117
+rect 361 151 395 185
 << mvpdiffc >>
-rect 46 392 80 426
-rect 46 468 80 502
-rect 46 544 80 578
-rect 46 620 80 654
+rect 49 420 83 454
+rect 49 488 83 522
+rect 49 556 83 590
+rect 49 624 83 658
+rect 49 692 83 726
 rect 370 392 404 426
-rect 370 468 404 502
-rect 370 544 404 578
-rect 370 620 404 654
+rect 370 460 404 494
 << poly >>
-rect 94 42 194 68
-rect 94 218 194 380
-rect 94 680 194 706
-rect 256 42 356 68
-rect 256 218 356 380
-rect 256 680 356 706
+rect 94 21 194 47
+rect 94 222 194 380
+rect 94 750 194 776
+rect 250 21 350 47
+rect 250 222 350 248
+rect 290 248 320 354
+rect 259 354 359 380
+rect 259 570 359 667
 << polycont >>
-rect 127 256 161 290
-rect 305 256 339 290
+rect 127 260 161 294
+rect 305 617 339 651
 << locali >>
 rect 0 -17 480 17
 rect 0 797 480 831
-rect 46 17 80 198
-rect 370 17 404 198
-rect 208 64 257 374
-rect 208 340 404 374
-rect 370 340 404 670
-rect 46 376 80 797
-rect 127 240 161 306
-rect 305 240 353 306
+rect 49 17 83 201
+rect 361 17 395 201
+rect 205 164 239 350
+rect 205 316 404 350
+rect 370 316 404 510
+rect 49 404 83 797
+rect 127 242 161 310
+rect 305 601 353 667
 << viali >>
 rect 31 -17 65 17
 rect 31 797 65 831
@@ -74,7 +75,7 @@ rect 0 766 480 862
 << labels >>
 flabel locali s 127 242 161 276 0 FreeSans 200 0 0 0 A
 port 1 nsew signal input
-flabel locali s 319 242 353 276 0 FreeSans 200 0 0 0 B
+flabel locali s 319 612 353 646 0 FreeSans 200 0 0 0 B
 port 2 nsew signal input
 flabel metal1 s 31 -17 65 17 0 FreeSans 200 0 0 0 VGND
 port 3 nsew ground bidirectional

@@ -17,8 +17,8 @@ module zh33_nor2_1 (
     // specify begin: written by char/specify.tcl from lib/zh33__tt_025C_3v30.lib
     // cell_rise and cell_fall at input transition 1 ns and load 0.015 pF
     specify
-        (A => Y) = (0.504, 0.309);
-        (B => Y) = (0.580, 0.270);
+        (A => Y) = (0.500, 0.255);
+        (B => Y) = (0.653, 0.208);
     endspecify
     // specify end
 endmodule

@@ -46,11 +46,14 @@ expect_pass "good log: figures of every input and cell" prints $good \
     "tt_025C_3v30 zh33_inv_1_delay_ps = 142.444500" \
     "tt_025C_3v30 zh33_nand2_1_delay_ps = 172.500000" \
     "tt_025C_3v30 zh33_nand2_1_energy_fj = 151.800000" \
+    "tt_025C_3v30 zh33_nand2_1_energy_delay_fj_ns = 26.185500" \
     "tt_025C_3v30 zh33_buf_2_a_delay_input_rise_ps = 260.000000" \
     "performance: zh33_inv_1 delay 142.4 ps, target 144 ps, met" \
     "performance: zh33_buf_2 energy 264.0 fJ, target 280 fJ, met"
 expect_pass "good log: a row for each input and each cell" \
     test "$(grep -c '^   \* - zh33_' "$scratch/work/table.rst")" -eq 21
+expect_pass "good log: energy-delay product of zh33_nand2_1, 151.8 fJ x 0.1725 ns by hand, in its table row" sh -c \
+    "sed -n '/Mean of the delays/,\$p' $scratch/work/table.rst | grep -A 5 -x '   \* - zh33_nand2_1' | tail -n 1 | grep -qx '     - 26.19'"
 expect_pass "good log: no cell without a target is judged" lacks $good "zh33_schmitt_inv_1 delay"
 expect_pass "good log read for two cells" sh -c "$perf --cells zh33_nor2_1,zh33_inv_1 --log $good > $scratch/two.txt &&
     grep -qx 'tt_025C_3v30 zh33_nor2_1_delay_ps = 197.500000' $scratch/two.txt && ! grep -q schmitt $scratch/two.txt &&
@@ -64,10 +67,12 @@ sed -i 's/^perf: nand2_1_a_supply = .*$/perf: nand2_1_a_supply = -4.5E-14/' "$sc
 expect_pass "NAND2 judged by A, which draws more" prints "$scratch/a_larger.log" \
     "tt_025C_3v30 zh33_nand2_1_a_energy_fj = 158.400000" "tt_025C_3v30 zh33_nand2_1_b_energy_fj = 148.500000" \
     "tt_025C_3v30 zh33_nand2_1_energy_fj = 158.400000" "performance: zh33_nand2_1 energy 158.4 fJ, target 154 fJ, over" \
+    "tt_025C_3v30 zh33_nand2_1_energy_delay_fj_ns = 27.324000" \
     -- "performance: over target: zh33_nand2_1 energy 158.4 (target 154)"
 expect_pass "NAND2 judged by B, which draws more" prints "$scratch/b_larger.log" \
     "tt_025C_3v30 zh33_nand2_1_a_energy_fj = 148.500000" "tt_025C_3v30 zh33_nand2_1_b_energy_fj = 158.400000" \
     "tt_025C_3v30 zh33_nand2_1_energy_fj = 158.400000" "performance: zh33_nand2_1 energy 158.4 fJ, target 154 fJ, over" \
+    "tt_025C_3v30 zh33_nand2_1_energy_delay_fj_ns = 27.324000" \
     -- "performance: over target: zh33_nand2_1 energy 158.4 (target 154)"
 
 # just past and just under the inverter's delay target of 144 ps
