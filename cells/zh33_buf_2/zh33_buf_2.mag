@@ -7,27 +7,28 @@ rect -38 290 710 852
 << pwell >>
 rect 31 -17 65 17
 << mvnmos >>
-rect 91 98 191 218
+rect 91 78 191 218
 rect 256 68 356 218
 rect 418 68 518 218
 << mvpmos >>
-rect 91 380 191 620
+rect 91 380 191 660
 rect 256 380 356 680
 rect 418 380 518 680
 << mvndiff >>
-rect 38 98 91 218
-rect 191 98 256 218
-rect 206 68 256 98
+rect 38 78 91 218
+rect 191 78 256 218
+rect 206 68 256 78
 rect 356 68 418 218
 rect 518 68 574 218
 << mvpdiff >>
-rect 38 380 91 620
-rect 191 380 256 620
-rect 206 620 256 680
+rect 38 380 91 660
+rect 191 380 256 660
+rect 206 660 256 680
 rect 356 380 418 680
 rect 518 380 574 680
 << mvndiffc >>
-rect 46 141 80 175
+rect 46 90 80 124
+rect 46 158 80 192
 rect 211 107 245 141
 rect 211 175 245 209
 rect 370 80 404 114
@@ -37,7 +38,6 @@ rect 532 148 566 182
 << mvpdiffc >>
 rect 46 392 80 426
 rect 46 468 80 502
-rect 46 544 80 578
 rect 211 468 245 502
 rect 211 544 245 578
 rect 370 392 404 426
@@ -49,9 +49,9 @@ rect 532 468 566 502
 rect 532 544 566 578
 rect 532 620 566 654
 << poly >>
-rect 91 72 191 98
+rect 91 52 191 78
 rect 91 218 191 380
-rect 91 620 191 646
+rect 91 660 191 686
 rect 256 42 356 68
 rect 256 218 356 246
 rect 256 246 518 300
@@ -69,8 +69,8 @@ rect 0 -17 672 17
 rect 0 797 672 831
 rect 211 17 245 225
 rect 532 17 566 198
-rect 31 125 80 594
-rect 31 340 323 374
+rect 46 74 80 518
+rect 46 340 323 374
 rect 289 240 323 374
 rect 127 240 161 306
 rect 370 64 404 670

@@ -16,7 +16,7 @@ module zh33_buf_2 (
     // specify begin: written by char/specify.tcl from lib/zh33__tt_025C_3v30.lib
     // cell_rise and cell_fall at input transition 1 ns and load 0.015 pF
     specify
-        (A => X) = (0.351, 0.478);
+        (A => X) = (0.330, 0.454);
     endspecify
     // specify end
 endmodule

@@ -30,7 +30,7 @@ MISSES = {
 
 FIGURE = re.compile(r"^(\S+) (\S+) = (\S+)$")
 INPUT = re.compile(r"^(\w+)_([a-z0-9]+)_(delay_input_rise_ps|delay_input_fall_ps|capacitance_ff)$")
-OTHER = re.compile(r"^\w+_(delay_ps|energy_fj)$")
+OTHER = re.compile(r"^\w+_(delay_ps|energy_fj|energy_delay_fj_ns)$")
 AXES = ("input_net_transition", "total_output_net_capacitance")
 
 

@@ -118,7 +118,7 @@ budget of 2,700 s and the 3,000 s at which CI stops. Neither has been run, and t
 | zh33_rnand2_c0y1_1 | Y = !(A & B), legal where CTRL \| !(A & B) | 4.32 | eight devices, NMOS 0.75/0.5, PMOS 1.0/0.5, pass device 2.0/0.5 in two fingers |
 | zh33_nand2_1 | Y = !(A & B) | 2.40 | NMOS 0.6/0.5 (next to Y) and 0.875/0.5 in series, PMOS 1.5/0.5 in parallel |
 | zh33_nor2_1 | Y = !(A \| B) | 2.40 | NMOS 0.875/0.5 in parallel, PMOS 1.85/0.5 (next to VPWR) and 0.95/0.5 in series |
-| zh33_buf_2 | X = A | 3.36 | first stage NMOS 0.6/0.5 and PMOS 1.2/0.5, output stage two fingers of NMOS 0.75/0.5 and PMOS 1.5/0.5 |
+| zh33_buf_2 | X = A | 3.36 | first stage NMOS 0.7/0.5 and PMOS 1.4/0.5, output stage two fingers of NMOS 0.75/0.5 and PMOS 1.5/0.5 |
 | zh33_rnand2_c1y0_1 | Y = !(A & B), legal where !CTRL \| (A & B) | 4.32 | eight devices, NMOS 0.75/0.5, PMOS 1.0/0.5, pass device 1.5/0.5 in two fingers |
 | zh33_tiehi_1 | HI = 1 | 1.44 | PMOS 1.0/0.5 drives HI, its gate held low by an NMOS 0.75/0.5 that HI turns on |
 | zh33_tielo_1 | LO = 0 | 1.44 | NMOS 0.75/0.5 drives LO, its gate held high by a PMOS 1.0/0.5 that LO turns on |
