@@ -132,11 +132,11 @@ The table is written by the tool. Leads are at tt_025C_3v30 and ss_125C_3v30.
 =========  =============================  =======  ================  =======================
 gate       implication                    score    enable lead (ns)  worst disable lead (ns)
 =========  =============================  =======  ================  =======================
-core/_64_  core/_08_ = 0 ⇒ core/_26_ = 1  64/256   0.192 / 0.308     0.741
-core/_66_  a_n[0] = 1 ⇒ core/_28_ = 0     128/256  0.318 / 0.426     0.350
-core/_67_  b_n[0] = 0 ⇒ core/_29_ = 1     128/256  0.332 / 0.509     0.773
-core/_73_  b_n[0] = 1 ⇒ core/_34_ = 0     128/256  0.324 / 0.383     0.346
-core/_74_  a_n[0] = 0 ⇒ core/_35_ = 1     128/256  0.417 / 0.633     0.999
+core/_64_  core/_08_ = 0 ⇒ core/_26_ = 1  64/256   0.232 / 0.355     0.765
+core/_66_  a_n[0] = 1 ⇒ core/_28_ = 0     128/256  0.325 / 0.432     0.354
+core/_67_  b_n[0] = 0 ⇒ core/_29_ = 1     128/256  0.357 / 0.536     0.718
+core/_73_  b_n[0] = 1 ⇒ core/_34_ = 0     128/256  0.321 / 0.370     0.330
+core/_74_  a_n[0] = 0 ⇒ core/_35_ = 1     128/256  0.401 / 0.612     1.003
 =========  =============================  =======  ================  =======================
 
 5 gates, 15 transistors over the plain NAND2s, enabling margin 0.100 ns, leads at tt_025C_3v30 / ss_125C_3v30.
