@@ -37,8 +37,8 @@ GATES = {
     "core/_64_": {
         "ctrl": Launch("CTRL", {"A": 0, "B": 4}, {"A": 0, "B": 0},
                        (("B[2]", "fall"), ("b_n[2]", "rise"), ("core/_06_", "fall"), ("core/_08_", "rise"))),
-        "data": Launch("A", {"A": 0, "B": 2}, {"A": 2, "B": 2},
-                       (("A[1]", "rise"), ("a_n[1]", "fall"), ("core/_09_", "rise"), ("core/_10_", "fall"),
+        "data": Launch("A", {"A": 0, "B": 8}, {"A": 8, "B": 8},
+                       (("A[3]", "rise"), ("a_n[3]", "fall"), ("core/_12_", "rise"), ("core/_13_", "fall"),
                         ("core/_14_", "rise"))),
     },
     # the rise and fall arrivals at core/_64_ lie closer than its limit, so a rise taken for a fall shows only
