@@ -61,8 +61,8 @@ straps       met4, 1.60 um wide, 19.20 um pitch for each net
 cell                  instances  area (um2)
 ====================  =========  ==========
 zh33_buf_2            3          41.03
-zh33_fill_1           15         29.30
-zh33_fill_2           124        484.49
+zh33_fill_1           17         33.21
+zh33_fill_2           123        480.59
 zh33_inv_1            13         76.19
 zh33_nand2_1          20         195.36
 zh33_nor2_1           2          19.54
@@ -78,10 +78,10 @@ zh33_tielo_1          1          5.86
 =========  ==================  ============  ===========
 instance   cell                origin (um)   orientation
 =========  ==================  ============  ===========
-core/_64_  zh33_rnand2_c0y1_1  22.08, 16.28  MX
-core/_66_  zh33_rnand2_c1y0_1  26.40, 12.21  R0
+core/_64_  zh33_rnand2_c0y1_1  21.60, 16.28  MX
+core/_66_  zh33_rnand2_c1y0_1  25.92, 12.21  R0
 core/_67_  zh33_rnand2_c0y1_1  22.56, 20.35  R0
-core/_73_  zh33_rnand2_c1y0_1  31.20, 20.35  R0
+core/_73_  zh33_rnand2_c1y0_1  26.88, 16.28  MX
 core/_74_  zh33_rnand2_c0y1_1  26.88, 20.35  R0
 =========  ==================  ============  ===========
 
@@ -168,8 +168,8 @@ straps       met4, 1.60 um wide, 19.20 um pitch for each net
 cell                  instances  area (um2)
 ====================  =========  ==========
 zh33_buf_2            3          41.03
-zh33_fill_1           55         107.45
-zh33_fill_2           102        398.53
+zh33_fill_1           47         91.82
+zh33_fill_2           106        414.16
 zh33_inv_1            61         357.51
 zh33_nand2_1          92         898.66
 zh33_nor2_1           8          78.14
@@ -186,19 +186,19 @@ zh33_tielo_1          1          5.86
 instance    cell                origin (um)   orientation
 ==========  ==================  ============  ===========
 core0/_64_  zh33_rnand2_c0y1_1  22.56, 16.28  MX
-core0/_66_  zh33_rnand2_c1y0_1  26.40, 8.14   MX
-core0/_67_  zh33_rnand2_c0y1_1  23.04, 12.21  R0
-core0/_73_  zh33_rnand2_c1y0_1  22.08, 4.07   R0
-core0/_74_  zh33_rnand2_c0y1_1  22.08, 8.14   MX
+core0/_66_  zh33_rnand2_c1y0_1  26.88, 8.14   MX
+core0/_67_  zh33_rnand2_c0y1_1  22.56, 8.14   MX
+core0/_73_  zh33_rnand2_c1y0_1  26.88, 12.21  R0
+core0/_74_  zh33_rnand2_c0y1_1  22.56, 12.21  R0
 core1/_64_  zh33_rnand2_c0y1_1  36.48, 20.35  R0
-core2/_64_  zh33_rnand2_c0y1_1  20.64, 32.56  MX
-core3/_64_  zh33_rnand2_c0y1_1  33.60, 48.84  MX
+core2/_64_  zh33_rnand2_c0y1_1  18.72, 40.70  MX
+core3/_64_  zh33_rnand2_c0y1_1  35.52, 48.84  MX
 ==========  ==================  ============  ===========
 
 .. wide flow figures end
 
-The cells and taps cover 2475.2 um2, and 52.32 x 56.98 = 2981.2 um2 of core gives 83.0 %. Of the 398
-instances, 157 are fill cells. Of the 100 NAND2 gates of the four cores, 92 stay plain.
+The cells and taps cover 2475.2 um2, and 52.32 x 56.98 = 2981.2 um2 of core gives 83.0 %. Of the 394
+instances, 153 are fill cells. Of the 100 NAND2 gates of the four cores, 92 stay plain.
 
 With the present cells, ``signoff run signoff/zh33_wide.toml --only routed`` passes all 16 items of the routed
 check: every row cell is used as now drawn, LVS matches 882 devices, and neither Magic's full DRC nor the kit's
