@@ -37,41 +37,41 @@ prints() {  # log report line...
 
 # figures of the good log
 expect_pass "good log: arrivals, leads and comparisons" prints $good $report \
-    "lead: core/_64_ ctrl path B[2] fall 0.0000, b_n[2] rise 0.8061, core/_06_ fall 0.8954, core/_08_ rise 1.0460 ns" \
-    "lead: core/_64_ data path A[1] rise 0.0000, a_n[1] fall 0.6849, core/_09_ rise 0.8248, core/_10_ fall 0.9682, core/_14_ rise 1.2033 ns" \
-    "core_64_ctrl_arrival_ns = 1.046030" "core_64_data_arrival_ns = 1.203260" "core_64_enable_lead_ns = 0.157230" \
-    "core/_64_ enable lead at tt_025C_3v30: ngspice 0.1572 ns, OpenSTA 0.192 ns, -0.0348 ns (limit 0.0384 ns)" \
-    "core_66_ctrl_arrival_ns = 0.782440" "core_66_data_arrival_ns = 1.071170" "core_66_enable_lead_ns = 0.288730" \
-    "core/_66_ enable lead at tt_025C_3v30: ngspice 0.2887 ns, OpenSTA 0.318 ns, -0.0293 ns (limit 0.0636 ns)"
+    "lead: core/_64_ ctrl path B[2] fall 0.0000, b_n[2] rise 0.8034, core/_06_ fall 0.8893, core/_08_ rise 1.0321 ns" \
+    "lead: core/_64_ data path A[3] rise 0.0000, a_n[3] fall 0.6889, core/_12_ rise 0.8976, core/_13_ fall 0.9970, core/_14_ rise 1.2180 ns" \
+    "core_64_ctrl_arrival_ns = 1.032120" "core_64_data_arrival_ns = 1.217980" "core_64_enable_lead_ns = 0.185860" \
+    "core/_64_ enable lead at tt_025C_3v30: ngspice 0.1859 ns, OpenSTA 0.232 ns, -0.0461 ns (limit 0.0464 ns)" \
+    "core_66_ctrl_arrival_ns = 0.785920" "core_66_data_arrival_ns = 1.079250" "core_66_enable_lead_ns = 0.293330" \
+    "core/_66_ enable lead at tt_025C_3v30: ngspice 0.2933 ns, OpenSTA 0.325 ns, -0.0317 ns (limit 0.0650 ns)"
 expect_pass "good log without a report: figures and no comparison" sh -c "$bench --log $good > $scratch/alone.txt &&
-    grep -qx 'core_64_enable_lead_ns = 0.157230' $scratch/alone.txt && ! grep -q OpenSTA $scratch/alone.txt"
+    grep -qx 'core_64_enable_lead_ns = 0.185860' $scratch/alone.txt && ! grep -q OpenSTA $scratch/alone.txt"
 
-# just past and just inside 20 % of 0.192 ns (0.0384 ns), with the data late and with CTRL early
-with "$scratch/low_past.log" core_64_data_4_cross 2.69953E-09
-with "$scratch/low_inside.log" core_64_data_4_cross 2.69973E-09
-with "$scratch/high_past.log" core_64_ctrl_3_cross 2.47276E-09
-with "$scratch/high_inside.log" core_64_ctrl_3_cross 2.47296E-09
-expect_fail "lead 0.0385 ns under the report's" \
-    "core/_64_ enable lead at tt_025C_3v30: ngspice 0.1535 ns, OpenSTA 0.192 ns, -0.0385 ns (limit 0.0384 ns), too far" \
+# just past and just inside 20 % of 0.232 ns (0.0464 ns), with the data late and with CTRL early
+with "$scratch/low_past.log" core_64_data_4_cross 2.71762E-09
+with "$scratch/low_inside.log" core_64_data_4_cross 2.71782E-09
+with "$scratch/high_past.log" core_64_ctrl_3_cross 2.43948E-09
+with "$scratch/high_inside.log" core_64_ctrl_3_cross 2.43968E-09
+expect_fail "lead 0.0465 ns under the report's" \
+    "core/_64_ enable lead at tt_025C_3v30: ngspice 0.1855 ns, OpenSTA 0.232 ns, -0.0465 ns (limit 0.0464 ns), too far" \
     $bench --log "$scratch/low_past.log" --report $report
-expect_pass "lead 0.0383 ns under the report's" prints "$scratch/low_inside.log" $report \
-    "core/_64_ enable lead at tt_025C_3v30: ngspice 0.1537 ns, OpenSTA 0.192 ns, -0.0383 ns (limit 0.0384 ns)"
-expect_fail "lead 0.0385 ns over the report's" \
-    "core/_64_ enable lead at tt_025C_3v30: ngspice 0.2305 ns, OpenSTA 0.192 ns, +0.0385 ns (limit 0.0384 ns), too far" \
+expect_pass "lead 0.0463 ns under the report's" prints "$scratch/low_inside.log" $report \
+    "core/_64_ enable lead at tt_025C_3v30: ngspice 0.1857 ns, OpenSTA 0.232 ns, -0.0463 ns (limit 0.0464 ns)"
+expect_fail "lead 0.0465 ns over the report's" \
+    "core/_64_ enable lead at tt_025C_3v30: ngspice 0.2785 ns, OpenSTA 0.232 ns, +0.0465 ns (limit 0.0464 ns), too far" \
     $bench --log "$scratch/high_past.log" --report $report
-expect_pass "lead 0.0383 ns over the report's" prints "$scratch/high_inside.log" $report \
-    "core/_64_ enable lead at tt_025C_3v30: ngspice 0.2303 ns, OpenSTA 0.192 ns, +0.0383 ns (limit 0.0384 ns)"
-with "$scratch/twin_past.log" core_66_data_3_cross 2.53674E-09
-expect_fail "core/_66_ lead 0.0637 ns under the report's" \
-    "core/_66_ enable lead at tt_025C_3v30: ngspice 0.2543 ns, OpenSTA 0.318 ns, -0.0637 ns (limit 0.0636 ns), too far" \
+expect_pass "lead 0.0463 ns over the report's" prints "$scratch/high_inside.log" $report \
+    "core/_64_ enable lead at tt_025C_3v30: ngspice 0.2783 ns, OpenSTA 0.232 ns, +0.0463 ns (limit 0.0464 ns)"
+with "$scratch/twin_past.log" core_66_data_3_cross 2.54582E-09
+expect_fail "core/_66_ lead 0.0651 ns under the report's" \
+    "core/_66_ enable lead at tt_025C_3v30: ngspice 0.2599 ns, OpenSTA 0.325 ns, -0.0651 ns (limit 0.0650 ns), too far" \
     $bench --log "$scratch/twin_past.log" --report $report
 
 # just past and just inside 30 ps, against a report lead of 0.100 ns whose 20 % is less
-sed 's/^\(  core\/_64_ .* z3 unsat  *\)0\.192 /\10.100 /' $report > "$scratch/short.txt"
-with "$scratch/abs_high_past.log" core_64_data_4_cross 2.67613E-09
-with "$scratch/abs_high_inside.log" core_64_data_4_cross 2.67593E-09
-with "$scratch/abs_low_past.log" core_64_data_4_cross 2.61593E-09
-with "$scratch/abs_low_inside.log" core_64_data_4_cross 2.61613E-09
+sed 's/^\(  core\/_64_ .* z3 unsat  *\)0\.232 /\10.100 /' $report > "$scratch/short.txt"
+with "$scratch/abs_high_past.log" core_64_data_4_cross 2.66222E-09
+with "$scratch/abs_high_inside.log" core_64_data_4_cross 2.66202E-09
+with "$scratch/abs_low_past.log" core_64_data_4_cross 2.60202E-09
+with "$scratch/abs_low_inside.log" core_64_data_4_cross 2.60222E-09
 expect_fail "lead 0.0301 ns over a report's 0.100 ns" \
     "core/_64_ enable lead at tt_025C_3v30: ngspice 0.1301 ns, OpenSTA 0.100 ns, +0.0301 ns (limit 0.0300 ns), too far" \
     $bench --log "$scratch/abs_high_past.log" --report "$scratch/short.txt"
@@ -94,7 +94,7 @@ with "$scratch/early.log" core_66_data_3_cross 1.4E-09
 with "$scratch/slow_input.log" core_64_ctrl_0_slew 1.66667E-09
 expect_fail "missing log" "none.log cannot be read" no_figure $bench --log "$scratch/none.log"
 expect_fail "empty log" "empty.log holds no figures" no_figure $bench --log "$scratch/empty.log"
-expect_fail "garbled number" "garbled.log:.*: cannot read 'lead: core_64_ctrl_3_cross = 2.S4603E-09'" \
+expect_fail "garbled number" "garbled.log:.*: cannot read 'lead: core_64_ctrl_3_cross = 2.S3212E-09'" \
     no_figure $bench --log "$scratch/garbled.log"
 expect_fail "figure missing" "short.log: no core_66_data_2_end" no_figure $bench --log "$scratch/short.log"
 expect_fail "figure given twice" "twice.log:.*: core_64_ctrl_1_start is given twice" no_figure $bench --log "$scratch/twice.log"
@@ -113,8 +113,8 @@ expect_fail "input ramp of 1 ns from rail to rail" "core/_64_ ctrl path: B\[2\] 
 grep -v '^  core/_64_ ' $report > "$scratch/no_gate.txt"
 sed '/^  core\/_64_ /p' $report > "$scratch/gate_twice.txt"
 sed 's/^\(  core\/_64_ .*\)core\/_08_ = 0/\1core\/_18_ = 0/' $report > "$scratch/other_ctrl.txt"
-sed 's/^\(  core\/_64_ .* z3 unsat  *\)0\.192 /\10.1g2 /' $report > "$scratch/garbled_lead.txt"
-sed 's/^\(  core\/_64_ .* z3 unsat  *\)0\.192 /\1/' $report > "$scratch/no_lead.txt"
+sed 's/^\(  core\/_64_ .* z3 unsat  *\)0\.232 /\10.2g2 /' $report > "$scratch/garbled_lead.txt"
+sed 's/^\(  core\/_64_ .* z3 unsat  *\)0\.232 /\1/' $report > "$scratch/no_lead.txt"
 sed 's/^liberty: .*/liberty: ss_125C_3v30 lib\/zh33__ss_125C_3v30.lib/' $report > "$scratch/other_corner.txt"
 sed 's/^chosen gates (5)$/chosen (5)/' $report > "$scratch/no_list.txt"
 sed 's/with 1 ns transitions/with 0.6 ns transitions/' $report > "$scratch/other_setting.txt"
@@ -126,7 +126,7 @@ expect_fail "gate listed twice" "gate_twice.txt lists core/_64_ 2 times among th
     no_figure $bench --log $good --report "$scratch/gate_twice.txt"
 expect_fail "CTRL on another net" "other_ctrl.txt puts CTRL of core/_64_ on core/_18_, the bench on core/_08_" \
     no_figure $bench --log $good --report "$scratch/other_ctrl.txt"
-expect_fail "garbled lead" "garbled_lead.txt: the enable lead '0.1g2' of core/_64_ is not a number" \
+expect_fail "garbled lead" "garbled_lead.txt: the enable lead '0.2g2' of core/_64_ is not a number" \
     no_figure $bench --log $good --report "$scratch/garbled_lead.txt"
 expect_fail "lead missing" "no_lead.txt: cannot read 'core/_64_ " no_figure $bench --log $good --report "$scratch/no_lead.txt"
 expect_fail "report of another corner" "other_corner.txt gives no leads at tt_025C_3v30, only at ss_125C_3v30" \
@@ -145,11 +145,11 @@ expect_pass "paths of the committed netlist" sh -c "$bench --paths > $scratch/pa
     grep -qxF 'core/_64_ ctrl: B[2] v word[2].in_b/A v word[2].in_b/Y ^ core/_45_/A ^ core/_45_/Y v core/_47_/A v core/_47_/Y ^ core/_64_/CTRL ^' $scratch/paths.txt &&
     test \$(grep -c ': ' $scratch/paths.txt) -eq 4"
 sed '/zh33_rnand2_c0y1_1 _64_ (/,/);/ s/\.CTRL(_08_)/.CTRL(_18_)/' $netlist > "$scratch/ctrl.v"
-sed '/zh33_nand2_1 _49_ (/,/);/ s/\.B(_09_)/.B(_19_)/' $netlist > "$scratch/rewired.v"
+sed '/zh33_nand2_1 _52_ (/,/);/ s/\.B(_12_)/.B(_19_)/' $netlist > "$scratch/rewired.v"
 sed 's/zh33_nand2_1 _47_ (/zh33_nor2_1 _47_ (/' $netlist > "$scratch/nor.v"
 sed 's/zh33_rnand2_c0y1_1 _64_ (/zh33_nand2_1 _64_ (/; /zh33_nand2_1 _64_ (/,/);/ { s/\.Y(_26_),/.Y(_26_)/; /\.CTRL(/d }' $netlist > "$scratch/plain.v"
 expect_fail "CTRL moved" "core/_64_ CTRL is on core/_18_, not on core/_08_" $bench --paths --block "$scratch/ctrl.v"
-expect_fail "path broken" "the core/_64_ data path has no gate from core/_09_ to core/_10_" $bench --paths --block "$scratch/rewired.v"
+expect_fail "path broken" "the core/_64_ data path has no gate from core/_12_ to core/_13_" $bench --paths --block "$scratch/rewired.v"
 expect_fail "vector that does not switch the path" "the core/_64_ ctrl path vector takes core/_08_ from 0 to 0, not a rise" \
     $bench --paths --block "$scratch/nor.v"
 expect_fail "gate left plain" "plain.v has no reinforced gate core/_64_" $bench --paths --block "$scratch/plain.v"
