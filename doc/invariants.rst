@@ -233,24 +233,29 @@ own. Every instance of the reinforced netlist is simulated, so each net carries 
 nets are held at their levels. A lead is the difference of the two arrivals at half VPWR, each taken from
 the 50 % point of its launching input. ``tests/benches/lead_sim.sh`` checks that the bench's paths are the
 ones that OpenSTA reports with the tool's settings, and that each lead is within 20 % of the report's or
-30 ps, whichever is larger. The figures below come from that script's run on commit 1254deb.
+30 ps, whichever is larger. The figures below come from that script's run on commit 81f7f19.
 
 =========  =============  ==============  ===============  ==========
 gate       OpenSTA (ns)   ngspice (ns)    difference (ns)  limit (ns)
 =========  =============  ==============  ===============  ==========
-core/_64_  0.192          0.157           -0.035           0.038
-core/_66_  0.318          0.289           -0.029           0.064
+core/_64_  0.232          0.186           -0.046           0.046
+core/_66_  0.325          0.293           -0.032           0.065
 =========  =============  ==============  ===============  ==========
 
-Every stage on these paths is 2 % to 15 % faster in ngspice than in OpenSTA. A zh33_schmitt_inv_1 driven by
-the same ramp took 830 ps into a lumped 8.8 fF, against 826 ps in the Liberty, and 816 ps into the inverter
-and NAND2 inputs that make up that load (the NAND2's other input high), so the real inputs draw less charge up
+Every stage on these paths is 1 % to 16 % faster in ngspice than in OpenSTA. In a separate ngspice run on
+the extracted cells, the zh33_schmitt_inv_1 that drives ``b_n[2]`` took 824 ps to half VPWR when driven by
+the same ramp into a lumped 8.46 fF, against 820 ps in the Liberty, and 812 ps into the inverter and NAND2
+inputs that make up that load (the NAND2's other input high). The real inputs therefore draw less charge up
 to half VPWR than their Liberty capacitance. The data path of ``core/_64_`` has one stage more than its CTRL
-path and arrives 77 ps earlier than in OpenSTA, against 43 ps for the CTRL path, so the simulated lead is
-35 ps shorter. That is 3.6 ps inside the limit, and the lead is still above the margin of 0.1 ns.
+path and arrives 81 ps earlier than in OpenSTA, against 35 ps for the CTRL path, so the simulated lead is
+46 ps shorter. That is 0.3 ps inside the limit, and the lead is still above the margin of 0.1 ns.
 
-Both gates are needed to catch a swapped edge. At ``core/_64_`` the rise and fall arrivals lie within 45 ps
-of each other, and a lead taken from the falling edges (0.186 ns) or from falling data edges (0.147 ns)
-stays within the limit, while at ``core/_66_`` these give 0.083 ns and 0.205 ns. An earliest CTRL arrival
-taken for the latest gives 0.354 ns at ``core/_64_``, and a latest data arrival taken for the earliest gives
-0.489 ns and 0.369 ns, each outside the limit.
+A swapped edge shows at either gate. The leads that follow come from OpenSTA's arrivals on the reinforced
+netlist and the tt_025C_3v30 Liberty of commit 81f7f19, with the tool's settings. At ``core/_64_`` the
+earliest rise and fall at A lie 90 ps apart, and a lead taken from the falling edges (0.171 ns) or from
+falling data edges (0.141 ns) is outside the limit of 0.046 ns. At ``core/_66_`` the rising edges give
+0.070 ns and rising data edges 0.193 ns, also outside its limit. An earliest CTRL arrival taken for the latest
+gives 0.376 ns at ``core/_64_``, outside the limit, and makes no difference at ``core/_66_``, whose CTRL
+has a single arrival. A latest data arrival taken for the earliest gives 0.507 ns at ``core/_64_``, outside
+the limit, but 0.373 ns at ``core/_66_``, which is within its limit of 0.065 ns. Only ``core/_64_`` catches
+that error.
