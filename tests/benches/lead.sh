@@ -4,7 +4,8 @@
 
 # lead_good.log is the log of "python3 benches/lead.py" on the extracted netlists, its listing of the operating
 # point cut out. lead_never.log is the same log where ngspice never saw core/_14_ rise, as ngspice words a failed
-# measure. lead_report.txt is the committed invariant report up to its chosen gates.
+# measure. lead_report.txt is the committed invariant report up to its chosen gates. lead_report_trailing.txt is
+# lead_report.txt with a row of core/_64_, at an enable lead of 0.100 ns, after a blank line below the list's notes.
 good=tests/cases/lead_good.log
 report=tests/cases/lead_report.txt
 bench="python3 benches/lead.py --work $scratch/work"
@@ -45,6 +46,10 @@ expect_pass "good log: arrivals, leads and comparisons" prints $good $report \
     "core/_66_ enable lead at tt_025C_3v30: ngspice 0.2933 ns, OpenSTA 0.325 ns, -0.0317 ns (limit 0.0650 ns)"
 expect_pass "good log without a report: figures and no comparison" sh -c "$bench --log $good > $scratch/alone.txt &&
     grep -qx 'core_64_enable_lead_ns = 0.185860' $scratch/alone.txt && ! grep -q OpenSTA $scratch/alone.txt"
+
+# a row shaped like a chosen gate's below the list
+expect_pass "row of core/_64_ after the chosen gates' notes not read" prints $good tests/cases/lead_report_trailing.txt \
+    "core/_64_ enable lead at tt_025C_3v30: ngspice 0.1859 ns, OpenSTA 0.232 ns, -0.0461 ns (limit 0.0464 ns)"
 
 # just past and just inside 20 % of 0.232 ns (0.0464 ns), with the data late and with CTRL early
 with "$scratch/low_past.log" core_64_data_4_cross 2.71762E-09
