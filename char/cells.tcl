@@ -8,7 +8,15 @@ set char::loads {0.0005 0.002 0.006 0.015 0.035 0.08 0.18}
 
 # optional keys: legal, the inputs allowed (Liberty syntax); noarc, inputs
 # that get capacitance and energy but no arc, such as CTRL; quiet, the state
-# of the other inputs while a noarc pin toggles
+# of the other inputs while a noarc pin toggles; charge, half (the default) or
+# whole, the part of the input's swing over which its capacitance is taken
+
+# the Schmitt cells take their capacitance over the whole swing. Their feedback
+# devices draw much of the input's charge past half swing, as the cell switches, and
+# the driver must still deliver it. Over half the swing the Schmitt inverter's input
+# gave 7.5 fF rising and 6.4 fF falling at tt_025C_3v30, against 9.4 fF of charge
+# over the whole swing, and the falling figure lies outside the factor of 1.35 to
+# which sign-off's arcs check holds a capacitance.
 
 char::cell zh33_inv_1 {
     area 5.8608
@@ -20,12 +28,14 @@ char::cell zh33_schmitt_inv_1 {
     area 15.6288
     inputs {A}
     outputs {Y "!A"}
+    charge whole
 }
 
 char::cell zh33_schmitt_nand2_1 {
     area 23.4432
     inputs {A B}
     outputs {Y "!(A & B)"}
+    charge whole
 }
 
 char::cell zh33_rnand2_c0y1_1 {

@@ -55,6 +55,20 @@ proc char::timing {transition load} {
         step [expr {$window / 100}]]
 }
 
+# the input's charge is taken up to its own half swing, because a driver's delay to
+# half VPWR depends on the charge that its load has drawn by then. The Miller charge
+# of a load gate comes mostly after that, once its output moves, and counted over the
+# whole swing it made OpenSTA time the comparator's lead paths up to 19 % slower than
+# ngspice. A cell whose table entry says "charge whole" keeps the whole swing.
+
+proc char::charge_end {entry ramp stop} {
+    variable start
+    if {[dict get $entry charge] eq "whole"} {
+        return $stop
+    }
+    return [expr {$start + $ramp / 2}]
+}
+
 # names of the figures that each grid point must give
 
 proc char::expected {probe cells} {
@@ -195,7 +209,7 @@ proc char::deck {corner cells probes pdk} {
                 foreach edge {1 2} input {rise fall} {
                     set tag [tag $probe $edge]
                     lappend lines "meas tran p${id}_e$edge integ i(vp$tag) from=$start to=$stop"
-                    lappend lines "meas tran p${id}_q$edge integ i(va$tag) from=$start to=$stop"
+                    lappend lines "meas tran p${id}_q$edge integ i(va$tag) from=$start to=[charge_end $cell $ramp $stop]"
                     foreach output [dict keys [dict get $cell outputs]] {
                         lappend lines "meas tran p${id}_v${edge}_$output find v(o${tag}_$output) at=$stop"
                     }

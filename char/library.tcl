@@ -116,9 +116,9 @@ proc char::find_corner {corners name path} {
 
 proc char::cell {name body} {
     variable cells
-    set entry [dict create name $name legal 1 noarc {} quiet {}]
+    set entry [dict create name $name legal 1 noarc {} quiet {} charge half]
     foreach {key value} $body {
-        if {$key ni {area inputs outputs legal noarc quiet}} {
+        if {$key ni {area inputs outputs legal noarc quiet charge}} {
             error "cell $name: unknown key '$key'"
         }
         dict set entry $key $value
@@ -130,6 +130,9 @@ proc char::cell {name body} {
     }
     if {![string is double -strict [dict get $entry area]]} {
         error "cell $name: area is not a number"
+    }
+    if {[dict get $entry charge] ni {half whole}} {
+        error "cell $name: charge must be half or whole, not '[dict get $entry charge]'"
     }
     foreach pin [dict get $entry noarc] {
         if {$pin ni [dict get $entry inputs]} {
