@@ -83,6 +83,24 @@ refused "a table key the characteriser lacks is refused" "unknown key" {
     char::cell test_bad {area 1 inputs {A} outputs {Y "!A"} drive 2}
 }
 
+refused "a charge other than half or whole is refused" "charge must be half or whole" {
+    char::cell test_charge {area 1 inputs {A} outputs {Y "!A"} charge most}
+}
+same "charge is half unless the table says otherwise" [dict get $inverter zh33_inv_1 charge] half
+same "the Schmitt cells of the library take the whole swing" \
+    [lmap cell {zh33_inv_1 zh33_schmitt_inv_1 zh33_schmitt_nand2_1 zh33_nand2_1} {dict get $library $cell charge}] {half whole whole half}
+
+# the input's charge runs to the ramp's midpoint, or to the window's end for a whole-swing cell
+set times [char::timing 0.08 0.002]
+set half [expr {$char::start + [dict get $times ramp] / 2}]
+same "half-swing charge ends at the input's midpoint" \
+    [regexp -line -inline {^meas tran p1_q1 integ i\(va1_1\) from=\S+ to=\S+$} $alone] \
+    [list "meas tran p1_q1 integ i(va1_1) from=$char::start to=$half"]
+set whole [dict replace $inverter zh33_inv_1 [dict replace [dict get $inverter zh33_inv_1] charge whole]]
+same "whole-swing charge ends with the window" \
+    [regexp -line -inline {^meas tran p1_q1 integ i\(va1_1\) from=\S+ to=\S+$} [char::deck $corner $whole [char::plan $whole cells] /pdk]] \
+    [list "meas tran p1_q1 integ i(va1_1) from=$char::start to=[dict get $times stop]"]
+
 refused "a tie cell's output that names a pin is refused" "must be" {
     char::cell test_tie {area 1 inputs {} outputs {HI "A"}}
 }

@@ -46,6 +46,26 @@ expect_fail "netlist missing" "no netlist for zh33_inv_1" \
     tclsh char/char.tcl $small --netlists "$scratch/none" --results tests/cases/char_good.txt --out "$scratch/bad"
 expect_pass "no Liberty left behind by a failed run" test ! -e "$scratch/bad"
 
+# capacitance by hand from char_charge.txt, which is char_good.txt with every falling-edge charge p1_q2 scaled
+# by 0.7. the six rising charges average 12.36975 fC and the falling ones 8.65205 fC, so over half of 3.3 V the
+# pin has 7.497 fF rising and 5.244 fF falling, and over the whole swing 3.748 fF and 2.622 fF
+pin_capacitance() {  # liberty capacitance rise fall
+    pin="$1.pin"
+    sed -n '/pin (A)/,/}/p' "$1" > "$pin"
+    for pair in "capacitance $2" "rise_capacitance $3" "fall_capacitance $4"; do
+        set -- $pair
+        grep -qx " *$1 : $2;" "$pin" || { echo "$1 is not $2:"; grep capacitance "$pin"; return 1; }
+    done
+}
+expect_pass "half-swing capacitance of each edge" \
+    tclsh char/char.tcl $small --results tests/cases/char_charge.txt --out "$scratch/charge_half"
+expect_pass "rise 7.497 fF, fall 5.244 fF, mean 6.370 fF by hand" \
+    pin_capacitance "$scratch/charge_half/zh33__tt_025C_3v30.lib" 0.006370 0.007497 0.005244
+expect_pass "whole-swing capacitance of each edge" \
+    tclsh char/char.tcl $small --table tests/cases/char_table_whole.tcl --results tests/cases/char_charge.txt --out "$scratch/charge_whole"
+expect_pass "rise 3.748 fF, fall 2.622 fF, mean 3.185 fF by hand" \
+    pin_capacitance "$scratch/charge_whole/zh33__tt_025C_3v30.lib" 0.003185 0.003748 0.002622
+
 # tie cells, with a constant function, one leakage state and no arc or pin capacitance
 tie="--corner tt_025C_3v30 --netlists cells --table tests/cases/char_table_tie.tcl"
 expect_pass "tie cells give a Liberty" \
