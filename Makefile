@@ -131,6 +131,14 @@ netlist-update: netlist
 	cp build/block/comparator.v build/block/comparator_reinforced.v build/block/comparator_invariants.txt block/netlist/
 	cp build/block/invariants.rst doc/invariants.rst
 
+# enable leads of two reinforced gates in ngspice, and each stage of their paths in OpenSTA against the same
+# session, with the stage table put into doc/invariants.rst
+.PHONY: lead-doc
+
+lead-doc: $(PERF_NETLISTS)
+	python3 benches/lead.py --netlists build/extracted --work build/lead --report block/netlist/comparator_invariants.txt
+	python3 benches/stages.py --log build/lead/ngspice.log --work build/stages --doc doc/invariants.rst
+
 # 16-bit comparator of four cores: the same mapping and tool, over a seeded draw of its 32 inputs
 WIDE_VECTORS := 4096
 WIDE_SEED := 1

@@ -226,21 +226,19 @@ def measures():
 
 
 def session(corner):
-    """ngspice's own measure lines: each net's first crossing of half VPWR its stated way, and its level
-    before the launch and at the end"""
+    """ngspice's own measure lines: each net's first crossing of half VPWR its stated way, its level before the
+    launch and at the end, and its time between the slew thresholds"""
     mid = corner["vdd"] / 2
     lines = [f"* enable leads of {', '.join(GATES)}, one session", ".control", f"source {corner['name']}.cir",
              f"tran 1p {STOP:g} 0 {STEP:g}"]
     for name, _, _, copy, net, way in measures():
+        first, second = (SLEW if way == "rise" else SLEW[::-1])
         lines += [f"meas tran {name}_cross when v({node(copy, net)})={mid:g} {way}=1",
                   f"meas tran {name}_start find v({node(copy, net)}) at={SETTLED:g}",
-                  f"meas tran {name}_end find v({node(copy, net)}) at={STOP:g}"]
-        lines += [f"echo \"lead: {name}_{kind} = $&{name}_{kind}\"" for kind in ("cross", "start", "end")]
-        if name.endswith("_0"):
-            first, second = (SLEW if way == "rise" else SLEW[::-1])
-            lines += [f"meas tran {name}_slew trig v({node(copy, net)}) val={first * corner['vdd']:g} {way}=1 "
-                      f"targ v({node(copy, net)}) val={second * corner['vdd']:g} {way}=1",
-                      f"echo \"lead: {name}_slew = $&{name}_slew\""]
+                  f"meas tran {name}_end find v({node(copy, net)}) at={STOP:g}",
+                  f"meas tran {name}_slew trig v({node(copy, net)}) val={first * corner['vdd']:g} {way}=1 "
+                  f"targ v({node(copy, net)}) val={second * corner['vdd']:g} {way}=1"]
+        lines += [f"echo \"lead: {name}_{kind} = $&{name}_{kind}\"" for kind in ("cross", "start", "end", "slew")]
     lines += ["destroy all", "remcirc", f"echo study: done {corner['name']}"]
     return "\n".join(lines + ["quit", ".endc", ".end"]) + "\n"
 
@@ -266,9 +264,16 @@ def run(work, corner):
 
 def read_log(log):
     """{measure: value} of every wanted measure, each given once as a number."""
-    wanted = [f"{name}_{kind}" for name, *_ in measures() for kind in ("cross", "start", "end")]
-    wanted += [f"{name}_slew" for name, *_ in measures() if name.endswith("_0")]
+    wanted = [f"{name}_{kind}" for name, *_ in measures() for kind in ("cross", "start", "end", "slew")]
     return spice.read_figures(log, "lead", wanted)
+
+
+def slews(found):
+    """{gate: {role: [time in ns between the slew thresholds of each net]}}"""
+    result = {}
+    for name, gate, role, *_ in measures():
+        result.setdefault(gate, {}).setdefault(role, []).append(found[f"{name}_slew"] * 1e9)
+    return result
 
 
 def arrivals(found, vdd):

@@ -3,8 +3,9 @@
 . tests/lib.sh
 
 # lead_good.log is the log of "python3 benches/lead.py" on the extracted netlists, its listing of the operating
-# point cut out. lead_never.log is the same log where ngspice never saw core/_14_ rise, as ngspice words a failed
-# measure. lead_report.txt is the committed invariant report up to its chosen gates. lead_report_trailing.txt is
+# point cut out. lead_never.log is the same log where ngspice never saw core/_14_ rise, its crossing and slew
+# measures failed as ngspice words them. lead_report.txt is the invariant report of commit 763c3ab up to its
+# chosen gates, whose leads were timed on that commit's Liberty. lead_report_trailing.txt is
 # lead_report.txt with a row of core/_64_, at an enable lead of 0.100 ns, after a blank line below the list's notes.
 good=tests/cases/lead_good.log
 report=tests/cases/lead_report.txt
@@ -103,7 +104,7 @@ expect_fail "garbled number" "garbled.log:.*: cannot read 'lead: core_64_ctrl_3_
     no_figure $bench --log "$scratch/garbled.log"
 expect_fail "figure missing" "short.log: no core_66_data_2_end" no_figure $bench --log "$scratch/short.log"
 expect_fail "figure given twice" "twice.log:.*: core_64_ctrl_1_start is given twice" no_figure $bench --log "$scratch/twice.log"
-expect_fail "crossing that never happens" "lead_never.log:66: ngspice reports: meas tran core_64_data_4_cross .* failed!" \
+expect_fail "crossing that never happens" "lead_never.log:80: ngspice reports: meas tran core_64_data_4_cross .* failed!" \
     no_figure $bench --log tests/cases/lead_never.log
 expect_fail "crossing without a value" "empty_value.log:.*: cannot read 'lead: core_64_data_4_cross ='" \
     no_figure $bench --log "$scratch/empty_value.log"
