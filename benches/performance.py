@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import re
+import subprocess
 import sys
 from collections import namedtuple
 from pathlib import Path
@@ -45,6 +46,20 @@ TARGETS = {
 }
 
 
+# the characteriser's own reader of its cell table, run from the project root. tclsh reading a script from stdin
+# reports an error and carries on with status 0, so the error is caught and turned into the status.
+CHARGES = """if {[catch {
+    source char/library.tcl
+    foreach {name entry} [char::load_table char/cells.tcl] {
+        puts "$name [dict get $entry charge]"
+    }
+} message]} {
+    puts stderr $message
+    exit 1
+}
+"""
+
+
 def tag(cell, pin):
     return f"{cell.removeprefix('zh33_')}_{pin.lower()}"
 
@@ -54,7 +69,40 @@ def probes(cells):
 
 
 def measures(cell, pin):
-    return [f"{tag(cell, pin)}_{kind}" for kind in ("delay_rise", "delay_fall", "supply", "input")]
+    return [f"{tag(cell, pin)}_{kind}" for kind in ("delay_rise", "delay_fall", "supply", "input_rise", "input_fall")]
+
+
+def charges(cells):
+    """{cell: 'half' or 'whole'}, the part of the input's swing over which the characteriser takes its capacitance."""
+    table = spice.ROOT / "char" / "cells.tcl"
+    try:
+        done = subprocess.run(["tclsh"], input=CHARGES, cwd=spice.ROOT, capture_output=True, text=True)
+    except OSError as error:
+        raise spice.BenchError(f"tclsh cannot be run to read {table}: {error.strerror}") from None
+    if done.returncode != 0:
+        raise spice.BenchError(f"{table} cannot be read: {done.stderr.strip() or 'tclsh exits ' + str(done.returncode)}")
+    found = {}
+    for line in done.stdout.split("\n"):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2 or words[1] not in ("half", "whole") or words[0] in found:
+            raise spice.BenchError(f"{table}: cannot read the characteriser's line '{line.strip()}'")
+        found[words[0]] = words[1]
+    missing = [cell for cell in cells if cell not in found]
+    if missing:
+        raise spice.BenchError(f"{table} has no {', '.join(missing)}, so the part of the swing for the input "
+                               f"capacitance is unknown")
+    return {cell: found[cell] for cell in cells}
+
+
+def windows(charge):
+    """(start, end) in seconds of the input charge of each edge: from LEAD before the edge up to the input's half
+    swing, or to HALF after the edge's start where the cell's capacitance is taken over the whole swing."""
+    fall = START + HALF
+    if charge == "whole":
+        return {"rise": (START - LEAD, START + HALF), "fall": (fall - LEAD, fall + HALF)}
+    return {"rise": (START - LEAD, START + RAMP / 2), "fall": (fall - LEAD, fall + RAMP / 2)}
 
 
 def circuit(corner, models, netlists, cells, load):
@@ -81,11 +129,12 @@ def circuit(corner, models, netlists, cells, load):
     return "\n".join(lines + ["", ".end"]) + "\n"
 
 
-def session(corner, cells):
+def session(corner, cells, parts=None):
     """ngspice's own measure lines: both delays at half VPWR, the charge from VPWR over the whole
-    cycle and the charge from the input's source up to the falling edge."""
+    cycle and the charge from the input's source over each edge, as the characteriser takes it."""
     mid = corner["vdd"] / 2
     stop = START + 2 * HALF
+    parts = parts or charges(cells)
     lines = ["* performance table, one session", ".control", f"source {corner['name']}.cir", f"tran 1p {stop:g} 0 {STEP:g}"]
     for cell, pin in probes(cells):
         name = tag(cell, pin)
@@ -93,8 +142,9 @@ def session(corner, cells):
         opposite = "rise" if CELLS[cell].inverting else "fall"
         lines += [f"meas tran {name}_delay_rise trig v(in_{name}) val={mid:g} rise=1 targ v(out_{name}) val={mid:g} {follows}=1",
                   f"meas tran {name}_delay_fall trig v(in_{name}) val={mid:g} fall=1 targ v(out_{name}) val={mid:g} {opposite}=1",
-                  f"meas tran {name}_supply integ i(vp_{name}) from={START - LEAD:g} to={stop:g}",
-                  f"meas tran {name}_input integ i(va_{name}) from={START - LEAD:g} to={START + HALF:g}"]
+                  f"meas tran {name}_supply integ i(vp_{name}) from={START - LEAD:g} to={stop:g}"]
+        lines += [f"meas tran {name}_input_{edge} integ i(va_{name}) from={begin:g} to={end:g}"
+                  for edge, (begin, end) in windows(parts[cell]).items()]
         lines += [f"echo \"perf: {measure} = $&{measure}\"" for measure in measures(cell, pin)]
     lines += ["destroy all", "remcirc", f"echo study: done {corner['name']}"]
     return "\n".join(lines + ["quit", ".endc", ".end"]) + "\n"
@@ -106,22 +156,27 @@ def read_log(log, cells):
     return spice.read_figures(log, "perf", wanted)
 
 
-def figures(found, cells, vdd):
+def figures(found, cells, vdd, parts):
     """{figure: value} in ps, fJ and fF; each cell's mean delay and its larger energy follow its inputs."""
     values = {}
     for cell in cells:
         delays, energies = [], []
+        swing = vdd if parts[cell] == "whole" else vdd / 2
         for pin in CELLS[cell].inputs:
             name, prefix = tag(cell, pin), f"{cell}_{pin.lower()}"
             pair = {"rise": found[f"{name}_delay_rise"] * 1e12, "fall": found[f"{name}_delay_fall"] * 1e12}
             energy = -found[f"{name}_supply"] * vdd * 1e15
-            capacitance = -found[f"{name}_input"] / vdd * 1e15
+
+            # the source delivers the rising edge's charge and takes back the falling one's
+            rise = -found[f"{name}_input_rise"] / swing * 1e15
+            fall = found[f"{name}_input_fall"] / swing * 1e15
             for label, value in (("input rise delay", pair["rise"]), ("input fall delay", pair["fall"]),
-                                 ("energy", energy), ("input capacitance", capacitance)):
+                                 ("energy", energy), ("input rise capacitance", rise), ("input fall capacitance", fall)):
                 if not value > 0:
                     raise spice.BenchError(f"{cell} {pin}: the {label} of {value:g} is not above 0")
             values |= {f"{prefix}_delay_input_rise_ps": pair["rise"], f"{prefix}_delay_input_fall_ps": pair["fall"],
-                       f"{prefix}_energy_fj": energy, f"{prefix}_capacitance_ff": capacitance}
+                       f"{prefix}_energy_fj": energy, f"{prefix}_capacitance_rise_ff": rise,
+                       f"{prefix}_capacitance_fall_ff": fall}
             delays += pair.values()
             energies.append(energy)
         mean, energy = sum(delays) / len(delays), max(energies)
@@ -140,17 +195,21 @@ def verdicts(values, cells):
     return rows
 
 
-def table(values, cells, load, netlists):
+def table(values, cells, load, netlists, parts):
     conditions = f"{load * 1e15:g} fF on the output" if load > 0 else "no load on the output"
+    whole = [cell for cell in cells if parts[cell] == "whole"]
+    exceptions = (f" For {' and '.join(whole)} it is the charge from {LEAD * 1e9:g} ns before each edge to "
+                  f"{HALF * 1e9:g} ns after the edge's start, over VPWR." if whole else "")
     lines = [f".. list-table:: Each input driven in turn at {CORNER} by {RAMP * 1e9:g} ns ramps from 0 V to VPWR and back "
              f"{HALF * 1e9:g} ns later, the other inputs at their non-controlling level, {conditions}, netlists in "
              f"``{netlists}``. Delay runs from half VPWR at the input to half VPWR at the output. Energy per cycle is "
              f"the charge drawn from the cell's VPWR from {LEAD * 1e9:g} ns before the rising edge to {HALF * 1e9:g} ns "
-             f"after the falling edge, times VPWR, the load's share included. Input capacitance is the charge drawn "
-             f"from the input's source from {LEAD * 1e9:g} ns before the rising edge to the falling edge, over VPWR.",
+             f"after the falling edge, times VPWR, the load's share included. Input capacitance, as the Liberty takes "
+             f"it, is the charge drawn from the input's source from {LEAD * 1e9:g} ns before each edge up to the "
+             f"input's half swing, over half VPWR.{exceptions}",
              "   :header-rows: 1", "",
              "   * - Cell", "     - Input", "     - Delay, input rising (ps)", "     - Delay, input falling (ps)",
-             "     - Energy per cycle (fJ)", "     - Input capacitance (fF)"]
+             "     - Energy per cycle (fJ)", "     - Input capacitance, rising (fF)", "     - Input capacitance, falling (fF)"]
     for cell in cells:
         for pin in CELLS[cell].inputs:
             prefix = f"{cell}_{pin.lower()}"
@@ -158,7 +217,8 @@ def table(values, cells, load, netlists):
                       f"     - {values[f'{prefix}_delay_input_rise_ps']:.1f}",
                       f"     - {values[f'{prefix}_delay_input_fall_ps']:.1f}",
                       f"     - {values[f'{prefix}_energy_fj']:.1f}",
-                      f"     - {values[f'{prefix}_capacitance_ff']:.2f}"]
+                      f"     - {values[f'{prefix}_capacitance_rise_ff']:.2f}",
+                      f"     - {values[f'{prefix}_capacitance_fall_ff']:.2f}"]
 
     lines += ["", ".. list-table:: Mean of the delays of each cell, both edges of every input, and its energy per cycle "
               "at the input that draws more, against the targets, and the product of the two",
@@ -209,6 +269,7 @@ def main(argv):
         if CORNER not in corners:
             raise spice.BenchError(f"{args.limits} has no corner {CORNER}")
         corner = corners[CORNER]
+        parts = charges(cells)
 
         if args.log:
             log, version = Path(args.log), "a session log read from a file"
@@ -217,16 +278,16 @@ def main(argv):
             models = spice.models()
             work.mkdir(parents=True, exist_ok=True)
             (work / f"{CORNER}.cir").write_text(circuit(corner, models, netlists, cells, load))
-            (work / "study.sp").write_text(session(corner, cells))
+            (work / "study.sp").write_text(session(corner, cells, parts))
             version = spice.run_session(work.resolve(), "study.sp", [CORNER])
             log = work / "ngspice.log"
-        values = figures(read_log(log, cells), cells, corner["vdd"])
+        values = figures(read_log(log, cells), cells, corner["vdd"], parts)
     except spice.BenchError as error:
         for line in str(error).split("\n"):
             print(f"performance: {line}", file=sys.stderr)
         return 1
 
-    text = table(values, cells, load, args.netlists)
+    text = table(values, cells, load, args.netlists, parts)
     spice.keep_table("performance", work, text, {CORNER: values})
     for cell, quantity, value, target, unit in verdicts(values, cells):
         met = value <= target

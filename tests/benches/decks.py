@@ -66,31 +66,37 @@ def performance_sense():
 
 def performance_window():
     # the supply charge from before the input's rising edge to the end of the cycle, as long after the falling
-    # edge as that follows the rising one; the input charge from before the rising edge to the falling edge
+    # edge as that follows the rising one; each edge's input charge from before the edge up to its half swing, or
+    # as long after the edge as the supply's for the cells that char/cells.tcl takes over the whole swing
     cells = list(performance.CELLS)
     circuit = performance.circuit(CORNER, MODELS, netlists(cells), cells, 10e-15)
-    deck = performance.session(CORNER, cells)
+    parts = performance.charges(cells)
+    deck = performance.session(CORNER, cells, parts)
     stop = stop_time(deck)
+    whole = sorted(cell for cell, part in parts.items() if part == "whole")
+    assert whole == ["zh33_schmitt_inv_1", "zh33_schmitt_nand2_1"], "cells over the whole swing: %s" % whole
     for cell, pin in performance.probes(cells):
         name = performance.tag(cell, pin)
         times, volts = pwl(circuit, f"va_{name}")
-        rise = max(t for t, v in zip(times, volts) if v == 0 and t < times[volts.index(max(volts))])
-        fall = max(t for t, v in zip(times, volts) if v == max(volts))
-        fall_end = times[-1]
-        for measure, source in (("supply", "vp"), ("input", "va")):
+        top = max(volts)
+        rise = max(t for t, v in zip(times, volts) if v == 0 and t < times[volts.index(top)])
+        fall = max(t for t, v in zip(times, volts) if v == top)
+        edges = {"rise": (rise, times[volts.index(top)]), "fall": (fall, times[-1])}
+        windows = {}
+        for measure, source in (("supply", "vp"), ("input_rise", "va"), ("input_fall", "va")):
             found = re.search(rf"^meas tran {name}_{measure} integ i\({source}_{name}\) from=(\S+) to=(\S+)$", deck, re.M)
             assert found, "no %s measure of %s %s" % (measure, cell, pin)
-            start, end = float(found[1]), float(found[2])
-            assert start < rise, "%s %s: the %s window starts at %g s, not before the rising edge at %g s" % (
-                cell, pin, measure, start, rise)
-            assert end <= stop, "%s %s: the %s window ends at %g s, after the run's end at %g s" % (cell, pin, measure, end, stop)
-            if measure == "supply":
-                assert end > fall_end and abs(end - fall - (fall - rise)) < 1e-12, (
-                    "%s %s: the energy window ends at %g s, not %g s after the falling edge at %g s" % (
-                        cell, pin, end, fall - rise, fall))
-            else:
-                assert abs(end - fall) < 1e-12, "%s %s: the input charge window ends at %g s, not at the falling edge at %g s" % (
-                    cell, pin, end, fall)
+            windows[measure] = float(found[1]), float(found[2])
+        start, end = windows["supply"]
+        assert start < rise and end <= stop and end > edges["fall"][1] and abs(end - fall - (fall - rise)) < 1e-12, (
+            "%s %s: the energy window runs from %g s to %g s, not from before %g s to %g s" % (
+                cell, pin, start, end, rise, fall + fall - rise))
+        for edge, (begin, done) in edges.items():
+            start, end = windows[f"input_{edge}"]
+            wanted = begin + (fall - rise) if parts[cell] == "whole" else (begin + done) / 2
+            assert start < begin and (edge == "rise" or start > rise) and abs(end - wanted) < 1e-12 and end <= stop, (
+                "%s %s: the %s edge's input charge window runs from %g s to %g s, not from before %g s to %g s" % (
+                    cell, pin, edge, start, end, begin, wanted))
 
 
 def performance_load():

@@ -3,10 +3,10 @@
 . tests/lib.sh
 
 # performance_good.log is the log of "python3 benches/performance.py --cells zh33_inv_1,zh33_schmitt_inv_1,
-# zh33_schmitt_nand2_1,zh33_rnand2_c0y1_1" on the extracted netlists, with figure lines for zh33_nand2_1,
-# zh33_nor2_1 and zh33_buf_2 written by hand before its last two lines, then the figure lines of
-# zh33_rnand2_c1y0_1 copied from the session that made the datasheet's table. performance_garbled.log is the same
-# log with an O for a 0 in one value.
+# zh33_schmitt_nand2_1,zh33_rnand2_c0y1_1" on the extracted netlists on top of commit e456792, its carriage returns
+# made line ends, with figure lines for zh33_nand2_1, zh33_nor2_1 and zh33_buf_2 written by hand before its last two
+# lines, then the figure lines of zh33_rnand2_c1y0_1 copied from the session that made the datasheet's table.
+# performance_garbled.log is the same log with an O for a 0 in one value.
 good=tests/cases/performance_good.log
 perf="python3 benches/performance.py --work $scratch/work"
 
@@ -37,12 +37,17 @@ lacks() {  # log line
     ! grep -F -- "$2" "$scratch/out"
 }
 
-# figures of a good log
+# figures of a good log. by hand, the inverter's charges up to half swing, 6.45209 fC rising and 5.52564 fC
+# falling, over 1.65 V give 3.910358 fF and 3.348873 fF, and the Schmitt inverter's over the whole edge, 30.8644 fC
+# and 30.7055 fC, over 3.3 V give 9.352848 fF and 9.304697 fF
 expect_pass "good log: figures of every input and cell" prints $good \
     "tt_025C_3v30 zh33_inv_1_a_delay_input_rise_ps = 131.984000" \
     "tt_025C_3v30 zh33_inv_1_a_delay_input_fall_ps = 152.905000" \
     "tt_025C_3v30 zh33_inv_1_a_energy_fj = 140.150340" \
-    "tt_025C_3v30 zh33_inv_1_a_capacitance_ff = 4.387788" \
+    "tt_025C_3v30 zh33_inv_1_a_capacitance_rise_ff = 3.910358" \
+    "tt_025C_3v30 zh33_inv_1_a_capacitance_fall_ff = 3.348873" \
+    "tt_025C_3v30 zh33_schmitt_inv_1_a_capacitance_rise_ff = 9.352848" \
+    "tt_025C_3v30 zh33_schmitt_inv_1_a_capacitance_fall_ff = 9.304697" \
     "tt_025C_3v30 zh33_inv_1_delay_ps = 142.444500" \
     "tt_025C_3v30 zh33_nand2_1_delay_ps = 172.500000" \
     "tt_025C_3v30 zh33_nand2_1_energy_fj = 151.800000" \
@@ -54,10 +59,19 @@ expect_pass "good log: a row for each input and each cell" \
     test "$(grep -c '^   \* - zh33_' "$scratch/work/table.rst")" -eq 21
 expect_pass "good log: energy-delay product of zh33_nand2_1, 151.8 fJ x 0.1725 ns by hand, in its table row" sh -c \
     "sed -n '/Mean of the delays/,\$p' $scratch/work/table.rst | grep -A 5 -x '   \* - zh33_nand2_1' | tail -n 1 | grep -qx '     - 26.19'"
+expect_pass "good log: the inverter's row ends in its rise and fall capacitances" sh -c \
+    "sed '/Mean of the delays/q' $scratch/work/table.rst | grep -A 6 -x '   \* - zh33_inv_1' | tail -n 2 | tr -d '\n' |
+    grep -qx '     - 3.91     - 3.35'"
+expect_pass "good log: the caption takes the Schmitt cells over the whole edge" \
+    grep -q 'For zh33_schmitt_inv_1 and zh33_schmitt_nand2_1 it is the charge from 0.5 ns before each edge to 5 ns after' \
+    "$scratch/work/table.rst"
 expect_pass "good log: no cell without a target is judged" lacks $good "zh33_schmitt_inv_1 delay"
 expect_pass "good log read for two cells" sh -c "$perf --cells zh33_nor2_1,zh33_inv_1 --log $good > $scratch/two.txt &&
     grep -qx 'tt_025C_3v30 zh33_nor2_1_delay_ps = 197.500000' $scratch/two.txt && ! grep -q schmitt $scratch/two.txt &&
     test \$(grep -c '^   \* - zh33_' $scratch/work/table.rst) -eq 5"
+expect_pass "good log read for two cells: no whole-edge sentence in the caption" sh -c \
+    "$perf --cells zh33_nor2_1,zh33_inv_1 --log $good > /dev/null && grep -q 'up to the input.s half swing, over half VPWR' $scratch/work/table.rst &&
+    ! grep -q 'over the whole\|before each edge to' $scratch/work/table.rst"
 
 # the larger energy of a two-input cell, each way round
 with "$scratch/a_larger.log" nand2_1_a_supply -4.8E-14
@@ -97,19 +111,21 @@ expect_pass "table marks the inverter's delay of exactly 144 ps met" sh -c \
 # broken logs
 : > "$scratch/empty.log"
 grep -v '^perf: nor2_1_b_supply = ' $good > "$scratch/missing.log"
+grep -v '^perf: inv_1_a_input_fall = ' $good > "$scratch/no_fall.log"
 { cat $good; echo "perf: inv_1_a_supply = -4.2E-14"; } > "$scratch/twice.log"
-sed 's/^perf: inv_1_a_input = \(.*\)$/perf: inv_1_a_input = \1 C/' $good > "$scratch/unit.log"
+sed 's/^perf: inv_1_a_input_rise = \(.*\)$/perf: inv_1_a_input_rise = \1 C/' $good > "$scratch/unit.log"
 sed 's/^perf: buf_2_a_delay_fall = .*$/ meas tran buf_2_a_delay_fall trig v(in_buf_2_a) val=1.65 fall=1 targ v(out_buf_2_a) val=1.65 fall=1 failed!\nperf: buf_2_a_delay_fall = /' \
     $good > "$scratch/failed.log"
 with "$scratch/negative.log" schmitt_inv_1_a_delay_fall -3.94896E-10
 grep -v -e '^perf: nand2_1_' -e '^perf: nor2_1_' -e '^perf: buf_2_' $good > "$scratch/four.log"
 expect_fail "missing log" "none.log cannot be read" no_figure $perf --log "$scratch/none.log"
 expect_fail "empty log" "empty.log holds no figures" no_figure $perf --log "$scratch/empty.log"
-expect_fail "garbled number" "performance_garbled.log:107: cannot read 'perf: schmitt_nand2_1_b_input = -2.5838O-14'" \
+expect_fail "garbled number" "performance_garbled.log:92: cannot read 'perf: schmitt_inv_1_a_input_fall = 3.O7055E-14'" \
     no_figure $perf --log tests/cases/performance_garbled.log
 expect_fail "figure missing" "missing.log: no nor2_1_b_supply" no_figure $perf --log "$scratch/missing.log"
+expect_fail "falling edge's charge missing" "no_fall.log: no inv_1_a_input_fall" no_figure $perf --log "$scratch/no_fall.log"
 expect_fail "figure given twice" "inv_1_a_supply is given twice" no_figure $perf --log "$scratch/twice.log"
-expect_fail "word after the number" "cannot read 'perf: inv_1_a_input = -1.44797E-14 C'" no_figure $perf --log "$scratch/unit.log"
+expect_fail "word after the number" "cannot read 'perf: inv_1_a_input_rise = -6.45209E-15 C'" no_figure $perf --log "$scratch/unit.log"
 expect_fail "measure that ngspice reports as failed" "ngspice reports: meas tran buf_2_a_delay_fall .* failed!" \
     no_figure $perf --log "$scratch/failed.log"
 expect_fail "output crossing before the input" "zh33_schmitt_inv_1 A: the input fall delay of -394.896 is not above 0" \
@@ -124,6 +140,62 @@ expect_fail "input rise delay of exactly 0" "zh33_inv_1 A: the input rise delay 
     no_figure $perf --log "$scratch/zero_delay.log"
 expect_fail "energy window that ends before it starts" "zh33_schmitt_inv_1 A: the energy of -\?0 is not above 0" \
     no_figure $perf --log "$scratch/reversed.log"
+
+# each edge's charge of the wrong sign, as a source current of the other sense would give
+with "$scratch/fall_sign.log" nand2_1_a_input_fall -5.00000E-15
+with "$scratch/rise_sign.log" inv_1_a_input_rise 6.45209E-15
+expect_fail "falling edge's charge drawn, not returned" "zh33_nand2_1 A: the input fall capacitance of -3.0303 is not above 0" \
+    no_figure $perf --log "$scratch/fall_sign.log"
+expect_fail "rising edge's charge returned, not drawn" "zh33_inv_1 A: the input rise capacitance of -3.91036 is not above 0" \
+    no_figure $perf --log "$scratch/rise_sign.log"
+
+# the characteriser's table, which says which cells take their capacitance over the whole edge, with spice.ROOT
+# moved to a copy of its reader and an edited table
+characteriser() {  # folder sed-script
+    mkdir -p "$scratch/$1/char"
+    cp char/library.tcl "$scratch/$1/char/"
+    sed "$2" char/cells.tcl > "$scratch/$1/char/cells.tcl"
+}
+moved() {  # folder option...
+    folder=$scratch/$1
+    shift
+    python3 -c 'import sys
+from pathlib import Path
+sys.path.insert(0, "benches")
+import performance, spice
+spice.ROOT = Path(sys.argv[1]).resolve()
+sys.exit(performance.main(sys.argv[2:]))' "$folder" --work "$scratch/work" --log $good "$@"
+}
+moved_prints() {  # folder line...
+    moved "$1" > "$scratch/moved.txt" 2>&1 || { cat "$scratch/moved.txt"; return 1; }
+    shift
+    for line in "$@"; do
+        grep -qxF -- "$line" "$scratch/moved.txt" || { printf 'no line "%s" in:\n' "$line"; cat "$scratch/moved.txt"; return 1; }
+    done
+}
+characteriser copy ''
+characteriser half '/^char::cell zh33_schmitt_inv_1 {/,/^}/ { /charge whole/d }'
+characteriser no_buffer '/^char::cell zh33_buf_2 {/,/^}/d'
+characteriser garbled 's/charge whole/charge all/'
+mkdir -p "$scratch/no_table/char"
+cp char/library.tcl "$scratch/no_table/char/"
+expect_pass "copy of the characteriser's table: the Schmitt inverter over the whole edge, the inverter over half" \
+    moved_prints copy "tt_025C_3v30 zh33_schmitt_inv_1_a_capacitance_rise_ff = 9.352848" \
+    "tt_025C_3v30 zh33_inv_1_a_capacitance_rise_ff = 3.910358"
+expect_pass "Schmitt inverter without 'charge whole': over half VPWR, twice the figures, the Schmitt NAND2 as before" \
+    moved_prints half "tt_025C_3v30 zh33_schmitt_inv_1_a_capacitance_rise_ff = 18.705697" \
+    "tt_025C_3v30 zh33_schmitt_inv_1_a_capacitance_fall_ff = 18.609394" \
+    "tt_025C_3v30 zh33_schmitt_nand2_1_a_capacitance_rise_ff = 7.154394"
+expect_fail "cell of the table missing from the characteriser's" "no_buffer/char/cells.tcl has no zh33_buf_2" \
+    no_figure moved no_buffer
+expect_pass "characteriser's table without zh33_buf_2, read for two cells that it has" \
+    moved no_buffer --cells zh33_inv_1,zh33_schmitt_inv_1
+expect_fail "charge neither half nor whole in the characteriser's table" "charge must be half or whole, not 'all'" \
+    no_figure moved garbled
+expect_fail "characteriser's table missing" "no_table/char/cells.tcl cannot be read: couldn't read file" \
+    no_figure moved no_table
+expect_fail "no tclsh to read the characteriser's table" "tclsh cannot be run" \
+    no_figure env PATH="$(pwd)/.venv/bin" $perf --log $good
 
 # options and netlists
 expect_fail "unknown cell" "--cells 'zh33_inv_1,zh33_nokit_1' is not a list of distinct cells" \

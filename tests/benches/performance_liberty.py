@@ -16,9 +16,12 @@ from invariants.liberty import parse_group, tokens
 # they agree within 2.5 % on every arc.
 DELAY_LIMIT = 0.10
 
-# the table counts the charge of the rising edge alone, and the Liberty's capacitance is the mean of its rise and
-# fall figures over the whole grid. rise and fall differ by up to 6 % (zh33_rnand2_c0y1_1 A), and the two methods by
-# 3 % at most, so 15 % leaves room and still stops a factor of 2.
+# the table takes each edge's charge as the characteriser does, but at one point (0.25 ns ramps into 10 fF), where
+# the Liberty averages over its grid. in the run that made the datasheet's table, on top of commit e456792, the rise
+# figures lay 0.0 % to 11.9 % below the Liberty's (zh33_rnand2_c0y1_1 A the most) and the fall figures 0.6 % to 5.9 %
+# below. 15 % leaves room, stops a factor of 2, and stops rise and fall swapped on each input whose two capacitances
+# differ by 18.7 % or more, whose falling figure then lies 17.8 % or more below the rise_capacitance (zh33_nor2_1 B
+# the least). the other inputs, of the Schmitt cells and zh33_rnand2_c0y1_1, differ by 1.2 % at most.
 CAPACITANCE_LIMIT = 0.15
 
 # listed misses: printed and not judged. the performance table drives the twin's A high after a low start, which
@@ -29,8 +32,9 @@ MISSES = {
 }
 
 FIGURE = re.compile(r"^(\S+) (\S+) = (\S+)$")
-INPUT = re.compile(r"^(\w+)_([a-z0-9]+)_(delay_input_rise_ps|delay_input_fall_ps|capacitance_ff)$")
+INPUT = re.compile(r"^(\w+)_([a-z0-9]+)_(delay_input_rise_ps|delay_input_fall_ps|capacitance_rise_ff|capacitance_fall_ff)$")
 OTHER = re.compile(r"^\w+_(delay_ps|energy_fj|energy_delay_fj_ns)$")
+KINDS = ("delay_input_rise_ps", "delay_input_fall_ps", "capacitance_rise_ff", "capacitance_fall_ff")
 AXES = ("input_net_transition", "total_output_net_capacitance")
 
 
@@ -70,7 +74,7 @@ def read_figures(path):
     if len(corners) != 1:
         raise CheckError(f"{path} holds figures of the corners {', '.join(sorted(corners))}")
     for (cell, pin), entry in found.items():
-        missing = [kind for kind in ("delay_input_rise_ps", "delay_input_fall_ps", "capacitance_ff") if kind not in entry]
+        missing = [kind for kind in KINDS if kind not in entry]
         if missing:
             raise CheckError(f"{path}: no {', '.join(f'{cell}_{pin}_{kind}' for kind in missing)}")
     return corners.pop(), found
@@ -177,7 +181,8 @@ def interpolate(table, templates, where, transition, load):
 
 
 def read_cells(library, path, transition, load):
-    """{(cell, pin in lower case): (pin, {input edge: (table name, ns)} or None without an arc, capacitance in pF)}."""
+    """{(cell, pin in lower case): (pin, {input edge: (table name, ns)} or None without an arc,
+    {input edge: capacitance in pF})}."""
     templates = {}
     for _, _, arguments, body in children(library, "group", "lu_table_template"):
         templates[arguments[0]] = {child[1]: child[2] for child in body if child[0] == "attr"}
@@ -216,8 +221,8 @@ def read_cells(library, path, transition, load):
             where = f"{path}: {cell} {pin[0]}"
             if attribute(pin_body, "direction", where) != "input":
                 continue
-            capacitance = number(attribute(pin_body, "capacitance", where), where)
-            pins[(cell, pin[0].lower())] = (pin[0], arcs.get(pin[0]), capacitance)
+            capacitances = {edge: number(attribute(pin_body, f"{edge}_capacitance", where), where) for edge in ("rise", "fall")}
+            pins[(cell, pin[0].lower())] = (pin[0], arcs.get(pin[0]), capacitances)
     if not pins:
         raise CheckError(f"{path} holds no cell with an input")
     return pins
@@ -232,7 +237,7 @@ def compare(figures, pins, figures_path, liberty_path):
     unmatched = [f"{cell} {pin.upper()}" for cell, pin in figures if (cell, pin) not in pins]
     if unmatched:
         raise CheckError(f"{liberty_path} has no input {', '.join(unmatched)}")
-    for (cell, key), (pin, arcs, capacitance) in pins.items():
+    for (cell, key), (pin, arcs, capacitances) in pins.items():
         if arcs is None:
             if (cell, key) in figures:
                 raise CheckError(f"{liberty_path} has no arc from {cell} {pin}")
@@ -243,7 +248,8 @@ def compare(figures, pins, figures_path, liberty_path):
         measured = figures[(cell, key)]
         pairs = [(f"input {edge} delay", measured[f"delay_input_{edge}_ps"], arcs[edge][0], arcs[edge][1] * 1e3, "ps", DELAY_LIMIT)
                  for edge in ("rise", "fall")]
-        pairs.append(("input capacitance", measured["capacitance_ff"], "capacitance", capacitance * 1e3, "fF", CAPACITANCE_LIMIT))
+        pairs += [(f"input {edge} capacitance", measured[f"capacitance_{edge}_ff"], f"{edge}_capacitance",
+                   capacitances[edge] * 1e3, "fF", CAPACITANCE_LIMIT) for edge in ("rise", "fall")]
         for label, value, name, reference, unit, limit in pairs:
             if not reference > 0:
                 raise CheckError(f"{liberty_path}: {cell} {pin} {name} of {reference:g} {unit} is not above 0")

@@ -75,7 +75,29 @@ liberty() {
 expect_pass "delays and input capacitances at 10 fF agree with lib/zh33__tt_025C_3v30.lib" liberty
 liberty 2>&1 | sed 's/^/     /'
 
-# a missed target is a row of signoff/pending that gives the measured figure, and a met one has no row
+# the same check against the Liberty with each input's rise and fall capacitance exchanged. no input has them more
+# than 30 % apart. those of the five cells below lie 18.7 % to 28 % apart and each must be caught, the others (the
+# Schmitt cells and zh33_rnand2_c0y1_1) 1.2 % at most
+swapped() {
+    sed -e 's/^\( *\)rise_capacitance :/\1exchanged :/' -e 's/^\( *\)fall_capacitance :/\1rise_capacitance :/' \
+        -e 's/^\( *\)exchanged :/\1fall_capacitance :/' lib/zh33__tt_025C_3v30.lib > "$run/swapped.lib"
+    if python3 tests/benches/performance_liberty.py "$run/load.txt" "$run/swapped.lib" > "$run/swapped.txt" 2>&1; then
+        echo "the check passes with rise and fall capacitance exchanged"
+        return 1
+    fi
+    for input in "zh33_inv_1 A" "zh33_nand2_1 A" "zh33_nand2_1 B" "zh33_nor2_1 A" "zh33_nor2_1 B" "zh33_buf_2 A" \
+        "zh33_rnand2_c1y0_1 A" "zh33_rnand2_c1y0_1 B"; do
+        if ! grep -q "^$input input [a-z]* capacitance .*, too far\$" "$run/swapped.txt"; then
+            echo "$input is not caught:"
+            cat "$run/swapped.txt"
+            return 1
+        fi
+    done
+}
+expect_pass "rise and fall capacitance exchanged in the Liberty: each input whose two differ by 18.7 % or more too far" swapped
+
+# a missed target is a row of signoff/pending that gives the measured figure, and a met one has no row. only the
+# rows of a cell's target (target:zh33_...) are this session's, others such as target:sta_stage_agreement are not
 targets_listed() {  # session output, pending list
     awk '
         FILENAME == ARGV[1] && /^performance: zh33_[a-z0-9_]* (delay|energy) [0-9.]+ (ps|fJ), target [0-9.]+ (ps|fJ), (met|over)$/ {
@@ -84,7 +106,7 @@ targets_listed() {  # session output, pending list
             if ($NF == "over") { over[key] = $4 } else { met[key] = 1 }
             next
         }
-        FILENAME == ARGV[2] && /^target:/ { listed[$1] = $0 }
+        FILENAME == ARGV[2] && /^target:zh33_/ { listed[$1] = $0 }
         END {
             if (!judged) { print "the session judged no target"; exit 1 }
             for (key in over) {

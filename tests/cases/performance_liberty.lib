@@ -48,22 +48,22 @@ library (zh33__tt_025C_3v30) {
 
     cell (zh33_nand2_1) {
         area : 9.768;
-        cell_leakage_power : 0.0237266;
+        cell_leakage_power : 0.0236924;
         pin (A) {
             direction : input;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.004412;
-            rise_capacitance : 0.004413;
-            fall_capacitance : 0.004412;
+            capacitance : 0.003442;
+            rise_capacitance : 0.003746;
+            fall_capacitance : 0.003137;
         }
         pin (B) {
             direction : input;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.004186;
-            rise_capacitance : 0.004196;
-            fall_capacitance : 0.004177;
+            capacitance : 0.003934;
+            rise_capacitance : 0.004327;
+            fall_capacitance : 0.003540;
         }
         pin (Y) {
             direction : output;
@@ -78,26 +78,26 @@ library (zh33__tt_025C_3v30) {
                 cell_rise (delay_8x7) {
                     index_1 ("0.02, 0.09, 0.24, 0.5, 1, 2.4, 5.4, 10");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.035, 0.08, 0.18");
-                    values ("0.041832, 0.054701, 0.086498, 0.154788, 0.304351, 0.639704, 1.384410", \
-                        "0.062748, 0.076906, 0.107965, 0.176672, 0.326949, 0.662801, 1.407790", \
-                        "0.087739, 0.108897, 0.154028, 0.227919, 0.377299, 0.712986, 1.457990", \
-                        "0.117943, 0.146285, 0.205518, 0.306424, 0.468757, 0.802322, 1.546160", \
-                        "0.159238, 0.197605, 0.276960, 0.408369, 0.625173, 0.979618, 1.719140", \
-                        "0.239513, 0.295735, 0.412319, 0.603659, 0.909069, 1.412410, 2.218690", \
-                        "0.362791, 0.441906, 0.607601, 0.881075, 1.315560, 2.009560, 3.133010", \
-                        "0.514984, 0.615484, 0.829593, 1.186970, 1.757100, 2.664310, 4.094420");
+                    values ("0.038210, 0.050893, 0.082334, 0.150340, 0.299740, 0.635008, 1.379660", \
+                        "0.058225, 0.073280, 0.104317, 0.172643, 0.322576, 0.658199, 1.403050", \
+                        "0.080757, 0.102919, 0.149277, 0.224100, 0.373179, 0.708536, 1.453270", \
+                        "0.106458, 0.136533, 0.198055, 0.300861, 0.464473, 0.797902, 1.541500", \
+                        "0.139436, 0.180174, 0.263104, 0.398371, 0.618278, 0.974492, 1.714140", \
+                        "0.197486, 0.257100, 0.378964, 0.577010, 0.890390, 1.400610, 2.211140", \
+                        "0.275437, 0.358893, 0.531772, 0.814774, 1.262210, 1.972960, 3.111140", \
+                        "0.360286, 0.465826, 0.688581, 1.057880, 1.645010, 2.576770, 4.037380");
                 }
                 cell_fall (delay_8x7) {
                     index_1 ("0.02, 0.09, 0.24, 0.5, 1, 2.4, 5.4, 10");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.035, 0.08, 0.18");
-                    values ("0.056172, 0.073454, 0.116779, 0.210527, 0.416201, 0.877505, 1.901960", \
-                        "0.069010, 0.086312, 0.129378, 0.224088, 0.430916, 0.892981, 1.917850", \
-                        "0.084073, 0.108896, 0.163573, 0.259953, 0.465839, 0.927882, 1.952910", \
-                        "0.099425, 0.130895, 0.199111, 0.321064, 0.532354, 0.991587, 2.015250", \
-                        "0.114124, 0.155151, 0.242243, 0.393098, 0.655921, 1.121910, 2.139670", \
-                        "0.122145, 0.180453, 0.303433, 0.511074, 0.857521, 1.463490, 2.509690", \
-                        "0.092562, 0.173123, 0.343886, 0.631065, 1.100720, 1.885500, 3.235910", \
-                        "0.010644, 0.112309, 0.330548, 0.699632, 1.301020, 2.288990, 3.927630");
+                    values ("0.054693, 0.073221, 0.119571, 0.219852, 0.439933, 0.933674, 2.030180", \
+                        "0.068308, 0.086760, 0.132777, 0.234067, 0.455334, 0.949856, 2.046790", \
+                        "0.085060, 0.111658, 0.169411, 0.271232, 0.491566, 0.986083, 2.083180", \
+                        "0.103324, 0.136950, 0.209222, 0.337393, 0.560371, 1.052060, 2.147830", \
+                        "0.124047, 0.167885, 0.259700, 0.418338, 0.693623, 1.186780, 2.276640", \
+                        "0.149847, 0.212079, 0.341578, 0.558435, 0.920791, 1.555560, 2.659050", \
+                        "0.159309, 0.245298, 0.425160, 0.724869, 1.213130, 2.032020, 3.446160", \
+                        "0.138607, 0.246952, 0.476799, 0.862056, 1.486690, 2.512180, 4.225050");
                 }
             }
             timing () {
@@ -107,26 +107,26 @@ library (zh33__tt_025C_3v30) {
                 cell_rise (delay_8x7) {
                     index_1 ("0.02, 0.09, 0.24, 0.5, 1, 2.4, 5.4, 10");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.035, 0.08, 0.18");
-                    values ("0.051371, 0.063425, 0.094270, 0.162040, 0.311388, 0.646669, 1.391340", \
-                        "0.074009, 0.085777, 0.116523, 0.184526, 0.334164, 0.669661, 1.414460", \
-                        "0.107514, 0.125659, 0.166209, 0.236673, 0.385285, 0.720244, 1.464840", \
-                        "0.149792, 0.173084, 0.225413, 0.319860, 0.477746, 0.810292, 1.553390", \
-                        "0.213237, 0.243945, 0.311871, 0.431892, 0.639655, 0.988933, 1.727130", \
-                        "0.352104, 0.396217, 0.493501, 0.662628, 0.945713, 1.432410, 2.229590", \
-                        "0.596132, 0.657511, 0.793636, 1.030360, 1.422240, 2.071610, 3.163190", \
-                        "0.929191, 1.007140, 1.181520, 1.486870, 1.993060, 2.824370, 4.179300");
+                    values ("0.048048, 0.060314, 0.091338, 0.159187, 0.308573, 0.643857, 1.388490", \
+                        "0.070463, 0.082762, 0.113570, 0.181612, 0.331279, 0.666759, 1.411500", \
+                        "0.103336, 0.121859, 0.163066, 0.234028, 0.382526, 0.717424, 1.461880", \
+                        "0.146962, 0.170513, 0.222880, 0.317380, 0.475462, 0.807712, 1.550590", \
+                        "0.215118, 0.245982, 0.313388, 0.431933, 0.638457, 0.987232, 1.724840", \
+                        "0.371890, 0.415930, 0.511778, 0.677032, 0.953972, 1.435200, 2.229650", \
+                        "0.661314, 0.722210, 0.855554, 1.085430, 1.465070, 2.097460, 3.174560", \
+                        "1.069980, 1.146810, 1.316810, 1.612050, 2.100050, 2.903450, 4.224470");
                 }
                 cell_fall (delay_8x7) {
                     index_1 ("0.02, 0.09, 0.24, 0.5, 1, 2.4, 5.4, 10");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.035, 0.08, 0.18");
-                    values ("0.064122, 0.081132, 0.123971, 0.217354, 0.422815, 0.884038, 1.908460", \
-                        "0.070909, 0.088339, 0.131735, 0.226499, 0.433221, 0.895189, 1.919990", \
-                        "0.077582, 0.099664, 0.150145, 0.247327, 0.453779, 0.916033, 1.941120", \
-                        "0.082414, 0.110351, 0.171175, 0.282501, 0.494468, 0.954699, 1.978760", \
-                        "0.079588, 0.115603, 0.193265, 0.328033, 0.568232, 1.036110, 2.055350", \
-                        "0.040138, 0.090981, 0.200470, 0.387259, 0.698073, 1.245720, 2.289350", \
-                        "-0.091887, -0.021733, 0.130383, 0.389634, 0.814845, 1.520520, 2.738270", \
-                        "-0.333163, -0.244319, -0.049354, 0.284697, 0.831300, 1.727540, 3.196410");
+                    values ("0.062377, 0.080720, 0.126692, 0.226668, 0.446582, 0.940245, 2.036730", \
+                        "0.065253, 0.084350, 0.130744, 0.232135, 0.453354, 0.947811, 2.044700", \
+                        "0.066196, 0.088453, 0.140261, 0.243759, 0.464418, 0.958979, 2.056070", \
+                        "0.063460, 0.091446, 0.151899, 0.264645, 0.489275, 0.981180, 2.076810", \
+                        "0.047904, 0.083882, 0.160425, 0.293098, 0.536065, 1.032190, 2.121700", \
+                        "-0.023420, 0.027289, 0.134755, 0.316621, 0.620159, 1.169390, 2.271060", \
+                        "-0.218291, -0.148621, 0.000391, 0.251971, 0.663424, 1.350330, 2.568960", \
+                        "-0.551138, -0.463135, -0.272635, 0.050994, 0.578443, 1.444080, 2.877780");
                 }
             }
         }
@@ -134,14 +134,14 @@ library (zh33__tt_025C_3v30) {
 
     cell (zh33_buf_2) {
         area : 13.6752;
-        cell_leakage_power : 0.0504407;
+        cell_leakage_power : 0.0503341;
         pin (A) {
             direction : input;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.004499;
-            rise_capacitance : 0.004500;
-            fall_capacitance : 0.004499;
+            capacitance : 0.003588;
+            rise_capacitance : 0.003970;
+            fall_capacitance : 0.003206;
         }
         pin (X) {
             direction : output;
@@ -156,26 +156,26 @@ library (zh33__tt_025C_3v30) {
                 cell_rise (delay_8x7) {
                     index_1 ("0.02, 0.09, 0.24, 0.5, 1, 2.4, 5.4, 10");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.035, 0.08, 0.18");
-                    values ("0.123166, 0.132671, 0.153782, 0.192864, 0.270540, 0.439715, 0.812979", \
-                        "0.139945, 0.149429, 0.170440, 0.209329, 0.286922, 0.456138, 0.829501", \
-                        "0.176306, 0.185929, 0.207287, 0.246027, 0.323033, 0.492034, 0.865618", \
-                        "0.209842, 0.220102, 0.242953, 0.283814, 0.361653, 0.530419, 0.903573", \
-                        "0.243190, 0.254523, 0.279138, 0.323447, 0.403024, 0.570920, 0.943909", \
-                        "0.266512, 0.279914, 0.308723, 0.359299, 0.448456, 0.620945, 0.994451", \
-                        "0.214176, 0.229941, 0.264339, 0.323710, 0.427163, 0.615266, 1.004670", \
-                        "0.049539, 0.067192, 0.106929, 0.176099, 0.293453, 0.504074, 0.912581");
+                    values ("0.125999, 0.135571, 0.156881, 0.196249, 0.274093, 0.443296, 0.816692", \
+                        "0.142780, 0.152334, 0.173556, 0.212754, 0.290518, 0.459810, 0.833254", \
+                        "0.179791, 0.189451, 0.210951, 0.249896, 0.327050, 0.496048, 0.869677", \
+                        "0.214432, 0.224752, 0.247701, 0.288876, 0.366881, 0.535601, 0.908746", \
+                        "0.249082, 0.260496, 0.285192, 0.329795, 0.409652, 0.577516, 0.950365", \
+                        "0.274618, 0.288070, 0.316962, 0.367784, 0.457416, 0.629914, 1.003090", \
+                        "0.224677, 0.240428, 0.274935, 0.334608, 0.438423, 0.626984, 1.015810", \
+                        "0.061755, 0.079348, 0.119027, 0.188557, 0.306308, 0.517682, 0.925922");
                 }
                 cell_fall (delay_8x7) {
                     index_1 ("0.02, 0.09, 0.24, 0.5, 1, 2.4, 5.4, 10");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.035, 0.08, 0.18");
-                    values ("0.133067, 0.142608, 0.163814, 0.201910, 0.272897, 0.421364, 0.746754", \
-                        "0.154671, 0.164149, 0.185184, 0.223103, 0.294066, 0.442614, 0.768096", \
-                        "0.206578, 0.215983, 0.236652, 0.274174, 0.344923, 0.493463, 0.819042", \
-                        "0.271976, 0.282324, 0.304464, 0.344063, 0.416679, 0.565464, 0.890804", \
-                        "0.368079, 0.379509, 0.403715, 0.445791, 0.520381, 0.670200, 0.996112", \
-                        "0.572201, 0.585661, 0.614446, 0.663585, 0.746914, 0.902231, 1.228330", \
-                        "0.907656, 0.923490, 0.958070, 1.017280, 1.116200, 1.289400, 1.633630", \
-                        "1.337570, 1.355340, 1.395300, 1.464620, 1.580230, 1.777470, 2.144730");
+                    values ("0.136828, 0.146474, 0.167857, 0.206342, 0.277697, 0.426360, 0.751861", \
+                        "0.158411, 0.167999, 0.189229, 0.227544, 0.298881, 0.447563, 0.773103", \
+                        "0.210685, 0.220148, 0.240972, 0.278842, 0.349936, 0.498645, 0.824317", \
+                        "0.277564, 0.287959, 0.310267, 0.350157, 0.423067, 0.571910, 0.897255", \
+                        "0.375342, 0.386825, 0.411233, 0.453567, 0.528527, 0.678553, 1.004360", \
+                        "0.583114, 0.596649, 0.625575, 0.674874, 0.758630, 0.914146, 1.240020", \
+                        "0.924081, 0.939888, 0.974537, 1.034160, 1.133440, 1.307070, 1.651010", \
+                        "1.360240, 1.377980, 1.417870, 1.487540, 1.603580, 1.801620, 2.168870");
                 }
             }
         }
