@@ -127,9 +127,12 @@ core need not be legal in another. Only ``core0`` has tied cascade inputs. The s
 core a module of its own (``comparator_core_0`` to ``comparator_core_3``) with Yosys's ``uniquify`` before it
 writes the netlist. The 32 inputs are too many to enumerate, so the tool simulates a draw of 4096 vectors with
 seed 1, with the comparator's plain cell, Liberty files, overhead limit of 30 transistors and margin of
-0.1 ns. It found 1863 candidates, of which z3 proved 1817 and refuted 46, and reinforced eight gates with 24
-transistors, so the limit did not bind. ``core0`` takes the comparator's pattern of three c0y1 and two c1y0
-gates, and each upper core one c0y1 gate. The c1y0 gates of ``core0`` rely on its tied cascade inputs, and
+0.1 ns. It found 1863 candidates, of which z3 proved 1817 and refuted 46, and reinforced seven gates with 21
+transistors, so the limit did not bind. ``core0`` takes two c0y1 and two c1y0 gates, and each upper core one
+c0y1 gate. ``core0/_64_``, a c0y1 gate in the comparator, stays plain. Its best candidate,
+``core0/_12_`` = 0 ⇒ ``core0/_26_`` = 1, has an enable lead of 0.099 ns at tt_025C_3v30, 1 ps under the
+margin, and its next one lost its margin when the chosen gates were timed together. ``core3/_64_`` takes
+``core3/_08_`` for the same reason. The c1y0 gates of ``core0`` rely on its tied cascade inputs, and
 the upper cores, whose cascade inputs switch, have none. The mapped netlist
 ``block/netlist/comparator_wide.v`` is written by Yosys, and the reinforced netlist
 ``block/netlist/comparator_wide_reinforced.v`` and the report ``block/netlist/comparator_wide_invariants.txt``
@@ -157,9 +160,9 @@ fresh run.
 ===========  ===========================================================
 figure       value
 ===========  ===========================================================
-die          61.92 x 65.12 um
-core         52.32 x 56.98 um, 14 rows of 109 sites
-utilisation  83.0 % (2475.2 of 2981.2 um2, cells and taps over the core)
+die          61.44 x 65.12 um
+core         51.84 x 56.98 um, 14 rows of 108 sites
+utilisation  83.5 % (2467.4 of 2953.8 um2, cells and taps over the core)
 taps         26, tapcell distance 14.00 um
 straps       met4, 1.60 um wide, 19.20 um pitch for each net
 ===========  ===========================================================
@@ -168,12 +171,12 @@ straps       met4, 1.60 um wide, 19.20 um pitch for each net
 cell                  instances  area (um2)
 ====================  =========  ==========
 zh33_buf_2            3          41.03
-zh33_fill_1           47         91.82
-zh33_fill_2           106        414.16
+zh33_fill_1           49         95.73
+zh33_fill_2           100        390.72
 zh33_inv_1            61         357.51
-zh33_nand2_1          92         898.66
+zh33_nand2_1          93         908.42
 zh33_nor2_1           8          78.14
-zh33_rnand2_c0y1_1    6          105.49
+zh33_rnand2_c0y1_1    5          87.91
 zh33_rnand2_c1y0_1    2          35.16
 zh33_schmitt_inv_1    32         500.12
 zh33_schmitt_nand2_1  8          187.55
@@ -185,23 +188,22 @@ zh33_tielo_1          1          5.86
 ==========  ==================  ============  ===========
 instance    cell                origin (um)   orientation
 ==========  ==================  ============  ===========
-core0/_64_  zh33_rnand2_c0y1_1  22.56, 16.28  MX
-core0/_66_  zh33_rnand2_c1y0_1  26.88, 8.14   MX
+core0/_66_  zh33_rnand2_c1y0_1  22.56, 4.07   R0
 core0/_67_  zh33_rnand2_c0y1_1  22.56, 8.14   MX
-core0/_73_  zh33_rnand2_c1y0_1  26.88, 12.21  R0
+core0/_73_  zh33_rnand2_c1y0_1  22.08, 16.28  MX
 core0/_74_  zh33_rnand2_c0y1_1  22.56, 12.21  R0
-core1/_64_  zh33_rnand2_c0y1_1  36.48, 20.35  R0
-core2/_64_  zh33_rnand2_c0y1_1  18.72, 40.70  MX
-core3/_64_  zh33_rnand2_c0y1_1  35.52, 48.84  MX
+core1/_64_  zh33_rnand2_c0y1_1  36.00, 20.35  R0
+core2/_64_  zh33_rnand2_c0y1_1  18.24, 40.70  MX
+core3/_64_  zh33_rnand2_c0y1_1  36.00, 48.84  MX
 ==========  ==================  ============  ===========
 
 .. wide flow figures end
 
-The cells and taps cover 2475.2 um2, and 52.32 x 56.98 = 2981.2 um2 of core gives 83.0 %. Of the 394
-instances, 153 are fill cells. Of the 100 NAND2 gates of the four cores, 92 stay plain.
+The cells and taps cover 2467.4 um2, and 51.84 x 56.98 = 2953.8 um2 of core gives 83.5 %. Of the 390
+instances, 149 are fill cells. Of the 100 NAND2 gates of the four cores, 93 stay plain.
 
 With the present cells, ``signoff run signoff/zh33_wide.toml --only routed`` passes all 16 items of the routed
-check: every row cell is used as now drawn, LVS matches 882 devices, and neither Magic's full DRC nor the kit's
+check: every row cell is used as now drawn, LVS matches 878 devices, and neither Magic's full DRC nor the kit's
 KLayout deck finds a violation. ``block/hvntm.py`` finds no hvntm in the top cell. With the cells of commit
 a51ecf3, whose tap cell was 1.44 um wide, 15 of the 16 items passed. The kit's KLayout deck found one hvntm.2
 error (0.7 um spacing) at (32.60, 43.88). Magic had written a 0.665 x 0.155 um hvntm sliver into the top cell

@@ -172,11 +172,10 @@ module comparator_core_0(a_n, b_n, gt_in_n, eq_in_n, lt_in_n, gt, eq, lt);
     .A(_24_),
     .Y(_25_)
   );
-  zh33_rnand2_c0y1_1 _64_ (
+  zh33_nand2_1 _64_ (
     .A(_14_),
     .B(_25_),
-    .Y(_26_),
-    .CTRL(_12_)
+    .Y(_26_)
   );
   zh33_nand2_1 _65_ (
     .A(eq_in_n),
@@ -960,7 +959,7 @@ module comparator_core_3(a_n, b_n, gt_in_n, eq_in_n, lt_in_n, gt, eq, lt);
     .A(_14_),
     .B(_25_),
     .Y(_26_),
-    .CTRL(_12_)
+    .CTRL(_08_)
   );
   zh33_nand2_1 _65_ (
     .A(eq_in_n),
