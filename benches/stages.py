@@ -199,7 +199,7 @@ def main(argv):
     over = [line for line in report if line.endswith(", over")]
     print(f"stages: {len(report) - len(over)} of {len(report)} stages within {LIMIT:.0%} of ngspice in delay")
     if args.doc:
-        return spice.into_datasheet("stages", argv, "the lead bench's session log", args.doc, BEGIN, END, rendered)
+        return spice.into_datasheet("stages", argv, "OpenSTA and the lead bench's ngspice log", args.doc, BEGIN, END, rendered)
     return 0
 
 
