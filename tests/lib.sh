@@ -29,6 +29,19 @@ expect_pass_shown() {  # name command...
     printf '%s\n' "$out" | grep -v -e ' = ' -e ' written$' | sed 's/^/     /'
 }
 
+# each line, whole, in the file
+has_lines() {  # file line...
+    file=$1
+    shift
+    for line in "$@"; do
+        if ! grep -qxF -- "$line" "$file"; then
+            printf 'no line "%s" in:\n' "$line"
+            cat "$file"
+            return 1
+        fi
+    done
+}
+
 expect_fail() {  # name message command...
     name=$1; message=$2; shift 2
     if out=$("$@" 2>&1); then

@@ -28,13 +28,7 @@ with() {  # file figure value [figure value]
 prints() {  # figures liberty line...
     $check "$1" "$2" > "$scratch/out" 2>&1 || { cat "$scratch/out"; return 1; }
     shift 2
-    for line in "$@"; do
-        if ! grep -qxF -- "$line" "$scratch/out"; then
-            printf 'no line "%s" in:\n' "$line"
-            cat "$scratch/out"
-            return 1
-        fi
-    done
+    has_lines "$scratch/out" "$@" || return 1
     ! grep 'too far\|crossed fits better' "$scratch/out"
 }
 
