@@ -21,6 +21,9 @@ tt_025C_3v30 in one ngspice session and compares them with the targets held in `
 `make datasheet` runs all three, with the pass-device sizing study, and writes their tables into
 `doc/datasheet.rst`. CI runs the threshold, hold and sizing studies at tt_025C_3v30 and one slow corner only,
 and holds the tables' rows of those corners to the fresh runs, as the datasheet says for each table.
+`make lead-doc` measures two of the comparator's enable leads again in ngspice on the extracted cells
+(`benches/lead.py`) and writes the table of `doc/invariants.rst` that sets each stage of their paths in OpenSTA
+beside the same session (`benches/stages.py`).
 `make netlist` maps the comparator block with Yosys and runs the invariant tool (`python3 -m invariants`),
 which proves the block's implications with z3, picks
 the NAND2 gates that become `zh33_rnand2_c0y1_1` or `zh33_rnand2_c1y0_1` and writes the reinforced netlist, its report and the table
@@ -142,7 +145,7 @@ review's findings with the test that covers each.
 | `cells/CELL/` | hand-placed Magic layout, schematic and Verilog model of each cell |
 | `magic/` | the batch script that writes GDS and LEF, and the row-frame check of every layout |
 | `char/` | the characteriser, the Liberty writer and the Verilog specify writer |
-| `benches/` | the sign-off threshold and glitch testbenches with their figure extraction, the threshold, glitch hold, sizing and performance studies, and the enable lead bench that checks two of the invariant report's leads in ngspice |
+| `benches/` | the sign-off threshold and glitch testbenches with their figure extraction, the threshold, glitch hold, sizing and performance studies, the enable lead bench that checks two of the invariant report's leads in ngspice, and the stage table of their paths |
 | `block/` | the comparator's RTL, its Yosys script, the committed mapped and reinforced netlists with the invariant report, the OpenROAD flow, the Magic GDS script and the document's figure and picture writers |
 | `invariants/` | the Python package that finds and proves implications and chooses the reinforced gates |
 | `lef/`, `lib/` | committed views, rebuilt and compared in sign-off |
