@@ -41,7 +41,7 @@ GATES = {
                        (("A[3]", "rise"), ("a_n[3]", "fall"), ("core/_12_", "rise"), ("core/_13_", "fall"),
                         ("core/_14_", "rise"))),
     },
-    # a c1y0 gate, enabled by a falling CTRL. in OpenSTA its rising edges give a lead of 0.070 ns against 0.325 ns
+    # a c1y0 gate, enabled by a falling CTRL. in OpenSTA its rising edges give a lead of 0.026 ns against 0.292 ns
     "core/_66_": {
         "ctrl": Launch("CTRL", {"A": 0, "B": 0}, {"A": 1, "B": 0}, (("A[0]", "rise"), ("a_n[0]", "fall"))),
         "data": Launch("A", {"A": 0, "B": 0}, {"A": 1, "B": 0},

@@ -3,9 +3,10 @@
 . tests/lib.sh
 
 # performance_good.log is the log of "python3 benches/performance.py --cells zh33_inv_1,zh33_schmitt_inv_1,
-# zh33_schmitt_nand2_1,zh33_rnand2_c0y1_1" on the extracted netlists on top of commit e456792, its carriage returns
-# made line ends, with figure lines for zh33_nand2_1, zh33_nor2_1 and zh33_buf_2 written by hand before its last two
-# lines, then the figure lines of zh33_rnand2_c1y0_1 copied from the session that made the datasheet's table.
+# zh33_schmitt_nand2_1,zh33_rnand2_c0y1_1" on the extracted netlists with the bench of commit 19a1bcb, its carriage returns
+# made line ends, with figure lines for zh33_nand2_1, zh33_nor2_1 and zh33_buf_2 that no session printed set before
+# its last two lines, then the figure lines of zh33_rnand2_c1y0_1 copied from the session that made the datasheet's
+# table.
 # performance_garbled.log is the same log with an O for a 0 in one value.
 good=tests/cases/performance_good.log
 perf="python3 benches/performance.py --work $scratch/work"

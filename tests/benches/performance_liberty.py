@@ -17,7 +17,7 @@ from invariants.liberty import parse_group, tokens
 DELAY_LIMIT = 0.10
 
 # the table takes each edge's charge as the characteriser does, but at one point (0.25 ns ramps into 10 fF), where
-# the Liberty averages over its grid. in the run that made the datasheet's table, on top of commit e456792, the rise
+# the Liberty averages over its grid. in the run of tests/benches/performance_sim.sh at commit af422c7, the rise
 # figures lay 0.0 % to 11.9 % below the Liberty's (zh33_rnand2_c0y1_1 A the most) and the fall figures 0.6 % to 5.9 %
 # below. 15 % leaves room, stops a factor of 2, and stops rise and fall swapped on each input whose two capacitances
 # differ by 18.7 % or more, whose falling figure then lies 17.8 % or more below the rise_capacitance (zh33_nor2_1 B

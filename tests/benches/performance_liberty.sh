@@ -3,8 +3,8 @@
 . tests/lib.sh
 
 # performance_liberty.txt holds the lines of zh33_nand2_1 and zh33_buf_2 that "python3 benches/performance.py
-# --netlists build/extracted" printed on top of commit e456792, in the run that made the datasheet's table, the others
-# deleted by hand. performance_liberty.lib is lib/zh33__tt_025C_3v30.lib of that commit cut down by a script to those
+# --netlists build/extracted" printed with the bench of commit 19a1bcb, which gives the same table as the datasheet's,
+# the others deleted. performance_liberty.lib is lib/zh33__tt_025C_3v30.lib of that commit cut down by a script to those
 # two cells, without power, leakage, pg_pin and transition groups. there zh33_nand2_1 A has cell_fall 192.543 ps at
 # 0.15 ns and 10 fF, from the points at 0.09 and 0.24 ns and 6 and 15 fF, so its limits are 173.29 ps and 211.80 ps.
 # its rise_capacitance of 3.746 fF allows 3.184 fF to 4.308 fF, and the fall_capacitance of 3.206 fF of zh33_buf_2 A
