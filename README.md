@@ -64,36 +64,35 @@ cell or where hvntm comes within 0.185 um of a thick-oxide p-tap.
 
 ## Measured run
 
-`bash .ci/run` on a fresh clone of commit 0e104c9, held to two cores with `taskset -c 0,1`, an empty HOME, a
-bare environment and the shared folder beside the clone, took 1696 s from the first stage to the last and
-ended in `SIGNOFF PASS` with 568 passed and 0 failed. That run is of the whole first-release library (13
-cells at the five 3.3 V corners) with both routed blocks and the hvntm test arrangement, 28 minutes against
+`bash .ci/run` on a fresh clone of commit 31f3d98, held to two cores with `taskset -c 0,1`, an empty HOME, a
+bare environment and the shared folder beside the clone, took 1532 s from the first stage to the last and
+ended in `SIGNOFF PASS` with 633 passed and 0 failed. That run is of the whole first-release library (13
+cells at the five 3.3 V corners) with both routed blocks and the hvntm test arrangement, 26 minutes against
 the 40 minutes that the first release must stay under and the 50 minutes at which CI stops. Characterisation
-took 652 s there (about 190 s to 250 s a corner). The same stage took 371 s and 575 s in two runs of the same
-kind on commits 533bec2 and a1ad252, on the same two cores with nothing else running, so it varies with the
-host. The stages:
+took 538 s there. The same stage took 371 s, 575 s and 652 s in runs of the same kind on commits 533bec2,
+a1ad252 and 0e104c9, on the same two cores with nothing else running, so it varies with the host. The stages:
 
 | stage | seconds | share | grows with |
 |---|---|---|---|
 | setup (the environment is made by `.ci/run`'s own first call) | 2 | 0 % | nothing |
-| unit tests, with the distribution-Python copy (about 55 s) and the hvntm check's tests (about 60 s) | 248 | 15 % | test cases |
-| comparator netlist mapped and reinforced afresh, and compared with the committed one | 8 | 0 % | gates of the block |
+| unit tests, with the distribution-Python copy and the hvntm check's tests | 237 | 15 % | test cases |
+| comparator netlist mapped and reinforced afresh, and compared with the committed one | 6 | 0 % | gates of the block |
 | views (GDS and LEF by Magic) | 1 | 0 % | cells |
-| extraction (`signoff extract`) | 22 | 1 % | cells |
-| comparator placed, routed and streamed, run again for the same DEF, its hvntm checked and its picture drawn | 23 | 1 % | size of the block |
+| extraction (`signoff extract`) | 20 | 1 % | cells |
+| comparator placed, routed and streamed, run again for the same DEF, its hvntm checked and its picture drawn | 18 | 1 % | size of the block |
 | wide block mapped, and both its netlists run in Icarus | 1 | 0 % | gates of the block |
-| wide block's invariant tool (4096 vectors) | 34 | 2 % | gates and vectors |
-| wide block placed and routed, twice for the same DEF | 24 | 1 % | size of the block |
+| wide block's invariant tool (4096 vectors) | 32 | 2 % | gates and vectors |
+| wide block placed and routed, twice for the same DEF | 27 | 2 % | size of the block |
 | wide block streamed, and its hvntm checked | 6 | 0 % | size of the block |
-| wide block's routed check (`signoff run signoff/zh33_wide.toml --only routed`) | 12 | 1 % | size of the block |
-| hvntm test arrangement streamed and checked | 4 | 0 % | nothing |
-| its routed check (`signoff run signoff/zh33_arrangement.toml --only routed`) | 10 | 1 % | nothing |
-| enable leads of two reinforced gates in ngspice, one session of three copies of the block | 51 | 3 % | gates checked and size of the block |
-| threshold bench at two ramp rates, and the threshold study at tt_025C_3v30 and ss_n40C_3v30 | 61 | 4 % | corners held in CI |
-| glitch bench, and the hold and sizing studies at tt_025C_3v30 and ss_125C_3v30 | 152 | 9 % | corners held in CI (the hold study is about 60 s a corner) |
-| performance table at 10 fF and without load, checked against the Liberty and the datasheet | 24 | 1 % | logic cells |
-| characterisation, ten cells at five corners two at a time | 652 | 38 % | cells times corners |
-| sign-off run, lock, routed block and both planted faults included (its spec rows 319 s, arcs 284 s, logic 170 s, routed 43 s) | 361 | 21 % | spec rows times corners, and cells times corners |
+| wide block's routed check (`signoff run signoff/zh33_wide.toml --only routed`) | 11 | 1 % | size of the block |
+| hvntm test arrangement streamed and checked | 5 | 0 % | nothing |
+| its routed check (`signoff run signoff/zh33_arrangement.toml --only routed`) | 8 | 1 % | nothing |
+| enable leads of two reinforced gates in ngspice, one session of three copies of the block, and the stage table of their paths in OpenSTA | 41 | 3 % | gates checked and size of the block |
+| threshold bench at two ramp rates, and the threshold study at tt_025C_3v30 and ss_n40C_3v30 | 67 | 4 % | corners held in CI |
+| glitch bench, and the hold and sizing studies at tt_025C_3v30 and ss_125C_3v30 | 131 | 9 % | corners held in CI (the hold study is about 60 s a corner) |
+| performance table at 10 fF and without load, checked against the Liberty and the datasheet | 24 | 2 % | logic cells |
+| characterisation, ten cells at five corners two at a time | 538 | 35 % | cells times corners |
+| sign-off run, lock, routed block and both planted faults included | 357 | 23 % | spec rows times corners, and cells times corners |
 
 Each corner of characterisation is one ngspice process. The cells' edge instances share the main circuit,
 and the leakage states and tie cells sit in a second circuit of the same session that is solved only at its
@@ -106,7 +105,7 @@ corner to fresh runs, each corner in its own ngspice process, and `make datashee
 The next release adds two cells and six corners. At the rates of the run of 533bec2 that is about 160 s a
 corner of characterisation for twelve cells, or about 880 s for eleven corners on two cores, twice the study
 stages for the second corner set, and a second sign-off run of about the same length as the first scaled to six
-corners, about 2,400 s in all. At this run's slower characterisation (about 260 s for each pair of corners with
+corners, about 2,400 s in all. At the slower characterisation of the run of 0e104c9 (about 260 s for each pair of corners with
 twelve cells, 1,560 s for eleven corners) the same estimate comes to about 3,250 s, above the plan's stage
 budget of 2,700 s and the 3,000 s at which CI stops. Neither has been run, and the budget row stays open in
 `signoff/pending`.
