@@ -153,7 +153,7 @@ both tied (``core/_65_`` and ``core/_72_``), so each works as an inverter of its
 high with CTRL on ``b_n[0]``. Their implications hold only because the cascade inputs are tied, and in a stage
 whose cascade inputs switch, these gates would stay plain. No c1y0 candidate with both data inputs switching
 kept the margin. The best, ``core/_23_`` = 1 ⇒ ``core/_28_`` = 0 on ``core/_66_``, had enable leads of
--0.279 ns and -0.335 ns. A CTRL that holds both data inputs of a NAND2 high must carry a stronger condition
+-0.295 ns and -0.314 ns. A CTRL that holds both data inputs of a NAND2 high must carry a stronger condition
 than either of them, and in this core every such net is as deep as those inputs or deeper.
 
 53 candidates were refused for a late enabling edge, and no candidate was refused for a loop through CTRL. Of
@@ -371,32 +371,34 @@ Made with OpenSTA and the lead bench's ngspice log by ``python3 benches/stages.p
 
 .. end of the generated stage table
 
-With the Liberty of commit 763c3ab, whose pin capacitance was the input's charge over the whole swing,
-OpenSTA was slower than ngspice on every stage, by 1 % to 19 %, and 6 of the 11 stages lay outside
-5 % (``core/_45_/Y`` +15 %, ``core/_52_/Y`` +8 %, ``core/_79_/Y`` +17 %, ``core/_59_/Y`` +19 %, both
-rows of ``word[0].in_a/Y`` +5.0 %). The lead of ``core/_64_`` came out 0.232 ns in OpenSTA against 0.186 ns in
-ngspice, 0.3 ps inside the limit. In separate ngspice runs on the extracted cells, whose decks are not kept
-in the repository, each stage was then simulated alone, driven by its input's waveform from the session, into either its real load gates, each with its own other inputs as in the session, or a
-capacitor of the Liberty's value. The capacitor made the stage 3 % to 22 % slower than its real loads. A
-straight ramp of the same slew in place of the real waveform moved a stage by 5 % or less either way, and the
-interpolation of the tables by 3 % or less. By their own half swing the real loads had drawn 7 % to 28 % less
-charge than the Liberty's capacitance gave (2.99 fF against 4.07 fF on ``core/_06_``, 7.5 fF against 10.3 fF
-on ``core/_14_``), because a load gate's Miller charge comes mostly after its input has passed half VPWR. The characteriser now takes a
-pin's capacitance from the input's charge up to its own half swing, over half VPWR, for each edge. The
-Schmitt cells keep the whole swing, as ``char/cells.tcl`` explains, and load none of these paths.
+With the Liberty of commit 763c3ab, whose pin capacitance was the input's charge over the whole swing, OpenSTA
+was slower than ngspice on every stage, by 1 % to 19 %, and 6 of the 11 stages lay outside 5 %
+(``core/_45_/Y`` +15 %, ``core/_52_/Y`` +8 %, ``core/_79_/Y`` +17 %, ``core/_59_/Y`` +19 %, both rows of
+``word[0].in_a/Y`` +5.0 %). The lead of ``core/_64_`` came out 0.232 ns in OpenSTA against 0.186 ns in
+ngspice, 0.3 ps inside the limit. In separate ngspice runs on the extracted cells, whose decks are not kept in
+the repository, each stage was then simulated alone, driven by its input's waveform from the session, into
+either its real load gates, each with its own other inputs as in the session, or a capacitor of the Liberty's
+value. The capacitor made the stage 3 % to 22 % slower than its real loads. A straight ramp of the same slew
+in place of the real waveform moved a stage by 5 % or less either way, and the interpolation of the tables by
+3 % or less. By their own half swing the real loads had drawn 7 % to 28 % less charge than the Liberty's
+capacitance gave (2.99 fF against 4.07 fF on ``core/_06_``, 7.5 fF against 10.3 fF on ``core/_14_``), because
+a load gate's Miller charge comes mostly after its input has passed half VPWR. The characteriser now takes a
+pin's capacitance from the input's charge up to its own half swing, over half VPWR, for each edge. The Schmitt
+cells keep the whole swing, as ``char/cells.tcl`` explains, and load none of these paths.
 
-``core/_51_/Y`` stays 5.2 % faster in OpenSTA than in ngspice. It is driven by a Schmitt inverter whose
-output slew OpenSTA gives 10 % short, because the same capacitance also sets a driver's slew, and the loads'
-Miller charge after half swing stretches the real edge between 50 % and 80 %. One capacitance per edge cannot
-serve both, and five of the eleven slews are 10 % to 14 % short. The real Schmitt output also reaches the NAND2's switching point about 3 % later than a
-straight ramp of the same slew. The slews of ``core/_47_/Y`` (+24 %) and ``core/_51_/Y`` (-22 %) are not
-those of the path's own arc: OpenSTA keeps one slew a pin, the largest over the gate's input arcs on a late
-path and the smallest on an early one, and the other input of each gate has the slower or the faster edge.
+``core/_51_/Y`` stays 5.2 % faster in OpenSTA than in ngspice. It is driven by a Schmitt inverter whose output
+slew OpenSTA gives 10 % short, because the same capacitance also sets a driver's slew, and the loads' Miller
+charge after half swing stretches the real edge between 50 % and 80 %. One capacitance per edge cannot serve
+both, and six of the eleven rows give slews 10 % to 14 % short. The real Schmitt output also reaches the
+NAND2's switching point about 3 % later than a straight ramp of the same slew. The slews of ``core/_47_/Y``
+(+24 %) and ``core/_51_/Y`` (-22 %) are not those of the path's own arc: OpenSTA keeps one slew a pin, the
+largest over the gate's input arcs on a late path and the smallest on an early one, and the other input of
+each gate has the slower or the faster edge.
 
 A swapped edge shows at either gate. The arrivals that follow come from OpenSTA on the reinforced netlist
 and the tt_025C_3v30 Liberty of commit d0725ea, with the tool's settings, and each lead is judged as the
-check would judge a report that gave it, against the ngspice lead and the larger of 20 % of that lead and
-30 ps. At ``core/_64_`` a lead taken from the falling edges would be 0.144 ns (0.042 ns from ngspice, limit
+check would judge a report that gave it, against the ngspice lead and the larger of 20 % of the reported
+lead and 30 ps. At ``core/_64_`` a lead taken from the falling edges would be 0.144 ns (0.042 ns from ngspice, limit
 0.030 ns), from falling data edges 0.106 ns, from the earliest CTRL arrival 0.332 ns and from the latest
 data arrival 0.580 ns, and each is outside its limit. At ``core/_66_`` the rising edges give 0.026 ns, rising
 data edges 0.183 ns (0.110 ns from ngspice, limit 0.037 ns) and the latest data arrival 0.370 ns (0.077 ns
