@@ -161,7 +161,10 @@ def main(argv):
     parser.add_argument("--work", default="build/stages", help="run folder, also holds table.rst")
     parser.add_argument("--sta", help="read OpenSTA's output from this file instead of running it")
     parser.add_argument("--doc", help="put the table between the marker lines of this file")
+    parser.add_argument("--against", help="compare the table with the one between the marker lines of this file")
     args = parser.parse_args(argv)
+    if args.doc and args.against:
+        parser.error("--doc and --against do not go together")
     work = Path(args.work)
 
     try:
@@ -200,6 +203,8 @@ def main(argv):
     print(f"stages: {len(report) - len(over)} of {len(report)} stages within {LIMIT:.0%} of ngspice in delay")
     if args.doc:
         return spice.into_datasheet("stages", argv, "OpenSTA and the lead bench's ngspice log", args.doc, BEGIN, END, rendered)
+    if args.against:
+        return spice.hold_against("stages", args.against, BEGIN, END, rendered, [lead.CORNER], [])
     return 0
 
 

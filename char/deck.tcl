@@ -69,6 +69,10 @@ proc char::charge_end {entry ramp stop} {
     return [expr {$start + $ramp / 2}]
 }
 
+proc char::charge_swing {entry vdd} {
+    return [expr {[dict get $entry charge] eq "whole" ? $vdd : $vdd / 2.0}]
+}
+
 # names of the figures that each grid point must give
 
 proc char::expected {probe cells} {

@@ -70,8 +70,7 @@ proc char::figures {corner cells probes results} {
                         }
                     }
                     set charge [dict get $results [list $i $j p${id}_q$edge]]
-                    set swing [expr {[dict get $entry charge] eq "whole" ? $vdd : $vdd / 2.0}]
-                    set capacitance [expr {($edge == 1 ? -$charge : $charge) / $swing}]
+                    set capacitance [expr {($edge == 1 ? -$charge : $charge) / [charge_swing $entry $vdd]}]
                     lappend capacitances($name,$pin) [expr {$capacitance * 1e12}]
 
                     # edge 1 is the input rising

@@ -220,6 +220,12 @@ cp "$scratch/doc.rst" "$scratch/once.rst"
 expect_pass "table written twice gives the same document" sh -c \
     "$stages --log $good --sta $sta --doc $scratch/doc.rst && diff $scratch/once.rst $scratch/doc.rst"
 expect_pass "text around the markers kept" sh -c "head -n 2 $scratch/doc.rst | grep -qx Stages && tail -n 1 $scratch/doc.rst | grep -qx After."
+expect_pass "document holding this table" $stages --log $good --sta $sta --against "$scratch/doc.rst"
+with "$scratch/moved.log" core_64_ctrl_2_cross 2.386487E-09
+expect_fail "document holding another run's table" "the table in .*doc.rst differs from this run at tt_025C_3v30" \
+    $stages --log "$scratch/moved.log" --sta $sta --against "$scratch/doc.rst"
+expect_fail "writing and comparing at once" "do not go together" \
+    $stages --log $good --sta $sta --doc "$scratch/doc.rst" --against "$scratch/doc.rst"
 echo "Stages" > "$scratch/no_markers.rst"
 expect_fail "document without markers" "needs exactly one pair of marker lines" \
     $stages --log $good --sta $sta --doc "$scratch/no_markers.rst"
