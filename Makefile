@@ -62,9 +62,9 @@ clean:
 # threshold study, one ngspice process a corner, in build/threshold_study
 STUDY_NETLISTS := $(foreach cell,zh33_inv_1 zh33_schmitt_inv_1 zh33_schmitt_nand2_1,build/extracted/$(cell).spice)
 
-.PHONY: study hold performance datasheet
+.PHONY: threshold-study hold performance datasheet
 
-study: $(STUDY_NETLISTS)
+threshold-study: $(STUDY_NETLISTS)
 	python3 benches/threshold_study.py --netlists build/extracted
 
 # widths of the pass device in the sizing table of the datasheet, um
@@ -194,3 +194,38 @@ build/block/block_hvntm.gds: tests/cases/block_hvntm.def block/gds.tcl block/com
 	env BLOCK_DEF=tests/cases/block_hvntm.def BLOCK_GDS=$@ $(MAGIC) block/gds.tcl > build/block/gds_hvntm.log 2>&1 \
 		|| { tail -n 30 build/block/gds_hvntm.log; exit 1; }
 	grep '^gds:' build/block/gds_hvntm.log
+
+# upset study of the comparator's four versions under seeded input noise, in build/study: settling without noise,
+# then the noisy runs, their tables put into doc/study.rst and one window drawn in doc/study.png
+STUDY_WINDOW := 75
+STUDY_HIGH := 1.6
+STUDY_LOW := 0.8
+STUDY_BATCH := 20
+STUDY_JOBS := 7
+STUDY_SEED := 1
+STUDY_TT_HIGH := 400
+STUDY_TT_LOW := 200
+STUDY_SS_HIGH := 200
+UPSET_NETLISTS := $(foreach cell,$(PERF_CELLS),build/extracted/$(cell).spice)
+UPSET_RUN := python3 study/run.py run --window $(STUDY_WINDOW) --batch $(STUDY_BATCH) --jobs $(STUDY_JOBS) --seed $(STUDY_SEED)
+
+.PHONY: study
+
+study: build/study/settle_ss_125C_3v30/summary.json build/study/settle_tt_025C_3v30/summary.json \
+		build/study/tt_025C_3v30_high/summary.json build/study/tt_025C_3v30_low/summary.json \
+		build/study/ss_125C_3v30_high/summary.json
+	python3 study/report.py --settle build/study/settle_ss_125C_3v30 --settle build/study/settle_tt_025C_3v30 \
+		--run build/study/tt_025C_3v30_high --run build/study/tt_025C_3v30_low --run build/study/ss_125C_3v30_high \
+		--doc doc/study.rst --plot build/study/tt_025C_3v30_high --png doc/study.png
+
+build/study/settle_%/summary.json: $(UPSET_NETLISTS) study/*.py
+	python3 study/run.py settle --corner $* --work build/study/settle_$*
+
+build/study/tt_025C_3v30_high/summary.json: $(UPSET_NETLISTS) study/*.py
+	$(UPSET_RUN) --corner tt_025C_3v30 --amplitude $(STUDY_HIGH) --windows $(STUDY_TT_HIGH) --work $(@D)
+
+build/study/tt_025C_3v30_low/summary.json: $(UPSET_NETLISTS) study/*.py
+	$(UPSET_RUN) --corner tt_025C_3v30 --amplitude $(STUDY_LOW) --windows $(STUDY_TT_LOW) --work $(@D)
+
+build/study/ss_125C_3v30_high/summary.json: $(UPSET_NETLISTS) study/*.py
+	$(UPSET_RUN) --corner ss_125C_3v30 --amplitude $(STUDY_HIGH) --windows $(STUDY_SS_HIGH) --work $(@D)

@@ -23,8 +23,9 @@ if ! "$venv/bin/python3" -c 'import sys' >/dev/null 2>&1; then
     rm -rf "$venv"
     python3 -m venv "$venv"
 fi
-"$venv/bin/python3" -m pip install --quiet --disable-pip-version-check -r invariants/requirements.txt
+"$venv/bin/python3" -m pip install --quiet --disable-pip-version-check -r invariants/requirements.txt -r study/requirements.txt
 "$venv/bin/python3" -c 'import z3' || { echo "setup: z3 does not import in $venv" >&2; exit 1; }
+"$venv/bin/python3" -c 'import matplotlib' || { echo "setup: matplotlib does not import in $venv" >&2; exit 1; }
 
 if ! command -v signoff >/dev/null 2>&1; then
     echo "setup: the sign-off command 'signoff' is not on PATH; it is a tool of this machine, not of the project" >&2

@@ -1,0 +1,357 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import count
+import deck
+import noise
+from deck import spice
+
+# a batch whose transient needs more time points than this a simulated window is stopped and fails
+POINTS_PER_WINDOW = 10000
+
+# a window of the settling run, long enough for the slowest version at the slowest corner
+SETTLE_WINDOW = 20e-9
+# an output has settled once it stays within this part of VPWR of its rail
+SETTLED = 0.1
+
+
+class StudyError(Exception):
+    pass
+
+
+def setup(args):
+    try:
+        corner = spice.pick_corners(args.limits, [args.corner])[0]
+        design = deck.read_design(args.block, args.liberty)
+        deck.check_vectors(design, deck.VECTORS)
+        cells = {cell for version in deck.cells_of(design).values() for cell in version.values()}
+        netlists = {cell: spice.netlist(Path(args.netlists), cell) for cell in sorted(cells)}
+    except (spice.BenchError, deck.DeckError) as error:
+        raise StudyError(str(error)) from None
+    return corner, design, netlists
+
+
+def ngspice(work, name):
+    """runs work/name.sp in one ngspice process of one thread; the log and the seconds it took"""
+    # the characteriser's start-up file, so that the kit is read as it is for the Liberty
+    (work / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+                                     "set ngbehavior=hsa\n")
+    environment = os.environ | {"HOME": str(work), "SPICE_USERINIT_DIR": str(work), "OMP_NUM_THREADS": "1"}
+    log = work / f"{name}.log"
+    began = time.monotonic()
+    try:
+        with open(log, "w") as stream:
+            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, env=environment,
+                                  stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
+    except OSError as error:
+        raise StudyError(f"ngspice did not start: {error.strerror}") from None
+    seconds = time.monotonic() - began
+    if done.returncode != 0:
+        raise StudyError(f"ngspice exited with {done.returncode}, see {log}")
+    return log, seconds
+
+
+def read_log(log, name, stop, limit):
+    """{figure: value} of a batch, failing when its watchdog stopped it"""
+    try:
+        text = log.read_text(errors="replace")
+    except OSError as error:
+        raise StudyError(f"{log} cannot be read: {error.strerror}") from None
+    # an error of the transient itself comes first; after a watchdog stop the measures fail as well
+    for number, line in enumerate(text.split("\n"), 1):
+        if line.startswith("upset: "):
+            break
+        if spice.ERROR.search(line):
+            raise StudyError(f"{log}:{number}: ngspice reports: {line.strip()}")
+    found = {key: re.findall(rf"(?m)^upset: {key} = (\S+)\s*$", text) for key in ("points", "reached")}
+    if any(len(values) != 1 or not spice.NUMBER.fullmatch(values[0]) for values in found.values()):
+        raise StudyError(f"{log}: no single count of time points and time reached")
+    points, reached = (float(found[key][0]) for key in ("points", "reached"))
+    if reached < stop * (1 - 1e-9):
+        raise StudyError(f"{log}: the watchdog stopped the transient after {points:.0f} time points (the limit is "
+                         f"{limit}) at {reached * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
+    wanted = [f"charge_{prefix}" for prefix, _ in deck.VERSIONS.values()]
+    try:
+        figures = spice.read_figures(log, "upset", ["points", "reached", *wanted])
+    except spice.BenchError as error:
+        raise StudyError(str(error)) from None
+    if f"study: done {name}" not in text:
+        raise StudyError(f"{log}: the session did not finish {name}")
+    return figures
+
+
+def nodes_counted(design):
+    outputs = {deck.node(prefix, net): net for prefix, _ in deck.VERSIONS.values() for net in deck.OUTPUTS}
+    return [(version, item, kind, outputs.get(item)) for version, item, kind in deck.watched(design)]
+
+
+def expected(start, windows):
+    return [deck.expected(deck.VECTORS[index % len(deck.VECTORS)]) for index in range(start, start + windows)]
+
+
+def batch(work, corner, design, netlists, start, windows, window, seed, amplitude, points):
+    """Writes and runs one batch of windows start ... start + windows - 1 with the given noise seed, and counts it."""
+    name, limit = write_batch(work, corner, design, netlists, start, windows, window, seed, amplitude, points)
+    log, seconds = ngspice(work, name)
+    found = re.search(r"(?m)^(ngspice-\S+) done", log.read_text(errors="replace"))
+    return collect(log, work / f"{name}.txt", name, corner, design, start, windows, window, limit) | \
+        {"seed": seed, "seconds": seconds, "version": found[1] if found else "ngspice"}
+
+
+def write_batch(work, corner, design, netlists, start, windows, window, seed, amplitude, points):
+    """the noise files, circuit and control block of a batch; its name and its watchdog's limit"""
+    name = f"batch_{start:05d}"
+    work.mkdir(parents=True, exist_ok=True)
+    stop = windows * window
+    noisy = {}
+    for index, net in enumerate(design.inputs):
+        path = work / f"{name}_noise_{deck.node('in', net)}.pwl"
+        clean = deck.node("in", net)
+        noise.write(path, deck.noise_name(net), clean, f"s{clean}", noise.input_seed(seed, index), stop, amplitude)
+        noisy[net] = path.name
+    limit = points * windows
+    (work / f"{name}.cir").write_text(deck.circuit(corner, design, netlists, deck.VECTORS, start, windows, window, noisy))
+    (work / f"{name}.sp").write_text(deck.session(name, design, stop, limit, inputs=True))
+    return name, limit
+
+
+def collect(log, wave_path, name, corner, design, start, windows, window, limit):
+    """the counts and energies of a batch from its log and its waveforms"""
+    figures = read_log(log, name, windows * window, limit)
+    try:
+        wave = spice.read_wave(wave_path)
+        judged = count.judge_windows(wave, nodes_counted(design), expected(start, windows), 0.0, window,
+                                     corner["vdd"])
+    except (spice.BenchError, count.CountError) as error:
+        raise StudyError(f"{wave_path}: {error}") from None
+    energy = {prefix: -corner["vdd"] * figures[f"charge_{prefix}"] for prefix, _ in deck.VERSIONS.values()}
+    return {"start": start, "windows": windows, "points": figures["points"], "energy": energy, "judged": judged}
+
+
+def summarise(corner, amplitude, window, results, began, argv):
+    windows = sum(result["windows"] for result in results)
+    versions = {}
+    for version, (prefix, _) in deck.VERSIONS.items():
+        flags = [flag for result in results for flag in result["judged"][version]]
+        upsets = sum(upset for upset, _ in flags)
+        low, high = count.clopper_pearson(upsets, windows)
+        versions[version] = {"upsets": upsets, "rate": upsets / windows, "low": low, "high": high,
+                             "mid": sum(mid for _, mid in flags),
+                             "energy": sum(result["energy"][prefix] for result in results) / windows}
+        versions[version]["flags"] = "".join("U" if upset else "." for upset, _ in flags)
+    return {"corner": corner["name"], "amplitude": amplitude, "sigma": noise.SIGMA_PER_AMPLITUDE * amplitude,
+            "tau_on": noise.TAU_ON, "tau_off": noise.TAU_OFF, "window": window, "windows": windows,
+            "batches": len(results), "versions": versions, "points": sum(result["points"] for result in results),
+            "batch_seconds": sum(result["seconds"] for result in results), "wall_seconds": time.monotonic() - began,
+            "seeds": [result["seed"] for result in results], "command": ["python3", "study/run.py", *argv],
+            "commit": commit(), "ngspice": ngspice_version(results)}
+
+
+def commit():
+    """HEAD, marked when the work tree differs from it"""
+    def git(*words):
+        done = subprocess.run(["git", *words], cwd=deck.ROOT, capture_output=True, text=True)
+        return done.stdout.strip() if done.returncode == 0 else None
+
+    head = git("rev-parse", "--short", "HEAD")
+    if head is None:
+        return "outside a git work tree"
+    return head + (", with uncommitted changes" if git("status", "--porcelain", "--", ".") else "")
+
+
+def ngspice_version(results):
+    versions = {result.get("version") for result in results}
+    return versions.pop() if len(versions) == 1 else "ngspice"
+
+
+def window_of(args):
+    window = round(args.window * 1e-9 / noise.STEP) * noise.STEP
+    if window <= 0 or abs(window - args.window * 1e-9) > 1e-15:
+        raise StudyError(f"a window of {args.window} ns is not a whole number of noise steps")
+    return window
+
+
+def run_deck(args, argv):
+    """writes one batch of windows from --start without running it"""
+    corner, design, netlists = setup(args)
+    name, limit = write_batch(Path(args.work), corner, design, netlists, args.start, args.windows, window_of(args),
+                              args.seed, args.amplitude, args.points)
+    print(f"study: {Path(args.work) / name}.cir and .sp written, at most {limit} time points")
+    return 0
+
+
+def run_study(args, argv):
+    corner, design, netlists = setup(args)
+    if args.windows % args.batch:
+        raise StudyError(f"{args.windows} windows are not a whole number of batches of {args.batch}")
+    window = window_of(args)
+    work = Path(args.work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    began = time.monotonic()
+    starts = range(0, args.windows, args.batch)
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        futures = [pool.submit(batch, work / f"b{number:03d}", corner, design, netlists, start, args.batch, window,
+                               args.seed + number, args.amplitude, args.points) for number, start in enumerate(starts)]
+        results, failures = [], []
+        for number, future in enumerate(futures):
+            try:
+                results.append(future.result())
+            except StudyError as error:
+                failures.append(f"batch {number} (seed {args.seed + number}): {error}")
+    for line in failures:
+        print(f"study: {line}", file=sys.stderr)
+    if failures:
+        raise StudyError(f"{len(failures)} of {len(futures)} batches failed")
+
+    summary = summarise(corner, args.amplitude, window, results, began, argv)
+    (work / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
+    lines = []
+    for result in results:
+        for offset in range(result["windows"]):
+            index = result["start"] + offset
+            a, b = deck.VECTORS[index % len(deck.VECTORS)]
+            flags = " ".join(f"{'U' if result['judged'][version][offset][0] else '.'}"
+                             f"{'M' if result['judged'][version][offset][1] else '.'}" for version in deck.VERSIONS)
+            lines.append(f"{index} {a} {b} {flags}")
+    (work / "windows.txt").write_text("window A B " + " ".join(prefix for prefix, _ in deck.VERSIONS.values())
+                                      + "\n" + "\n".join(lines) + "\n")
+    print(f"study: {corner['name']}, telegraph amplitude {args.amplitude:g} V, {summary['windows']} windows of "
+          f"{window * 1e9:g} ns in {summary['batches']} batches, {summary['wall_seconds']:.0f} s")
+    for version, figures in summary["versions"].items():
+        print(f"study: {version}: {figures['upsets']} upsets, {figures['rate']:.2%} ({figures['low']:.2%} to "
+              f"{figures['high']:.2%}), {figures['mid']} mid-level windows, {figures['energy'] * 1e12:.3f} pJ a window")
+    key = f"{corner['name']}_{args.amplitude:g}".replace(".", "p")
+    for version, (prefix, _) in deck.VERSIONS.items():
+        print(f"{key}_{prefix}_upsets = {summary['versions'][version]['upsets']}")
+    return 0
+
+
+def run_settle(args, argv):
+    """one loop of the vector list without noise, each window SETTLE_WINDOW long"""
+    corner, design, netlists = setup(args)
+    work = Path(args.work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    name = "settle"
+    windows = len(deck.VECTORS)
+    stop = windows * SETTLE_WINDOW
+    limit = args.points * windows
+    wave_path = Path(args.wave) if args.wave else work / f"{name}.txt"
+    if args.wave and args.log:
+        log, seconds = Path(args.log), None
+    elif args.wave or args.log:
+        raise StudyError("settle takes both --wave and --log, or neither")
+    else:
+        (work / f"{name}.cir").write_text(deck.circuit(corner, design, netlists, deck.VECTORS, 0, windows,
+                                                       SETTLE_WINDOW, {}))
+        (work / f"{name}.sp").write_text(deck.session(name, design, stop, limit))
+        log, seconds = ngspice(work, name)
+    read_log(log, name, stop, limit)
+    vdd = corner["vdd"]
+    found = {}
+    try:
+        wave = spice.read_wave(wave_path)
+        times = spice.vector(wave, "time", wave_path)
+        for version, (prefix, _) in deck.VERSIONS.items():
+            worst = (0.0, None)
+            for index, outputs in enumerate(expected(0, windows)):
+                t0 = index * SETTLE_WINDOW
+                for net, value in outputs.items():
+                    values = spice.vector(wave, f"v({deck.node(prefix, net)})", wave_path)
+                    band = (0.0 - vdd, SETTLED * vdd) if value == 0 else ((1 - SETTLED) * vdd, 2 * vdd)
+                    settled = count.settling(times, values, t0, t0 + SETTLE_WINDOW, *band)
+                    settled -= deck.EDGE_START + deck.EDGE / 2
+                    worst = max(worst, (settled, f"{net} at A = {deck.VECTORS[index][0]}, B = {deck.VECTORS[index][1]}"),
+                                key=lambda item: item[0])
+            found[version] = worst
+    except (spice.BenchError, count.CountError) as error:
+        raise StudyError(f"{wave_path}: {error}") from None
+    summary = {"corner": corner["name"], "seconds": seconds, "commit": commit(),
+               "settling": {version: {"time": value, "where": where} for version, (value, where) in found.items()},
+               "command": ["python3", "study/run.py", *argv]}
+    (work / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
+    for version, (value, where) in found.items():
+        print(f"study: {version} settles within {value * 1e9:.3f} ns at {corner['name']} (slowest: {where})")
+    for version, (prefix, _) in deck.VERSIONS.items():
+        print(f"{corner['name']}_{prefix}_settling_ns = {found[version][0] * 1e9:.4f}")
+    return 0
+
+
+def run_count(args, argv):
+    """counts one batch that has run already, from its log and waveforms"""
+    corner, design, _ = setup(args)
+    if not args.wave or not args.log:
+        raise StudyError("count needs --wave and --log")
+    window = args.window * 1e-9
+    result = collect(Path(args.log), Path(args.wave), args.name, corner, design, args.start, args.windows, window,
+                     args.points * args.windows)
+    for offset in range(args.windows):
+        print(f"window {args.start + offset}: " + ", ".join(
+            f"{version} {'upset' if result['judged'][version][offset][0] else 'held'}"
+            + (" mid-level" if result['judged'][version][offset][1] else "") for version in deck.VERSIONS))
+    for version, (prefix, _) in deck.VERSIONS.items():
+        flags = result["judged"][version]
+        print(f"{prefix}_upsets = {sum(upset for upset, _ in flags)}")
+        print(f"{prefix}_mid = {sum(mid for _, mid in flags)}")
+        print(f"{prefix}_energy_pj = {result['energy'][prefix] / args.windows * 1e12:.6f}")
+    return 0
+
+
+def run_interval(args, argv):
+    try:
+        low, high = count.clopper_pearson(args.upsets, args.windows)
+    except count.CountError as error:
+        raise StudyError(str(error)) from None
+    print(f"{low:.3%} to {high:.3%}".replace("%", " %"))
+    return 0
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="study/run.py", description="upset study of the comparator in ngspice")
+    parser.add_argument("mode", choices=("run", "settle", "count", "interval", "deck"))
+    parser.add_argument("--corner", default="tt_025C_3v30")
+    parser.add_argument("--amplitude", type=float, default=0.0, help="telegraph amplitude, V")
+    parser.add_argument("--window", type=float, default=32.0, help="window, ns")
+    parser.add_argument("--windows", type=int, default=10)
+    parser.add_argument("--batch", type=int, default=10, help="windows a batch")
+    parser.add_argument("--seed", type=int, default=1, help="seed of the first batch; batch k takes seed + k")
+    parser.add_argument("--jobs", type=int, default=1, help="batches run at once, one ngspice process each")
+    parser.add_argument("--netlists", default="build/extracted")
+    parser.add_argument("--block", default="block/netlist/comparator_reinforced.v")
+    parser.add_argument("--liberty", default="lib/zh33__tt_025C_3v30.lib", help="Liberty that gives the cell functions")
+    parser.add_argument("--limits", default="signoff/zh33.limits.toml")
+    parser.add_argument("--work", default="build/study/run")
+    parser.add_argument("--points", type=int, default=POINTS_PER_WINDOW, help="watchdog, time points a window")
+    parser.add_argument("--upsets", type=int, default=0, help="interval: upsets counted in --windows")
+    parser.add_argument("--start", type=int, default=0, help="count: the batch's first window")
+    parser.add_argument("--name", default="batch_00000", help="count: the batch's name in its log")
+    parser.add_argument("--wave", help="count, settle: waveforms written already")
+    parser.add_argument("--log", help="count, settle: the ngspice log of those waveforms")
+    parser.add_argument("--versions", help="only these versions, by prefix (a pilot): "
+                                           + ", ".join(f"{prefix} {version}" for version, (prefix, _) in deck.VERSIONS.items()))
+    args = parser.parse_args(argv)
+    if args.versions:
+        picked = args.versions.split(",")
+        unknown = [prefix for prefix in picked if prefix not in [prefix for prefix, _ in deck.VERSIONS.values()]]
+        if unknown:
+            print(f"study: no version {', '.join(unknown)}", file=sys.stderr)
+            return 1
+        deck.VERSIONS = {version: item for version, item in deck.VERSIONS.items() if item[0] in picked}
+    try:
+        modes = {"settle": run_settle, "count": run_count, "run": run_study, "interval": run_interval, "deck": run_deck}
+        return modes[args.mode](args, argv)
+    except StudyError as error:
+        for line in str(error).split("\n"):
+            print(f"study: {line}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

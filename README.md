@@ -14,7 +14,7 @@ reinforced by a CTRL net chosen from a proven logic implication.
 
 `make update` copies freshly built LEF and Liberty over the committed views in `lef/` and `lib/` and
 rewrites the specify blocks of the Verilog models. Sign-off compares the committed views with rebuilt ones.
-`make study` runs the threshold study (DC sweeps at every corner, one ngspice process a corner) on the extracted
+`make threshold-study` runs the threshold study (DC sweeps at every corner, one ngspice process a corner) on the extracted
 netlists, and `make hold` the glitch hold study of both reinforced NAND2 cells (10 ns, 100 ns and 1 us glitches).
 `make performance` measures the delay, energy per cycle and input capacitance of every logic cell at
 tt_025C_3v30 in one ngspice session and compares them with the targets held in `benches/performance.py`.
