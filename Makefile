@@ -198,14 +198,14 @@ build/block/block_hvntm.gds: tests/cases/block_hvntm.def block/gds.tcl block/com
 # upset study of the comparator's four versions under seeded input noise, in build/study: settling without noise,
 # then the noisy runs, their tables put into doc/study.rst and one window drawn in doc/study.png
 STUDY_WINDOW := 75
-STUDY_HIGH := 1.6
-STUDY_LOW := 0.8
-STUDY_BATCH := 20
-STUDY_JOBS := 7
+STUDY_HIGH := 1.5
+STUDY_LOW := 0.75
+STUDY_BATCH := 5
+STUDY_JOBS := 8
 STUDY_SEED := 1
-STUDY_TT_HIGH := 400
-STUDY_TT_LOW := 200
-STUDY_SS_HIGH := 200
+STUDY_TT_HIGH := 240
+STUDY_TT_LOW := 120
+STUDY_SS_HIGH := 120
 UPSET_NETLISTS := $(foreach cell,$(PERF_CELLS),build/extracted/$(cell).spice)
 UPSET_RUN := python3 study/run.py run --window $(STUDY_WINDOW) --batch $(STUDY_BATCH) --jobs $(STUDY_JOBS) --seed $(STUDY_SEED)
 
