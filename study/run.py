@@ -136,7 +136,7 @@ def collect(log, wave_path, name, corner, design, start, windows, window, limit)
     return {"start": start, "windows": windows, "points": figures["points"], "energy": energy, "judged": judged}
 
 
-def summarise(corner, amplitude, window, results, began, argv):
+def summarise(corner, amplitude, window, results, began, argv, made_at):
     windows = sum(result["windows"] for result in results)
     versions = {}
     for version, (prefix, _) in deck.VERSIONS.items():
@@ -152,7 +152,7 @@ def summarise(corner, amplitude, window, results, began, argv):
             "batches": len(results), "versions": versions, "points": sum(result["points"] for result in results),
             "batch_seconds": sum(result["seconds"] for result in results), "wall_seconds": time.monotonic() - began,
             "seeds": [result["seed"] for result in results], "command": ["python3", "study/run.py", *argv],
-            "commit": commit(), "ngspice": ngspice_version(results)}
+            "commit": made_at, "ngspice": ngspice_version(results)}
 
 
 def commit():
@@ -195,7 +195,7 @@ def run_study(args, argv):
     window = window_of(args)
     work = Path(args.work).resolve()
     work.mkdir(parents=True, exist_ok=True)
-    began = time.monotonic()
+    began, made_at = time.monotonic(), commit()
     starts = range(0, args.windows, args.batch)
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futures = [pool.submit(batch, work / f"b{number:03d}", corner, design, netlists, start, args.batch, window,
@@ -211,7 +211,7 @@ def run_study(args, argv):
     if failures:
         raise StudyError(f"{len(failures)} of {len(futures)} batches failed")
 
-    summary = summarise(corner, args.amplitude, window, results, began, argv)
+    summary = summarise(corner, args.amplitude, window, results, began, argv, made_at)
     (work / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
     lines = []
     for result in results:
@@ -239,6 +239,7 @@ def run_settle(args, argv):
     corner, design, netlists = setup(args)
     work = Path(args.work).resolve()
     work.mkdir(parents=True, exist_ok=True)
+    made_at = commit()
     name = "settle"
     windows = len(deck.VECTORS)
     stop = windows * SETTLE_WINDOW
@@ -273,7 +274,7 @@ def run_settle(args, argv):
             found[version] = worst
     except (spice.BenchError, count.CountError) as error:
         raise StudyError(f"{wave_path}: {error}") from None
-    summary = {"corner": corner["name"], "seconds": seconds, "commit": commit(),
+    summary = {"corner": corner["name"], "seconds": seconds, "commit": made_at,
                "settling": {version: {"time": value, "where": where} for version, (value, where) in found.items()},
                "command": ["python3", "study/run.py", *argv]}
     (work / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
