@@ -39,8 +39,11 @@ combined models at schematic level with the plan's initial sizes, not on extract
      - ``trnoise`` does not repeat from a seed (maxima of 0.4387 V and 0.4516 V in two runs with
        ``seed=7``), so upset counts are neither repeatable nor paired.
      - medium
-     - Noise comes from ``trrandom`` or seeded PWL files, and the three versions share the sources in one deck.
-     - Upset study: two runs with the same seed give the same counts. Not built yet.
+     - Noise comes from PWL files written by a seeded generator (``study/noise.py``), and the four versions of
+       the study share the sources in one deck.
+     - ``tests/study/smoke.sh``, in CI's ``study-sims`` stage, runs one batch of every version twice with one
+       seed and finds the same counts, windows and noise files, and another seed gives another noise file.
+       ``tests/study/deck.sh`` shows the generator's byte-identical files for one seed.
    * - R4
      - Under ``ngbehavior=hsa``, which the sign-off tool sets as the kit's start-up file does, a DC sweep of
        the Schmitt inverter lands on the wrong branch (VT+ 1.08 V, VT- 2.11 V at tt, 25 C).
@@ -87,22 +90,27 @@ combined models at schematic level with the plan's initial sizes, not on extract
      - high
      - The full upset study runs outside the gating CI. CI prints every stage's time and fails when the
        total passes 50 minutes.
-     - ``tools/test.sh``, which ``.ci/run`` calls, times each stage and enforces the 50-minute total. The
-       smoke run of the study deck comes with the upset study.
+     - ``tools/test.sh``, which ``.ci/run`` calls, times each stage and enforces the 50-minute total. CI runs
+       two windows of the study deck twice (``study-sims``), and ``make study`` runs the study itself.
    * - R9
      - At 200 windows a version, 10 plain and 2 reinforced upsets give overlapping 95 % intervals
        (2.4 to 9.0 % and 0.1 to 3.6 %).
      - high
      - The window count is chosen from the target interval before the run (about 1,000 a version near a
        5 % plain rate), and the study records counts, intervals and run time.
-     - ``doc/study.rst`` with the command and commit of the run. Not built yet.
+     - ``doc/study.rst`` gives the window counts with the intervals they were chosen for, every count with
+       its interval, and the command, commit and run time of each run. ``tests/study/count.sh`` holds the
+       Clopper-Pearson bounds to hand calculations, this row's among them.
    * - R10
      - Transients with noise stall where an input edge lands on a noise sample (6 of 7 runs with edges on
        multiples of 30 ns and noise every 0.1 ns).
      - medium
      - Input edges lie half a noise step off the noise grid, and a watchdog whose expiry fails the batch
        guards every run.
-     - The CI smoke run of the study deck. Not built yet.
+     - The CI smoke run of the study deck (``tests/study/smoke.sh``), whose watchdog of 30 time points a
+       window stops a batch that then fails and is reported. ``tests/study/deck.sh`` finds every input edge
+       of a written deck half a noise step off the grid, and ``tests/study/count.sh`` shows that a batch stopped
+       by the watchdog or by ngspice's timestep too small fails.
    * - R11
      - The first bound on the n-well edge (1.0 um from the bottom edge) ignored the device stack. A 0.75 um
        NMOS and a 1.5 um PMOS with the thick-oxide spacings need the edge at 1.33 um or higher.

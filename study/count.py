@@ -162,3 +162,13 @@ def settling(times, values, t0, t1, low, high):
             edge = high if va > high else low
             return ts[i - 1] + (ts[i] - ts[i - 1]) * (edge - va) / (vb - va) - t0
     return 0.0
+
+
+def sign_test(first_only, second_only):
+    """the exact two-sided p of as uneven a split of the discordant windows, each side at one half"""
+    if first_only < 0 or second_only < 0:
+        raise CountError(f"{first_only} and {second_only} windows are not counts")
+    total = first_only + second_only
+    if total == 0:
+        return 1.0
+    return min(1.0, 2 * binomial_cdf(min(first_only, second_only), total, 0.5))

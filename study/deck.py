@@ -32,12 +32,16 @@ NAND2 = {"zh33_nand2_1", "zh33_schmitt_nand2_1"} | REINFORCED
 INVERTERS = {"zh33_inv_1", "zh33_schmitt_inv_1"}
 
 
-def plain(gate, first):
+def swap(gate, inverter, nand2):
     if gate.cell.name in INVERTERS:
-        return "zh33_inv_1"
+        return inverter
     if gate.cell.name in NAND2:
-        return "zh33_nand2_1"
+        return nand2
     return gate.cell.name
+
+
+def plain(gate, first):
+    return swap(gate, "zh33_inv_1", "zh33_nand2_1")
 
 
 def schmitt_inputs(gate, first):
@@ -49,11 +53,7 @@ def reinforced(gate, first):
 
 
 def all_schmitt(gate, first):
-    if gate.cell.name in INVERTERS:
-        return "zh33_schmitt_inv_1"
-    if gate.cell.name in NAND2:
-        return "zh33_schmitt_nand2_1"
-    return gate.cell.name
+    return swap(gate, "zh33_schmitt_inv_1", "zh33_schmitt_nand2_1")
 
 
 # version: (node prefix, cell of each gate given whether it is an input inverter)

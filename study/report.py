@@ -41,10 +41,10 @@ def cost(design, netlists, liberty):
         missing = sorted({cell for cell in [*cells.values(), *ties] if cell not in areas})
         if missing:
             raise ReportError(f"{liberty} gives no area for {', '.join(missing)}")
-        unmatched = sorted({cell for cell in cells.values() if cell not in devices})
+        unmatched = sorted({cell for cell in [*cells.values(), *ties] if cell not in devices})
         if unmatched:
             raise ReportError(f"no extracted netlist of {', '.join(unmatched)}")
-        transistors = sum(devices[cell] for cell in cells.values())
+        transistors = sum(devices[cell] for cell in [*cells.values(), *ties])
         area = sum(areas[cell] for cell in [*cells.values(), *ties])
         plain = sorted({cell for cell in cells.values() if "schmitt" not in cell}) if version == "all-Schmitt" else []
         result[version] = (transistors, area, plain)
@@ -115,9 +115,10 @@ def tables(costs, settles, runs):
         for first, second in pairs:
             only_first, only_second = discordant(summary, first, second)
             rows.append([summary["corner"], f"{summary['amplitude']:g}", f"{first} against {second}", only_first,
-                         only_second])
-    lines += ["Paired windows, where one version of a pair upset and the other held:", "",
-              *table(["corner", "RTS (V)", "pair", "first only", "second only"], rows), ""]
+                         only_second, f"{count.sign_test(only_first, only_second):.2g}"])
+    lines += ["Paired windows, where one version of a pair upset and the other held, with the exact two-sided "
+              "sign test of the split:", "",
+              *table(["corner", "RTS (V)", "pair", "first only", "second only", "p"], rows), ""]
 
     rows = []
     for summary in [*settles, *runs]:
@@ -193,6 +194,7 @@ def main(argv):
     try:
         design = deck.read_design(args.block, args.liberty)
         cells = {cell for version in deck.cells_of(design).values() for cell in version.values()}
+        cells |= {gate.cell.name for gate in design.gates if gate.tree[0] == "const"}
         netlists = {cell: spice.netlist(Path(args.netlists), cell) for cell in sorted(cells)}
         costs = cost(design, netlists, args.liberty)
         settles = [read_summary(folder) for folder in args.settle]

@@ -212,6 +212,36 @@ def run_study(args, argv):
         raise StudyError(f"{len(failures)} of {len(futures)} batches failed")
 
     summary = summarise(corner, args.amplitude, window, results, began, argv, made_at)
+    return finish(work, corner, args, window, results, summary)
+
+
+def run_collect(args, argv):
+    """The summary of the first --windows windows of a run that was stopped, from the batches it had finished.
+    Every batch of that many windows must have finished; its time is the one between its files."""
+    corner, design, _ = setup(args)
+    if args.windows % args.batch:
+        raise StudyError(f"{args.windows} windows are not a whole number of batches of {args.batch}")
+    if not args.made_at:
+        raise StudyError("collect needs --made-at, the commit that the run was started at")
+    window = window_of(args)
+    work = Path(args.work).resolve()
+    results, first, last = [], None, None
+    for number, start in enumerate(range(0, args.windows, args.batch)):
+        folder, name = work / f"b{number:03d}", f"batch_{start:05d}"
+        try:
+            began, ended = (folder / f"{name}.sp").stat().st_mtime, (folder / f"{name}.txt").stat().st_mtime
+        except OSError:
+            raise StudyError(f"batch {number} ({folder}) has not finished") from None
+        result = collect(folder / f"{name}.log", folder / f"{name}.txt", name, corner, design, start, args.batch,
+                         window, args.points * args.batch)
+        results.append(result | {"seed": args.seed + number, "seconds": ended - began, "version": "ngspice"})
+        first, last = min(first or began, began), max(last or ended, ended)
+    summary = summarise(corner, args.amplitude, window, results, time.monotonic(), argv, args.made_at)
+    summary["wall_seconds"] = last - first
+    return finish(work, corner, args, window, results, summary)
+
+
+def finish(work, corner, args, window, results, summary):
     (work / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
     lines = []
     for result in results:
@@ -261,7 +291,7 @@ def run_settle(args, argv):
         wave = spice.read_wave(wave_path)
         times = spice.vector(wave, "time", wave_path)
         for version, (prefix, _) in deck.VERSIONS.items():
-            worst = (0.0, None)
+            worst = (-float("inf"), None)
             for index, outputs in enumerate(expected(0, windows)):
                 t0 = index * SETTLE_WINDOW
                 for net, value in outputs.items():
@@ -271,7 +301,8 @@ def run_settle(args, argv):
                     settled -= deck.EDGE_START + deck.EDGE / 2
                     worst = max(worst, (settled, f"{net} at A = {deck.VECTORS[index][0]}, B = {deck.VECTORS[index][1]}"),
                                 key=lambda item: item[0])
-            found[version] = worst
+            # an output that settles before its input's 50 % point counts as settled at once
+            found[version] = (max(worst[0], 0.0), worst[1])
     except (spice.BenchError, count.CountError) as error:
         raise StudyError(f"{wave_path}: {error}") from None
     summary = {"corner": corner["name"], "seconds": seconds, "commit": made_at,
@@ -316,7 +347,7 @@ def run_interval(args, argv):
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="study/run.py", description="upset study of the comparator in ngspice")
-    parser.add_argument("mode", choices=("run", "settle", "count", "interval", "deck"))
+    parser.add_argument("mode", choices=("run", "settle", "count", "interval", "deck", "collect"))
     parser.add_argument("--corner", default="tt_025C_3v30")
     parser.add_argument("--amplitude", type=float, default=0.0, help="telegraph amplitude, V")
     parser.add_argument("--window", type=float, default=32.0, help="window, ns")
@@ -335,6 +366,7 @@ def main(argv):
     parser.add_argument("--name", default="batch_00000", help="count: the batch's name in its log")
     parser.add_argument("--wave", help="count, settle: waveforms written already")
     parser.add_argument("--log", help="count, settle: the ngspice log of those waveforms")
+    parser.add_argument("--made-at", help="collect: the commit that the run was started at")
     parser.add_argument("--versions", help="only these versions, by prefix (a pilot): "
                                            + ", ".join(f"{prefix} {version}" for version, (prefix, _) in deck.VERSIONS.items()))
     args = parser.parse_args(argv)
@@ -346,7 +378,8 @@ def main(argv):
             return 1
         deck.VERSIONS = {version: item for version, item in deck.VERSIONS.items() if item[0] in picked}
     try:
-        modes = {"settle": run_settle, "count": run_count, "run": run_study, "interval": run_interval, "deck": run_deck}
+        modes = {"settle": run_settle, "count": run_count, "run": run_study, "interval": run_interval, "deck": run_deck,
+                 "collect": run_collect}
         return modes[args.mode](args, argv)
     except StudyError as error:
         for line in str(error).split("\n"):

@@ -79,6 +79,41 @@ expect_fail "a batch whose transient stopped on an ngspice error fails" "ngspice
     count "$scratch/clean.txt" tests/cases/study_timestep.log
 expect_fail "a missing log fails" "cannot be read\|No such file" count "$scratch/clean.txt" "$scratch/none.log"
 
+# a run stopped after its first batch of three windows: that batch is collected, and asking for a second fails
+mkdir -p "$scratch/stopped/b000"
+cp "$scratch/over.txt" "$scratch/stopped/b000/batch_00000.txt"
+cp $log "$scratch/stopped/b000/batch_00000.log"
+: > "$scratch/stopped/b000/batch_00000.sp"
+collect() {  # windows
+    python3 study/run.py collect --work "$scratch/stopped" --window 10 --batch 3 --windows "$1" --amplitude 1.5 --made-at abc1234
+}
+expect_pass "the finished batch of a stopped run is collected" sh -c \
+    "python3 study/run.py collect --work $scratch/stopped --window 10 --batch 3 --windows 3 --amplitude 1.5 --made-at abc1234 |
+     grep -qx 'tt_025C_3v30_1p5_p_upsets = 1'"
+expect_fail "a batch that has not finished is not collected" "batch 1 .* has not finished" collect 6
+expect_fail "a collected run names the commit it was started at" "needs --made-at" \
+    python3 study/run.py collect --work "$scratch/stopped" --window 10 --batch 3 --windows 3
+
+# settling in ten windows of 20 ns, from the 50 % point of the input edge at 0.55 ns into each window: GT of
+# window 2 (A = 15, B = 0) held low until 3 ns and EQ of window 4 (A = 5, B = 10) held high until 5 ns, and the
+# other way round. Each output then rises or falls through the 10 % band in 0.9 ps of its 1 ps edge
+settle() {  # wave
+    python3 study/run.py settle --work "$scratch/settle" --wave "$1" --log tests/cases/study_settle.log
+}
+$waves "$scratch/settle_eq.txt" 20 10 p_gt:40:3:0 p_eq:80:5:3.3
+$waves "$scratch/settle_gt.txt" 20 10 p_gt:40:5:0 p_eq:80:3:3.3
+expect_pass "the later output decides the settling time, EQ the later" sh -c \
+    "python3 study/run.py settle --work $scratch/settle --wave $scratch/settle_eq.txt --log tests/cases/study_settle.log |
+     grep -qx 'study: all-plain settles within 4.451 ns at tt_025C_3v30 (slowest: EQ at A = 5, B = 10)'"
+expect_pass "the later output decides the settling time, GT the later" sh -c \
+    "python3 study/run.py settle --work $scratch/settle --wave $scratch/settle_gt.txt --log tests/cases/study_settle.log |
+     grep -qx 'study: all-plain settles within 4.451 ns at tt_025C_3v30 (slowest: GT at A = 15, B = 0)'"
+expect_pass "a version that settles at once is given 0 ns" sh -c \
+    "python3 study/run.py settle --work $scratch/settle --wave $scratch/settle_gt.txt --log tests/cases/study_settle.log |
+     grep -q '^study: reinforced settles within 0.000 ns at tt_025C_3v30 (slowest: [GEL][TQ] at A = [0-9]*, B = [0-9]*)$'"
+$waves "$scratch/settle_never.txt" 20 10 p_gt:190:10:3.3
+expect_fail "an output wrong at the end of its window fails" "ends its window at 3.3000 V" settle "$scratch/settle_never.txt"
+
 # the Clopper-Pearson bounds against hand calculations: 0 of 1000 has 1 - 0.025^(1/1000) = 0.368 % above it,
 # and 10 of 200 and 2 of 200 give the intervals 2.4 % to 9.0 % and 0.1 % to 3.6 %
 interval() {  # upsets windows expected

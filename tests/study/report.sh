@@ -4,13 +4,14 @@
 
 # a run of three windows of 10 ns in which all-plain upsets in window 2 and nothing else does, and a settling
 # run whose slowest version takes the given time
-folders() {  # run settle_ns plain_flags
+folders() {  # run settle_ns plain_flags [reinforced_flags]
     python3 - "$@" <<'PY'
 import json, os, sys
 run, settle, plain = sys.argv[1], float(sys.argv[2]), sys.argv[3]
+held = sys.argv[4] if len(sys.argv) > 4 else "." * len(plain)
 versions = {}
-for version, flags in (("all-plain", plain), ("Schmitt inputs only", "..."), ("reinforced", "..."),
-                       ("all-Schmitt", "...")):
+for version, flags in (("all-plain", plain), ("Schmitt inputs only", "." * len(plain)), ("reinforced", held),
+                       ("all-Schmitt", "." * len(plain))):
     upsets = flags.count("U")
     versions[version] = {"upsets": upsets, "rate": upsets / 3, "low": 0.0, "high": 0.7076, "mid": 0,
                          "energy": 2e-12, "flags": flags}
@@ -49,6 +50,37 @@ expect_fail "the slowest version decides, listed last" "under ten times the all-
 
 expect_pass "the report gives each version's rate and interval" sh -c \
     "python3 study/report.py --run $scratch/at | grep -q '^tt_025C_3v30  1.5      all-plain            3        1       33.33 %  0.00 % to 70.76 %'"
+
+# the cost table against hand counts from the block's cells: all-plain has 21 inverters (2 transistors,
+# 5.8608 um2), 27 NAND2 and 2 NOR2 gates (4, 9.768 um2), 3 buffers (6, 13.6752 um2) and 3 tie cells (2, 5.8608 um2),
+# 182 transistors and 465.0 um2. The reinforced version has 8 Schmitt inverters (6, 15.6288 um2) in place of 8
+# inverters, 2 Schmitt NAND2 (10, 23.4432 um2) and 3 + 2 reinforced NAND2 (8, 17.5824 um2) in place of 7 NAND2:
+# 182 + 8 x 4 + 2 x 6 + 5 x 4 = 246 transistors, 35.2 % more, and 465.0 + 8 x 9.768 + 2 x 13.6752 + 5 x 7.8144
+# = 609.5 um2, 31.1 % more
+costs() {
+    out=$(python3 study/report.py) || { echo "$out"; return 1; }
+    printf '%s
+' "$out" | grep -q '^all-plain            182          0.0 %           465.0       0.0 %' &&
+        printf '%s
+' "$out" | grep -q '^reinforced           246          35.2 %          609.5       31.1 %' ||
+        { printf '%s
+' "$out" | head -n 10; return 1; }
+}
+expect_pass "transistors and area of all-plain and reinforced agree with the hand counts" costs
+
+# the sign test of the paired windows against hand calculations: 12 windows against none give
+# 2 x 0.5^12 = 0.00049, and 3 against 5 give 2 x (1 + 8 + 28 + 56) / 256 = 0.73, either way round
+folders "$scratch/twelve" 1.0 UUUUUUUUUUUU
+folders "$scratch/three" 1.0 UUU..... ...UUUUU
+folders "$scratch/five" 1.0 ...UUUUU UUU.....
+paired() {  # run first second p
+    out=$(python3 study/report.py --run "$1") || { echo "$out"; return 1; }
+    printf '%s\n' "$out" | grep -q "^tt_025C_3v30  1.5      all-plain against reinforced  *$2  *$3  *$4\$" ||
+        { printf '%s\n' "$out" | grep against; return 1; }
+}
+expect_pass "12 windows against none: p = 0.00049" paired "$scratch/twelve" 12 0 0.00049
+expect_pass "3 windows against 5: p = 0.73" paired "$scratch/three" 3 5 0.73
+expect_pass "5 windows against 3: p = 0.73" paired "$scratch/five" 5 3 0.73
 
 # a window in which all-plain upsets and the reinforced version holds, drawn
 plotted() {

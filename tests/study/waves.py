@@ -2,8 +2,8 @@
 
 usage: waves.py OUT WINDOW_NS WINDOWS [NODE:START_NS:LENGTH_NS:VOLTS ...]
 
-Every watched node sits at its correct level, outputs at the comparator's function of each window's vector and
-reinforced gates' Y at VPWR. Each edit holds a node at VOLTS from START_NS for LENGTH_NS, with 1 ps edges."""
+Every watched node sits at its correct level, outputs at the comparator's function of each window's vector, from
+1 ps after the window starts, and reinforced gates' Y at VPWR. Each edit holds a node at VOLTS from START_NS for LENGTH_NS, with 1 ps edges."""
 
 import sys
 from pathlib import Path
@@ -30,6 +30,7 @@ def main(argv):
         held.setdefault(name, []).append((float(start), float(start) + float(length), float(volts)))
 
     times = sorted({round(k * 0.05, 6) for k in range(int(windows * window / 0.05) + 1)}
+                   | {round(k * window + EDGE, 6) for k in range(1, windows)}
                    | {round(t + d, 6) for spans in held.values() for s, e, _ in spans for t in (s, e)
                       for d in (0.0, EDGE)})
 
@@ -38,7 +39,8 @@ def main(argv):
             if start + EDGE <= t <= end:
                 return volts
         if name in outputs:
-            index = min(int(t // window), windows - 1)
+            # each window's value from 1 ps after its start, so that a window ends at its own value
+            index = min(max(int((t - EDGE / 2) // window), 0), windows - 1)
             return VDD * deck.expected(deck.VECTORS[index % len(deck.VECTORS)])[outputs[name]]
         return VDD
 

@@ -24,6 +24,12 @@ and holds the tables' rows of those corners to the fresh runs, as the datasheet 
 `make lead-doc` measures two of the comparator's enable leads again in ngspice on the extracted cells
 (`benches/lead.py`) and writes the table of `doc/invariants.rst` that sets each stage of their paths in OpenSTA
 beside the same session (`benches/stages.py`).
+`make study` runs the upset study of `doc/study.rst` (`study/`): the comparator in four versions (all-plain,
+Schmitt inputs only, reinforced and all-Schmitt) from the extracted cells, driven by seeded Gaussian and
+random-telegraph noise in one deck a batch, a settling run without noise at ss_125C_3v30 and tt_025C_3v30, and
+noisy runs at two levels at tt_025C_3v30 and the higher one at ss_125C_3v30. It writes the tables into
+`doc/study.rst` and one window into `doc/study.png`. The batches run in parallel, `STUDY_JOBS` at a time with
+one ngspice thread each. CI runs two windows of every version twice (`tests/study/smoke.sh`), not the study.
 `make netlist` maps the comparator block with Yosys and runs the invariant tool (`python3 -m invariants`),
 which proves the block's implications with z3, picks
 the NAND2 gates that become `zh33_rnand2_c0y1_1` or `zh33_rnand2_c1y0_1` and writes the reinforced netlist, its report and the table
@@ -41,7 +47,7 @@ Both commands need a machine with the SKY130 kit under `$PDK_ROOT` and the EDA t
 machine (Magic, Netgen, KLayout, ngspice, OpenSTA, Yosys, Icarus Verilog). `tools/setup.sh` installs the Debian
 packages that are missing (make, Tcl, tcllib, patch, iverilog, python3-venv), and stops with a message when a
 tool that Debian cannot supply is absent. It installs the pinned `z3-solver` of `invariants/requirements.txt`
-from PyPI into a virtual environment, `.venv/` at the project's root, made with the first `python3` on PATH.
+and `matplotlib` of `study/requirements.txt` from PyPI into a virtual environment, `.venv/` at the project's root, made with the first `python3` on PATH.
 A distribution's own Python refuses packages installed into it, so the environment is used on every machine.
 The Makefile, the test command and the test scripts put `.venv/bin` first on PATH, and neither `make clean`
 nor the test run's fresh `build/` removes it. `tests/tools/distribution.sh` runs the setup and the invariant
