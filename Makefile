@@ -216,7 +216,7 @@ study: build/study/settle_ss_125C_3v30/summary.json build/study/settle_tt_025C_3
 		build/study/ss_125C_3v30_high/summary.json
 	python3 study/report.py --settle build/study/settle_ss_125C_3v30 --settle build/study/settle_tt_025C_3v30 \
 		--run build/study/tt_025C_3v30_high --run build/study/tt_025C_3v30_low --run build/study/ss_125C_3v30_high \
-		--doc doc/study.rst --plot build/study/tt_025C_3v30_high --png doc/study.png
+		--doc doc/study.rst --plot --png doc/study.png
 
 build/study/settle_%/summary.json: $(UPSET_NETLISTS) study/*.py
 	python3 study/run.py settle --corner $* --work build/study/settle_$*

@@ -134,17 +134,20 @@ def tables(costs, settles, runs):
     return "\n".join(lines)
 
 
-def plot(run, png):
-    """one window in which the all-plain version upsets and the reinforced one holds"""
+def plot(runs, png):
+    """the first window of the runs in which the all-plain version upsets and the reinforced one holds"""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    summary = read_summary(run)
-    plain, held = summary["versions"]["all-plain"]["flags"], summary["versions"]["reinforced"]["flags"]
-    found = [index for index, (p, r) in enumerate(zip(plain, held)) if p == "U" and r == "."]
-    if not found:
-        raise ReportError(f"{run}: no window in which all-plain upsets and the reinforced version holds")
+    for run in runs:
+        summary = read_summary(run)
+        plain, held = summary["versions"]["all-plain"]["flags"], summary["versions"]["reinforced"]["flags"]
+        found = [index for index, (p, r) in enumerate(zip(plain, held)) if p == "U" and r == "."]
+        if found:
+            break
+    else:
+        raise ReportError(f"no window of {', '.join(runs)} in which all-plain upsets and the reinforced version holds")
     index = found[0]
     windows_per_batch = summary["windows"] // summary["batches"]
     number, offset = divmod(index, windows_per_batch)
@@ -177,7 +180,7 @@ def plot(run, png):
                     f"reinforced holds", fontsize=10)
     figure.tight_layout()
     figure.savefig(png, dpi=110)
-    return index
+    return run, index
 
 
 def main(argv):
@@ -185,7 +188,7 @@ def main(argv):
     parser.add_argument("--settle", action="append", default=[], help="folder of a settling run")
     parser.add_argument("--run", action="append", default=[], help="folder of a noisy run")
     parser.add_argument("--doc", help="put the tables between the markers of this file")
-    parser.add_argument("--plot", help="folder of the run whose window is plotted")
+    parser.add_argument("--plot", action="store_true", help="draw a window of the first run that has one to draw")
     parser.add_argument("--png", default="doc/study.png")
     parser.add_argument("--netlists", default="build/extracted")
     parser.add_argument("--block", default="block/netlist/comparator_reinforced.v")
@@ -212,8 +215,8 @@ def main(argv):
             spice.write_between(Path(args.doc), BEGIN, END, text)
             print(f"study: tables written into {args.doc}")
         if args.plot:
-            index = plot(args.plot, args.png)
-            print(f"study: window {index} of {args.plot} plotted in {args.png}")
+            run, index = plot(args.run, args.png)
+            print(f"study: window {index} of {run} plotted in {args.png}")
     except (ReportError, spice.BenchError, deck.DeckError, count.CountError) as error:
         print(f"study: {error}", file=sys.stderr)
         return 1

@@ -84,14 +84,14 @@ expect_pass "5 windows against 3: p = 0.73" paired "$scratch/five" 5 3 0.73
 
 # a window in which all-plain upsets and the reinforced version holds, drawn
 plotted() {
-    out=$(report "$scratch/at" --plot "$scratch/at" --png "$scratch/window.png") || { echo "$out"; return 1; }
+    out=$(report "$scratch/none" --run "$scratch/at" --plot --png "$scratch/window.png") || { echo "$out"; return 1; }
     printf '%s\n' "$out" | grep -q "^study: window 2 of $scratch/at plotted in $scratch/window.png\$" &&
         head -c 8 "$scratch/window.png" | od -c | grep -q 'P   N   G' || { echo "$out"; return 1; }
 }
-expect_pass "the window that all-plain upsets and the reinforced version holds is plotted" plotted
 folders "$scratch/none" 1.0 "..."
-expect_fail "a run without such a window has nothing to plot" "no window in which all-plain upsets" \
-    report "$scratch/none" --plot "$scratch/none" --png "$scratch/none.png"
+expect_pass "the first run with a window that all-plain upsets and the reinforced version holds is plotted" plotted
+expect_fail "runs without such a window have nothing to plot" "in which all-plain upsets and the reinforced version holds" \
+    report "$scratch/none" --plot --png "$scratch/none.png"
 
 printf '{"corner": ' > "$scratch/at/summary.json"
 expect_fail "a garbled summary fails" "is no summary" report "$scratch/at"
