@@ -89,12 +89,25 @@ def tables(costs, settles, runs):
               ""]
 
     rows = []
+    window = min((summary["window"] for summary in runs), default=None)
     for summary in settles:
         for version, figures in summary["settling"].items():
-            rows.append([summary["corner"], version, f"{figures['time'] * 1e9:.2f}", figures["where"]])
+            if not figures.get("wrong"):
+                raise ReportError(f"the {summary['corner']} settling run gives {version} no wrong-side times")
+            row = [summary["corner"], version, f"{figures['time'] * 1e9:.2f}", figures["where"],
+                   f"{max(figures['wrong']) * 1e9:.2f}"]
+            if window:
+                over = sum(value > count.WRONG * window for value in figures["wrong"])
+                row.append(f"{over} of {len(figures['wrong'])}")
+            rows.append(row)
+    head = ["corner", "version", "settling (ns)", "slowest output", "wrong side (ns)"]
+    if window:
+        head.append(f"over {count.WRONG * window * 1e9:g} ns")
     lines += ["Settling time of each version without noise, from the 50 % point of the input edge until every output "
-              "stays within 10 % of VPWR of its rail, over one loop of the vector list:", "",
-              *table(["corner", "version", "settling (ns)", "slowest output"], rows), ""]
+              "stays within 10 % of VPWR of its rail, over one loop of the vector list, and the longest time that an "
+              "output spends on the wrong side of VPWR/2 from the start of its window"
+              + (", with the vectors whose windows that alone makes upsets:" if window else ":"), "",
+              *table(head, rows), ""]
 
     rows = []
     for summary in runs:

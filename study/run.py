@@ -276,7 +276,12 @@ def run_settle(args, argv):
     limit = args.points * windows
     wave_path = Path(args.wave) if args.wave else work / f"{name}.txt"
     if args.wave and args.log:
+        # waveforms read again: the run's time is the one between its files, its commit the one given
         log, seconds = Path(args.log), None
+        deck_file = log.with_suffix(".sp")
+        if deck_file.is_file() and wave_path.is_file():
+            seconds = wave_path.stat().st_mtime - deck_file.stat().st_mtime
+        made_at = args.made_at or made_at
     elif args.wave or args.log:
         raise StudyError("settle takes both --wave and --log, or neither")
     else:
@@ -286,14 +291,16 @@ def run_settle(args, argv):
         log, seconds = ngspice(work, name)
     read_log(log, name, stop, limit)
     vdd = corner["vdd"]
-    found = {}
+    found, wrong = {}, {}
     try:
         wave = spice.read_wave(wave_path)
         times = spice.vector(wave, "time", wave_path)
         for version, (prefix, _) in deck.VERSIONS.items():
             worst = (-float("inf"), None)
+            wrong[version] = []
             for index, outputs in enumerate(expected(0, windows)):
                 t0 = index * SETTLE_WINDOW
+                longest = 0.0
                 for net, value in outputs.items():
                     values = spice.vector(wave, f"v({deck.node(prefix, net)})", wave_path)
                     band = (0.0 - vdd, SETTLED * vdd) if value == 0 else ((1 - SETTLED) * vdd, 2 * vdd)
@@ -301,16 +308,21 @@ def run_settle(args, argv):
                     settled -= deck.EDGE_START + deck.EDGE / 2
                     worst = max(worst, (settled, f"{net} at A = {deck.VECTORS[index][0]}, B = {deck.VECTORS[index][1]}"),
                                 key=lambda item: item[0])
+                    longest = max(longest, count.wrong_time(times, values, t0, t0 + SETTLE_WINDOW, vdd / 2, value == 1))
+                wrong[version].append(longest)
             # an output that settles before its input's 50 % point counts as settled at once
             found[version] = (max(worst[0], 0.0), worst[1])
     except (spice.BenchError, count.CountError) as error:
         raise StudyError(f"{wave_path}: {error}") from None
+    # the wrong side is counted from the window's start, as the upset counter does
     summary = {"corner": corner["name"], "seconds": seconds, "commit": made_at,
-               "settling": {version: {"time": value, "where": where} for version, (value, where) in found.items()},
+               "settling": {version: {"time": value, "where": where, "wrong": wrong[version]}
+                            for version, (value, where) in found.items()},
                "command": ["python3", "study/run.py", *argv]}
     (work / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
     for version, (value, where) in found.items():
-        print(f"study: {version} settles within {value * 1e9:.3f} ns at {corner['name']} (slowest: {where})")
+        print(f"study: {version} settles within {value * 1e9:.3f} ns at {corner['name']} (slowest: {where}), "
+              f"at most {max(wrong[version]) * 1e9:.3f} ns on the wrong side")
     for version, (prefix, _) in deck.VERSIONS.items():
         print(f"{corner['name']}_{prefix}_settling_ns = {found[version][0] * 1e9:.4f}")
     return 0

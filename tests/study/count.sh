@@ -96,7 +96,9 @@ expect_fail "a collected run names the commit it was started at" "needs --made-a
 
 # settling in ten windows of 20 ns, from the 50 % point of the input edge at 0.55 ns into each window: GT of
 # window 2 (A = 15, B = 0) held low until 3 ns and EQ of window 4 (A = 5, B = 10) held high until 5 ns, and the
-# other way round. Each output then rises or falls through the 10 % band in 0.9 ps of its 1 ps edge
+# other way round. Each output then rises or falls through the 10 % band in 0.9 ps of its 1 ps edge, and crosses
+# VPWR/2 0.5 ps into it, so the held output spends 5.000 ns on the wrong side from the start of its window. An
+# output that follows its window 1 ps late spends 0.5 ps there
 settle() {  # wave
     python3 study/run.py settle --work "$scratch/settle" --wave "$1" --log tests/cases/study_settle.log
 }
@@ -104,13 +106,13 @@ $waves "$scratch/settle_eq.txt" 20 10 p_gt:40:3:0 p_eq:80:5:3.3
 $waves "$scratch/settle_gt.txt" 20 10 p_gt:40:5:0 p_eq:80:3:3.3
 expect_pass "the later output decides the settling time, EQ the later" sh -c \
     "python3 study/run.py settle --work $scratch/settle --wave $scratch/settle_eq.txt --log tests/cases/study_settle.log |
-     grep -qx 'study: all-plain settles within 4.451 ns at tt_025C_3v30 (slowest: EQ at A = 5, B = 10)'"
+     grep -qx 'study: all-plain settles within 4.451 ns at tt_025C_3v30 (slowest: EQ at A = 5, B = 10), at most 5.000 ns on the wrong side'"
 expect_pass "the later output decides the settling time, GT the later" sh -c \
     "python3 study/run.py settle --work $scratch/settle --wave $scratch/settle_gt.txt --log tests/cases/study_settle.log |
-     grep -qx 'study: all-plain settles within 4.451 ns at tt_025C_3v30 (slowest: GT at A = 15, B = 0)'"
+     grep -qx 'study: all-plain settles within 4.451 ns at tt_025C_3v30 (slowest: GT at A = 15, B = 0), at most 5.000 ns on the wrong side'"
 expect_pass "a version that settles at once is given 0 ns" sh -c \
     "python3 study/run.py settle --work $scratch/settle --wave $scratch/settle_gt.txt --log tests/cases/study_settle.log |
-     grep -q '^study: reinforced settles within 0.000 ns at tt_025C_3v30 (slowest: [GEL][TQ] at A = [0-9]*, B = [0-9]*)$'"
+     grep -q '^study: reinforced settles within 0.000 ns at tt_025C_3v30 (slowest: [GEL][TQ] at A = [0-9]*, B = [0-9]*), at most 0.001 ns on the wrong side$'"
 $waves "$scratch/settle_never.txt" 20 10 p_gt:190:10:3.3
 expect_fail "an output wrong at the end of its window fails" "ends its window at 3.3000 V" settle "$scratch/settle_never.txt"
 

@@ -21,8 +21,9 @@ json.dump({"corner": "tt_025C_3v30", "amplitude": 1.5, "sigma": 0.3, "window": 1
            "command": ["python3", "study/run.py", "run"]}, open(f"{run}/summary.json", "w"))
 os.makedirs(f"{run}_settle", exist_ok=True)
 json.dump({"corner": "ss_125C_3v30", "seconds": 30.0, "commit": "abc1234", "command": ["python3", "study/run.py", "settle"],
-           "settling": {"all-plain": {"time": settle * 1e-9, "where": "EQ at A = 0, B = 0"},
-                        "all-Schmitt": {"time": settle * 0.5e-9, "where": "GT at A = 15, B = 0"}}},
+           "settling": {"all-plain": {"time": settle * 1e-9, "where": "EQ at A = 0, B = 0", "wrong": [1.01e-9, 0.99e-9]},
+                        "all-Schmitt": {"time": settle * 0.5e-9, "where": "GT at A = 15, B = 0",
+                                        "wrong": [0.5e-9, 0.5e-9]}}},
           open(f"{run}_settle/summary.json", "w"))
 PY
     python3 tests/study/waves.py "$1/b000/batch_00000.txt" 10 3 p_gt:24:3:0
@@ -47,6 +48,24 @@ summary = json.load(open(path))
 summary['settling'] = dict(reversed(list(summary['settling'].items())))
 json.dump(summary, open(path, 'w'))"
 expect_fail "the slowest version decides, listed last" "under ten times the all-plain" report "$scratch/over"
+
+# without noise, a vector whose output is on the wrong side for just over a tenth of the window is an upset, and
+# one just under is not
+noiseless() {
+    out=$(report "$scratch/at") || { echo "$out"; return 1; }
+    printf '%s\n' "$out" | grep -q '^ss_125C_3v30  all-plain    1.00           EQ at A = 0, B = 0   1.01             1 of 2$' &&
+        printf '%s\n' "$out" | grep -q '^ss_125C_3v30  all-Schmitt  0.50           GT at A = 15, B = 0  0.50             0 of 2$' ||
+        { printf '%s\n' "$out" | grep '^ss_125C'; return 1; }
+}
+expect_pass "a noiseless wrong side just over a tenth of the window is counted, one just under is not" noiseless
+folders "$scratch/no_wrong" 1.0 "..U"
+python3 -c "
+import json
+path = '$scratch/no_wrong_settle/summary.json'
+summary = json.load(open(path))
+del summary['settling']['all-plain']['wrong']
+json.dump(summary, open(path, 'w'))"
+expect_fail "a settling run without its wrong-side times fails" "no wrong-side times" report "$scratch/no_wrong"
 
 expect_pass "the report gives each version's rate and interval" sh -c \
     "python3 study/report.py --run $scratch/at | grep -q '^tt_025C_3v30  1.5      all-plain            3        1       33.33 %  0.00 % to 70.76 %'"
