@@ -203,9 +203,9 @@ STUDY_LOW := 0.75
 STUDY_BATCH := 5
 STUDY_JOBS := 8
 STUDY_SEED := 1
-STUDY_TT_HIGH := 240
-STUDY_TT_LOW := 120
-STUDY_SS_HIGH := 120
+STUDY_TT_HIGH := 160
+STUDY_TT_LOW := 80
+STUDY_SS_HIGH := 80
 UPSET_NETLISTS := $(foreach cell,$(PERF_CELLS),build/extracted/$(cell).spice)
 UPSET_RUN := python3 study/run.py run --window $(STUDY_WINDOW) --batch $(STUDY_BATCH) --jobs $(STUDY_JOBS) --seed $(STUDY_SEED)
 

@@ -98,9 +98,10 @@ combined models at schematic level with the plan's initial sizes, not on extract
      - high
      - The window count is chosen from the target interval before the run (about 1,000 a version near a
        5 % plain rate), and the study records counts, intervals and run time.
-     - ``doc/study.rst`` gives the window counts with the intervals they were chosen for, every count with
-       its interval, and the command, commit and run time of each run. ``tests/study/count.sh`` holds the
-       Clopper-Pearson bounds to hand calculations, this row's among them.
+     - ``doc/study.rst`` gives every count with its interval and the command, commit and run time of each
+       run, and ``tests/study/count.sh`` holds the Clopper-Pearson bounds to hand calculations, this row's
+       among them. The first runs were stopped by the clock at 160, 80 and 80 windows, which tell a 5 % rate
+       only from none, so the row stays open in ``signoff/pending`` until a run of about 1,000 windows.
    * - R10
      - Transients with noise stall where an input edge lands on a noise sample (6 of 7 runs with edges on
        multiples of 30 ns and noise every 0.1 ns).
