@@ -205,7 +205,7 @@ implications at 18.75 % more transistors and 24 % more power (Section 4). That c
 like. The paper's noise acts below threshold on every node of its circuit, whereas here it acts on the data
 inputs only, and a reinforced gate inside the core sees only what passes the input stage.
 
-The plot (``doc/study.png``) shows window 50 of the run at tt_025C_3v30 and 1.5 V, with A = 0 and B = 0.
+The plot (``doc/study.png``, drawn by ``study/report.py``) shows window 50 of the run at tt_025C_3v30 and 1.5 V, with A = 0 and B = 0.
 A[3] is held near 1.5 V by a trap from about 6 ns on, and the all-plain outputs switch between EQ and GT
 throughout, while the reinforced version's outputs hold.
 
