@@ -27,12 +27,13 @@ class StudyError(Exception):
     pass
 
 
-def setup(args):
+def setup(args, simulated=True):
+    """the corner, the design and, where it is simulated, each cell's netlist"""
     try:
         corner = spice.pick_corners(args.limits, [args.corner])[0]
         design = deck.read_design(args.block, args.liberty)
         deck.check_vectors(design, deck.VECTORS)
-        cells = {cell for version in deck.cells_of(design).values() for cell in version.values()}
+        cells = {cell for version in deck.cells_of(design).values() for cell in version.values()} if simulated else []
         netlists = {cell: spice.netlist(Path(args.netlists), cell) for cell in sorted(cells)}
     except (spice.BenchError, deck.DeckError) as error:
         raise StudyError(str(error)) from None
@@ -218,7 +219,7 @@ def run_study(args, argv):
 def run_collect(args, argv):
     """The summary of the first --windows windows of a run that was stopped, from the batches it had finished.
     Every batch of that many windows must have finished; its time is the one between its files."""
-    corner, design, _ = setup(args)
+    corner, design, _ = setup(args, simulated=False)
     if args.windows % args.batch:
         raise StudyError(f"{args.windows} windows are not a whole number of batches of {args.batch}")
     if not args.made_at:
@@ -266,7 +267,7 @@ def finish(work, corner, args, window, results, summary):
 
 def run_settle(args, argv):
     """one loop of the vector list without noise, each window SETTLE_WINDOW long"""
-    corner, design, netlists = setup(args)
+    corner, design, netlists = setup(args, simulated=not args.wave)
     work = Path(args.work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     made_at = commit()
@@ -330,7 +331,7 @@ def run_settle(args, argv):
 
 def run_count(args, argv):
     """counts one batch that has run already, from its log and waveforms"""
-    corner, design, _ = setup(args)
+    corner, design, _ = setup(args, simulated=False)
     if not args.wave or not args.log:
         raise StudyError("count needs --wave and --log")
     window = args.window * 1e-9

@@ -46,7 +46,7 @@ expect_fail "a run of no whole number of steps fails" "not a whole number" noise
 
 # one batch of three windows, written and not run
 run=$scratch/deck
-python3 study/run.py deck --work "$run" --windows 3 --window 75 --amplitude 1.5 --seed 3 > "$scratch/deck.txt" 2>&1
+python3 study/run.py deck --netlists cells --work "$run" --windows 3 --window 75 --amplitude 1.5 --seed 3 > "$scratch/deck.txt" 2>&1
 deck_rc=$?
 expect_pass "the deck of a batch is written" sh -c "test $deck_rc -eq 0 || { cat $scratch/deck.txt; exit 1; }"
 cir=$run/batch_00000.cir
@@ -87,8 +87,8 @@ expect_pass "each version has its own supply" sh -c "test \$(grep -c '^vvdd_[psr
 expect_pass "CTRL of core/_64_ is on core/_08_" grep -q '^xr_core__64_ .*r_core__08_.* zh33_rnand2_c0y1_1$' "$cir"
 
 expect_fail "a window of no whole number of noise steps fails" "not a whole number of noise steps" \
-    python3 study/run.py deck --work "$scratch/bad" --windows 1 --window 75.05
+    python3 study/run.py deck --netlists cells --work "$scratch/bad" --windows 1 --window 75.05
 expect_fail "an unknown corner fails" "has no corner nokit_025C_3v30" \
-    python3 study/run.py deck --work "$scratch/bad" --windows 1 --corner nokit_025C_3v30
+    python3 study/run.py deck --netlists cells --work "$scratch/bad" --windows 1 --corner nokit_025C_3v30
 
 summary

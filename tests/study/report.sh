@@ -31,7 +31,7 @@ PY
 report() {  # run [more arguments]
     run=$1
     shift
-    python3 study/report.py --run "$run" --settle "${run}_settle" "$@"
+    python3 study/report.py --netlists cells --run "$run" --settle "${run}_settle" "$@"
 }
 
 folders "$scratch/at" 1.0 "..U"
@@ -68,16 +68,16 @@ json.dump(summary, open(path, 'w'))"
 expect_fail "a settling run without its wrong-side times fails" "no wrong-side times" report "$scratch/no_wrong"
 
 expect_pass "the report gives each version's rate and interval" sh -c \
-    "python3 study/report.py --run $scratch/at | grep -q '^tt_025C_3v30  1.5      all-plain            3        1       33.33 %  0.00 % to 70.76 %'"
+    "python3 study/report.py --netlists cells --run $scratch/at | grep -q '^tt_025C_3v30  1.5      all-plain            3        1       33.33 %  0.00 % to 70.76 %'"
 
-# the cost table against hand counts from the block's cells: all-plain has 21 inverters (2 transistors,
-# 5.8608 um2), 27 NAND2 and 2 NOR2 gates (4, 9.768 um2), 3 buffers (6, 13.6752 um2) and 3 tie cells (2, 5.8608 um2),
-# 182 transistors and 465.0 um2. The reinforced version has 8 Schmitt inverters (6, 15.6288 um2) in place of 8
-# inverters, 2 Schmitt NAND2 (10, 23.4432 um2) and 3 + 2 reinforced NAND2 (8, 17.5824 um2) in place of 7 NAND2:
-# 182 + 8 x 4 + 2 x 6 + 5 x 4 = 246 transistors, 35.2 % more, and 465.0 + 8 x 9.768 + 2 x 13.6752 + 5 x 7.8144
-# = 609.5 um2, 31.1 % more
+# the cost table against hand counts, from the cells' own netlists, since unit tests run before extraction.
+# all-plain has 21 inverters (2 transistors, 5.8608 um2), 27 NAND2 and 2 NOR2 gates (4, 9.768 um2), 3 buffers
+# (6, 13.6752 um2) and 3 tie cells (2, 5.8608 um2), 182 transistors and 465.0 um2. The reinforced version has 8
+# Schmitt inverters (6, 15.6288 um2) in place of 8 inverters, 2 Schmitt NAND2 (10, 23.4432 um2) and 3 + 2
+# reinforced NAND2 (8, 17.5824 um2) in place of 7 NAND2: 182 + 8 x 4 + 2 x 6 + 5 x 4 = 246 transistors, 35.2 %
+# more, and 465.0 + 8 x 9.768 + 2 x 13.6752 + 5 x 7.8144 = 609.5 um2, 31.1 % more
 costs() {
-    out=$(python3 study/report.py) || { echo "$out"; return 1; }
+    out=$(python3 study/report.py --netlists cells) || { echo "$out"; return 1; }
     printf '%s
 ' "$out" | grep -q '^all-plain            182          0.0 %           465.0       0.0 %' &&
         printf '%s
@@ -93,7 +93,7 @@ folders "$scratch/twelve" 1.0 UUUUUUUUUUUU
 folders "$scratch/three" 1.0 UUU..... ...UUUUU
 folders "$scratch/five" 1.0 ...UUUUU UUU.....
 paired() {  # run first second p
-    out=$(python3 study/report.py --run "$1") || { echo "$out"; return 1; }
+    out=$(python3 study/report.py --netlists cells --run "$1") || { echo "$out"; return 1; }
     printf '%s\n' "$out" | grep -q "^tt_025C_3v30  1.5      all-plain against reinforced  *$2  *$3  *$4\$" ||
         { printf '%s\n' "$out" | grep against; return 1; }
 }
