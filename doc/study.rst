@@ -79,9 +79,9 @@ runs do not use: 0 upsets in 40 windows and 4 in 80 at 1.5 V, 7 in 80 at 1.55 V,
 at 1.6 V.
 
 The window counts were set before the runs from the compute that the session had, and the runs were then
-stopped by the clock. An estimate from trial batches put a window at about 120 s of ngspice time, so 240 windows at
-tt_025C_3v30 and the higher level and 120 at each of the other two runs were started (``make study``'s
-command with ``--jobs 4``, ``--jobs 2`` and ``--jobs 2`` side by side at commit d0124bd). A batch of five
+stopped by the clock. An estimate from trial batches put a window at about 120 s of ngspice time, so 240
+windows at tt_025C_3v30 and the higher level and 120 at each of the other two runs were started
+(``make study``'s command with ``--jobs 4``, ``--jobs 2`` and ``--jobs 2`` side by side at commit d0124bd). A batch of five
 windows then took 16 to 19 minutes, about 210 s a window, and the runs were stopped after the batches that
 had finished by then: 160, 80 and 80 windows. ``study/run.py collect`` counted those batches, and no batch
 failed. The Makefile now holds these counts, so ``make study`` runs the same seeds and batches again.
@@ -205,9 +205,9 @@ implications at 18.75 % more transistors and 24 % more power (Section 4). That c
 like. The paper's noise acts below threshold on every node of its circuit, whereas here it acts on the data
 inputs only, and a reinforced gate inside the core sees only what passes the input stage.
 
-The plot (``doc/study.png``, drawn by ``study/report.py``) shows window 50 of the run at tt_025C_3v30 and 1.5 V, with A = 0 and B = 0.
-A[3] is held near 1.5 V by a trap from about 6 ns on, and the all-plain outputs switch between EQ and GT
-throughout, while the reinforced version's outputs hold.
+The plot (``doc/study.png``, drawn by ``study/report.py``) shows window 50 of the run at tt_025C_3v30 and
+1.5 V, with A = 0 and B = 0. A[3] is held near 1.5 V by a trap from about 6 ns on, and the all-plain outputs
+switch between EQ and GT throughout, while the reinforced version's outputs hold.
 
 .. image:: study.png
    :alt: window 50 at tt_025C_3v30 and 1.5 V: the inputs, the all-plain outputs and the reinforced outputs
