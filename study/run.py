@@ -76,9 +76,12 @@ def read_log(log, name, stop, limit):
     if any(len(values) != 1 or not spice.NUMBER.fullmatch(values[0]) for values in found.values()):
         raise StudyError(f"{log}: no single count of time points and time reached")
     points, reached = (float(found[key][0]) for key in ("points", "reached"))
-    if reached < stop * (1 - 1e-9):
+    if reached < stop * (1 - 1e-9) and points >= limit:
         raise StudyError(f"{log}: the watchdog stopped the transient after {points:.0f} time points (the limit is "
                          f"{limit}) at {reached * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
+    if reached < stop * (1 - 1e-9):
+        raise StudyError(f"{log}: the transient ended at {reached * 1e9:.3f} ns of {stop * 1e9:.3f} ns after "
+                         f"{points:.0f} time points, under the watchdog's limit of {limit}")
     wanted = [f"charge_{prefix}" for prefix, _ in deck.VERSIONS.values()]
     try:
         figures = spice.read_figures(log, "upset", ["points", "reached", *wanted])
@@ -102,9 +105,8 @@ def batch(work, corner, design, netlists, start, windows, window, seed, amplitud
     """Writes and runs one batch of windows start ... start + windows - 1 with the given noise seed, and counts it."""
     name, limit = write_batch(work, corner, design, netlists, start, windows, window, seed, amplitude, points)
     log, seconds = ngspice(work, name)
-    found = re.search(r"(?m)^(ngspice-\S+) done", log.read_text(errors="replace"))
     return collect(log, work / f"{name}.txt", name, corner, design, start, windows, window, limit) | \
-        {"seed": seed, "seconds": seconds, "version": found[1] if found else "ngspice"}
+        {"seed": seed, "seconds": seconds}
 
 
 def write_batch(work, corner, design, netlists, start, windows, window, seed, amplitude, points):
@@ -134,7 +136,9 @@ def collect(log, wave_path, name, corner, design, start, windows, window, limit)
     except (spice.BenchError, count.CountError) as error:
         raise StudyError(f"{wave_path}: {error}") from None
     energy = {prefix: -corner["vdd"] * figures[f"charge_{prefix}"] for prefix, _ in deck.VERSIONS.values()}
-    return {"start": start, "windows": windows, "points": figures["points"], "energy": energy, "judged": judged}
+    found = re.search(r"(?m)^(ngspice-\S+) done", log.read_text(errors="replace"))
+    return {"start": start, "windows": windows, "points": figures["points"], "energy": energy, "judged": judged,
+            "version": found[1] if found else "ngspice"}
 
 
 def summarise(corner, amplitude, window, results, began, argv, made_at):
@@ -235,7 +239,7 @@ def run_collect(args, argv):
             raise StudyError(f"batch {number} ({folder}) has not finished") from None
         result = collect(folder / f"{name}.log", folder / f"{name}.txt", name, corner, design, start, args.batch,
                          window, args.points * args.batch)
-        results.append(result | {"seed": args.seed + number, "seconds": ended - began, "version": "ngspice"})
+        results.append(result | {"seed": args.seed + number, "seconds": ended - began})
         first, last = min(first or began, began), max(last or ended, ended)
     summary = summarise(corner, args.amplitude, window, results, time.monotonic(), argv, args.made_at)
     summary["wall_seconds"] = last - first

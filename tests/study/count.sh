@@ -5,8 +5,8 @@
 waves="python3 tests/study/waves.py"
 log=tests/cases/study_batch.log
 # three windows of 10 ns: A = 0, B = 0 (EQ), A = 15, B = 15 (EQ) and A = 15, B = 0 (GT)
-count() {  # wave [log]
-    python3 study/run.py count --window 10 --windows 3 --wave "$1" --log "${2:-$log}"
+count() {  # wave [log [time points a window]]
+    python3 study/run.py count --window 10 --windows 3 --wave "$1" --log "${2:-$log}" --points "${3:-10000}"
 }
 figure() {  # name expected wave
     out=$(count "$3") || { printf '%s\n' "$out"; return 1; }
@@ -73,8 +73,13 @@ expect_fail "a missing waveform fails" "cannot be read" count "$scratch/none.txt
 expect_fail "a garbled waveform fails" "garbled number" count "$scratch/garbled.txt"
 expect_fail "a waveform short of the last window fails" "short of the last window" count "$scratch/short.txt"
 expect_fail "a waveform without a watched node fails" "has no vector" count "$scratch/columns.txt"
+# the log's transient stops at 12 ns after 30 time points: a watchdog stop with a limit of 10 a window, and a
+# transient that ended early without one with a limit of 11
 expect_fail "a batch stopped by its watchdog fails" "the watchdog stopped the transient after 30 time points" \
-    count "$scratch/clean.txt" tests/cases/study_watchdog.log
+    count "$scratch/clean.txt" tests/cases/study_watchdog.log 10
+expect_fail "a batch that ended early under the watchdog's limit fails, and is not called a watchdog stop" \
+    "the transient ended at 12.000 ns of 30.000 ns after 30 time points, under the watchdog's limit of 33" \
+    count "$scratch/clean.txt" tests/cases/study_watchdog.log 11
 expect_fail "a batch whose transient stopped on an ngspice error fails" "ngspice reports: doAnalyses: TRAN:  Timestep too small" \
     count "$scratch/clean.txt" tests/cases/study_timestep.log
 expect_fail "a missing log fails" "cannot be read\|No such file" count "$scratch/clean.txt" "$scratch/none.log"
