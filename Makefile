@@ -195,37 +195,40 @@ build/block/block_hvntm.gds: tests/cases/block_hvntm.def block/gds.tcl block/com
 		|| { tail -n 30 build/block/gds_hvntm.log; exit 1; }
 	grep '^gds:' build/block/gds_hvntm.log
 
-# upset study of the comparator's four versions under seeded input noise, in build/study: settling without noise,
-# then the noisy runs, their tables put into doc/study.rst and one window drawn in doc/study.png
+# upset study of the comparator's four versions under seeded input noise: settling without noise, then the noisy
+# runs, each recorded batch by batch in study/records so that a stopped run goes on where it stopped, their tables
+# put into doc/study.rst and one window drawn in doc/study.png
 STUDY_WINDOW := 75
 STUDY_HIGH := 1.5
 STUDY_LOW := 0.75
 STUDY_BATCH := 5
 STUDY_JOBS := 8
 STUDY_SEED := 1
-STUDY_TT_HIGH := 160
-STUDY_TT_LOW := 80
-STUDY_SS_HIGH := 80
+STUDY_TT_HIGH := 550
+STUDY_TT_LOW := 370
+STUDY_SS_HIGH := 720
 UPSET_NETLISTS := $(foreach cell,$(PERF_CELLS),build/extracted/$(cell).spice)
 UPSET_RUN := python3 study/run.py run --window $(STUDY_WINDOW) --batch $(STUDY_BATCH) --jobs $(STUDY_JOBS) --seed $(STUDY_SEED)
+STUDY_SETTLED := build/study/settle_ss_125C_3v30/summary.json build/study/settle_tt_025C_3v30/summary.json
+STUDY_REPORT := python3 study/report.py --settle build/study/settle_ss_125C_3v30 --settle build/study/settle_tt_025C_3v30 \
+	--run study/records/tt_025C_3v30_1p5.txt --run study/records/tt_025C_3v30_0p75.txt \
+	--run study/records/ss_125C_3v30_1p5.txt --doc doc/study.rst --plot --waves build/study/tt_025C_3v30_high \
+	--png doc/study.png
 
-.PHONY: study
+.PHONY: study study-report
 
-study: build/study/settle_ss_125C_3v30/summary.json build/study/settle_tt_025C_3v30/summary.json \
-		build/study/tt_025C_3v30_high/summary.json build/study/tt_025C_3v30_low/summary.json \
-		build/study/ss_125C_3v30_high/summary.json
-	python3 study/report.py --settle build/study/settle_ss_125C_3v30 --settle build/study/settle_tt_025C_3v30 \
-		--run build/study/tt_025C_3v30_high --run build/study/tt_025C_3v30_low --run build/study/ss_125C_3v30_high \
-		--doc doc/study.rst --plot --png doc/study.png
+study: $(STUDY_SETTLED) $(UPSET_NETLISTS)
+	$(UPSET_RUN) --corner tt_025C_3v30 --amplitude $(STUDY_HIGH) --windows $(STUDY_TT_HIGH) \
+		--record study/records/tt_025C_3v30_1p5.txt --work build/study/tt_025C_3v30_high
+	$(UPSET_RUN) --corner tt_025C_3v30 --amplitude $(STUDY_LOW) --windows $(STUDY_TT_LOW) \
+		--record study/records/tt_025C_3v30_0p75.txt --work build/study/tt_025C_3v30_low
+	$(UPSET_RUN) --corner ss_125C_3v30 --amplitude $(STUDY_HIGH) --windows $(STUDY_SS_HIGH) \
+		--record study/records/ss_125C_3v30_1p5.txt --work build/study/ss_125C_3v30_high
+	$(STUDY_REPORT)
+
+# the tables of the batches recorded so far, each run counted up to its first batch that has not run
+study-report: $(STUDY_SETTLED) $(UPSET_NETLISTS)
+	$(STUDY_REPORT)
 
 build/study/settle_%/summary.json: $(UPSET_NETLISTS) study/*.py
 	python3 study/run.py settle --corner $* --work build/study/settle_$*
-
-build/study/tt_025C_3v30_high/summary.json: $(UPSET_NETLISTS) study/*.py
-	$(UPSET_RUN) --corner tt_025C_3v30 --amplitude $(STUDY_HIGH) --windows $(STUDY_TT_HIGH) --work $(@D)
-
-build/study/tt_025C_3v30_low/summary.json: $(UPSET_NETLISTS) study/*.py
-	$(UPSET_RUN) --corner tt_025C_3v30 --amplitude $(STUDY_LOW) --windows $(STUDY_TT_LOW) --work $(@D)
-
-build/study/ss_125C_3v30_high/summary.json: $(UPSET_NETLISTS) study/*.py
-	$(UPSET_RUN) --corner ss_125C_3v30 --amplitude $(STUDY_HIGH) --windows $(STUDY_SS_HIGH) --work $(@D)

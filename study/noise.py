@@ -51,14 +51,18 @@ def pwl_lines(name, plus, minus, values, step=STEP):
     return lines + ["+ )"]
 
 
-def write(path, name, plus, minus, seed, stop, amplitude, step=STEP):
-    """The file of one input's noise source from 0 to stop."""
+def text(name, plus, minus, seed, stop, amplitude, step=STEP):
+    """the file of one input's noise source from 0 to stop"""
     count = int(round(stop / step)) + 1
     if abs((count - 1) * step - stop) > step * 1e-6:
         raise NoiseError(f"the run of {stop:g} s is not a whole number of {step:g} s steps")
-    text = "\n".join(pwl_lines(name, plus, minus, samples(seed, count, amplitude, step), step)) + "\n"
-    Path(path).write_text(text)
-    return count
+    return "\n".join(pwl_lines(name, plus, minus, samples(seed, count, amplitude, step), step)) + "\n"
+
+
+def write(path, name, plus, minus, seed, stop, amplitude, step=STEP):
+    written = text(name, plus, minus, seed, stop, amplitude, step)
+    Path(path).write_text(written)
+    return written.count("\n") - 2
 
 
 def input_seed(seed, index):

@@ -6,12 +6,13 @@ import re
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import count
 import deck
 import noise
+import record
 from deck import spice
 
 # a batch whose transient needs more time points than this a simulated window is stopped and fails
@@ -101,29 +102,34 @@ def expected(start, windows):
     return [deck.expected(deck.VECTORS[index % len(deck.VECTORS)]) for index in range(start, start + windows)]
 
 
-def batch(work, corner, design, netlists, start, windows, window, seed, amplitude, points):
-    """Writes and runs one batch of windows start ... start + windows - 1 with the given noise seed, and counts it."""
-    name, limit = write_batch(work, corner, design, netlists, start, windows, window, seed, amplitude, points)
+def batch(work, corner, design, netlists, number, start, windows, window, seed, amplitude, points):
+    """Writes and runs batch number, windows start ... start + windows - 1 with the given noise seed, and counts it."""
+    name, limit, texts = batch_files(corner, design, netlists, start, windows, window, seed, amplitude, points)
+    work.mkdir(parents=True, exist_ok=True)
+    for file, text in texts.items():
+        (work / file).write_text(text)
+    began = time.time()
     log, seconds = ngspice(work, name)
     return collect(log, work / f"{name}.txt", name, corner, design, start, windows, window, limit) | \
-        {"seed": seed, "seconds": seconds}
+        {"number": number, "seed": seed, "seconds": seconds, "began": began, "ended": time.time(),
+         "deck": record.fingerprint(texts, netlists)}
 
 
-def write_batch(work, corner, design, netlists, start, windows, window, seed, amplitude, points):
-    """the noise files, circuit and control block of a batch; its name and its watchdog's limit"""
+def batch_files(corner, design, netlists, start, windows, window, seed, amplitude, points):
+    """the name, watchdog limit and {file: text} of a batch: its noise files, circuit and control block"""
     name = f"batch_{start:05d}"
-    work.mkdir(parents=True, exist_ok=True)
     stop = windows * window
-    noisy = {}
+    texts, noisy = {}, {}
     for index, net in enumerate(design.inputs):
-        path = work / f"{name}_noise_{deck.node('in', net)}.pwl"
+        file = f"{name}_noise_{deck.node('in', net)}.pwl"
         clean = deck.node("in", net)
-        noise.write(path, deck.noise_name(net), clean, f"s{clean}", noise.input_seed(seed, index), stop, amplitude)
-        noisy[net] = path.name
+        texts[file] = noise.text(deck.noise_name(net), clean, f"s{clean}", noise.input_seed(seed, index), stop,
+                                 amplitude)
+        noisy[net] = file
     limit = points * windows
-    (work / f"{name}.cir").write_text(deck.circuit(corner, design, netlists, deck.VECTORS, start, windows, window, noisy))
-    (work / f"{name}.sp").write_text(deck.session(name, design, stop, limit, inputs=True))
-    return name, limit
+    texts[f"{name}.cir"] = deck.circuit(corner, design, netlists, deck.VECTORS, start, windows, window, noisy)
+    texts[f"{name}.sp"] = deck.session(name, design, stop, limit, inputs=True)
+    return name, limit, texts
 
 
 def collect(log, wave_path, name, corner, design, start, windows, window, limit):
@@ -150,8 +156,9 @@ def summarise(corner, amplitude, window, results, began, argv, made_at):
         low, high = count.clopper_pearson(upsets, windows)
         versions[version] = {"upsets": upsets, "rate": upsets / windows, "low": low, "high": high,
                              "mid": sum(mid for _, mid in flags),
-                             "energy": sum(result["energy"][prefix] for result in results) / windows}
-        versions[version]["flags"] = "".join("U" if upset else "." for upset, _ in flags)
+                             "energy": sum(result["energy"][prefix] for result in results) / windows,
+                             "flags": "".join("U" if upset else "." for upset, _ in flags),
+                             "mids": "".join("M" if mid else "." for _, mid in flags)}
     return {"corner": corner["name"], "amplitude": amplitude, "sigma": noise.SIGMA_PER_AMPLITUDE * amplitude,
             "tau_on": noise.TAU_ON, "tau_off": noise.TAU_OFF, "window": window, "windows": windows,
             "batches": len(results), "versions": versions, "points": sum(result["points"] for result in results),
@@ -160,16 +167,23 @@ def summarise(corner, amplitude, window, results, began, argv, made_at):
             "commit": made_at, "ngspice": ngspice_version(results)}
 
 
-def commit():
-    """HEAD, marked when the work tree differs from it"""
+def commit_id():
+    """HEAD's short hash, with -dirty when the work tree differs from it outside the study's records"""
     def git(*words):
         done = subprocess.run(["git", *words], cwd=deck.ROOT, capture_output=True, text=True)
         return done.stdout.strip() if done.returncode == 0 else None
 
     head = git("rev-parse", "--short", "HEAD")
     if head is None:
+        return "none"
+    return head + ("-dirty" if git("status", "--porcelain", "--", ".", ":!study/records") else "")
+
+
+def commit():
+    found = commit_id()
+    if found == "none":
         return "outside a git work tree"
-    return head + (", with uncommitted changes" if git("status", "--porcelain", "--", ".") else "")
+    return found.replace("-dirty", ", with uncommitted changes")
 
 
 def ngspice_version(results):
@@ -187,82 +201,209 @@ def window_of(args):
 def run_deck(args, argv):
     """writes one batch of windows from --start without running it"""
     corner, design, netlists = setup(args)
-    name, limit = write_batch(Path(args.work), corner, design, netlists, args.start, args.windows, window_of(args),
-                              args.seed, args.amplitude, args.points)
-    print(f"study: {Path(args.work) / name}.cir and .sp written, at most {limit} time points")
+    name, limit, texts = batch_files(corner, design, netlists, args.start, args.windows, window_of(args), args.seed,
+                                     args.amplitude, args.points)
+    work = Path(args.work)
+    work.mkdir(parents=True, exist_ok=True)
+    for file, text in texts.items():
+        (work / file).write_text(text)
+    print(f"study: {work / name}.cir and .sp written, at most {limit} time points")
     return 0
 
 
+def numbers_of(text, batches):
+    try:
+        picked = sorted({int(word) for word in text.split(",")}) if text else []
+    except ValueError:
+        raise StudyError(f"--rerun {text} is no list of batch numbers") from None
+    outside = [number for number in picked if not 0 <= number < batches]
+    if outside:
+        raise StudyError(f"the run has batches 0 to {batches - 1}, not {', '.join(map(str, outside))}")
+    return picked
+
+
+def check_recorded(recorded, numbers, corner, design, netlists, args, window):
+    """every recorded batch of the run must come from the deck that this tree writes for it"""
+    stale = []
+    for number in numbers:
+        batch_ = recorded.get(number)
+        if batch_ is None:
+            continue
+        if batch_["failed"]:
+            raise StudyError(f"batch {number} (seed {batch_['seed']}) failed when it ran: {batch_['reason']}")
+        _, _, texts = batch_files(corner, design, netlists, number * args.batch, args.batch, window,
+                                  args.seed + number, args.amplitude, args.points)
+        if record.fingerprint(texts, netlists) != batch_["deck"]:
+            stale.append(str(number))
+    if stale:
+        raise StudyError(f"batches {', '.join(stale)} of {args.record} were run from another deck: the deck writer, "
+                         f"the noise or the cell netlists have changed since, so the record cannot be extended")
+
+
+def same_as_recorded(result, batch_):
+    """the windows of a batch run again, against its record line"""
+    differ = []
+    for version, (prefix, _) in deck.VERSIONS.items():
+        flags = result["judged"][version]
+        again = ("".join("U" if upset else "." for upset, _ in flags), "".join("M" if mid else "." for _, mid in flags))
+        if again != (batch_[f"upset_{prefix}"], batch_[f"mid_{prefix}"]):
+            differ.append(f"{version} {again[0]} {again[1]} against {batch_[f'upset_{prefix}']} "
+                          f"{batch_[f'mid_{prefix}']}")
+    return differ
+
+
 def run_study(args, argv):
+    """The batches of a run, side by side. With a record, batches recorded already are not run again unless
+    --rerun names them, and every batch is recorded as it ends, so that a stopped run goes on where it stopped."""
     corner, design, netlists = setup(args)
     if args.windows % args.batch:
         raise StudyError(f"{args.windows} windows are not a whole number of batches of {args.batch}")
     window = window_of(args)
     work = Path(args.work).resolve()
     work.mkdir(parents=True, exist_ok=True)
-    began, made_at = time.monotonic(), commit()
-    starts = range(0, args.windows, args.batch)
+    began, made_at = time.monotonic(), commit_id()
+    numbers = range(args.windows // args.batch)
+    again = numbers_of(args.rerun, len(numbers))
+    recorded = {}
+    if args.record:
+        if args.versions:
+            raise StudyError("a record holds every version, and --versions is for a pilot without one")
+        try:
+            recorded = record.open_run(args.record, record.head_of(corner["name"], args.amplitude, window,
+                                                                   args.batch, args.seed, args.windows))
+            check_recorded(recorded, numbers, corner, design, netlists, args, window)
+        except record.RecordError as error:
+            raise StudyError(str(error)) from None
+    elif again:
+        raise StudyError("--rerun compares batches with a record, and no --record is given")
+    missing = [number for number in again if number not in recorded]
+    if missing:
+        raise StudyError(f"batches {', '.join(map(str, missing))} are not recorded, so they cannot be run again")
+    todo = [number for number in numbers if number not in recorded or number in again]
+    if recorded:
+        print(f"study: {len(todo)} of {len(numbers)} batches to run, {len(recorded)} recorded in {args.record}")
+
+    results, failures = [], []
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futures = [pool.submit(batch, work / f"b{number:03d}", corner, design, netlists, start, args.batch, window,
-                               args.seed + number, args.amplitude, args.points) for number, start in enumerate(starts)]
-        results, failures = [], []
-        for number, future in enumerate(futures):
+        futures = {pool.submit(batch, work / f"b{number:03d}", corner, design, netlists, number, number * args.batch,
+                               args.batch, window, args.seed + number, args.amplitude, args.points): number
+                   for number in todo}
+        for future in as_completed(futures):
+            number = futures[future]
             try:
-                results.append(future.result())
+                result = future.result()
             except StudyError as error:
                 failures.append(f"batch {number} (seed {args.seed + number}): {error}")
+                if args.record and number not in recorded:
+                    _, _, texts = batch_files(corner, design, netlists, number * args.batch, args.batch, window,
+                                              args.seed + number, args.amplitude, args.points)
+                    record.append(args.record, record.failed_line(number, args.seed + number, number * args.batch,
+                                                                  record.fingerprint(texts, netlists), made_at,
+                                                                  str(error)))
+                continue
+            if number in recorded:
+                differ = same_as_recorded(result, recorded[number])
+                if differ:
+                    failures.append(f"batch {number} (seed {args.seed + number}) run again differs from its record: "
+                                    + "; ".join(differ))
+                else:
+                    print(f"study: batch {number} run again gives its recorded windows")
+                continue
+            results.append(result)
+            if args.record:
+                record.append(args.record, record.line_of(result, result["deck"], made_at))
     for line in failures:
         print(f"study: {line}", file=sys.stderr)
     if failures:
-        raise StudyError(f"{len(failures)} of {len(futures)} batches failed")
+        raise StudyError(f"{len(failures)} of {len(todo)} batches failed")
 
-    summary = summarise(corner, args.amplitude, window, results, began, argv, made_at)
-    return finish(work, corner, args, window, results, summary)
+    if args.record:
+        try:
+            summary = record.summary(args.record, args.windows)
+        except record.RecordError as error:
+            raise StudyError(str(error)) from None
+    else:
+        results.sort(key=lambda result: result["number"])
+        summary = summarise(corner, args.amplitude, window, results, began, argv, commit())
+    return finish(work, corner, args, window, summary)
 
 
 def run_collect(args, argv):
-    """The summary of the first --windows windows of a run that was stopped, from the batches it had finished.
-    Every batch of that many windows must have finished; its time is the one between its files."""
-    corner, design, _ = setup(args, simulated=False)
+    """The batches that a stopped run had finished in --work, up to --windows. Without a record, every batch of
+    that many windows must have finished and they are summed, each timed between its files. With a record, the
+    finished batches not yet in it are added, once their files are checked against the deck that this tree
+    writes for them, and the record's longest run of batches from batch 0 is summed."""
+    corner, design, netlists = setup(args, simulated=bool(args.record))
     if args.windows % args.batch:
         raise StudyError(f"{args.windows} windows are not a whole number of batches of {args.batch}")
     if not args.made_at:
         raise StudyError("collect needs --made-at, the commit that the run was started at")
     window = window_of(args)
     work = Path(args.work).resolve()
+    recorded = {}
+    if args.record:
+        try:
+            recorded = record.open_run(args.record, record.head_of(corner["name"], args.amplitude, window, args.batch,
+                                                                   args.seed, args.windows))
+        except record.RecordError as error:
+            raise StudyError(str(error)) from None
     results, first, last = [], None, None
     for number, start in enumerate(range(0, args.windows, args.batch)):
+        if number in recorded:
+            continue
         folder, name = work / f"b{number:03d}", f"batch_{start:05d}"
         try:
             began, ended = (folder / f"{name}.sp").stat().st_mtime, (folder / f"{name}.txt").stat().st_mtime
         except OSError:
+            if args.record:
+                continue
             raise StudyError(f"batch {number} ({folder}) has not finished") from None
         result = collect(folder / f"{name}.log", folder / f"{name}.txt", name, corner, design, start, args.batch,
                          window, args.points * args.batch)
-        results.append(result | {"seed": args.seed + number, "seconds": ended - began})
+        result |= {"number": number, "seed": args.seed + number, "seconds": ended - began, "began": began,
+                   "ended": ended}
+        if args.record:
+            _, _, texts = batch_files(corner, design, netlists, start, args.batch, window, args.seed + number,
+                                      args.amplitude, args.points)
+            try:
+                found = {file: (folder / file).read_text() for file in texts}
+            except OSError as error:
+                raise StudyError(f"batch {number}: {error.filename} cannot be read: {error.strerror}") from None
+            deck_id = record.fingerprint(texts, netlists)
+            if record.fingerprint(found, netlists) != deck_id:
+                raise StudyError(f"batch {number} in {folder} was run from another deck than this tree writes")
+            record.append(args.record, record.line_of(result, deck_id, args.made_at))
+            print(f"study: batch {number} added to {args.record}")
+        results.append(result)
         first, last = min(first or began, began), max(last or ended, ended)
-    summary = summarise(corner, args.amplitude, window, results, time.monotonic(), argv, args.made_at)
-    summary["wall_seconds"] = last - first
-    return finish(work, corner, args, window, results, summary)
+    if args.record:
+        try:
+            summary = record.summary(args.record)
+        except record.RecordError as error:
+            raise StudyError(str(error)) from None
+    else:
+        summary = summarise(corner, args.amplitude, window, results, time.monotonic(), argv, args.made_at)
+        summary["wall_seconds"] = last - first
+    return finish(work, corner, args, window, summary)
 
 
-def finish(work, corner, args, window, results, summary):
+def finish(work, corner, args, window, summary):
     (work / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
     lines = []
-    for result in results:
-        for offset in range(result["windows"]):
-            index = result["start"] + offset
-            a, b = deck.VECTORS[index % len(deck.VECTORS)]
-            flags = " ".join(f"{'U' if result['judged'][version][offset][0] else '.'}"
-                             f"{'M' if result['judged'][version][offset][1] else '.'}" for version in deck.VERSIONS)
-            lines.append(f"{index} {a} {b} {flags}")
+    for index in range(summary["windows"]):
+        a, b = deck.VECTORS[index % len(deck.VECTORS)]
+        flags = " ".join(figures["flags"][index] + figures["mids"][index] for figures in summary["versions"].values())
+        lines.append(f"{index} {a} {b} {flags}")
     (work / "windows.txt").write_text("window A B " + " ".join(prefix for prefix, _ in deck.VERSIONS.values())
                                       + "\n" + "\n".join(lines) + "\n")
-    print(f"study: {corner['name']}, telegraph amplitude {args.amplitude:g} V, {summary['windows']} windows of "
+    done = f" of {summary['target']}" if "target" in summary else ""
+    print(f"study: {corner['name']}, telegraph amplitude {args.amplitude:g} V, {summary['windows']}{done} windows of "
           f"{window * 1e9:g} ns in {summary['batches']} batches, {summary['wall_seconds']:.0f} s")
     for version, figures in summary["versions"].items():
         print(f"study: {version}: {figures['upsets']} upsets, {figures['rate']:.2%} ({figures['low']:.2%} to "
               f"{figures['high']:.2%}), {figures['mid']} mid-level windows, {figures['energy'] * 1e12:.3f} pJ a window")
+    for line in summary.get("failures", []):
+        print(f"study: failed, and outside these windows: {line}")
     key = f"{corner['name']}_{args.amplitude:g}".replace(".", "p")
     for version, (prefix, _) in deck.VERSIONS.items():
         print(f"{key}_{prefix}_upsets = {summary['versions'][version]['upsets']}")
@@ -384,6 +525,8 @@ def main(argv):
     parser.add_argument("--wave", help="count, settle: waveforms written already")
     parser.add_argument("--log", help="count, settle: the ngspice log of those waveforms")
     parser.add_argument("--made-at", help="collect: the commit that the run was started at")
+    parser.add_argument("--record", help="run, collect: the run's record of finished batches, created when missing")
+    parser.add_argument("--rerun", help="run: recorded batches to run again and compare with the record, as 3,7")
     parser.add_argument("--versions", help="only these versions, by prefix (a pilot): "
                                            + ", ".join(f"{prefix} {version}" for version, (prefix, _) in deck.VERSIONS.items()))
     args = parser.parse_args(argv)
