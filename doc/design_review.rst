@@ -91,7 +91,8 @@ combined models at schematic level with the plan's initial sizes, not on extract
      - The full upset study runs outside the gating CI. CI prints every stage's time and fails when the
        total passes 50 minutes.
      - ``tools/test.sh``, which ``.ci/run`` calls, times each stage and enforces the 50-minute total. CI runs
-       two windows of the study deck twice (``study-sims``), and ``make study`` runs the study itself.
+       two windows of the study deck, records them and runs them again (``study-sims``), and ``make study``
+       runs the study itself.
    * - R9
      - At 200 windows a version, 10 plain and 2 reinforced upsets give overlapping 95 % intervals
        (2.4 to 9.0 % and 0.1 to 3.6 %).
@@ -100,8 +101,10 @@ combined models at schematic level with the plan's initial sizes, not on extract
        5 % plain rate), and the study records counts, intervals and run time.
      - ``doc/study.rst`` gives every count with its interval and the command, commit and run time of each
        run, and ``tests/study/count.sh`` holds the Clopper-Pearson bounds to hand calculations, this row's
-       among them. The first runs were stopped by the clock at 160, 80 and 80 windows, which tell a 5 % rate
-       only from none, so the row stays open in ``signoff/pending`` until a run of about 1,000 windows.
+       among them. The first runs were stopped by the clock at 160, 80 and 80 windows. Their rates then set
+       each run's target from the interval it must give (550, 720 and 370 windows), and every batch is kept
+       in ``study/records`` so that a run goes on over several sessions (``tests/study/record.sh`` and the
+       smoke run). The row stays open in ``signoff/pending`` until every run reaches its target.
    * - R10
      - Transients with noise stall where an input edge lands on a noise sample (6 of 7 runs with edges on
        multiples of 30 ns and noise every 0.1 ns).

@@ -78,19 +78,48 @@ level was chosen from trial runs of the all-plain version alone on seeds 9001 to
 runs do not use: 0 upsets in 40 windows and 4 in 80 at 1.5 V, 7 in 80 at 1.55 V, and 7 in 80 and 4 in 40
 at 1.6 V.
 
-The window counts were set before the runs from the compute that the session had, and the runs were then
-stopped by the clock. An estimate from trial batches put a window at about 120 s of ngspice time, so 240
-windows at tt_025C_3v30 and the higher level and 120 at each of the other two runs were started
-(``make study``'s command with ``--jobs 4``, ``--jobs 2`` and ``--jobs 2`` side by side at commit d0124bd). A batch of five
-windows then took 16 to 19 minutes, about 210 s a window, and the runs were stopped after the batches that
-had finished by then: 160, 80 and 80 windows. ``study/run.py collect`` counted those batches, and no batch
-failed. The Makefile now holds these counts, so ``make study`` runs the same seeds and batches again.
+The first runs were started at commit d0124bd with counts set from the compute of one session (240, 120
+and 120 windows), and were stopped by the clock after 160, 80 and 80 windows. No batch had failed. A batch of
+five windows took 16 to 19 minutes, about 210 s of ngspice time a window. Their counts then set the target of
+each run, before any further batch was started:
 
-At 160 windows, an all-plain rate near 5 % (8 upsets, 2.2 % to 9.6 %) is told apart only from a version
-without upsets (0 % to 2.3 %). Separating a twofold gain near 5 % takes about 1,000 windows a version, which
-at the measured rate is about 58 CPU hours for one run, and it was not attempted. The paired sign test
-below uses the windows in which exactly one version of a pair upset, and it is stronger than comparing the
-intervals.
+=========================  ======  =========================================================================
+Run                        Target  Reason
+=========================  ======  =========================================================================
+tt_025C_3v30, 1.5 V        550     the 95 % intervals of the first runs' all-plain rate (8.1 %) and of half
+                                   that rate no longer overlap
+ss_125C_3v30, 1.5 V        720     the same for the all-plain rate of 6.25 %
+tt_025C_3v30, 0.75 V       370     a run without upsets bounds the rate below 1 %
+=========================  ======  =========================================================================
+
+Each target is the smallest whole number of loops of the vector list that meets its reason, and the first
+windows count towards it. At 1,000 windows a version, design review R9's figure for a rate near 5 %, the
+three runs would take about 175 CPU hours at 210 s a window. The targets take about 96, of which the first
+runs had done 19.
+
+A run is recorded batch by batch. ``study/run.py run --record`` appends a line to the run's file in
+``study/records`` as each batch ends, with its seed, its counts, its energies, its time and the commit it
+ran from, and with a fingerprint of its deck. The fingerprint is a SHA-256 over the batch's noise files,
+circuit and control block and the extracted cell netlists they include. When a run is started again, the
+batches in its record are not simulated again. Their decks are written anew and must give the recorded
+fingerprints, otherwise the run fails, because a record cannot mix decks. A failed batch is recorded as
+failed, and the run is then counted only up to that batch. ``--rerun`` simulates recorded batches again and
+fails unless every window and energy matches the record, which is how a waveform is brought back for the
+plot. The first runs' batches were added from their folders by ``study/run.py collect --record``, after
+their files were checked against the decks of this tree. ``make study`` goes on with all three runs, and
+``make study-report`` writes the tables of the batches recorded so far. A run that has not reached its
+target is counted up to its first batch that has not run, and the table gives its windows as a fraction of
+the target.
+
+The deck keeps ngspice's default Sparse solver. On batch 0 of the tt_025C_3v30 run at 1.5 V, run four at a
+time in one folder each outside the project, KLU took 602 s against Sparse's 808 s and 17,884 time points
+against 17,972, and KLU with device bypass took 548 s. Changing the solver would change the time steps of
+every later batch against the recorded ones for a gain of a quarter, and KLU stopped one trial batch on a
+timestep too small, so it was not taken up. Sparse run again on that batch gave the recorded 17,972 points
+and the same charge of every version to six digits.
+
+The paired sign test below uses the windows in which exactly one version of a pair upset, and it is
+stronger than comparing the intervals.
 
 Results
 -------

@@ -215,7 +215,7 @@ def plot(runs, png, waves=None):
 def main(argv):
     parser = argparse.ArgumentParser(prog="study/report.py", description="the upset study's tables and plot")
     parser.add_argument("--settle", action="append", default=[], help="folder of a settling run")
-    parser.add_argument("--run", action="append", default=[], help="folder of a noisy run")
+    parser.add_argument("--run", action="append", default=[], help="record or folder of a noisy run")
     parser.add_argument("--doc", help="put the tables between the markers of this file")
     parser.add_argument("--plot", action="store_true", help="draw a window of the first run that has one to draw")
     parser.add_argument("--png", default="doc/study.png")

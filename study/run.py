@@ -249,6 +249,10 @@ def same_as_recorded(result, batch_):
         if again != (batch_[f"upset_{prefix}"], batch_[f"mid_{prefix}"]):
             differ.append(f"{version} {again[0]} {again[1]} against {batch_[f'upset_{prefix}']} "
                           f"{batch_[f'mid_{prefix}']}")
+        # the record keeps seven digits of each energy
+        energy, kept = result["energy"][prefix], batch_[f"energy_{prefix}"]
+        if abs(energy - kept) > 1e-6 * abs(kept):
+            differ.append(f"{version} {energy:.6e} J against {kept:.6e} J")
     return differ
 
 

@@ -7,28 +7,46 @@ rm -rf "$run"
 mkdir -p "$run"
 amplitude=$(sed -n 's/^STUDY_HIGH := //p' Makefile)
 window=$(sed -n 's/^STUDY_WINDOW := //p' Makefile)
-smoke="python3 study/run.py run --window $window --windows 2 --batch 2 --amplitude $amplitude --jobs 1"
+smoke="python3 study/run.py run --window $window --windows 2 --batch 2 --amplitude $amplitude --jobs 1 --seed 11"
 
-# one batch twice with one seed, side by side
+# one recorded batch, and beside it a watchdog of 30 time points a window, which stops its batch
 start=$(date +%s)
-$smoke --seed 11 --work "$run/first" > "$run/first.txt" 2>&1 &
+$smoke --work "$run/first" --record "$run/first.rec" > "$run/first.txt" 2>&1 &
 first=$!
-$smoke --seed 11 --work "$run/again" > "$run/again.txt" 2>&1
-again_rc=$?
+$smoke --windows 1 --batch 1 --points 30 --work "$run/watchdog" > "$run/watchdog.txt" 2>&1
+watchdog_rc=$?
 wait $first
 first_rc=$?
-echo "     two batches of two windows of $window ns at $amplitude V: $(($(date +%s) - start)) s"
+echo "     a batch of two windows of $window ns at $amplitude V: $(($(date +%s) - start)) s"
 sed 's/^/     /' "$run/first.txt"
-expect_pass "a batch of every version runs and is counted" sh -c "test $first_rc -eq 0 && test $again_rc -eq 0 || cat $run/again.txt"
-expect_pass "one seed gives the same counts" sh -c "grep ' = ' $run/first.txt > $run/first.counts &&
-    grep ' = ' $run/again.txt | cmp - $run/first.counts"
-expect_pass "one seed gives the same windows" cmp "$run/first/windows.txt" "$run/again/windows.txt"
-expect_pass "one seed gives the same noise" cmp "$run/first/b000/batch_00000_noise_in_a_0_.pwl" \
-    "$run/again/b000/batch_00000_noise_in_a_0_.pwl"
+expect_pass "a batch of every version runs, is counted and is recorded" sh -c "test $first_rc -eq 0 &&
+    grep -q '^batch number=0 seed=11 start=0 ' $run/first.rec || cat $run/first.txt"
+expect_pass "an expired watchdog fails the batch and is reported" sh -c "test $watchdog_rc -ne 0 &&
+    grep -q 'the watchdog stopped the transient after 30 time points' $run/watchdog.txt &&
+    grep -q '1 of 1 batches failed' $run/watchdog.txt || cat $run/watchdog.txt"
+
+# the recorded batch is not run again when the run goes on
+expect_pass "a run whose batch is recorded runs nothing" sh -c "$smoke --work $run/first --record $run/first.rec |
+    grep -qx 'study: 0 of 1 batches to run, 1 recorded in $run/first.rec'"
+
+# the same seed run again gives the recorded windows and energies; a record with one flag turned does not match
+cp "$run/first/b000/batch_00000_noise_in_a_0_.pwl" "$run/first_noise.pwl"
+sed 's/upset_p=\(.\)/upset_p=X\1/; s/upset_p=XU/upset_p=./; s/upset_p=X\./upset_p=U/' "$run/first.rec" > "$run/turned.rec"
+$smoke --work "$run/turned" --record "$run/turned.rec" --rerun 0 > "$run/turned.txt" 2>&1 &
+turned=$!
+$smoke --work "$run/first" --record "$run/first.rec" --rerun 0 > "$run/again.txt" 2>&1
+again_rc=$?
+wait $turned
+turned_rc=$?
+expect_pass "one seed gives the recorded windows and energies" sh -c "test $again_rc -eq 0 &&
+    grep -qx 'study: batch 0 run again gives its recorded windows' $run/again.txt || cat $run/again.txt"
+expect_pass "one seed gives the same noise" cmp "$run/first_noise.pwl" "$run/first/b000/batch_00000_noise_in_a_0_.pwl"
+expect_pass "a batch that differs from its record fails" sh -c "test $turned_rc -ne 0 &&
+    grep -q 'batch 0 (seed 11) run again differs from its record: all-plain' $run/turned.txt || cat $run/turned.txt"
 
 # another seed, written and not run
 python3 study/run.py deck --work "$run/other" --window "$window" --windows 2 --amplitude "$amplitude" --seed 12 > /dev/null
-expect_fail "another seed gives another noise file" "differ" cmp "$run/first/b000/batch_00000_noise_in_a_0_.pwl" \
+expect_fail "another seed gives another noise file" "differ" cmp "$run/first_noise.pwl" \
     "$run/other/batch_00000_noise_in_a_0_.pwl"
 
 # the energy that ngspice integrates against the supply currents written out, integrated again here
@@ -54,17 +72,9 @@ PY
 }
 expect_pass_shown "energy per window agrees with the written supply currents within 1 %" energy "$run/first"
 
-# a watchdog of 30 time points a window stops the batch, which fails and says so
-python3 study/run.py run --window "$window" --windows 1 --batch 1 --amplitude "$amplitude" --seed 11 --points 30 \
-    --work "$run/watchdog" > "$run/watchdog.txt" 2>&1
-watchdog_rc=$?
-expect_pass "an expired watchdog fails the batch and is reported" sh -c "test $watchdog_rc -ne 0 &&
-    grep -q 'the watchdog stopped the transient after 30 time points' $run/watchdog.txt &&
-    grep -q '1 of 1 batches failed' $run/watchdog.txt || cat $run/watchdog.txt"
-
-# the study's tables from this run
-python3 study/report.py --run "$run/first" > "$run/report.txt" 2>&1
+# the study's tables from the record
+python3 study/report.py --run "$run/first.rec" > "$run/report.txt" 2>&1
 report_rc=$?
-expect_pass "the report writes the tables of a run" sh -c "test $report_rc -eq 0 && grep -q '^all-plain ' $run/report.txt || cat $run/report.txt"
+expect_pass "the report writes the tables of a record" sh -c "test $report_rc -eq 0 && grep -q '^all-plain ' $run/report.txt || cat $run/report.txt"
 
 summary

@@ -29,9 +29,12 @@ Schmitt inputs only, reinforced and all-Schmitt) from the extracted cells, drive
 random-telegraph noise in one deck a batch, a settling run without noise at ss_125C_3v30 and tt_025C_3v30, and
 noisy runs at two levels at tt_025C_3v30 and the higher one at ss_125C_3v30. It writes the tables into
 `doc/study.rst` and one window into `doc/study.png`. The batches run in parallel, `STUDY_JOBS` at a time with
-one ngspice thread each. The runs of the committed tables took 1,128 minutes of ngspice time together, and
-2.4 hours side by side on eight cores, with the two settling runs 3.4 minutes each (the run table of
-`doc/study.rst`). CI runs two windows of every version twice (`tests/study/smoke.sh`), not the study.
+one ngspice thread each, and each is appended to its run's record in `study/records` as it ends. `make study`
+started again goes on where the runs stopped, and `make study-report` writes the tables of the batches
+recorded so far. A batch of five windows takes 16 to 19 minutes with eight side by side, so the three runs'
+targets take about 96 CPU hours over several sessions, and the run table of `doc/study.rst` gives the time of
+the batches counted so far. CI runs two windows of every version, records them and runs them again
+(`tests/study/smoke.sh`), not the study.
 `make netlist` maps the comparator block with Yosys and runs the invariant tool (`python3 -m invariants`),
 which proves the block's implications with z3, picks
 the NAND2 gates that become `zh33_rnand2_c0y1_1` or `zh33_rnand2_c1y0_1` and writes the reinforced netlist, its report and the table
