@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import re
-import subprocess
 import sys
 from collections import namedtuple
 from pathlib import Path
@@ -244,19 +242,10 @@ def session(corner):
 
 
 def run(work, corner):
-    # the characteriser's own start-up file, so the kit is read as it is for the Liberty
-    (work / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-                                     "set ngbehavior=hsa\n")
-    environment = os.environ | {"HOME": str(work), "SPICE_USERINIT_DIR": str(work), "OMP_NUM_THREADS": "1"}
     log = work / "ngspice.log"
-    try:
-        with open(log, "w") as stream:
-            done = subprocess.run(["ngspice", "-b", "study.sp"], cwd=work, env=environment, stdin=subprocess.DEVNULL,
-                                  stdout=stream, stderr=subprocess.STDOUT)
-    except OSError as error:
-        raise spice.BenchError(f"ngspice did not start: {error.strerror}") from None
-    if done.returncode != 0:
-        raise spice.BenchError(f"ngspice exited with {done.returncode}, see {log}")
+    code = spice.ngspice(work, "study.sp", log)
+    if code != 0:
+        raise spice.BenchError(f"ngspice exited with {code}, see {log}")
     if f"study: done {corner}" not in log.read_text(errors="replace"):
         raise spice.BenchError(f"{log}: the session did not finish {corner}")
     return log

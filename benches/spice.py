@@ -235,18 +235,42 @@ def run_decks(work, decks, names):
     return f"ngspice-{version[1]}" if version else "ngspice"
 
 
-def provenance(script, argv, version, written=None):
-    """The run that made a table. Changes to the file being written, which is where the table goes, do not count."""
+def head(excluded=()):
+    """HEAD's short hash, or None outside a git work tree, and whether the tree differs from it outside the
+    excluded paths"""
     def git(*words):
         done = subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True)
         return done.stdout.strip() if done.returncode == 0 else None
 
     commit = git("rev-parse", "--short", "HEAD")
+    changed = commit is not None and bool(git("status", "--porcelain", "--", ".",
+                                              *(f":(exclude){path}" for path in excluded)))
+    return commit, changed
+
+
+def provenance(script, argv, version, written=None):
+    """The run that made a table. Changes to the file being written, which is where the table goes, do not count."""
     target = Path(written).resolve() if written else None
-    others = [f":(exclude){target.relative_to(ROOT)}"] if target and target.is_relative_to(ROOT) else []
-    changed = commit is not None and bool(git("status", "--porcelain", "--", ".", *others))
+    commit, changed = head([target.relative_to(ROOT)] if target and target.is_relative_to(ROOT) else [])
     where = "outside a git work tree" if commit is None else f"at commit {commit}" + ", with uncommitted changes" * changed
     return f"Made with {version} by ``{shlex.join(['python3', script, *argv])}`` {where}."
+
+
+# the characteriser's start-up file, so that a bench reads the kit as the Liberty does
+CHARACTERISER_INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+
+
+def ngspice(work, deck, log, init=CHARACTERISER_INIT):
+    """runs work/deck in one ngspice process of one thread with its own start-up file, into log; its exit code"""
+    (work / ".spiceinit").write_text(init)
+    environment = os.environ | {"HOME": str(work), "SPICE_USERINIT_DIR": str(work), "OMP_NUM_THREADS": "1"}
+    try:
+        with open(log, "w") as stream:
+            done = subprocess.run(["ngspice", "-b", deck], cwd=work, env=environment, stdin=subprocess.DEVNULL,
+                                  stdout=stream, stderr=subprocess.STDOUT)
+    except OSError as error:
+        raise BenchError(f"ngspice did not start: {error.strerror}") from None
+    return done.returncode
 
 
 def between(path, begin, end):

@@ -1,6 +1,5 @@
 """The four versions of the comparator at transistor level, driven by one set of noisy inputs in one deck."""
 
-import re
 import sys
 from pathlib import Path
 
@@ -12,7 +11,7 @@ import spice  # noqa: E402
 from invariants import ToolError  # noqa: E402
 from invariants.liberty import read_liberty  # noqa: E402
 from invariants.netlist import read_netlist  # noqa: E402
-from lead import bits, settle  # noqa: E402
+from lead import bits, node, settle  # noqa: E402
 
 import noise  # noqa: E402
 
@@ -67,10 +66,6 @@ VERSIONS = {
 
 class DeckError(Exception):
     pass
-
-
-def node(prefix, net):
-    return f"{prefix}_{re.sub(r'[^A-Za-z0-9]', '_', net).lower()}"
 
 
 def read_design(netlist, liberty):

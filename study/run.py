@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import json
-import os
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -43,21 +41,15 @@ def setup(args, simulated=True):
 
 def ngspice(work, name):
     """runs work/name.sp in one ngspice process of one thread; the log and the seconds it took"""
-    # the characteriser's start-up file, so that the kit is read as it is for the Liberty
-    (work / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-                                     "set ngbehavior=hsa\n")
-    environment = os.environ | {"HOME": str(work), "SPICE_USERINIT_DIR": str(work), "OMP_NUM_THREADS": "1"}
     log = work / f"{name}.log"
     began = time.monotonic()
     try:
-        with open(log, "w") as stream:
-            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, env=environment,
-                                  stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
-    except OSError as error:
-        raise StudyError(f"ngspice did not start: {error.strerror}") from None
+        code = spice.ngspice(work, f"{name}.sp", log)
+    except spice.BenchError as error:
+        raise StudyError(str(error)) from None
     seconds = time.monotonic() - began
-    if done.returncode != 0:
-        raise StudyError(f"ngspice exited with {done.returncode}, see {log}")
+    if code != 0:
+        raise StudyError(f"ngspice exited with {code}, see {log}")
     return log, seconds
 
 
@@ -169,14 +161,10 @@ def summarise(corner, amplitude, window, results, began, argv, made_at):
 
 def commit_id():
     """HEAD's short hash, with -dirty when the work tree differs from it outside the study's records"""
-    def git(*words):
-        done = subprocess.run(["git", *words], cwd=deck.ROOT, capture_output=True, text=True)
-        return done.stdout.strip() if done.returncode == 0 else None
-
-    head = git("rev-parse", "--short", "HEAD")
+    head, changed = spice.head(["study/records"])
     if head is None:
         return "none"
-    return head + ("-dirty" if git("status", "--porcelain", "--", ".", ":!study/records") else "")
+    return head + "-dirty" * changed
 
 
 def commit():
