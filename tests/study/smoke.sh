@@ -15,6 +15,8 @@ $smoke --work "$run/first" --record "$run/first.rec" > "$run/first.txt" 2>&1 &
 first=$!
 $smoke --windows 1 --batch 1 --points 30 --work "$run/watchdog" > "$run/watchdog.txt" 2>&1
 watchdog_rc=$?
+$smoke --versions p --work "$run/alone" > "$run/alone.txt" 2>&1
+alone_rc=$?
 wait $first
 first_rc=$?
 echo "     a batch of two windows of $window ns at $amplitude V: $(($(date +%s) - start)) s"
@@ -71,6 +73,19 @@ sys.exit(bad)
 PY
 }
 expect_pass_shown "energy per window agrees with the written supply currents within 1 %" energy "$run/first"
+
+# the all-plain version alone in its own deck: the same windows, and the energy drawn from its own supply
+alone() {
+    python3 - "$run/first/summary.json" "$run/alone/summary.json" <<'PY'
+import json, sys
+both, alone = (json.load(open(path))["versions"]["all-plain"] for path in sys.argv[1:])
+print(f"all-plain: {both['energy'] * 1e12:.4f} pJ a window beside the other versions, {alone['energy'] * 1e12:.4f} pJ alone, "
+      f"windows {both['flags']} and {alone['flags']}")
+sys.exit(not (both["flags"] == alone["flags"] and abs(alone["energy"] / both["energy"] - 1) < 0.01))
+PY
+}
+test $alone_rc -eq 0 || cat "$run/alone.txt"
+expect_pass_shown "all-plain alone gives the same windows and its energy within 1 %" alone
 
 # the study's tables from the record
 python3 study/report.py --run "$run/first.rec" > "$run/report.txt" 2>&1
