@@ -52,6 +52,11 @@ half a noise step off the noise grid.
 The window is 75 ns, ten times the slowest settling time of the four versions at ss_125C_3v30 rounded up.
 The settling run drives the same loop without noise in 20 ns windows and takes, for each version, the
 longest time from the 50 % point of an input edge until every output stays within 10 % of VPWR of its rail.
+OpenSTA gives a second figure for the reinforced version, the only one with a gate netlist. With the
+Liberty, the deck's 15 fF loads and its edge of 0.6 ns between the 20 % and 80 % thresholds, the latest
+arrival at EQ is 1.957 ns at tt_025C_3v30 and 2.446 ns at ss_125C_3v30, against settling times of 2.15 ns
+and 2.74 ns. The settling time also holds the output's last tenth of its swing, so it should be the larger.
+``tests/study/settle_sta.sh`` repeats this comparison on every CI run and fails outside a factor of 2.
 
 Counting
 --------
@@ -65,8 +70,9 @@ without a break. Mid-level windows are counted apart from upsets, and a window c
 
 A batch is one ngspice process of one thread with its own seed, the seed of the run plus the batch's number.
 Its transient may take at most 10,000 time points a window. ngspice's ``stop after`` ends it there, and the
-batch then fails and is reported, as does a batch that ngspice stops on an error. No failed batch is dropped,
-since any failure fails the run. Each rate is given with its exact 95 % Clopper-Pearson interval.
+batch then fails and is reported, as does a batch that ngspice stops on an error. No failed batch is dropped.
+Any failure fails the run, and a run is never counted past a failed batch. Each rate is given with its exact
+95 % Clopper-Pearson interval.
 
 Levels and window counts
 ------------------------
@@ -111,12 +117,14 @@ their files were checked against the decks of this tree. ``make study`` goes on 
 target is counted up to its first batch that has not run, and the table gives its windows as a fraction of
 the target.
 
-The deck keeps ngspice's default Sparse solver. On batch 0 of the tt_025C_3v30 run at 1.5 V, run four at a
-time in one folder each outside the project, KLU took 602 s against Sparse's 808 s and 17,884 time points
-against 17,972, and KLU with device bypass took 548 s. Changing the solver would change the time steps of
-every later batch against the recorded ones for a gain of a quarter, and KLU stopped one trial batch on a
-timestep too small, so it was not taken up. Sparse run again on that batch gave the recorded 17,972 points
-and the same charge of every version to six digits.
+The noise sets the cost of a window. Every PWL corner is a breakpoint, and ngspice cuts its first step after
+a breakpoint to a tenth of the interval, so a batch of five windows takes about 17,970 time points for its
+3,750 noise steps, 4.8 a step. The deck keeps ngspice's default Sparse solver. Four settings were run by hand
+on batch 0 of the tt_025C_3v30 run at 1.5 V, side by side in one folder each. KLU took 602 s against
+Sparse's 808 s and 17,884 time points against 17,972, and KLU with device bypass took 548 s. A change of
+solver would change the time steps of every later batch against the recorded ones for a gain of a quarter,
+and KLU had stopped one trial batch on a timestep too small, so it was not taken up. Sparse run again on
+that batch gave the recorded 17,972 points and the same charge of every version to six digits.
 
 The paired sign test below uses the windows in which exactly one version of a pair upset, and it is
 stronger than comparing the intervals.
