@@ -114,4 +114,31 @@ expect_fail "a garbled list of batches fails" "is no list of batch numbers" resu
 expect_fail "running again needs a record" "no --record is given" \
     python3 study/run.py run --netlists cells --windows 10 --batch 5 --window 75 --rerun 0 --work "$scratch/resume"
 
+# a stopped run's finished batch added to a record from its folder, after its files are checked against the deck
+stopped=$scratch/stopped
+python3 study/run.py deck --netlists cells --work "$stopped/b000" --windows 3 --window 10 --amplitude 1.5 --seed 1 > /dev/null
+cp tests/cases/study_batch.log "$stopped/b000/batch_00000.log"
+python3 tests/study/waves.py "$stopped/b000/batch_00000.txt" 10 3 p_gt:24:3:0
+collected() {  # work record
+    python3 study/run.py collect --netlists cells --corner tt_025C_3v30 --amplitude 1.5 --window 10 --batch 3 --seed 1 \
+        --windows 6 --made-at abc1234 --work "$1" --record "$2"
+}
+added() {
+    out=$(collected "$stopped" "$scratch/stopped.rec") || { echo "$out"; return 1; }
+    printf '%s\n' "$out" | grep -qx "study: batch 0 added to $scratch/stopped.rec" &&
+        grep -q '^batch number=0 seed=1 start=0 .* commit=abc1234 .* upset_p=\.\.U mid_p=\.\.\. ' "$scratch/stopped.rec" &&
+        printf '%s\n' "$out" | grep -qx "study: tt_025C_3v30, telegraph amplitude 1.5 V, 3 of 6 windows of 10 ns in 1 batches, .* s" ||
+        { echo "$out"; cat "$scratch/stopped.rec"; return 1; }
+}
+expect_pass "a finished batch is added to the record and counted, the unfinished one left out" added
+again() {
+    out=$(collected "$stopped" "$scratch/stopped.rec") || { echo "$out"; return 1; }
+    ! printf '%s\n' "$out" | grep -q "added" && test "$(grep -c '^batch' "$scratch/stopped.rec")" -eq 1 || { echo "$out"; return 1; }
+}
+expect_pass "a batch already recorded is not added again" again
+cp -r "$stopped" "$scratch/edited"
+echo "* edited" >> "$scratch/edited/b000/batch_00000.cir"
+expect_fail "a batch whose files differ from this tree's deck is refused" "was run from another deck" \
+    collected "$scratch/edited" "$scratch/edited.rec"
+
 summary
