@@ -50,7 +50,7 @@ def pairs(words, where):
     return found
 
 
-def number(text, kind, where, key):
+def parsed(text, kind, where, key):
     try:
         value = kind(text)
     except ValueError:
@@ -94,7 +94,7 @@ def read(path):
         else:
             raise RecordError(f"{where}: a line that is no run, batch or failed line")
         for key in ("number", "seed", "start"):
-            batch[key] = number(batch[key], int, where, key)
+            batch[key] = parsed(batch[key], int, where, key)
         size = int(head["batch"])
         if batch["seed"] != int(head["seed"]) + batch["number"] or batch["start"] != size * batch["number"]:
             raise RecordError(f"{where}: batch {batch['number']} has seed {batch['seed']} and start {batch['start']}, "
@@ -116,15 +116,15 @@ def read_batch(rest, head, where):
         raise RecordError(f"{where}: a batch line " + "; ".join(
             part for part in (f"lacks {', '.join(missing)}" if missing else "",
                               f"has no field {', '.join(extra)}" if extra else "") if part))
-    size = number(head["batch"], int, where, "batch")
+    size = parsed(head["batch"], int, where, "batch")
     for prefix in prefixes:
         for kind, mark in (("upset", "U"), ("mid", "M")):
             flags = batch[f"{kind}_{prefix}"]
             if len(flags) != size or set(flags) - {mark, "."}:
                 raise RecordError(f"{where}: {kind}_{prefix}={flags} is not {size} flags of '{mark}' or '.'")
-        batch[f"energy_{prefix}"] = number(batch[f"energy_{prefix}"], float, where, f"energy_{prefix}")
+        batch[f"energy_{prefix}"] = parsed(batch[f"energy_{prefix}"], float, where, f"energy_{prefix}")
     for key in ("points", "began", "ended"):
-        batch[key] = number(batch[key], float, where, key)
+        batch[key] = parsed(batch[key], float, where, key)
     if batch["ended"] < batch["began"]:
         raise RecordError(f"{where}: the batch ended before it began")
     if not re.fullmatch(r"[0-9a-f]{16}", batch["deck"]):
@@ -161,8 +161,8 @@ def line_of(result, deck_id, commit):
     return "batch " + " ".join(words)
 
 
-def failed_line(number_, seed, start, deck_id, commit, reason):
-    return (f"failed number={number_} seed={seed} start={start} deck={deck_id} commit={commit} reason="
+def failed_line(number, seed, start, deck_id, commit, reason):
+    return (f"failed number={number} seed={seed} start={start} deck={deck_id} commit={commit} reason="
             + " ".join(reason.split()))
 
 
@@ -204,9 +204,9 @@ def summary(path, windows=None):
         picked.append(batch)
     if not picked:
         raise RecordError(f"{path}: no batch from batch 0 on has finished")
-    failures = [f"batch {number_} (seed {batch['seed']}): {batch['reason']}"
-                for number_, batch in sorted(batches.items()) if batch["failed"]]
-    count_ = len(picked) * size
+    failures = [f"batch {number} (seed {batch['seed']}): {batch['reason']}"
+                for number, batch in sorted(batches.items()) if batch["failed"]]
+    total = len(picked) * size
     prefixes = head["versions"].split(",")
     versions = {}
     for version, (prefix, _) in deck.VERSIONS.items():
@@ -215,17 +215,17 @@ def summary(path, windows=None):
         flags = "".join(batch[f"upset_{prefix}"] for batch in picked)
         mids = "".join(batch[f"mid_{prefix}"] for batch in picked)
         upsets = flags.count("U")
-        low, high = count.clopper_pearson(upsets, count_)
-        versions[version] = {"upsets": upsets, "rate": upsets / count_, "low": low, "high": high,
+        low, high = count.clopper_pearson(upsets, total)
+        versions[version] = {"upsets": upsets, "rate": upsets / total, "low": low, "high": high,
                              "mid": mids.count("M"), "flags": flags, "mids": mids,
-                             "energy": sum(batch[f"energy_{prefix}"] for batch in picked) / count_}
+                             "energy": sum(batch[f"energy_{prefix}"] for batch in picked) / total}
     amplitude, window = float(head["amplitude"]), float(head["window"]) * 1e-9
     commits = sorted({batch["commit"] for batch in picked})
     command = ["python3", "study/run.py", "run", "--record", str(path), "--corner", head["corner"], "--amplitude",
                head["amplitude"], "--window", head["window"], "--batch", head["batch"], "--seed", head["seed"],
                "--windows", head["target"]]
     return {"corner": head["corner"], "amplitude": amplitude, "sigma": noise.SIGMA_PER_AMPLITUDE * amplitude,
-            "tau_on": noise.TAU_ON, "tau_off": noise.TAU_OFF, "window": window, "windows": count_,
+            "tau_on": noise.TAU_ON, "tau_off": noise.TAU_OFF, "window": window, "windows": total,
             "target": target, "batches": len(picked), "versions": versions,
             "points": sum(batch["points"] for batch in picked),
             "batch_seconds": sum(batch["ended"] - batch["began"] for batch in picked),

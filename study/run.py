@@ -214,31 +214,31 @@ def check_recorded(recorded, numbers, corner, design, netlists, args, window):
     """every recorded batch of the run must come from the deck that this tree writes for it"""
     stale = []
     for number in numbers:
-        batch_ = recorded.get(number)
-        if batch_ is None:
+        entry = recorded.get(number)
+        if entry is None:
             continue
-        if batch_["failed"]:
-            raise StudyError(f"batch {number} (seed {batch_['seed']}) failed when it ran: {batch_['reason']}")
+        if entry["failed"]:
+            raise StudyError(f"batch {number} (seed {entry['seed']}) failed when it ran: {entry['reason']}")
         _, _, texts = batch_files(corner, design, netlists, number * args.batch, args.batch, window,
                                   args.seed + number, args.amplitude, args.points)
-        if record.fingerprint(texts, netlists) != batch_["deck"]:
+        if record.fingerprint(texts, netlists) != entry["deck"]:
             stale.append(str(number))
     if stale:
         raise StudyError(f"batches {', '.join(stale)} of {args.record} were run from another deck: the deck writer, "
                          f"the noise or the cell netlists have changed since, so the record cannot be extended")
 
 
-def same_as_recorded(result, batch_):
+def same_as_recorded(result, entry):
     """the windows of a batch run again, against its record line"""
     differ = []
     for version, (prefix, _) in deck.VERSIONS.items():
         flags = result["judged"][version]
         again = ("".join("U" if upset else "." for upset, _ in flags), "".join("M" if mid else "." for _, mid in flags))
-        if again != (batch_[f"upset_{prefix}"], batch_[f"mid_{prefix}"]):
-            differ.append(f"{version} {again[0]} {again[1]} against {batch_[f'upset_{prefix}']} "
-                          f"{batch_[f'mid_{prefix}']}")
+        if again != (entry[f"upset_{prefix}"], entry[f"mid_{prefix}"]):
+            differ.append(f"{version} {again[0]} {again[1]} against {entry[f'upset_{prefix}']} "
+                          f"{entry[f'mid_{prefix}']}")
         # the record keeps seven digits of each energy
-        energy, kept = result["energy"][prefix], batch_[f"energy_{prefix}"]
+        energy, kept = result["energy"][prefix], entry[f"energy_{prefix}"]
         if abs(energy - kept) > 1e-6 * abs(kept):
             differ.append(f"{version} {energy:.6e} J against {kept:.6e} J")
     return differ
