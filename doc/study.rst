@@ -55,8 +55,10 @@ longest time from the 50 % point of an input edge until every output stays withi
 OpenSTA gives a second figure for the reinforced version, the only one with a gate netlist. With the
 Liberty, the deck's 15 fF loads and its edge of 0.6 ns between the 20 % and 80 % thresholds, the latest
 arrival at EQ is 1.957 ns at tt_025C_3v30 and 2.446 ns at ss_125C_3v30, against settling times of 2.15 ns
-and 2.74 ns. The settling time also holds the output's last tenth of its swing, so it should be the larger.
-``tests/study/settle_sta.sh`` repeats this comparison on every CI run and fails outside a factor of 2.
+and 2.74 ns. The two agree only roughly, because the settling time adds the output's swing from half VPWR
+to within a tenth of its rail, and the latest arrival may lie on a path that the loop never takes.
+``tests/study/settle_sta.sh`` runs OpenSTA again on every CI run, reads the settling times from the table
+below, and fails outside a factor of 2.
 
 Counting
 --------
