@@ -105,6 +105,12 @@ windows count towards it. At 1,000 windows a version, design review R9's figure 
 three runs would take about 175 CPU hours at 210 s a window. The targets take about 96, of which the first
 runs had done 19.
 
+The tt_025C_3v30 run at 1.5 V reached its target in a second session, seven and then eight batches side by
+side from commits c85a370 and 814e7a7. Fifteen batches were stopped and started again when the number side
+by side was changed, and their lost minutes are in no table. Its 550 windows took 1,750 minutes of ngspice
+time, 191 s a window. The two other runs are still at their first 80 windows. They need 186 more batches,
+about 54 CPU hours, which ``make study`` runs from their records in later sessions.
+
 A run is recorded batch by batch. ``study/run.py run --record`` appends a line to the run's file in
 ``study/records`` as each batch ends, with its seed, its counts, its energies, its time and the commit it
 ran from, and with a fingerprint of its deck. The fingerprint is a SHA-256 over the batch's noise files,
@@ -164,32 +170,32 @@ tt_025C_3v30  all-Schmitt          5.46           EQ at A = 0, B = 0  5.90      
 
 Upsets with their 95 % Clopper-Pearson intervals, mid-level windows and energy per window:
 
-============  =======  ===================  =======  ======  =======  ==================  =========  ===========  ==============
-corner        RTS (V)  version              windows  upsets  rate     interval            mid-level  energy (pJ)  over all-plain
-============  =======  ===================  =======  ======  =======  ==================  =========  ===========  ==============
-tt_025C_3v30  1.5      all-plain            160      13      8.12 %   4.40 % to 13.49 %   0          5.68         0.0 %
-tt_025C_3v30  1.5      Schmitt inputs only  160      6       3.75 %   1.39 % to 7.98 %    0          4.17         -26.6 %
-tt_025C_3v30  1.5      reinforced           160      6       3.75 %   1.39 % to 7.98 %    0          4.45         -21.6 %
-tt_025C_3v30  1.5      all-Schmitt          160      7       4.38 %   1.78 % to 8.81 %    0          7.93         39.6 %
-tt_025C_3v30  0.75     all-plain            80       0       0.00 %   0.00 % to 4.51 %    0          1.93         0.0 %
-tt_025C_3v30  0.75     Schmitt inputs only  80       0       0.00 %   0.00 % to 4.51 %    0          2.72         40.8 %
-tt_025C_3v30  0.75     reinforced           80       0       0.00 %   0.00 % to 4.51 %    0          3.00         55.1 %
-tt_025C_3v30  0.75     all-Schmitt          80       0       0.00 %   0.00 % to 4.51 %    0          6.47         234.8 %
-ss_125C_3v30  1.5      all-plain            80       5       6.25 %   2.06 % to 13.99 %   0          4.71         0.0 %
-ss_125C_3v30  1.5      Schmitt inputs only  80       3       3.75 %   0.78 % to 10.57 %   0          3.99         -15.4 %
-ss_125C_3v30  1.5      reinforced           80       3       3.75 %   0.78 % to 10.57 %   0          4.27         -9.4 %
-ss_125C_3v30  1.5      all-Schmitt          80       20      25.00 %  15.99 % to 35.94 %  0          7.79         65.2 %
-============  =======  ===================  =======  ======  =======  ==================  =========  ===========  ==============
+============  =======  ===================  ==========  ======  =======  ==================  =========  ===========  ==============
+corner        RTS (V)  version              windows     upsets  rate     interval            mid-level  energy (pJ)  over all-plain
+============  =======  ===================  ==========  ======  =======  ==================  =========  ===========  ==============
+tt_025C_3v30  1.5      all-plain            550 of 550  35      6.36 %   4.47 % to 8.74 %    0          5.08         0.0 %
+tt_025C_3v30  1.5      Schmitt inputs only  550 of 550  17      3.09 %   1.81 % to 4.90 %    0          4.08         -19.7 %
+tt_025C_3v30  1.5      reinforced           550 of 550  17      3.09 %   1.81 % to 4.90 %    0          4.37         -14.0 %
+tt_025C_3v30  1.5      all-Schmitt          550 of 550  17      3.09 %   1.81 % to 4.90 %    0          7.85         54.4 %
+tt_025C_3v30  0.75     all-plain            80 of 370   0       0.00 %   0.00 % to 4.51 %    0          1.93         0.0 %
+tt_025C_3v30  0.75     Schmitt inputs only  80 of 370   0       0.00 %   0.00 % to 4.51 %    0          2.72         40.8 %
+tt_025C_3v30  0.75     reinforced           80 of 370   0       0.00 %   0.00 % to 4.51 %    0          3.00         55.1 %
+tt_025C_3v30  0.75     all-Schmitt          80 of 370   0       0.00 %   0.00 % to 4.51 %    0          6.47         234.8 %
+ss_125C_3v30  1.5      all-plain            80 of 720   5       6.25 %   2.06 % to 13.99 %   0          4.71         0.0 %
+ss_125C_3v30  1.5      Schmitt inputs only  80 of 720   3       3.75 %   0.78 % to 10.57 %   0          3.99         -15.4 %
+ss_125C_3v30  1.5      reinforced           80 of 720   3       3.75 %   0.78 % to 10.57 %   0          4.27         -9.4 %
+ss_125C_3v30  1.5      all-Schmitt          80 of 720   20      25.00 %  15.99 % to 35.94 %  0          7.79         65.2 %
+============  =======  ===================  ==========  ======  =======  ==================  =========  ===========  ==============
 
 Paired windows, where one version of a pair upset and the other held, with the exact two-sided sign test of the split:
 
 ============  =======  ======================================  ==========  ===========  =======
 corner        RTS (V)  pair                                    first only  second only  p
 ============  =======  ======================================  ==========  ===========  =======
-tt_025C_3v30  1.5      all-plain against Schmitt inputs only   10          3            0.092
+tt_025C_3v30  1.5      all-plain against Schmitt inputs only   30          12           0.0079
 tt_025C_3v30  1.5      Schmitt inputs only against reinforced  0           0            1
-tt_025C_3v30  1.5      all-plain against reinforced            10          3            0.092
-tt_025C_3v30  1.5      reinforced against all-Schmitt          0           1            1
+tt_025C_3v30  1.5      all-plain against reinforced            30          12           0.0079
+tt_025C_3v30  1.5      reinforced against all-Schmitt          1           1            1
 tt_025C_3v30  0.75     all-plain against Schmitt inputs only   0           0            1
 tt_025C_3v30  0.75     Schmitt inputs only against reinforced  0           0            1
 tt_025C_3v30  0.75     all-plain against reinforced            0           0            1
@@ -202,47 +208,55 @@ ss_125C_3v30  1.5      reinforced against all-Schmitt          0           17   
 
 Runs, with the ngspice time summed over batches and the time they took side by side:
 
-========================  =============  ==========  =======  =================================================================================================================================================================================================================
-run                       ngspice (min)  wall (min)  commit   command
-========================  =============  ==========  =======  =================================================================================================================================================================================================================
-ss_125C_3v30, settling    3.3            3.3         d0124bd  ``python3 study/run.py settle --corner ss_125C_3v30 --work build/study/settle_ss_125C_3v30 --wave build/study/settle_ss_125C_3v30/settle.txt --log build/study/settle_ss_125C_3v30/settle.log --made-at d0124bd``
-tt_025C_3v30, settling    3.4            3.4         d0124bd  ``python3 study/run.py settle --corner tt_025C_3v30 --work build/study/settle_tt_025C_3v30 --wave build/study/settle_tt_025C_3v30/settle.txt --log build/study/settle_tt_025C_3v30/settle.log --made-at d0124bd``
-tt_025C_3v30, RTS 1.5 V   574.7          144.7       d0124bd  ``python3 study/run.py collect --corner tt_025C_3v30 --amplitude 1.5 --window 75 --batch 5 --seed 1 --windows 160 --made-at d0124bd --work build/study/tt_025C_3v30_high``
-tt_025C_3v30, RTS 0.75 V  267.6          134.2       d0124bd  ``python3 study/run.py collect --corner tt_025C_3v30 --amplitude 0.75 --window 75 --batch 5 --seed 1 --windows 80 --made-at d0124bd --work build/study/tt_025C_3v30_low``
-ss_125C_3v30, RTS 1.5 V   285.4          143.6       d0124bd  ``python3 study/run.py collect --corner ss_125C_3v30 --amplitude 1.5 --window 75 --batch 5 --seed 1 --windows 80 --made-at d0124bd --work build/study/ss_125C_3v30_high``
-========================  =============  ==========  =======  =================================================================================================================================================================================================================
+========================  =============  ==========  =========================  =============================================================================================================================================================
+run                       ngspice (min)  wall (min)  commit                     command
+========================  =============  ==========  =========================  =============================================================================================================================================================
+ss_125C_3v30, settling    2.4            2.4         f95a068                    ``python3 study/run.py settle --corner ss_125C_3v30 --work build/study/settle_ss_125C_3v30``
+tt_025C_3v30, settling    2.6            2.6         f95a068                    ``python3 study/run.py settle --corner tt_025C_3v30 --work build/study/settle_tt_025C_3v30``
+tt_025C_3v30, RTS 1.5 V   1749.5         296.3       814e7a7, c85a370, d0124bd  ``python3 study/run.py run --record study/records/tt_025C_3v30_1p5.txt --corner tt_025C_3v30 --amplitude 1.5 --window 75 --batch 5 --seed 1 --windows 550``
+tt_025C_3v30, RTS 0.75 V  267.6          134.2       d0124bd                    ``python3 study/run.py run --record study/records/tt_025C_3v30_0p75.txt --corner tt_025C_3v30 --amplitude 0.75 --window 75 --batch 5 --seed 1 --windows 370``
+ss_125C_3v30, RTS 1.5 V   285.4          143.6       d0124bd                    ``python3 study/run.py run --record study/records/ss_125C_3v30_1p5.txt --corner ss_125C_3v30 --amplitude 1.5 --window 75 --batch 5 --seed 1 --windows 720``
+========================  =============  ==========  =========================  =============================================================================================================================================================
 
 .. end of the generated study tables
 
 Findings
 --------
 
-At the higher level at tt_025C_3v30 the all-plain version upset in 13 of 160 windows (8.1 %), inside the
-2 % to 10 % that the level was chosen for. The three other versions upset in 6 or 7. Every window in which
-the Schmitt inputs only version upset was one in which the reinforced version upset, and no other, so the
-five reinforced gates and the two Schmitt NAND2 gates of the core changed no window. What gain there is
-comes from the Schmitt input stage: all-plain alone upset in 10 windows, the Schmitt input stage alone in 3.
-That split is not significant at 95 % (p = 0.09). The Schmitt input stage fails where its hysteresis holds
-a wrong state. In window 27 (A = 6, B = 6), read from the written inputs, a trap kept B[0], a low input,
-above VT- for all but 3.8 ns of the window, and Gaussian peaks took it above VT+ for 0.61 ns in all. Once
-flipped, the Schmitt inverter stays flipped while its input stays above VT-. At half the amplitude no version
-upset in 80 windows (0 % to 4.5 %).
+At the higher level at tt_025C_3v30 the all-plain version upset in 35 of 550 windows (6.4 %, 4.5 % to
+8.7 %), inside the 2 % to 10 % that the level was chosen for and below the 8.1 % of the first 160 windows
+that set the target. The three other versions upset in 17 windows each (3.1 %, 1.8 % to 4.9 %). The two
+intervals still overlap by 0.4 points, because the all-plain rate came out lower than the target assumed.
+The paired windows do separate them. All-plain alone upset in 30 windows and Schmitt inputs only alone in
+12 (p = 0.008). Every window in which the Schmitt inputs only version upset was one in which the reinforced
+version upset, and no other, so the five reinforced gates and the two Schmitt NAND2 gates of the core
+changed no window in 550. The gain comes from the Schmitt input stage. All-Schmitt differed from the
+reinforced version in two windows, one each way.
 
-At ss_125C_3v30 the all-plain version upset in 5 of 80 windows and the Schmitt input versions in 3 each
-(p = 0.69 for the split). The all-Schmitt version upset in 20. Without noise its EQ output already spends
-7.56 ns and 7.76 ns on the wrong side of VPWR/2 in the windows of (9, 9) and (0, 0), over the 7.5 ns that a
-75 ns window allows, so 2 of every 10 windows are upsets before any noise. The window rule of ten settling
-times does not cover this, because settling is counted from the input's 50 % point and the wrong side from
-the window's start. The all-Schmitt rate at ss_125C_3v30 therefore measures its delay more than its noise
-immunity. No version showed a mid-level window in any run, which includes the Y of every reinforced gate.
+The Schmitt input stage fails where its hysteresis holds a wrong state. In window 27 (A = 6, B = 6), read
+from the written inputs, a trap kept B[0], a low input, above VT- for all but 3.8 ns of the window, and
+Gaussian peaks took it above VT+ for 0.61 ns in all. Once flipped, the Schmitt inverter stays flipped while
+its input stays above VT-. At half the amplitude no version upset in the first 80 of the run's 370 windows
+(0 % to 4.5 %).
+
+At ss_125C_3v30, in the first 80 of the run's 720 windows, the all-plain version upset in 5 and the Schmitt
+input versions in 3 each (p = 0.69 for the split). The all-Schmitt version upset in 20. Without noise its
+EQ output already spends 7.56 ns and 7.76 ns on the wrong side of VPWR/2 in the windows of (9, 9) and
+(0, 0), over the 7.5 ns that a 75 ns window allows, so 2 of every 10 windows are upsets before any noise.
+The window rule of ten settling times does not cover this, because settling is counted from the input's
+50 % point and the wrong side from the window's start. The all-Schmitt rate at ss_125C_3v30 therefore
+measures its delay more than its noise immunity. No version showed a mid-level window in any run, which
+includes the Y of every reinforced gate.
 
 The reinforced version costs 35.2 % more transistors and 31.1 % more area than all-plain, and all-Schmitt
-135.2 % and 123.5 %. At the higher level the Schmitt input versions drew less energy a window than all-plain, while at half
-the amplitude they drew 41 % and 55 % more. The likely cause is a plain input inverter held near its
-threshold by a trap, which conducts through both devices, but the supply current was not split by cell. The paper reports a reduction from 6.5 % to 0 % with two
-implications at 18.75 % more transistors and 24 % more power (Section 4). That comparison is not like for
-like. The paper's noise acts below threshold on every node of its circuit, whereas here it acts on the data
-inputs only, and a reinforced gate inside the core sees only what passes the input stage.
+135.2 % and 123.5 %. At the higher level at tt_025C_3v30 the Schmitt inputs only and reinforced versions
+drew 19.7 % and 14.0 % less energy a window than all-plain, while at half the amplitude they drew 41 % and
+55 % more. The likely cause is a plain input inverter held near its threshold by a trap, which conducts
+through both devices, but the supply current was not split by cell. The paper reports a reduction from
+6.5 % to 0 % with two implications at 18.75 % more transistors and 24 % more power (Section 4). That
+comparison is not like for like. The paper's noise acts below threshold on every node of its circuit,
+whereas here it acts on the data inputs only, and a reinforced gate inside the core sees only what passes
+the input stage.
 
 The plot (``doc/study.png``, drawn by ``study/report.py``) shows window 50 of the run at tt_025C_3v30 and
 1.5 V, with A = 0 and B = 0. A[3] is held near 1.5 V by a trap from about 6 ns on, and the all-plain outputs
