@@ -272,7 +272,7 @@ def run_study(args, argv):
     if missing:
         raise StudyError(f"batches {', '.join(map(str, missing))} are not recorded, so they cannot be run again")
     todo = [number for number in numbers if number not in recorded or number in again]
-    if recorded:
+    if args.record:
         print(f"study: {len(todo)} of {len(numbers)} batches to run, {len(recorded)} recorded in {args.record}")
 
     results, failures = [], []

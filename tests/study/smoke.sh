@@ -22,6 +22,7 @@ first_rc=$?
 echo "     a batch of two windows of $window ns at $amplitude V: $(($(date +%s) - start)) s"
 sed 's/^/     /' "$run/first.txt"
 expect_pass "a batch of every version runs, is counted and is recorded" sh -c "test $first_rc -eq 0 &&
+    grep -qx 'study: 1 of 1 batches to run, 0 recorded in $run/first.rec' $run/first.txt &&
     grep -q '^batch number=0 seed=11 start=0 ' $run/first.rec || cat $run/first.txt"
 expect_pass "an expired watchdog fails the batch and is reported" sh -c "test $watchdog_rc -ne 0 &&
     grep -q 'the watchdog stopped the transient after 30 time points' $run/watchdog.txt &&
