@@ -31,9 +31,9 @@ noisy runs at two levels at tt_025C_3v30 and the higher one at ss_125C_3v30. It 
 `doc/study.rst` and one window into `doc/study.png`. The batches run in parallel, `STUDY_JOBS` at a time with
 one ngspice thread each, and each is appended to its run's record in `study/records` as it ends. `make study`
 started again goes on where the runs stopped, and `make study-report` writes the tables of the batches
-recorded so far. A batch of five windows takes 16 to 19 minutes with eight side by side, so the three runs'
-targets take about 96 CPU hours over several sessions, and the run table of `doc/study.rst` gives the time of
-the batches counted so far. CI runs two windows of every version, records them and runs them again
+recorded so far. A batch of five windows took 12 to 20 minutes with eight side by side (mean 15), so the
+three runs' targets take about 96 CPU hours over several sessions, and the run table of `doc/study.rst` gives
+the time of the batches counted so far. CI runs two windows of every version, records them and runs them again
 (`tests/study/smoke.sh`), not the study.
 `make netlist` maps the comparator block with Yosys and runs the invariant tool (`python3 -m invariants`),
 which proves the block's implications with z3, picks
