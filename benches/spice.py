@@ -203,27 +203,19 @@ def run_session(work, deck, names):
 def run_decks(work, decks, names):
     """Runs each deck of work in its own ngspice process with one thread, one after the other, into one log;
     every name must echo 'study: done NAME'. Returns the ngspice version."""
-    # this folder's start-up file is the only user one that ngspice can find
-    (work / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset rndseed=1\nset numdgt=10\n")
-    environment = os.environ | {"HOME": str(work), "SPICE_USERINIT_DIR": str(work), "OMP_NUM_THREADS": "1"}
     log = work / "ngspice.log"
     log.write_text("")
     for deck in decks:
-        try:
-            with open(log, "a") as stream:
-                done = subprocess.run(["ngspice", "-b", deck], cwd=work, env=environment,
-                                      stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
-        except OSError as error:
-            raise BenchError(f"ngspice did not start: {error.strerror}") from None
-        if done.returncode != 0:
+        code = ngspice(work, deck, log, BENCH_INIT, append=True)
+        if code != 0:
             break
 
     text = log.read_text(errors="replace")
     for number, line in enumerate(text.split("\n"), 1):
         if ERROR.search(line):
             raise BenchError(f"{log}:{number}: ngspice reports: {line.strip()}")
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode} on {deck}, see {log}")
+    if code != 0:
+        raise BenchError(f"ngspice exited with {code} on {deck}, see {log}")
 
     # the kit's own start-up file sets ngbehavior=hsa, under which a DC sweep of a Schmitt gate jumps between branches
     if "Compatibility modes selected" in text or text.count("No compatibility mode selected") < len(names):
@@ -258,14 +250,17 @@ def provenance(script, argv, version, written=None):
 
 # the characteriser's start-up file, so that a bench reads the kit as the Liberty does
 CHARACTERISER_INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+# the sweep benches' own, without the kit's compatibility mode
+BENCH_INIT = "set num_threads=1\nset ng_nomodcheck\nset rndseed=1\nset numdgt=10\n"
 
 
-def ngspice(work, deck, log, init=CHARACTERISER_INIT):
+def ngspice(work, deck, log, init=CHARACTERISER_INIT, append=False):
     """runs work/deck in one ngspice process of one thread with its own start-up file, into log; its exit code"""
+    # this folder's start-up file is the only user one that ngspice can find
     (work / ".spiceinit").write_text(init)
     environment = os.environ | {"HOME": str(work), "SPICE_USERINIT_DIR": str(work), "OMP_NUM_THREADS": "1"}
     try:
-        with open(log, "w") as stream:
+        with open(log, "a" if append else "w") as stream:
             done = subprocess.run(["ngspice", "-b", deck], cwd=work, env=environment, stdin=subprocess.DEVNULL,
                                   stdout=stream, stderr=subprocess.STDOUT)
     except OSError as error:

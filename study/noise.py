@@ -60,9 +60,8 @@ def text(name, plus, minus, seed, stop, amplitude, step=STEP):
 
 
 def write(path, name, plus, minus, seed, stop, amplitude, step=STEP):
-    written = text(name, plus, minus, seed, stop, amplitude, step)
-    Path(path).write_text(written)
-    return written.count("\n") - 2
+    Path(path).write_text(text(name, plus, minus, seed, stop, amplitude, step))
+    return int(round(stop / step)) + 1
 
 
 def input_seed(seed, index):
