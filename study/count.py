@@ -8,6 +8,10 @@ WRONG = 0.10
 # a mid-level pulse lies between these parts of VPWR for longer than MID_TIME
 MID = (0.2, 0.8)
 MID_TIME = 1e-9
+# a run's window holds every version's noiseless wrong-side time within this part of the allowance
+MARGIN = 0.8
+# the longest run that a size is looked for up to, windows
+LONGEST = 100000
 
 
 class CountError(Exception):
@@ -172,3 +176,64 @@ def sign_test(first_only, second_only):
     if total == 0:
         return 1.0
     return min(1.0, 2 * binomial_cdf(min(first_only, second_only), total, 0.5))
+
+
+def window_misses(wrong, upsets, window):
+    """Why a window is too short for a run, from the noiseless run at that window: {version: [wrong-side time of
+    each window]} and {version: upsets}. Empty when every version stays within MARGIN of the allowance."""
+    if not wrong:
+        raise CountError("the noiseless run holds no version")
+    misses = []
+    for version, times in wrong.items():
+        if not times:
+            raise CountError(f"the noiseless run gives {version} no wrong-side times")
+        worst = max(times)
+        if worst > MARGIN * WRONG * window:
+            misses.append(f"{version} spends {worst * 1e9:.2f} ns on the wrong side without noise, over "
+                          f"{MARGIN:.0%} of the {WRONG * window * 1e9:g} ns allowance")
+        if upsets.get(version, 0):
+            misses.append(f"{version} upsets {upsets[version]} windows without noise")
+    return misses
+
+
+def binomial_pmf(k, n, p):
+    if p <= 0.0:
+        return float(k == 0)
+    if p >= 1.0:
+        return float(k == n)
+    return math.exp(math.lgamma(n + 1) - math.lgamma(k + 1) - math.lgamma(n - k + 1) + k * math.log(p)
+                    + (n - k) * math.log1p(-p))
+
+
+def sign_power(windows, fraction, split, alpha):
+    """The chance that the exact two-sided sign test reaches p < alpha over the given windows, when a fraction of
+    them are one-sided and those split split to 1 between the two versions."""
+    if windows < 1 or not 0 < fraction <= 1 or not split > 0 or not 0 < alpha < 1:
+        raise CountError(f"{windows} windows, d = {fraction}, a split of {split} and p < {alpha} are no sizing")
+    share = split / (1 + split)
+    power = 0.0
+    for total in range(windows + 1):
+        weight = binomial_pmf(total, windows, fraction)
+        if weight < 1e-15:
+            continue
+        # the largest count on the smaller side that the test rejects, if any
+        edge = -1
+        while edge + 1 <= total // 2 and sign_test(edge + 1, total - edge - 1) < alpha:
+            edge += 1
+        if edge < 0:
+            continue
+        reject = binomial_cdf(edge, total, share) + 1 - binomial_cdf(total - edge - 1, total, share)
+        power += weight * min(reject, 1.0)
+    return power
+
+
+def windows_for_power(fraction, split, alpha, power, step):
+    """the smallest whole number of steps of windows whose sign test reaches the power asked"""
+    if fraction <= 0:
+        raise CountError("the pilot has no window in which only one version of the pair upset, so no size follows")
+    windows = step
+    while sign_power(windows, fraction, split, alpha) < power:
+        windows += step
+        if windows > LONGEST:
+            raise CountError(f"more than {LONGEST} windows are needed for {power:.0%} power at d = {fraction:.2%}")
+    return windows

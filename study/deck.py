@@ -1,4 +1,4 @@
-"""The four versions of the comparator at transistor level, driven by one set of noisy inputs in one deck."""
+"""The versions of the comparator at transistor level, driven by one set of noise sources in one deck."""
 
 import sys
 from pathlib import Path
@@ -21,14 +21,19 @@ VECTORS = [(0, 0), (15, 15), (15, 0), (0, 15), (5, 10), (10, 5), (9, 9), (6, 6),
 OUTPUTS = ("GT", "EQ", "LT")
 LOAD = 15e-15
 
-# every input edge is a linear ramp from rail to rail that starts and ends half a noise step off the grid
-EDGE_START = 0.5 * noise.STEP
+# every input edge is a linear ramp from rail to rail that starts this long into its window, on any noise grid, so
+# that neither of its corners lands on a noise sample
+EDGE_START = 0.05e-9
 EDGE = 1e-9
 
 INPUT_CELLS = {"zh33_schmitt_inv_1", "zh33_inv_1"}
 REINFORCED = {"zh33_rnand2_c0y1_1", "zh33_rnand2_c1y0_1"}
 NAND2 = {"zh33_nand2_1", "zh33_schmitt_nand2_1"} | REINFORCED
 INVERTERS = {"zh33_inv_1", "zh33_schmitt_inv_1"}
+
+PLACES = ("input",)
+
+COUNTS = {1: "one", 2: "two", 3: "three", 4: "four", 5: "five"}
 
 
 def swap(gate, inverter, nand2):
@@ -47,6 +52,10 @@ def schmitt_inputs(gate, first):
     return "zh33_schmitt_inv_1" if first else plain(gate, first)
 
 
+def reinforced_gates(gate, first):
+    return gate.cell.name if gate.cell.name in REINFORCED else plain(gate, first)
+
+
 def reinforced(gate, first):
     return gate.cell.name
 
@@ -59,13 +68,23 @@ def all_schmitt(gate, first):
 VERSIONS = {
     "all-plain": ("p", plain),
     "Schmitt inputs only": ("s", schmitt_inputs),
+    "reinforced gates only": ("g", reinforced_gates),
     "reinforced": ("r", reinforced),
     "all-Schmitt": ("f", all_schmitt),
 }
+PREFIXES = [prefix for prefix, _ in VERSIONS.values()]
 
 
 class DeckError(Exception):
     pass
+
+
+def picked(prefixes):
+    """{version: (prefix, pick)} of the given prefixes, in the study's order"""
+    unknown = [prefix for prefix in prefixes if prefix not in PREFIXES]
+    if unknown or not prefixes or len(set(prefixes)) != len(prefixes):
+        raise DeckError(f"versions {','.join(prefixes)} are not distinct prefixes out of {', '.join(PREFIXES)}")
+    return {version: item for version, item in VERSIONS.items() if item[0] in prefixes}
 
 
 def read_design(netlist, liberty):
@@ -115,11 +134,11 @@ def check_vectors(design, vectors):
         raise DeckError(f"the vector list never reaches {', '.join(sorted(set(OUTPUTS) - reached))}")
 
 
-def cells_of(design):
+def cells_of(design, prefixes=PREFIXES):
     """{version: {gate: cell}}, tie cells left out"""
     first = first_stage(design)
     return {version: {gate.name: pick(gate, gate.name in first) for gate in design.gates if gate.tree[0] != "const"}
-            for version, (_, pick) in VERSIONS.items()}
+            for version, (_, pick) in picked(prefixes).items()}
 
 
 def stimulus(net, design, vectors, start, windows, window, vdd):
@@ -137,16 +156,19 @@ def stimulus(net, design, vectors, start, windows, window, vdd):
     return " ".join(f"{t:.5e} {v:g}" for t, v in points)
 
 
-def circuit(corner, design, netlists, vectors, start, windows, window, noisy):
-    """The circuit of one batch. noisy names the PWL file of each input's noise source, or is empty for a clean run."""
+def circuit(corner, design, netlists, vectors, start, windows, window, noisy, prefixes=PREFIXES, bypass=False):
+    """The circuit of one batch. noisy names the PWL file of each input's noise source, or is empty for a clean run.
+    With bypass, ngspice skips the evaluation of a device whose terminal voltages have not moved."""
     vdd = corner["vdd"]
-    lines = [f"* upset study, four versions of {design.top} at {corner['name']}, windows {start} to {start + windows - 1}",
+    versions = picked(prefixes)
+    title = (f"{COUNTS[len(versions)]} versions" if len(versions) > 1 else next(iter(versions)))
+    lines = [f"* upset study, {title} of {design.top} at {corner['name']}, windows {start} to {start + windows - 1}",
              f".lib {spice.models()} {corner['process']}",
              *(f".include {path}" for path in sorted({path for path, _ in netlists.values()})),
              f".temp {corner['temp']}",
              # the default Sparse solver: with klu one noisy trial batch stopped at 306.4 ns on a timestep too
              # small at the reinforced version's supply, where Sparse ran through, and trap stopped it at 4 ns
-             ".option method=gear", ""]
+             ".option method=gear" + " bypass=1" * bypass, ""]
     for net in design.inputs:
         clean = node("in", net)
         if noisy:
@@ -155,8 +177,8 @@ def circuit(corner, design, netlists, vectors, start, windows, window, noisy):
         else:
             lines.append(f"vs{clean} {clean} 0 pwl({stimulus(net, design, vectors, start, windows, window, vdd)})")
 
-    for version, cells in cells_of(design).items():
-        prefix = VERSIONS[version][0]
+    for version, cells in cells_of(design, prefixes).items():
+        prefix = versions[version][0]
         supply = f"vdd_{prefix}"
         lines += ["", f"* {version}", f"v{supply} {supply} 0 {vdd}"]
 
@@ -189,32 +211,33 @@ def noise_name(net):
     return f"vn{node('in', net)}"
 
 
-def watched(design):
+def watched(design, prefixes=PREFIXES):
     """[(version, node, kind)] of every node the counter reads: the outputs of each version and the Y of each
     reinforced gate"""
-    cells = cells_of(design)
+    cells = cells_of(design, prefixes)
     found = []
-    for version, (prefix, _) in VERSIONS.items():
+    for version, (prefix, _) in picked(prefixes).items():
         found += [(version, node(prefix, net), "output") for net in OUTPUTS]
         found += [(version, node(prefix, gate.output), "reinforced") for gate in design.gates
                   if gate.tree[0] != "const" and cells[version][gate.name] in REINFORCED]
     return found
 
 
-def session(name, design, stop, points, inputs=False):
-    """The control block: a transient to stop that may take at most points time points, every watched node
-    written out with each supply's current (and with inputs, every input), each supply's charge, and the last time
-    reached."""
-    nodes = " ".join(f"v({item})" for _, item, _ in watched(design))
-    nodes += "".join(f" i(vvdd_{prefix})" for prefix, _ in VERSIONS.values())
+def session(name, design, stop, points, step, prefixes=PREFIXES, inputs=False):
+    """The control block: a transient to stop on the noise grid step that may take at most points time points,
+    every watched node written out with each supply's current (and with inputs, every input), each supply's
+    charge, and the last time reached."""
+    versions = picked(prefixes)
+    nodes = " ".join(f"v({item})" for _, item, _ in watched(design, prefixes))
+    nodes += "".join(f" i(vvdd_{prefix})" for prefix, _ in versions.values())
     if inputs:
         nodes += "".join(f" v({node('in', net)})" for net in design.inputs)
     lines = [f"* upset study batch {name}", ".control", "set wr_singlescale", "set wr_vecnames",
-             f"source {name}.cir", f"stop after {points}", f"tran {noise.STEP:g} {stop:g}",
+             f"source {name}.cir", f"stop after {points}", f"tran {step:g} {stop:g}",
              "let points = length(time)", "let reached = time[length(time) - 1]",
              "echo \"upset: points = $&points\"", "echo \"upset: reached = $&reached\""]
     lines.append(f"wrdata {name}.txt {nodes}")
-    for version, (prefix, _) in VERSIONS.items():
+    for prefix, _ in versions.values():
         lines += [f"meas tran charge_{prefix} integ i(vvdd_{prefix}) from=0 to={stop:g}",
                   f"echo \"upset: charge_{prefix} = $&charge_{prefix}\""]
     lines += [f"echo study: done {name}", "quit", ".endc", ".end"]

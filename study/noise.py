@@ -15,14 +15,17 @@ SIGMA_PER_AMPLITUDE = 0.2
 TAU_ON = 20e-9
 TAU_OFF = 1e-6
 
-STEP = 1e-10
+# the first runs' grid, and the grid of every run after them: noise coupled from a gate driver's switching node
+# has edges of a nanosecond or more, and the finer grid cost three times the time points
+FIRST_GRID = 1e-10
+GRID = 5e-10
 
 
 class NoiseError(Exception):
     pass
 
 
-def samples(seed, count, amplitude, step=STEP, tau_on=TAU_ON, tau_off=TAU_OFF):
+def samples(seed, count, amplitude, step, tau_on=TAU_ON, tau_off=TAU_OFF):
     """[volts] at 0, step, 2 step ...: Gaussian of sigma SIGMA_PER_AMPLITUDE times amplitude, plus amplitude times
     the difference of two telegraph states, each trap starting empty"""
     if count < 2:
@@ -44,14 +47,14 @@ def samples(seed, count, amplitude, step=STEP, tau_on=TAU_ON, tau_off=TAU_OFF):
     return values
 
 
-def pwl_lines(name, plus, minus, values, step=STEP):
+def pwl_lines(name, plus, minus, values, step):
     """a voltage source of the samples, one point a line, at whole multiples of the step"""
     lines = [f"{name} {plus} {minus} pwl("]
     lines += [f"+ {index * step:.4e} {value:.5f}" for index, value in enumerate(values)]
     return lines + ["+ )"]
 
 
-def text(name, plus, minus, seed, stop, amplitude, step=STEP):
+def text(name, plus, minus, seed, stop, amplitude, step):
     """the file of one input's noise source from 0 to stop"""
     count = int(round(stop / step)) + 1
     if abs((count - 1) * step - stop) > step * 1e-6:
@@ -59,7 +62,7 @@ def text(name, plus, minus, seed, stop, amplitude, step=STEP):
     return "\n".join(pwl_lines(name, plus, minus, samples(seed, count, amplitude, step), step)) + "\n"
 
 
-def write(path, name, plus, minus, seed, stop, amplitude, step=STEP):
+def write(path, name, plus, minus, seed, stop, amplitude, step):
     Path(path).write_text(text(name, plus, minus, seed, stop, amplitude, step))
     return int(round(stop / step)) + 1
 
@@ -75,10 +78,12 @@ def main(argv):
     parser.add_argument("--seed", type=int, required=True)
     parser.add_argument("--amplitude", type=float, required=True, help="telegraph amplitude, V")
     parser.add_argument("--stop", type=float, required=True, help="end of the run, ns")
+    parser.add_argument("--grid", type=float, default=GRID * 1e9, help="time between samples, ns")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     try:
-        count = write(args.out, "vnoise", "plus", "minus", args.seed, args.stop * 1e-9, args.amplitude)
+        count = write(args.out, "vnoise", "plus", "minus", args.seed, args.stop * 1e-9, args.amplitude,
+                      args.grid * 1e-9)
     except (NoiseError, OSError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1

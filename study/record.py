@@ -10,7 +10,10 @@ import deck
 import noise
 
 TITLE = "# upset study batches, appended by study/run.py as each batch ends; generated, do not edit"
-HEAD = ("corner", "amplitude", "window", "batch", "seed", "target", "versions")
+HEAD = ("corner", "amplitude", "window", "batch", "seed", "target", "versions", "grid", "place", "bypass")
+# the first runs' heads had no grid, place or bypass, and ran on 0.1 ns with noise at the inputs and every device
+# evaluated at every iteration
+FIRST_HEAD = {"grid": "0.1", "place": "input", "bypass": "0"}
 FIELDS = ("number", "seed", "start", "deck", "points", "began", "ended", "commit", "ngspice")
 FAILED_FIELDS = ("number", "seed", "start", "deck", "commit", "reason")
 
@@ -34,10 +37,29 @@ def fingerprint(texts, netlists):
     return digest.hexdigest()[:16]
 
 
-def head_of(corner, amplitude, window, batch, seed, target):
-    prefixes = ",".join(prefix for prefix, _ in deck.VERSIONS.values())
+def head_of(corner, amplitude, window, batch, seed, target, prefixes, grid, place, bypass):
     return {"corner": corner, "amplitude": f"{amplitude:g}", "window": f"{window * 1e9:g}", "batch": str(batch),
-            "seed": str(seed), "target": str(target), "versions": prefixes}
+            "seed": str(seed), "target": str(target), "versions": ",".join(prefixes), "grid": f"{grid * 1e9:g}",
+            "place": place, "bypass": str(int(bypass))}
+
+
+def check_head(head, where):
+    """the run line's values, each of its own kind"""
+    for key in ("batch", "seed", "target"):
+        parsed(head[key], int, where, key)
+    if parsed(head["amplitude"], float, where, "amplitude") < 0:
+        raise RecordError(f"{where}: amplitude={head['amplitude']} is below 0")
+    for key in ("window", "grid", "batch"):
+        if parsed(head[key], float, where, key) <= 0:
+            raise RecordError(f"{where}: {key}={head[key]} is not above 0")
+    try:
+        deck.picked(head["versions"].split(","))
+    except deck.DeckError as error:
+        raise RecordError(f"{where}: {error}") from None
+    if head["bypass"] not in ("0", "1"):
+        raise RecordError(f"{where}: bypass={head['bypass']} is neither 0 nor 1")
+    if head["place"] not in deck.PLACES:
+        raise RecordError(f"{where}: place={head['place']} is none of {', '.join(deck.PLACES)}")
 
 
 def pairs(words, where):
@@ -78,8 +100,11 @@ def read(path):
             if head is not None:
                 raise RecordError(f"{where}: a second run line")
             head = pairs(rest.split(), where)
+            if not set(FIRST_HEAD) & set(head):
+                head |= FIRST_HEAD
             if sorted(head) != sorted(HEAD):
                 raise RecordError(f"{where}: the run line holds {', '.join(sorted(head))}, not {', '.join(sorted(HEAD))}")
+            check_head(head, where)
             continue
         if head is None:
             raise RecordError(f"{where}: a batch before the run line")
@@ -148,12 +173,12 @@ def open_run(path, head):
     return batches
 
 
-def line_of(result, deck_id, commit):
+def line_of(result, deck_id, commit, prefixes):
     """the record line of a finished batch"""
     words = [f"number={result['number']}", f"seed={result['seed']}", f"start={result['start']}", f"deck={deck_id}",
              f"points={result['points']:.0f}", f"began={result['began']:.1f}", f"ended={result['ended']:.1f}",
              f"commit={commit}", f"ngspice={result['version']}"]
-    for version, (prefix, _) in deck.VERSIONS.items():
+    for version, (prefix, _) in deck.picked(prefixes).items():
         flags = result["judged"][version]
         words += [f"upset_{prefix}=" + "".join("U" if upset else "." for upset, _ in flags),
                   f"mid_{prefix}=" + "".join("M" if mid else "." for _, mid in flags),
@@ -207,11 +232,8 @@ def summary(path, windows=None):
     failures = [f"batch {number} (seed {batch['seed']}): {batch['reason']}"
                 for number, batch in sorted(batches.items()) if batch["failed"]]
     total = len(picked) * size
-    prefixes = head["versions"].split(",")
     versions = {}
-    for version, (prefix, _) in deck.VERSIONS.items():
-        if prefix not in prefixes:
-            raise RecordError(f"{path} holds no version {prefix}")
+    for version, (prefix, _) in deck.picked(head["versions"].split(",")).items():
         flags = "".join(batch[f"upset_{prefix}"] for batch in picked)
         mids = "".join(batch[f"mid_{prefix}"] for batch in picked)
         upsets = flags.count("U")
@@ -223,7 +245,8 @@ def summary(path, windows=None):
     commits = sorted({batch["commit"] for batch in picked})
     command = ["python3", "study/run.py", "run", "--record", str(path), "--corner", head["corner"], "--amplitude",
                head["amplitude"], "--window", head["window"], "--batch", head["batch"], "--seed", head["seed"],
-               "--windows", head["target"]]
+               "--windows", head["target"], "--grid", head["grid"], "--versions", head["versions"], "--place",
+               head["place"], "--bypass", head["bypass"]]
     return {"corner": head["corner"], "amplitude": amplitude, "sigma": noise.SIGMA_PER_AMPLITUDE * amplitude,
             "tau_on": noise.TAU_ON, "tau_off": noise.TAU_OFF, "window": window, "windows": total,
             "target": target, "batches": len(picked), "versions": versions,
@@ -233,4 +256,5 @@ def summary(path, windows=None):
             "seeds": [batch["seed"] for batch in picked], "command": command,
             "commit": ", ".join(commit.replace("-dirty", ", with uncommitted changes") for commit in commits),
             "ngspice": ", ".join(sorted({batch["ngspice"] for batch in picked})), "failures": failures,
-            "record": str(path)}
+            "record": str(path), "grid": float(head["grid"]) * 1e-9, "place": head["place"],
+            "bypass": head["bypass"] == "1"}

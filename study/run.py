@@ -16,8 +16,6 @@ from deck import spice
 # a batch whose transient needs more time points than this a simulated window is stopped and fails
 POINTS_PER_WINDOW = 10000
 
-# a window of the settling run, long enough for the slowest version at the slowest corner
-SETTLE_WINDOW = 20e-9
 # an output has settled once it stays within this part of VPWR of its rail
 SETTLED = 0.1
 
@@ -26,14 +24,80 @@ class StudyError(Exception):
     pass
 
 
+class Plan:
+    """What a run holds fixed: corner, design, cell netlists, versions, noise grid and place, level, window, windows
+    a batch, first seed and watchdog. Batch k starts at window k times the batch and takes the first seed plus k."""
+
+    def __init__(self, args, corner, design, netlists, window):
+        self.corner, self.design, self.netlists, self.window = corner, design, netlists, window
+        self.prefixes, self.grid, self.place, self.bypass = prefixes_of(args), grid_of(args), args.place, args.bypass
+        self.amplitude, self.size, self.seed, self.points = args.amplitude, args.batch, args.seed, args.points
+
+    def files(self, start, windows, seed):
+        """the name, watchdog limit and {file: text} of a batch: its noise files, circuit and control block"""
+        name = f"batch_{start:05d}"
+        stop = windows * self.window
+        texts, noisy = {}, {}
+        try:
+            for index, net in enumerate(self.design.inputs):
+                file = f"{name}_noise_{deck.node('in', net)}.pwl"
+                clean = deck.node("in", net)
+                texts[file] = noise.text(deck.noise_name(net), clean, f"s{clean}", noise.input_seed(seed, index),
+                                         stop, self.amplitude, self.grid)
+                noisy[net] = file
+        except noise.NoiseError as error:
+            raise StudyError(str(error)) from None
+        limit = self.points * windows
+        texts[f"{name}.cir"] = deck.circuit(self.corner, self.design, self.netlists, deck.VECTORS, start, windows,
+                                            self.window, noisy, self.prefixes, self.bypass)
+        texts[f"{name}.sp"] = deck.session(name, self.design, stop, limit, self.grid, self.prefixes, inputs=True)
+        return name, limit, texts
+
+    def batch_files(self, number):
+        return self.files(number * self.size, self.size, self.seed + number)
+
+    def fingerprint(self, number):
+        _, _, texts = self.batch_files(number)
+        return record.fingerprint(texts, self.netlists)
+
+    def head(self, target):
+        return record.head_of(self.corner["name"], self.amplitude, self.window, self.size, self.seed, target,
+                              self.prefixes, self.grid, self.place, self.bypass)
+
+
+def prefixes_of(args):
+    prefixes = args.versions.split(",")
+    try:
+        deck.picked(prefixes)
+    except deck.DeckError as error:
+        raise StudyError(str(error)) from None
+    return prefixes
+
+
+def grid_of(args):
+    if not args.grid > 0:
+        raise StudyError(f"a noise grid of {args.grid} ns is not a time step")
+    return args.grid * 1e-9
+
+
+def window_of(args):
+    grid = grid_of(args)
+    window = round(args.window * 1e-9 / grid) * grid
+    if window <= 0 or abs(window - args.window * 1e-9) > 1e-15:
+        raise StudyError(f"a window of {args.window} ns is not a whole number of noise steps of {args.grid:g} ns")
+    return window
+
+
 def setup(args, simulated=True):
     """the corner, the design and, where it is simulated, each cell's netlist"""
+    if args.place not in deck.PLACES:
+        raise StudyError(f"no noise place {args.place}, only {', '.join(deck.PLACES)}")
     try:
         corner = spice.pick_corners(args.limits, [args.corner])[0]
         design = deck.read_design(args.block, args.liberty)
         deck.check_vectors(design, deck.VECTORS)
-        cells = {cell for version in deck.cells_of(design).values() for cell in version.values()} if simulated else []
-        netlists = {cell: spice.netlist(Path(args.netlists), cell) for cell in sorted(cells)}
+        cells = {cell for version in deck.cells_of(design, prefixes_of(args)).values() for cell in version.values()}
+        netlists = {cell: spice.netlist(Path(args.netlists), cell) for cell in sorted(cells)} if simulated else {}
     except (spice.BenchError, deck.DeckError) as error:
         raise StudyError(str(error)) from None
     return corner, design, netlists
@@ -53,7 +117,7 @@ def ngspice(work, name):
     return log, seconds
 
 
-def read_log(log, name, stop, limit):
+def read_log(log, name, stop, limit, prefixes):
     """{figure: value} of a batch, failing when its watchdog stopped it"""
     try:
         text = log.read_text(errors="replace")
@@ -75,7 +139,7 @@ def read_log(log, name, stop, limit):
     if reached < stop * (1 - 1e-9):
         raise StudyError(f"{log}: the transient ended at {reached * 1e9:.3f} ns of {stop * 1e9:.3f} ns after "
                          f"{points:.0f} time points, under the watchdog's limit of {limit}")
-    wanted = [f"charge_{prefix}" for prefix, _ in deck.VERSIONS.values()]
+    wanted = [f"charge_{prefix}" for prefix in prefixes]
     try:
         figures = spice.read_figures(log, "upset", ["points", "reached", *wanted])
     except spice.BenchError as error:
@@ -85,74 +149,64 @@ def read_log(log, name, stop, limit):
     return figures
 
 
-def nodes_counted(design):
-    outputs = {deck.node(prefix, net): net for prefix, _ in deck.VERSIONS.values() for net in deck.OUTPUTS}
-    return [(version, item, kind, outputs.get(item)) for version, item, kind in deck.watched(design)]
+def nodes_counted(design, prefixes):
+    outputs = {deck.node(prefix, net): net for prefix in prefixes for net in deck.OUTPUTS}
+    return [(version, item, kind, outputs.get(item)) for version, item, kind in deck.watched(design, prefixes)]
 
 
 def expected(start, windows):
     return [deck.expected(deck.VECTORS[index % len(deck.VECTORS)]) for index in range(start, start + windows)]
 
 
-def batch(work, corner, design, netlists, number, start, windows, window, seed, amplitude, points):
-    """Writes and runs batch number, windows start ... start + windows - 1 with the given noise seed, and counts it."""
-    name, limit, texts = batch_files(corner, design, netlists, start, windows, window, seed, amplitude, points)
+def batch(work, plan, number):
+    """Writes and runs batch number of the plan, and counts it."""
+    name, limit, texts = plan.batch_files(number)
     work.mkdir(parents=True, exist_ok=True)
     for file, text in texts.items():
         (work / file).write_text(text)
     began = time.time()
     log, seconds = ngspice(work, name)
-    return collect(log, work / f"{name}.txt", name, corner, design, start, windows, window, limit) | \
-        {"number": number, "seed": seed, "seconds": seconds, "began": began, "ended": time.time(),
-         "deck": record.fingerprint(texts, netlists)}
+    start = number * plan.size
+    return collect(log, work / f"{name}.txt", name, plan.corner, plan.design, start, plan.size, plan.window, limit,
+                   plan.prefixes) | \
+        {"number": number, "seed": plan.seed + number, "seconds": seconds, "began": began, "ended": time.time(),
+         "deck": record.fingerprint(texts, plan.netlists)}
 
 
-def batch_files(corner, design, netlists, start, windows, window, seed, amplitude, points):
-    """the name, watchdog limit and {file: text} of a batch: its noise files, circuit and control block"""
-    name = f"batch_{start:05d}"
-    stop = windows * window
-    texts, noisy = {}, {}
-    for index, net in enumerate(design.inputs):
-        file = f"{name}_noise_{deck.node('in', net)}.pwl"
-        clean = deck.node("in", net)
-        texts[file] = noise.text(deck.noise_name(net), clean, f"s{clean}", noise.input_seed(seed, index), stop,
-                                 amplitude)
-        noisy[net] = file
-    limit = points * windows
-    texts[f"{name}.cir"] = deck.circuit(corner, design, netlists, deck.VECTORS, start, windows, window, noisy)
-    texts[f"{name}.sp"] = deck.session(name, design, stop, limit, inputs=True)
-    return name, limit, texts
-
-
-def collect(log, wave_path, name, corner, design, start, windows, window, limit):
+def collect(log, wave_path, name, corner, design, start, windows, window, limit, prefixes):
     """the counts and energies of a batch from its log and its waveforms"""
-    figures = read_log(log, name, windows * window, limit)
+    figures = read_log(log, name, windows * window, limit, prefixes)
     try:
         wave = spice.read_wave(wave_path)
-        judged = count.judge_windows(wave, nodes_counted(design), expected(start, windows), 0.0, window,
+        judged = count.judge_windows(wave, nodes_counted(design, prefixes), expected(start, windows), 0.0, window,
                                      corner["vdd"])
     except (spice.BenchError, count.CountError) as error:
         raise StudyError(f"{wave_path}: {error}") from None
-    energy = {prefix: -corner["vdd"] * figures[f"charge_{prefix}"] for prefix, _ in deck.VERSIONS.values()}
+    energy = {prefix: -corner["vdd"] * figures[f"charge_{prefix}"] for prefix in prefixes}
     found = re.search(r"(?m)^(ngspice-\S+) done", log.read_text(errors="replace"))
     return {"start": start, "windows": windows, "points": figures["points"], "energy": energy, "judged": judged,
             "version": found[1] if found else "ngspice"}
 
 
-def summarise(corner, amplitude, window, results, began, argv, made_at):
+def flags_of(judged):
+    """the upset and mid-level flags of a version's windows, as a record writes them"""
+    return "".join("U" if upset else "." for upset, _ in judged), "".join("M" if mid else "." for _, mid in judged)
+
+
+def summarise(plan, results, began, argv, made_at):
     windows = sum(result["windows"] for result in results)
     versions = {}
-    for version, (prefix, _) in deck.VERSIONS.items():
-        flags = [flag for result in results for flag in result["judged"][version]]
-        upsets = sum(upset for upset, _ in flags)
-        low, high = count.clopper_pearson(upsets, windows)
-        versions[version] = {"upsets": upsets, "rate": upsets / windows, "low": low, "high": high,
-                             "mid": sum(mid for _, mid in flags),
+    for version, (prefix, _) in deck.picked(plan.prefixes).items():
+        judged = [flag for result in results for flag in result["judged"][version]]
+        flags, mids = flags_of(judged)
+        low, high = count.clopper_pearson(flags.count("U"), windows)
+        versions[version] = {"upsets": flags.count("U"), "rate": flags.count("U") / windows, "low": low, "high": high,
+                             "mid": mids.count("M"),
                              "energy": sum(result["energy"][prefix] for result in results) / windows,
-                             "flags": "".join("U" if upset else "." for upset, _ in flags),
-                             "mids": "".join("M" if mid else "." for _, mid in flags)}
-    return {"corner": corner["name"], "amplitude": amplitude, "sigma": noise.SIGMA_PER_AMPLITUDE * amplitude,
-            "tau_on": noise.TAU_ON, "tau_off": noise.TAU_OFF, "window": window, "windows": windows,
+                             "flags": flags, "mids": mids}
+    return {"corner": plan.corner["name"], "amplitude": plan.amplitude,
+            "sigma": noise.SIGMA_PER_AMPLITUDE * plan.amplitude, "tau_on": noise.TAU_ON, "tau_off": noise.TAU_OFF,
+            "window": plan.window, "windows": windows, "grid": plan.grid, "place": plan.place, "bypass": plan.bypass,
             "batches": len(results), "versions": versions, "points": sum(result["points"] for result in results),
             "batch_seconds": sum(result["seconds"] for result in results), "wall_seconds": time.monotonic() - began,
             "seeds": [result["seed"] for result in results], "command": ["python3", "study/run.py", *argv],
@@ -179,23 +233,17 @@ def ngspice_version(results):
     return versions.pop() if len(versions) == 1 else "ngspice"
 
 
-def window_of(args):
-    window = round(args.window * 1e-9 / noise.STEP) * noise.STEP
-    if window <= 0 or abs(window - args.window * 1e-9) > 1e-15:
-        raise StudyError(f"a window of {args.window} ns is not a whole number of noise steps")
-    return window
-
-
 def run_deck(args, argv):
     """writes one batch of windows from --start without running it"""
     corner, design, netlists = setup(args)
-    name, limit, texts = batch_files(corner, design, netlists, args.start, args.windows, window_of(args), args.seed,
-                                     args.amplitude, args.points)
+    plan = Plan(args, corner, design, netlists, window_of(args))
+    name, limit, texts = plan.files(args.start, args.windows, args.seed)
     work = Path(args.work)
     work.mkdir(parents=True, exist_ok=True)
     for file, text in texts.items():
         (work / file).write_text(text)
-    print(f"study: {work / name}.cir and .sp written, at most {limit} time points")
+    print(f"study: {work / name}.cir and .sp written, at most {limit} time points, fingerprint "
+          f"{record.fingerprint(texts, netlists)}")
     return 0
 
 
@@ -210,7 +258,7 @@ def numbers_of(text, batches):
     return picked
 
 
-def check_recorded(recorded, numbers, corner, design, netlists, args, window):
+def check_recorded(recorded, numbers, plan, path):
     """every recorded batch of the run must come from the deck that this tree writes for it"""
     stale = []
     for number in numbers:
@@ -219,21 +267,18 @@ def check_recorded(recorded, numbers, corner, design, netlists, args, window):
             continue
         if entry["failed"]:
             raise StudyError(f"batch {number} (seed {entry['seed']}) failed when it ran: {entry['reason']}")
-        _, _, texts = batch_files(corner, design, netlists, number * args.batch, args.batch, window,
-                                  args.seed + number, args.amplitude, args.points)
-        if record.fingerprint(texts, netlists) != entry["deck"]:
+        if plan.fingerprint(number) != entry["deck"]:
             stale.append(str(number))
     if stale:
-        raise StudyError(f"batches {', '.join(stale)} of {args.record} were run from another deck: the deck writer, "
+        raise StudyError(f"batches {', '.join(stale)} of {path} were run from another deck: the deck writer, "
                          f"the noise or the cell netlists have changed since, so the record cannot be extended")
 
 
-def same_as_recorded(result, entry):
+def same_as_recorded(result, entry, prefixes):
     """the windows of a batch run again, against its record line"""
     differ = []
-    for version, (prefix, _) in deck.VERSIONS.items():
-        flags = result["judged"][version]
-        again = ("".join("U" if upset else "." for upset, _ in flags), "".join("M" if mid else "." for _, mid in flags))
+    for version, (prefix, _) in deck.picked(prefixes).items():
+        again = flags_of(result["judged"][version])
         if again != (entry[f"upset_{prefix}"], entry[f"mid_{prefix}"]):
             differ.append(f"{version} {again[0]} {again[1]} against {entry[f'upset_{prefix}']} "
                           f"{entry[f'mid_{prefix}']}")
@@ -244,13 +289,41 @@ def same_as_recorded(result, entry):
     return differ
 
 
+def read_settled(path, plan):
+    """The problems of a run's window against the noiseless run at its corner, grid and window: every version's
+    wrong-side time must stay within count.MARGIN of the allowance, and no window may be an upset."""
+    try:
+        summary = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise StudyError(f"{path} cannot be read: {error.strerror}") from None
+    except json.JSONDecodeError as error:
+        raise StudyError(f"{path} is no summary: {error}") from None
+    try:
+        if (summary["corner"], round(summary["grid"] * 1e12), round(summary["window"] * 1e12)) != \
+                (plan.corner["name"], round(plan.grid * 1e12), round(plan.window * 1e12)):
+            raise StudyError(f"{path} is the noiseless run of {summary['corner']} on {summary['grid'] * 1e9:g} ns with "
+                             f"{summary['window'] * 1e9:g} ns windows, not of this run")
+        return count.window_misses({version: figures["wrong"] for version, figures in summary["settling"].items()},
+                                   {version: figures["upsets"] for version, figures in summary["settling"].items()},
+                                   plan.window)
+    except (KeyError, TypeError) as error:
+        raise StudyError(f"{path} is no summary of a noiseless run: {error}") from None
+    except count.CountError as error:
+        raise StudyError(f"{path}: {error}") from None
+
+
 def run_study(args, argv):
     """The batches of a run, side by side. With a record, batches recorded already are not run again unless
     --rerun names them, and every batch is recorded as it ends, so that a stopped run goes on where it stopped."""
     corner, design, netlists = setup(args)
     if args.windows % args.batch:
         raise StudyError(f"{args.windows} windows are not a whole number of batches of {args.batch}")
-    window = window_of(args)
+    plan = Plan(args, corner, design, netlists, window_of(args))
+    if args.settled:
+        misses = read_settled(args.settled, plan)
+        if misses:
+            raise StudyError(f"windows of {plan.window * 1e9:g} ns are too short at {corner['name']}: "
+                             + "; ".join(misses))
     work = Path(args.work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     began, made_at = time.monotonic(), commit_id()
@@ -258,12 +331,9 @@ def run_study(args, argv):
     again = numbers_of(args.rerun, len(numbers))
     recorded = {}
     if args.record:
-        if args.versions:
-            raise StudyError("a record holds every version, and --versions is for a pilot without one")
         try:
-            recorded = record.open_run(args.record, record.head_of(corner["name"], args.amplitude, window,
-                                                                   args.batch, args.seed, args.windows))
-            check_recorded(recorded, numbers, corner, design, netlists, args, window)
+            recorded = record.open_run(args.record, plan.head(args.windows))
+            check_recorded(recorded, numbers, plan, args.record)
         except record.RecordError as error:
             raise StudyError(str(error)) from None
     elif again:
@@ -272,14 +342,14 @@ def run_study(args, argv):
     if missing:
         raise StudyError(f"batches {', '.join(map(str, missing))} are not recorded, so they cannot be run again")
     todo = [number for number in numbers if number not in recorded or number in again]
+    if args.first:
+        todo = [number for number in todo if number < args.first]
     if args.record:
         print(f"study: {len(todo)} of {len(numbers)} batches to run, {len(recorded)} recorded in {args.record}")
 
     results, failures = [], []
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futures = {pool.submit(batch, work / f"b{number:03d}", corner, design, netlists, number, number * args.batch,
-                               args.batch, window, args.seed + number, args.amplitude, args.points): number
-                   for number in todo}
+        futures = {pool.submit(batch, work / f"b{number:03d}", plan, number): number for number in todo}
         for future in as_completed(futures):
             number = futures[future]
             try:
@@ -287,14 +357,11 @@ def run_study(args, argv):
             except StudyError as error:
                 failures.append(f"batch {number} (seed {args.seed + number}): {error}")
                 if args.record and number not in recorded:
-                    _, _, texts = batch_files(corner, design, netlists, number * args.batch, args.batch, window,
-                                              args.seed + number, args.amplitude, args.points)
                     record.append(args.record, record.failed_line(number, args.seed + number, number * args.batch,
-                                                                  record.fingerprint(texts, netlists), made_at,
-                                                                  str(error)))
+                                                                  plan.fingerprint(number), made_at, str(error)))
                 continue
             if number in recorded:
-                differ = same_as_recorded(result, recorded[number])
+                differ = same_as_recorded(result, recorded[number], plan.prefixes)
                 if differ:
                     failures.append(f"batch {number} (seed {args.seed + number}) run again differs from its record: "
                                     + "; ".join(differ))
@@ -303,7 +370,7 @@ def run_study(args, argv):
                 continue
             results.append(result)
             if args.record:
-                record.append(args.record, record.line_of(result, result["deck"], made_at))
+                record.append(args.record, record.line_of(result, result["deck"], made_at, plan.prefixes))
     for line in failures:
         print(f"study: {line}", file=sys.stderr)
     if failures:
@@ -311,13 +378,13 @@ def run_study(args, argv):
 
     if args.record:
         try:
-            summary = record.summary(args.record, args.windows)
+            summary = record.summary(args.record, None if args.first else args.windows)
         except record.RecordError as error:
             raise StudyError(str(error)) from None
     else:
         results.sort(key=lambda result: result["number"])
-        summary = summarise(corner, args.amplitude, window, results, began, argv, commit())
-    return finish(work, corner, args, window, summary)
+        summary = summarise(plan, results, began, argv, commit())
+    return finish(work, plan, summary)
 
 
 def run_collect(args, argv):
@@ -330,13 +397,12 @@ def run_collect(args, argv):
         raise StudyError(f"{args.windows} windows are not a whole number of batches of {args.batch}")
     if not args.made_at:
         raise StudyError("collect needs --made-at, the commit that the run was started at")
-    window = window_of(args)
+    plan = Plan(args, corner, design, netlists, window_of(args))
     work = Path(args.work).resolve()
     recorded = {}
     if args.record:
         try:
-            recorded = record.open_run(args.record, record.head_of(corner["name"], args.amplitude, window, args.batch,
-                                                                   args.seed, args.windows))
+            recorded = record.open_run(args.record, plan.head(args.windows))
         except record.RecordError as error:
             raise StudyError(str(error)) from None
     results, first, last = [], None, None
@@ -351,12 +417,11 @@ def run_collect(args, argv):
                 continue
             raise StudyError(f"batch {number} ({folder}) has not finished") from None
         result = collect(folder / f"{name}.log", folder / f"{name}.txt", name, corner, design, start, args.batch,
-                         window, args.points * args.batch)
+                         plan.window, args.points * args.batch, plan.prefixes)
         result |= {"number": number, "seed": args.seed + number, "seconds": ended - began, "began": began,
                    "ended": ended}
         if args.record:
-            _, _, texts = batch_files(corner, design, netlists, start, args.batch, window, args.seed + number,
-                                      args.amplitude, args.points)
+            _, _, texts = plan.batch_files(number)
             try:
                 found = {file: (folder / file).read_text() for file in texts}
             except OSError as error:
@@ -364,7 +429,7 @@ def run_collect(args, argv):
             deck_id = record.fingerprint(texts, netlists)
             if record.fingerprint(found, netlists) != deck_id:
                 raise StudyError(f"batch {number} in {folder} was run from another deck than this tree writes")
-            record.append(args.record, record.line_of(result, deck_id, args.made_at))
+            record.append(args.record, record.line_of(result, deck_id, args.made_at, plan.prefixes))
             print(f"study: batch {number} added to {args.record}")
         results.append(result)
         first, last = min(first or began, began), max(last or ended, ended)
@@ -374,43 +439,47 @@ def run_collect(args, argv):
         except record.RecordError as error:
             raise StudyError(str(error)) from None
     else:
-        summary = summarise(corner, args.amplitude, window, results, time.monotonic(), argv, args.made_at)
+        summary = summarise(plan, results, time.monotonic(), argv, args.made_at)
         summary["wall_seconds"] = last - first
-    return finish(work, corner, args, window, summary)
+    return finish(work, plan, summary)
 
 
-def finish(work, corner, args, window, summary):
+def finish(work, plan, summary):
+    work.mkdir(parents=True, exist_ok=True)
     (work / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
     lines = []
     for index in range(summary["windows"]):
         a, b = deck.VECTORS[index % len(deck.VECTORS)]
         flags = " ".join(figures["flags"][index] + figures["mids"][index] for figures in summary["versions"].values())
         lines.append(f"{index} {a} {b} {flags}")
-    (work / "windows.txt").write_text("window A B " + " ".join(prefix for prefix, _ in deck.VERSIONS.values())
-                                      + "\n" + "\n".join(lines) + "\n")
+    (work / "windows.txt").write_text("window A B " + " ".join(plan.prefixes) + "\n" + "\n".join(lines) + "\n")
     done = f" of {summary['target']}" if "target" in summary else ""
-    print(f"study: {corner['name']}, telegraph amplitude {args.amplitude:g} V, {summary['windows']}{done} windows of "
-          f"{window * 1e9:g} ns in {summary['batches']} batches, {summary['wall_seconds']:.0f} s")
+    print(f"study: {plan.corner['name']}, telegraph amplitude {plan.amplitude:g} V, {summary['windows']}{done} "
+          f"windows of {plan.window * 1e9:g} ns in {summary['batches']} batches, {summary['wall_seconds']:.0f} s")
     for version, figures in summary["versions"].items():
         print(f"study: {version}: {figures['upsets']} upsets, {figures['rate']:.2%} ({figures['low']:.2%} to "
               f"{figures['high']:.2%}), {figures['mid']} mid-level windows, {figures['energy'] * 1e12:.3f} pJ a window")
     for line in summary.get("failures", []):
         print(f"study: failed, and outside these windows: {line}")
-    key = f"{corner['name']}_{args.amplitude:g}".replace(".", "p")
-    for version, (prefix, _) in deck.VERSIONS.items():
+    key = f"{plan.corner['name']}_{plan.amplitude:g}".replace(".", "p")
+    for version, (prefix, _) in deck.picked(plan.prefixes).items():
         print(f"{key}_{prefix}_upsets = {summary['versions'][version]['upsets']}")
     return 0
 
 
 def run_settle(args, argv):
-    """one loop of the vector list without noise, each window SETTLE_WINDOW long"""
+    """One loop of the vector list without noise at the run's window and grid: each version's settling time, its
+    longest time on the wrong side of VPWR/2 from a window's start, and the windows that alone makes upsets."""
     corner, design, netlists = setup(args, simulated=not args.wave)
+    window = window_of(args)
+    grid = grid_of(args)
+    prefixes = prefixes_of(args)
     work = Path(args.work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     made_at = commit()
     name = "settle"
     windows = len(deck.VECTORS)
-    stop = windows * SETTLE_WINDOW
+    stop = windows * window
     limit = args.points * windows
     wave_path = Path(args.wave) if args.wave else work / f"{name}.txt"
     if args.wave and args.log:
@@ -423,46 +492,53 @@ def run_settle(args, argv):
     elif args.wave or args.log:
         raise StudyError("settle takes both --wave and --log, or neither")
     else:
-        (work / f"{name}.cir").write_text(deck.circuit(corner, design, netlists, deck.VECTORS, 0, windows,
-                                                       SETTLE_WINDOW, {}))
-        (work / f"{name}.sp").write_text(deck.session(name, design, stop, limit))
+        (work / f"{name}.cir").write_text(deck.circuit(corner, design, netlists, deck.VECTORS, 0, windows, window,
+                                                       {}, prefixes, bool(args.bypass)))
+        (work / f"{name}.sp").write_text(deck.session(name, design, stop, limit, grid, prefixes))
         log, seconds = ngspice(work, name)
-    read_log(log, name, stop, limit)
+    read_log(log, name, stop, limit, prefixes)
     vdd = corner["vdd"]
     found, wrong = {}, {}
     try:
         wave = spice.read_wave(wave_path)
         times = spice.vector(wave, "time", wave_path)
-        for version, (prefix, _) in deck.VERSIONS.items():
+        judged = count.judge_windows(wave, nodes_counted(design, prefixes), expected(0, windows), 0.0, window, vdd)
+        for version, (prefix, _) in deck.picked(prefixes).items():
             worst = (-float("inf"), None)
             wrong[version] = []
             for index, outputs in enumerate(expected(0, windows)):
-                t0 = index * SETTLE_WINDOW
+                t0 = index * window
                 longest = 0.0
                 for net, value in outputs.items():
                     values = spice.vector(wave, f"v({deck.node(prefix, net)})", wave_path)
                     band = (0.0 - vdd, SETTLED * vdd) if value == 0 else ((1 - SETTLED) * vdd, 2 * vdd)
-                    settled = count.settling(times, values, t0, t0 + SETTLE_WINDOW, *band)
+                    settled = count.settling(times, values, t0, t0 + window, *band)
                     settled -= deck.EDGE_START + deck.EDGE / 2
                     worst = max(worst, (settled, f"{net} at A = {deck.VECTORS[index][0]}, B = {deck.VECTORS[index][1]}"),
                                 key=lambda item: item[0])
-                    longest = max(longest, count.wrong_time(times, values, t0, t0 + SETTLE_WINDOW, vdd / 2, value == 1))
+                    longest = max(longest, count.wrong_time(times, values, t0, t0 + window, vdd / 2, value == 1))
                 wrong[version].append(longest)
             # an output that settles before its input's 50 % point counts as settled at once
             found[version] = (max(worst[0], 0.0), worst[1])
     except (spice.BenchError, count.CountError) as error:
         raise StudyError(f"{wave_path}: {error}") from None
-    # the wrong side is counted from the window's start, as the upset counter does
-    summary = {"corner": corner["name"], "seconds": seconds, "commit": made_at,
-               "settling": {version: {"time": value, "where": where, "wrong": wrong[version]}
+    summary = {"corner": corner["name"], "grid": grid, "window": window, "bypass": bool(args.bypass), "seconds": seconds,
+               "commit": made_at,
+               "settling": {version: {"time": value, "where": where, "wrong": wrong[version],
+                                      "upsets": sum(upset for upset, _ in judged[version])}
                             for version, (value, where) in found.items()},
                "command": ["python3", "study/run.py", *argv]}
     (work / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
     for version, (value, where) in found.items():
         print(f"study: {version} settles within {value * 1e9:.3f} ns at {corner['name']} (slowest: {where}), "
-              f"at most {max(wrong[version]) * 1e9:.3f} ns on the wrong side")
-    for version, (prefix, _) in deck.VERSIONS.items():
+              f"at most {max(wrong[version]) * 1e9:.3f} ns on the wrong side, "
+              f"{summary['settling'][version]['upsets']} of {windows} windows upset")
+    shortest = max(max(values) for values in wrong.values()) / (count.MARGIN * count.WRONG)
+    print(f"study: the shortest window that holds every version within {count.MARGIN:.0%} of the allowance is "
+          f"{shortest * 1e9:.2f} ns")
+    for version, (prefix, _) in deck.picked(prefixes).items():
         print(f"{corner['name']}_{prefix}_settling_ns = {found[version][0] * 1e9:.4f}")
+        print(f"{corner['name']}_{prefix}_noiseless_upsets = {summary['settling'][version]['upsets']}")
     return 0
 
 
@@ -471,14 +547,15 @@ def run_count(args, argv):
     corner, design, _ = setup(args, simulated=False)
     if not args.wave or not args.log:
         raise StudyError("count needs --wave and --log")
+    prefixes = prefixes_of(args)
     window = args.window * 1e-9
     result = collect(Path(args.log), Path(args.wave), args.name, corner, design, args.start, args.windows, window,
-                     args.points * args.windows)
+                     args.points * args.windows, prefixes)
     for offset in range(args.windows):
         print(f"window {args.start + offset}: " + ", ".join(
             f"{version} {'upset' if result['judged'][version][offset][0] else 'held'}"
-            + (" mid-level" if result['judged'][version][offset][1] else "") for version in deck.VERSIONS))
-    for version, (prefix, _) in deck.VERSIONS.items():
+            + (" mid-level" if result['judged'][version][offset][1] else "") for version in result["judged"]))
+    for version, (prefix, _) in deck.picked(prefixes).items():
         flags = result["judged"][version]
         print(f"{prefix}_upsets = {sum(upset for upset, _ in flags)}")
         print(f"{prefix}_mid = {sum(mid for _, mid in flags)}")
@@ -495,15 +572,47 @@ def run_interval(args, argv):
     return 0
 
 
+def run_size(args, argv):
+    """the windows a run needs for the power asked in the pair it is for, from its pilot's record"""
+    try:
+        summary = record.summary(args.pilot)
+        first, second = args.pair.split(",")
+        versions = {prefix: version for version, (prefix, _) in deck.picked([first, second]).items()}
+        flags = [summary["versions"][versions[prefix]]["flags"] for prefix in (first, second)]
+    except (record.RecordError, deck.DeckError, ValueError, KeyError) as error:
+        raise StudyError(f"{args.pilot}, pair {args.pair}: {error}") from None
+    only_first = sum(x == "U" and y == "." for x, y in zip(*flags))
+    only_second = sum(x == "." and y == "U" for x, y in zip(*flags))
+    windows = summary["windows"]
+    fraction = (only_first + only_second) / windows
+    try:
+        needed = count.windows_for_power(fraction, args.split, args.alpha, args.power, len(deck.VECTORS) * args.batch)
+    except count.CountError as error:
+        raise StudyError(str(error)) from None
+    print(f"study: the pilot of {windows} windows has {only_first} windows in which only {versions[first]} upset and "
+          f"{only_second} in which only {versions[second]} did, d = {fraction:.2%}")
+    print(f"study: {needed} windows give {count.sign_power(needed, fraction, args.split, args.alpha):.1%} power at "
+          f"p < {args.alpha:g} for a split of {args.split:g} to 1")
+    print(f"windows = {needed}")
+    return 0
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="study/run.py", description="upset study of the comparator in ngspice")
-    parser.add_argument("mode", choices=("run", "settle", "count", "interval", "deck", "collect"))
+    parser.add_argument("mode", choices=("run", "settle", "count", "interval", "deck", "collect", "size"))
     parser.add_argument("--corner", default="tt_025C_3v30")
     parser.add_argument("--amplitude", type=float, default=0.0, help="telegraph amplitude, V")
-    parser.add_argument("--window", type=float, default=32.0, help="window, ns")
+    parser.add_argument("--window", type=float, default=20.0, help="window, ns")
     parser.add_argument("--windows", type=int, default=10)
     parser.add_argument("--batch", type=int, default=10, help="windows a batch")
     parser.add_argument("--seed", type=int, default=1, help="seed of the first batch; batch k takes seed + k")
+    parser.add_argument("--grid", type=float, default=noise.GRID * 1e9, help="noise grid and transient step, ns")
+    parser.add_argument("--bypass", type=int, choices=(0, 1), default=1,
+                        help="1: ngspice skips a device whose terminal voltages have not moved")
+    parser.add_argument("--place", default="input", help="where the noise enters: " + ", ".join(deck.PLACES))
+    parser.add_argument("--versions", default=",".join(deck.PREFIXES),
+                        help="versions by prefix: " + ", ".join(f"{prefix} {version}"
+                                                               for version, (prefix, _) in deck.VERSIONS.items()))
     parser.add_argument("--jobs", type=int, default=1, help="batches run at once, one ngspice process each")
     parser.add_argument("--netlists", default="build/extracted")
     parser.add_argument("--block", default="block/netlist/comparator_reinforced.v")
@@ -512,26 +621,24 @@ def main(argv):
     parser.add_argument("--work", default="build/study/run")
     parser.add_argument("--points", type=int, default=POINTS_PER_WINDOW, help="watchdog, time points a window")
     parser.add_argument("--upsets", type=int, default=0, help="interval: upsets counted in --windows")
-    parser.add_argument("--start", type=int, default=0, help="count: the batch's first window")
+    parser.add_argument("--start", type=int, default=0, help="count, deck: the batch's first window")
     parser.add_argument("--name", default="batch_00000", help="count: the batch's name in its log")
     parser.add_argument("--wave", help="count, settle: waveforms written already")
     parser.add_argument("--log", help="count, settle: the ngspice log of those waveforms")
     parser.add_argument("--made-at", help="collect: the commit that the run was started at")
     parser.add_argument("--record", help="run, collect: the run's record of finished batches, created when missing")
     parser.add_argument("--rerun", help="run: recorded batches to run again and compare with the record, as 3,7")
-    parser.add_argument("--versions", help="only these versions, by prefix (a pilot): "
-                                           + ", ".join(f"{prefix} {version}" for version, (prefix, _) in deck.VERSIONS.items()))
+    parser.add_argument("--first", type=int, default=0, help="run: only batches below this number, this time")
+    parser.add_argument("--settled", help="run: the noiseless run at this run's corner, grid and window")
+    parser.add_argument("--pilot", help="size: the pilot's record")
+    parser.add_argument("--pair", default="p,s", help="size: the pair the run is for, by prefix")
+    parser.add_argument("--split", type=float, default=2.0, help="size: the split of one-sided windows to detect")
+    parser.add_argument("--alpha", type=float, default=0.01, help="size: the sign test's level")
+    parser.add_argument("--power", type=float, default=0.8, help="size: the power asked")
     args = parser.parse_args(argv)
-    if args.versions:
-        picked = args.versions.split(",")
-        unknown = [prefix for prefix in picked if prefix not in [prefix for prefix, _ in deck.VERSIONS.values()]]
-        if unknown:
-            print(f"study: no version {', '.join(unknown)}", file=sys.stderr)
-            return 1
-        deck.VERSIONS = {version: item for version, item in deck.VERSIONS.items() if item[0] in picked}
     try:
         modes = {"settle": run_settle, "count": run_count, "run": run_study, "interval": run_interval, "deck": run_deck,
-                 "collect": run_collect}
+                 "collect": run_collect, "size": run_size}
         return modes[args.mode](args, argv)
     except StudyError as error:
         for line in str(error).split("\n"):
