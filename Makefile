@@ -195,40 +195,69 @@ build/block/block_hvntm.gds: tests/cases/block_hvntm.def block/gds.tcl block/com
 		|| { tail -n 30 build/block/gds_hvntm.log; exit 1; }
 	grep '^gds:' build/block/gds_hvntm.log
 
-# upset study of the comparator's four versions under seeded input noise: settling without noise, then the noisy
-# runs, each recorded batch by batch in study/records so that a stopped run goes on where it stopped, their tables
-# put into doc/study.rst and one window drawn in doc/study.png
-STUDY_WINDOW := 75
+# upset study of the comparator's five versions under seeded input noise. Each run is recorded batch by batch in
+# study/records, so that a stopped run goes on where it stopped, and starts only once the noiseless loop at its own
+# corner, grid and window has no upset and holds every version within the window's margin. The first runs, on the
+# 0.1 ns grid with four versions, are read from their records as they stand
+STUDY_GRID := 0.5
+STUDY_TT_WINDOW := 75
+STUDY_SS_WINDOW := 100
 STUDY_HIGH := 1.5
 STUDY_LOW := 0.75
+STUDY_WINDOWS := 1000
 STUDY_BATCH := 5
 STUDY_JOBS := 8
 STUDY_SEED := 1
-STUDY_TT_HIGH := 550
-STUDY_TT_LOW := 370
-STUDY_SS_HIGH := 720
 UPSET_NETLISTS := $(foreach cell,$(PERF_CELLS),build/extracted/$(cell).spice)
-UPSET_RUN := python3 study/run.py run --window $(STUDY_WINDOW) --batch $(STUDY_BATCH) --jobs $(STUDY_JOBS) --seed $(STUDY_SEED)
-STUDY_SETTLED := build/study/settle_ss_125C_3v30/summary.json build/study/settle_tt_025C_3v30/summary.json
-STUDY_REPORT := python3 study/report.py --settle build/study/settle_ss_125C_3v30 --settle build/study/settle_tt_025C_3v30 \
-	--run study/records/tt_025C_3v30_1p5.txt --run study/records/tt_025C_3v30_0p75.txt \
-	--run study/records/ss_125C_3v30_1p5.txt --doc doc/study.rst --plot --waves build/study/tt_025C_3v30_high \
-	--png doc/study.png
+UPSET_RUN := python3 study/run.py run --grid $(STUDY_GRID) --batch $(STUDY_BATCH) --jobs $(STUDY_JOBS) --seed $(STUDY_SEED) \
+	--windows $(STUDY_WINDOWS)
+NOISELESS_TT := build/study/noiseless_tt_025C_3v30_0p5_$(STUDY_TT_WINDOW)
+NOISELESS_SS := build/study/noiseless_ss_125C_3v30_0p5_$(STUDY_SS_WINDOW)
+NOISELESS_FIRST := build/study/noiseless_tt_025C_3v30_0p1_75 build/study/noiseless_ss_125C_3v30_0p1_75
+NOISELESS := $(NOISELESS_TT) $(NOISELESS_SS) $(NOISELESS_FIRST)
+STUDY_RECORDS := study/records/tt_025C_3v30_0p5_$(subst .,p,$(STUDY_HIGH)).txt \
+	study/records/tt_025C_3v30_0p5_$(subst .,p,$(STUDY_LOW)).txt study/records/ss_125C_3v30_0p5_$(subst .,p,$(STUDY_HIGH)).txt
+FIRST_OPTIONS := --versions p,s,r,f --bypass 0 --process batch
+FIRST_RECORDS := study/records/tt_025C_3v30_1p5.txt study/records/tt_025C_3v30_0p75.txt \
+	study/records/ss_125C_3v30_1p5.txt
+STUDY_PILOTS := $(sort $(wildcard study/records/pilot_*.txt))
+STUDY_REPORT := python3 study/report.py $(foreach run,$(NOISELESS),--settle $(run)) \
+	$(foreach record,$(STUDY_RECORDS) $(FIRST_RECORDS),$(if $(wildcard $(record)),--run $(record))) \
+	$(foreach record,$(STUDY_PILOTS),--pilot $(record)) --doc doc/study.rst
 
-.PHONY: study study-report
+.PHONY: study study-report study-plot study-cost
 
-study: $(STUDY_SETTLED) $(UPSET_NETLISTS)
-	$(UPSET_RUN) --corner tt_025C_3v30 --amplitude $(STUDY_HIGH) --windows $(STUDY_TT_HIGH) \
-		--record study/records/tt_025C_3v30_1p5.txt --work build/study/tt_025C_3v30_high
-	$(UPSET_RUN) --corner tt_025C_3v30 --amplitude $(STUDY_LOW) --windows $(STUDY_TT_LOW) \
-		--record study/records/tt_025C_3v30_0p75.txt --work build/study/tt_025C_3v30_low
-	$(UPSET_RUN) --corner ss_125C_3v30 --amplitude $(STUDY_HIGH) --windows $(STUDY_SS_HIGH) \
-		--record study/records/ss_125C_3v30_1p5.txt --work build/study/ss_125C_3v30_high
+study: $(foreach run,$(NOISELESS),$(run)/summary.json) $(UPSET_NETLISTS)
+	$(UPSET_RUN) --corner tt_025C_3v30 --amplitude $(STUDY_HIGH) --window $(STUDY_TT_WINDOW) \
+		--settled $(NOISELESS_TT)/summary.json --record $(word 1,$(STUDY_RECORDS)) --work build/study/tt_025C_3v30_high \
+		$(STUDY_FIRST)
+	$(UPSET_RUN) --corner tt_025C_3v30 --amplitude $(STUDY_LOW) --window $(STUDY_TT_WINDOW) \
+		--settled $(NOISELESS_TT)/summary.json --record $(word 2,$(STUDY_RECORDS)) --work build/study/tt_025C_3v30_low \
+		$(STUDY_FIRST)
+	$(UPSET_RUN) --corner ss_125C_3v30 --amplitude $(STUDY_HIGH) --window $(STUDY_SS_WINDOW) \
+		--settled $(NOISELESS_SS)/summary.json --record $(word 3,$(STUDY_RECORDS)) --work build/study/ss_125C_3v30_high \
+		$(STUDY_FIRST)
 	$(STUDY_REPORT)
 
 # the tables of the batches recorded so far, each run counted up to its first batch that has not run
-study-report: $(STUDY_SETTLED) $(UPSET_NETLISTS)
+study-report: $(foreach run,$(NOISELESS),$(run)/summary.json) $(UPSET_NETLISTS)
 	$(STUDY_REPORT)
 
-build/study/settle_%/summary.json: $(UPSET_NETLISTS) study/*.py
-	python3 study/run.py settle --corner $* --work build/study/settle_$*
+# one window of the first tt_025C_3v30 run at 1.5 V in which all-plain upsets and reinforced holds; its batch is
+# run again from the record, which checks it, when its waveforms are not in build/study
+study-plot: $(UPSET_NETLISTS)
+	python3 study/report.py --run study/records/tt_025C_3v30_1p5.txt --plot --waves build/study/tt_025C_3v30_first \
+		--png doc/study.png $(foreach run,$(NOISELESS_FIRST),--settle $(run))
+
+# the ngspice time of one batch of the first runs' deck (four versions, 0.1 ns grid, no bypass) against the same batch
+# of this deck, side by side
+study-cost: $(UPSET_NETLISTS)
+	python3 study/run.py run --corner tt_025C_3v30 --amplitude 1.5 --window 75 --windows 5 --batch 5 --seed 11 \
+		--grid 0.1 $(FIRST_OPTIONS) --work build/study/cost_first > build/study/cost_first.txt 2>&1 & \
+	python3 study/run.py run --corner tt_025C_3v30 --amplitude $(STUDY_HIGH) --window $(STUDY_TT_WINDOW) --windows 5 \
+		--batch 5 --seed 11 --grid $(STUDY_GRID) --work build/study/cost_now > build/study/cost_now.txt 2>&1; \
+	wait $$!; python3 study/run.py cost --run build/study/cost_first --run build/study/cost_now
+
+build/study/noiseless_%/summary.json: $(UPSET_NETLISTS) study/*.py
+	python3 study/run.py settle $$(echo $* | sed -E 's/^(.*_3v30)_([0-9])p([0-9])_([0-9]+)$$/--corner \1 --grid \2.\3 --window \4/') \
+		$(if $(findstring _0p1_,$*),$(FIRST_OPTIONS)) --work build/study/noiseless_$*

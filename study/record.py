@@ -10,10 +10,10 @@ import deck
 import noise
 
 TITLE = "# upset study batches, appended by study/run.py as each batch ends; generated, do not edit"
-HEAD = ("corner", "amplitude", "window", "batch", "seed", "target", "versions", "grid", "place", "bypass")
-# the first runs' heads had no grid, place or bypass, and ran on 0.1 ns with noise at the inputs and every device
-# evaluated at every iteration
-FIRST_HEAD = {"grid": "0.1", "place": "input", "bypass": "0"}
+HEAD = ("corner", "amplitude", "window", "batch", "seed", "target", "versions", "grid", "place", "bypass", "process")
+# the first runs' heads had none of the last four, and ran on 0.1 ns with noise at the inputs, every device evaluated
+# at every iteration and every version in the batch's one ngspice process
+FIRST_HEAD = {"grid": "0.1", "place": "input", "bypass": "0", "process": "batch"}
 FIELDS = ("number", "seed", "start", "deck", "points", "began", "ended", "commit", "ngspice")
 FAILED_FIELDS = ("number", "seed", "start", "deck", "commit", "reason")
 
@@ -37,10 +37,10 @@ def fingerprint(texts, netlists):
     return digest.hexdigest()[:16]
 
 
-def head_of(corner, amplitude, window, batch, seed, target, prefixes, grid, place, bypass):
+def head_of(corner, amplitude, window, batch, seed, target, prefixes, grid, place, bypass, process):
     return {"corner": corner, "amplitude": f"{amplitude:g}", "window": f"{window * 1e9:g}", "batch": str(batch),
             "seed": str(seed), "target": str(target), "versions": ",".join(prefixes), "grid": f"{grid * 1e9:g}",
-            "place": place, "bypass": str(int(bypass))}
+            "place": place, "bypass": str(int(bypass)), "process": process}
 
 
 def check_head(head, where):
@@ -58,6 +58,8 @@ def check_head(head, where):
         raise RecordError(f"{where}: {error}") from None
     if head["bypass"] not in ("0", "1"):
         raise RecordError(f"{where}: bypass={head['bypass']} is neither 0 nor 1")
+    if head["process"] not in ("batch", "version"):
+        raise RecordError(f"{where}: process={head['process']} is neither batch nor version")
     if head["place"] not in deck.PLACES:
         raise RecordError(f"{where}: place={head['place']} is none of {', '.join(deck.PLACES)}")
 
@@ -246,7 +248,7 @@ def summary(path, windows=None):
     command = ["python3", "study/run.py", "run", "--record", str(path), "--corner", head["corner"], "--amplitude",
                head["amplitude"], "--window", head["window"], "--batch", head["batch"], "--seed", head["seed"],
                "--windows", head["target"], "--grid", head["grid"], "--versions", head["versions"], "--place",
-               head["place"], "--bypass", head["bypass"]]
+               head["place"], "--bypass", head["bypass"], "--process", head["process"]]
     return {"corner": head["corner"], "amplitude": amplitude, "sigma": noise.SIGMA_PER_AMPLITUDE * amplitude,
             "tau_on": noise.TAU_ON, "tau_off": noise.TAU_OFF, "window": window, "windows": total,
             "target": target, "batches": len(picked), "versions": versions,
@@ -257,4 +259,4 @@ def summary(path, windows=None):
             "commit": ", ".join(commit.replace("-dirty", ", with uncommitted changes") for commit in commits),
             "ngspice": ", ".join(sorted({batch["ngspice"] for batch in picked})), "failures": failures,
             "record": str(path), "grid": float(head["grid"]) * 1e-9, "place": head["place"],
-            "bypass": head["bypass"] == "1"}
+            "bypass": head["bypass"] == "1", "process": head["process"]}

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import json
+import math
 import re
 import sys
 import time
@@ -30,11 +31,13 @@ class Plan:
 
     def __init__(self, args, corner, design, netlists, window):
         self.corner, self.design, self.netlists, self.window = corner, design, netlists, window
-        self.prefixes, self.grid, self.place, self.bypass = prefixes_of(args), grid_of(args), args.place, args.bypass
+        self.prefixes, self.grid, self.place = prefixes_of(args), grid_of(args), args.place
+        self.bypass, self.process = args.bypass, args.process
         self.amplitude, self.size, self.seed, self.points = args.amplitude, args.batch, args.seed, args.points
 
     def files(self, start, windows, seed):
-        """the name, watchdog limit and {file: text} of a batch: its noise files, circuit and control block"""
+        """the name, watchdog limit and {file: text} of a batch: its noise files, and the circuit and control block of
+        each of its decks, one for every version or one for the batch"""
         name = f"batch_{start:05d}"
         stop = windows * self.window
         texts, noisy = {}, {}
@@ -48,10 +51,27 @@ class Plan:
         except noise.NoiseError as error:
             raise StudyError(str(error)) from None
         limit = self.points * windows
-        texts[f"{name}.cir"] = deck.circuit(self.corner, self.design, self.netlists, deck.VECTORS, start, windows,
-                                            self.window, noisy, self.prefixes, self.bypass)
-        texts[f"{name}.sp"] = deck.session(name, self.design, stop, limit, self.grid, self.prefixes, inputs=True)
+        for each, prefixes in self.decks(name):
+            texts[f"{each}.cir"] = deck.circuit(self.corner, self.design, self.netlists, deck.VECTORS, start, windows,
+                                                self.window, noisy, prefixes, self.bypass)
+            texts[f"{each}.sp"] = deck.session(each, self.design, stop, limit, self.grid, prefixes, inputs=True)
         return name, limit, texts
+
+    def decks(self, name):
+        """[(deck name, versions)] of a batch"""
+        if self.process == "version":
+            return [(f"{name}_{prefix}", [prefix]) for prefix in self.prefixes]
+        return [(name, self.prefixes)]
+
+    def gather(self, work, name, start, windows, limit):
+        """the counts and energies of a batch from the logs and waveforms of its decks"""
+        results = [collect(work / f"{each}.log", work / f"{each}.txt", each, self.corner, self.design, start, windows,
+                           self.window, limit, prefixes) for each, prefixes in self.decks(name)]
+        versions = {result["version"] for result in results}
+        return {"start": start, "windows": windows, "points": sum(result["points"] for result in results),
+                "energy": {prefix: value for result in results for prefix, value in result["energy"].items()},
+                "judged": {version: flags for result in results for version, flags in result["judged"].items()},
+                "version": versions.pop() if len(versions) == 1 else "ngspice"}
 
     def batch_files(self, number):
         return self.files(number * self.size, self.size, self.seed + number)
@@ -62,7 +82,7 @@ class Plan:
 
     def head(self, target):
         return record.head_of(self.corner["name"], self.amplitude, self.window, self.size, self.seed, target,
-                              self.prefixes, self.grid, self.place, self.bypass)
+                              self.prefixes, self.grid, self.place, self.bypass, self.process)
 
 
 def prefixes_of(args):
@@ -159,16 +179,14 @@ def expected(start, windows):
 
 
 def batch(work, plan, number):
-    """Writes and runs batch number of the plan, and counts it."""
+    """Writes and runs batch number of the plan, one deck after another, and counts it."""
     name, limit, texts = plan.batch_files(number)
     work.mkdir(parents=True, exist_ok=True)
     for file, text in texts.items():
         (work / file).write_text(text)
     began = time.time()
-    log, seconds = ngspice(work, name)
-    start = number * plan.size
-    return collect(log, work / f"{name}.txt", name, plan.corner, plan.design, start, plan.size, plan.window, limit,
-                   plan.prefixes) | \
+    seconds = sum(ngspice(work, each)[1] for each, _ in plan.decks(name))
+    return plan.gather(work, name, number * plan.size, plan.size, limit) | \
         {"number": number, "seed": plan.seed + number, "seconds": seconds, "began": began, "ended": time.time(),
          "deck": record.fingerprint(texts, plan.netlists)}
 
@@ -242,8 +260,8 @@ def run_deck(args, argv):
     work.mkdir(parents=True, exist_ok=True)
     for file, text in texts.items():
         (work / file).write_text(text)
-    print(f"study: {work / name}.cir and .sp written, at most {limit} time points, fingerprint "
-          f"{record.fingerprint(texts, netlists)}")
+    print(f"study: {', '.join(f'{each}.cir' for each, _ in plan.decks(name))} and their .sp in {work} written, at "
+          f"most {limit} time points each, fingerprint {record.fingerprint(texts, netlists)}")
     return 0
 
 
@@ -416,8 +434,7 @@ def run_collect(args, argv):
             if args.record:
                 continue
             raise StudyError(f"batch {number} ({folder}) has not finished") from None
-        result = collect(folder / f"{name}.log", folder / f"{name}.txt", name, corner, design, start, args.batch,
-                         plan.window, args.points * args.batch, plan.prefixes)
+        result = plan.gather(folder, name, start, args.batch, args.points * args.batch)
         result |= {"number": number, "seed": args.seed + number, "seconds": ended - began, "began": began,
                    "ended": ended}
         if args.record:
@@ -469,7 +486,8 @@ def finish(work, plan, summary):
 
 def run_settle(args, argv):
     """One loop of the vector list without noise at the run's window and grid: each version's settling time, its
-    longest time on the wrong side of VPWR/2 from a window's start, and the windows that alone makes upsets."""
+    longest time on the wrong side of VPWR/2 from a window's start, and the windows that alone makes upsets. With
+    --wave and --log, a joint deck's waveforms written already are read again."""
     corner, design, netlists = setup(args, simulated=not args.wave)
     window = window_of(args)
     grid = grid_of(args)
@@ -477,68 +495,76 @@ def run_settle(args, argv):
     work = Path(args.work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     made_at = commit()
-    name = "settle"
     windows = len(deck.VECTORS)
     stop = windows * window
     limit = args.points * windows
-    wave_path = Path(args.wave) if args.wave else work / f"{name}.txt"
     if args.wave and args.log:
-        # waveforms read again: the run's time is the one between its files, its commit the one given
+        # the run's time is the one between its files, its commit the one given
         log, seconds = Path(args.log), None
         deck_file = log.with_suffix(".sp")
-        if deck_file.is_file() and wave_path.is_file():
-            seconds = wave_path.stat().st_mtime - deck_file.stat().st_mtime
+        if deck_file.is_file() and Path(args.wave).is_file():
+            seconds = Path(args.wave).stat().st_mtime - deck_file.stat().st_mtime
         made_at = args.made_at or made_at
+        read_log(log, log.stem, stop, limit, prefixes)
+        waves = [(Path(args.wave), prefixes)]
     elif args.wave or args.log:
         raise StudyError("settle takes both --wave and --log, or neither")
     else:
-        (work / f"{name}.cir").write_text(deck.circuit(corner, design, netlists, deck.VECTORS, 0, windows, window,
-                                                       {}, prefixes, bool(args.bypass)))
-        (work / f"{name}.sp").write_text(deck.session(name, design, stop, limit, grid, prefixes))
-        log, seconds = ngspice(work, name)
-    read_log(log, name, stop, limit, prefixes)
+        decks = [(f"settle_{prefix}", [prefix]) for prefix in prefixes] if args.process == "version" \
+            else [("settle", prefixes)]
+        for name, some in decks:
+            (work / f"{name}.cir").write_text(deck.circuit(corner, design, netlists, deck.VECTORS, 0, windows, window,
+                                                           {}, some, bool(args.bypass)))
+            (work / f"{name}.sp").write_text(deck.session(name, design, stop, limit, grid, some))
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            seconds = sum(pool.map(lambda item: ngspice(work, item[0])[1], decks))
+        for name, some in decks:
+            read_log(work / f"{name}.log", name, stop, limit, some)
+        waves = [(work / f"{name}.txt", some) for name, some in decks]
     vdd = corner["vdd"]
-    found, wrong = {}, {}
-    try:
-        wave = spice.read_wave(wave_path)
-        times = spice.vector(wave, "time", wave_path)
-        judged = count.judge_windows(wave, nodes_counted(design, prefixes), expected(0, windows), 0.0, window, vdd)
-        for version, (prefix, _) in deck.picked(prefixes).items():
-            worst = (-float("inf"), None)
-            wrong[version] = []
-            for index, outputs in enumerate(expected(0, windows)):
-                t0 = index * window
-                longest = 0.0
-                for net, value in outputs.items():
-                    values = spice.vector(wave, f"v({deck.node(prefix, net)})", wave_path)
-                    band = (0.0 - vdd, SETTLED * vdd) if value == 0 else ((1 - SETTLED) * vdd, 2 * vdd)
-                    settled = count.settling(times, values, t0, t0 + window, *band)
-                    settled -= deck.EDGE_START + deck.EDGE / 2
-                    worst = max(worst, (settled, f"{net} at A = {deck.VECTORS[index][0]}, B = {deck.VECTORS[index][1]}"),
-                                key=lambda item: item[0])
-                    longest = max(longest, count.wrong_time(times, values, t0, t0 + window, vdd / 2, value == 1))
-                wrong[version].append(longest)
-            # an output that settles before its input's 50 % point counts as settled at once
-            found[version] = (max(worst[0], 0.0), worst[1])
-    except (spice.BenchError, count.CountError) as error:
-        raise StudyError(f"{wave_path}: {error}") from None
-    summary = {"corner": corner["name"], "grid": grid, "window": window, "bypass": bool(args.bypass), "seconds": seconds,
-               "commit": made_at,
+    found, wrong, upsets = {}, {}, {}
+    for wave_path, some in waves:
+        try:
+            wave = spice.read_wave(wave_path)
+            times = spice.vector(wave, "time", wave_path)
+            judged = count.judge_windows(wave, nodes_counted(design, some), expected(0, windows), 0.0, window, vdd)
+            for version, (prefix, _) in deck.picked(some).items():
+                upsets[version] = sum(upset for upset, _ in judged[version])
+                worst = (-float("inf"), None)
+                wrong[version] = []
+                for index, outputs in enumerate(expected(0, windows)):
+                    t0 = index * window
+                    longest = 0.0
+                    for net, value in outputs.items():
+                        values = spice.vector(wave, f"v({deck.node(prefix, net)})", wave_path)
+                        band = (0.0 - vdd, SETTLED * vdd) if value == 0 else ((1 - SETTLED) * vdd, 2 * vdd)
+                        settled = count.settling(times, values, t0, t0 + window, *band)
+                        settled -= deck.EDGE_START + deck.EDGE / 2
+                        where = f"{net} at A = {deck.VECTORS[index][0]}, B = {deck.VECTORS[index][1]}"
+                        worst = max(worst, (settled, where), key=lambda item: item[0])
+                        longest = max(longest, count.wrong_time(times, values, t0, t0 + window, vdd / 2, value == 1))
+                    wrong[version].append(longest)
+                # an output that settles before its input's 50 % point counts as settled at once
+                found[version] = (max(worst[0], 0.0), worst[1])
+        except (spice.BenchError, count.CountError) as error:
+            raise StudyError(f"{wave_path}: {error}") from None
+    summary = {"corner": corner["name"], "grid": grid, "window": window, "bypass": bool(args.bypass),
+               "process": args.process, "seconds": seconds, "commit": made_at,
                "settling": {version: {"time": value, "where": where, "wrong": wrong[version],
-                                      "upsets": sum(upset for upset, _ in judged[version])}
+                                      "upsets": upsets[version]}
                             for version, (value, where) in found.items()},
                "command": ["python3", "study/run.py", *argv]}
     (work / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
     for version, (value, where) in found.items():
         print(f"study: {version} settles within {value * 1e9:.3f} ns at {corner['name']} (slowest: {where}), "
-              f"at most {max(wrong[version]) * 1e9:.3f} ns on the wrong side, "
-              f"{summary['settling'][version]['upsets']} of {windows} windows upset")
+              f"at most {max(wrong[version]) * 1e9:.3f} ns on the wrong side, {upsets[version]} of {windows} windows "
+              f"upset")
     shortest = max(max(values) for values in wrong.values()) / (count.MARGIN * count.WRONG)
     print(f"study: the shortest window that holds every version within {count.MARGIN:.0%} of the allowance is "
           f"{shortest * 1e9:.2f} ns")
     for version, (prefix, _) in deck.picked(prefixes).items():
         print(f"{corner['name']}_{prefix}_settling_ns = {found[version][0] * 1e9:.4f}")
-        print(f"{corner['name']}_{prefix}_noiseless_upsets = {summary['settling'][version]['upsets']}")
+        print(f"{corner['name']}_{prefix}_noiseless_upsets = {upsets[version]}")
     return 0
 
 
@@ -586,7 +612,7 @@ def run_size(args, argv):
     windows = summary["windows"]
     fraction = (only_first + only_second) / windows
     try:
-        needed = count.windows_for_power(fraction, args.split, args.alpha, args.power, len(deck.VECTORS) * args.batch)
+        needed = count.windows_for_power(fraction, args.split, args.alpha, args.power, math.lcm(len(deck.VECTORS), args.batch))
     except count.CountError as error:
         raise StudyError(str(error)) from None
     print(f"study: the pilot of {windows} windows has {only_first} windows in which only {versions[first]} upset and "
@@ -597,9 +623,38 @@ def run_size(args, argv):
     return 0
 
 
+def run_cost(args, argv):
+    """the ngspice time a window of two runs of the same batch, and the second's over the first's"""
+    if len(args.run) != 2:
+        raise StudyError("cost compares two runs, given by --run twice")
+    summaries = []
+    for folder in args.run:
+        path = Path(folder) / "summary.json"
+        try:
+            summaries.append(json.loads(path.read_text()))
+        except OSError as error:
+            raise StudyError(f"{path} cannot be read: {error.strerror}") from None
+        except json.JSONDecodeError as error:
+            raise StudyError(f"{path} is no summary: {error}") from None
+    try:
+        first, second = ((summary["seeds"], summary["windows"], summary["corner"]) for summary in summaries)
+        if first != second:
+            raise StudyError(f"{args.run[0]} and {args.run[1]} are not the same batch: seeds, windows and corner "
+                             f"{first} against {second}")
+        each = [summary["batch_seconds"] / summary["windows"] for summary in summaries]
+        for folder, summary, seconds in zip(args.run, summaries, each):
+            print(f"study: {folder}: {len(summary['versions'])} versions on {summary['grid'] * 1e9:g} ns, "
+                  f"{seconds:.1f} s of ngspice a window, {summary['points'] / summary['windows']:.0f} time points")
+    except (KeyError, TypeError, ZeroDivisionError) as error:
+        raise StudyError(f"a summary of {', '.join(args.run)} is garbled: {error}") from None
+    print(f"cost_ratio = {each[1] / each[0]:.4f}")
+    return 0
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="study/run.py", description="upset study of the comparator in ngspice")
-    parser.add_argument("mode", choices=("run", "settle", "count", "interval", "deck", "collect", "size"))
+    parser.add_argument("mode", choices=("run", "settle", "count", "interval", "deck", "collect", "size",
+                                                      "cost"))
     parser.add_argument("--corner", default="tt_025C_3v30")
     parser.add_argument("--amplitude", type=float, default=0.0, help="telegraph amplitude, V")
     parser.add_argument("--window", type=float, default=20.0, help="window, ns")
@@ -609,6 +664,8 @@ def main(argv):
     parser.add_argument("--grid", type=float, default=noise.GRID * 1e9, help="noise grid and transient step, ns")
     parser.add_argument("--bypass", type=int, choices=(0, 1), default=1,
                         help="1: ngspice skips a device whose terminal voltages have not moved")
+    parser.add_argument("--process", choices=("version", "batch"), default="version",
+                        help="one ngspice process a version of each batch, or one for the whole batch")
     parser.add_argument("--place", default="input", help="where the noise enters: " + ", ".join(deck.PLACES))
     parser.add_argument("--versions", default=",".join(deck.PREFIXES),
                         help="versions by prefix: " + ", ".join(f"{prefix} {version}"
@@ -631,6 +688,7 @@ def main(argv):
     parser.add_argument("--first", type=int, default=0, help="run: only batches below this number, this time")
     parser.add_argument("--settled", help="run: the noiseless run at this run's corner, grid and window")
     parser.add_argument("--pilot", help="size: the pilot's record")
+    parser.add_argument("--run", action="append", default=[], help="cost: a run's folder, twice")
     parser.add_argument("--pair", default="p,s", help="size: the pair the run is for, by prefix")
     parser.add_argument("--split", type=float, default=2.0, help="size: the split of one-sided windows to detect")
     parser.add_argument("--alpha", type=float, default=0.01, help="size: the sign test's level")
@@ -638,7 +696,7 @@ def main(argv):
     args = parser.parse_args(argv)
     try:
         modes = {"settle": run_settle, "count": run_count, "run": run_study, "interval": run_interval, "deck": run_deck,
-                 "collect": run_collect, "size": run_size}
+                 "collect": run_collect, "size": run_size, "cost": run_cost}
         return modes[args.mode](args, argv)
     except StudyError as error:
         for line in str(error).split("\n"):
