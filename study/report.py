@@ -261,14 +261,22 @@ def plot(runs, png, waves=None):
     folder = Path(run) if Path(run).is_dir() else Path(waves) if waves else None
     if folder is None:
         raise ReportError(f"window {index} of {run} is to be drawn, and --waves does not say where its waveforms are")
-    wave_path = folder / f"b{number:03d}" / f"batch_{number * windows_per_batch:05d}.txt"
-    if not wave_path.is_file():
-        raise ReportError(f"window {index} of {run} is to be drawn, and {wave_path} is missing: run batch {number} "
-                          f"again with study/run.py run --rerun {number}, which compares it with its record")
-    try:
-        wave = spice.read_wave(wave_path)
-    except spice.BenchError as error:
-        raise ReportError(str(error)) from None
+    name = f"batch_{number * windows_per_batch:05d}"
+    # a batch of one process a version writes one waveform file a version
+    split = summary.get("process") == "version"
+    paths = {prefix: folder / f"b{number:03d}" / (f"{name}_{prefix}.txt" if split else f"{name}.txt")
+             for prefix in ("p", "r")}
+    waves_of = {}
+    for prefix, wave_path in paths.items():
+        if not wave_path.is_file():
+            raise ReportError(f"window {index} of {run} is to be drawn, and {wave_path} is missing: run batch "
+                              f"{number} again with study/run.py run --rerun {number}, which compares it with its "
+                              f"record")
+        try:
+            waves_of[prefix] = spice.read_wave(wave_path)
+        except spice.BenchError as error:
+            raise ReportError(str(error)) from None
+    wave = waves_of["p"]
     window = summary["window"]
     t0, t1 = offset * window, (offset + 1) * window
     times = wave["time"]
@@ -279,12 +287,16 @@ def plot(runs, png, waves=None):
 
     figure, axes = plt.subplots(3, 1, figsize=(9, 7.5), sharex=True)
     for name in inputs:
-        axes[0].plot(ns, [wave[name][i] for i in picked], linewidth=0.6, label=name[5:-1].replace("_", "[", 1).rstrip("_") + "]")
+        label = name[5:-1].replace("_", "[", 1).rstrip("_") + "]"
+        axes[0].plot(ns, [wave[name][i] for i in picked], linewidth=0.6, label=label)
     axes[0].set_ylabel("inputs (V)")
     axes[0].legend(ncol=8, fontsize=7, loc="upper right")
     for axis, (prefix, version) in zip(axes[1:], (("p", "all-plain"), ("r", "reinforced"))):
+        times = waves_of[prefix]["time"]
+        picked = [i for i, t in enumerate(times) if t0 <= t <= t1]
         for net in deck.OUTPUTS:
-            axis.plot(ns, [wave[f"v({prefix}_{net.lower()})"][i] for i in picked], label=net)
+            axis.plot([(times[i] - t0) * 1e9 for i in picked], [waves_of[prefix][f"v({prefix}_{net.lower()})"][i]
+                                                                for i in picked], label=net)
         axis.axhline(1.65, color="grey", linewidth=0.5, linestyle=":")
         axis.set_ylabel(f"{version} (V)")
         axis.legend(fontsize=8, loc="upper right")

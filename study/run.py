@@ -612,7 +612,8 @@ def run_size(args, argv):
     windows = summary["windows"]
     fraction = (only_first + only_second) / windows
     try:
-        needed = count.windows_for_power(fraction, args.split, args.alpha, args.power, math.lcm(len(deck.VECTORS), args.batch))
+        step = math.lcm(len(deck.VECTORS), args.batch)
+        needed = count.windows_for_power(fraction, args.split, args.alpha, args.power, step)
     except count.CountError as error:
         raise StudyError(str(error)) from None
     print(f"study: the pilot of {windows} windows has {only_first} windows in which only {versions[first]} upset and "
