@@ -204,8 +204,8 @@ STUDY_TT_WINDOW := 75
 STUDY_SS_WINDOW := 100
 STUDY_HIGH := 1.5
 STUDY_LOW := 0.75
-STUDY_WINDOWS := 1000
-STUDY_BATCH := 5
+STUDY_WINDOWS := 1170
+STUDY_BATCH := 10
 STUDY_JOBS := 8
 STUDY_SEED := 1
 UPSET_NETLISTS := $(foreach cell,$(PERF_CELLS),build/extracted/$(cell).spice)
@@ -252,10 +252,10 @@ study-plot: $(UPSET_NETLISTS)
 # the ngspice time of one batch of the first runs' deck (four versions, 0.1 ns grid, no bypass) against the same batch
 # of this deck, side by side
 study-cost: $(UPSET_NETLISTS)
-	python3 study/run.py run --corner tt_025C_3v30 --amplitude 1.5 --window 75 --windows 5 --batch 5 --seed 11 \
+	python3 study/run.py run --corner tt_025C_3v30 --amplitude 1.5 --window 75 --windows 10 --batch 10 --seed 11 \
 		--grid 0.1 $(FIRST_OPTIONS) --work build/study/cost_first > build/study/cost_first.txt 2>&1 & \
-	python3 study/run.py run --corner tt_025C_3v30 --amplitude $(STUDY_HIGH) --window $(STUDY_TT_WINDOW) --windows 5 \
-		--batch 5 --seed 11 --grid $(STUDY_GRID) --work build/study/cost_now > build/study/cost_now.txt 2>&1; \
+	python3 study/run.py run --corner tt_025C_3v30 --amplitude $(STUDY_HIGH) --window $(STUDY_TT_WINDOW) --windows 10 \
+		--batch 10 --seed 11 --grid $(STUDY_GRID) --work build/study/cost_now > build/study/cost_now.txt 2>&1; \
 	wait $$!; python3 study/run.py cost --run build/study/cost_first --run build/study/cost_now
 
 build/study/noiseless_%/summary.json: $(UPSET_NETLISTS) study/*.py
