@@ -1,11 +1,11 @@
 Upset study of the comparator
 =============================
 
-The library exists to keep gate-driver control logic from flipping under noise on its inputs. This study
-measures how often the comparator block gives a wrong output when its inputs carry noise, in four versions
-that share one set of noisy sources in one ngspice deck, so that every comparison is paired. It follows
-Section 4 of "A Noise-immune Sub-threshold Circuit Design based on Selective Use of Schmitt-trigger Logic",
-at 3.3 V on the thick-oxide devices rather than below threshold. The result is a finding and gates nothing.
+The library exists to keep gate-driver control logic from flipping under noise. This study measures how
+often the comparator block gives a wrong output when its inputs carry noise, in five versions that are
+driven by the same noise sources, so that every comparison is paired window by window. It follows Section 4
+of "A Noise-immune Sub-threshold Circuit Design based on Selective Use of Schmitt-trigger Logic", at 3.3 V
+on the thick-oxide devices rather than below threshold. The result is a finding and gates nothing.
 
 Versions
 --------
@@ -21,44 +21,56 @@ Version                Prefix  Cells
 all-plain              p       ``zh33_inv_1`` at the inputs and in the core, every NAND2 a
                                ``zh33_nand2_1``, no Schmitt or reinforced gate
 Schmitt inputs only    s       ``zh33_schmitt_inv_1`` at the inputs, the core as in all-plain
+reinforced gates only  g       as all-plain, with the five reinforced NAND2 gates that the invariant
+                               tool chose
 reinforced             r       the block as built: Schmitt inputs, ``zh33_schmitt_nand2_1`` driving GT
-                               and LT, and the five reinforced NAND2 gates that the invariant tool chose
+                               and LT, and the five reinforced NAND2 gates
 all-Schmitt            f       ``zh33_schmitt_inv_1`` for every inverter and ``zh33_schmitt_nand2_1``
                                for every NAND2, reinforced ones included
 =====================  ======  =====================================================================
 
-The two NOR2 gates and the three ``zh33_buf_2`` output buffers have no Schmitt counterpart in the library,
-so they stay plain in all-Schmitt. Schmitt inputs only is the control. It differs from all-plain only in
-the input stage, and from the reinforced version only in the core, where the reinforced version has two
-Schmitt NAND2 gates and five reinforced gates.
+Schmitt inputs only differs from all-plain in the input stage alone, and reinforced gates only in the
+reinforced gates alone, so each effect is measured by itself. The block as built also drives GT and LT
+through two ``zh33_schmitt_nand2_1`` gates, so the pair of Schmitt inputs only and reinforced measures the
+reinforced gates and those two gates together. The table of paired windows below lists the cells that each
+pair changes. The two NOR2 gates and the three ``zh33_buf_2`` output buffers have no Schmitt counterpart in
+the library, so they stay plain in all-Schmitt.
 
 Noise and stimulus
 ------------------
 
-``study/noise.py`` writes the noise of each input as a PWL file, one sample every 0.1 ns. A sample is white
+``study/noise.py`` writes the noise of each input as a PWL file, one sample every 0.5 ns. A sample is white
 Gaussian noise plus the random-telegraph noise of two traps of opposite sign. Each trap adds or takes away
 the telegraph amplitude while it is captured, and stays captured for 20 ns and empty for 1 us on average,
 drawn step by step. The Gaussian sigma is a fifth of the telegraph amplitude, the ratio of the paper's
 10 mV of Gaussian noise to its 50 mV of telegraph noise. Python's ``random.Random`` seeded per input gives
 byte-identical files for one seed, which ngspice's ``trnoise`` does not. The noise source sits in series
-with the clean source of each input, and all four versions take their inputs from the same node.
+with the clean source of each input, and every version takes its inputs from the same waveforms.
+
+Linear interpolation between independent samples T apart has a power spectrum that falls as sinc^4(fT), 3 dB
+down at 0.32/T, which is 0.64 GHz on the 0.5 ns grid and 3.2 GHz on the first runs' 0.1 ns grid. Noise that a
+gate driver's switching node couples into control logic has edges of a nanosecond or more, whose spectrum
+lies below about 0.35 GHz, so the 0.5 ns grid carries it. The finer grid cost about three times the time
+points, because ngspice sets a breakpoint at every PWL corner and takes about five time points a noise step
+whatever the circuit does. A new grid is a new noise model, so the level was chosen again for it.
 
 The inputs loop over ten vectors (A, B): (0, 0), (15, 15), (15, 0), (0, 15), (5, 10), (10, 5), (9, 9),
 (6, 6), (8, 7) and (7, 8). The loop toggles every input and reaches GT, EQ and LT, which the deck writer
 checks against the netlist's own logic before every run. Each vector holds for one window. Every input edge
-is a 1 ns ramp from rail to rail that starts 0.05 ns after the window begins, so that both of its corners lie
-half a noise step off the noise grid.
+is a 1 ns ramp from rail to rail that starts 0.05 ns after the window begins, on any grid, so that neither of
+its corners lies on a noise sample. Transients whose edges land on a sample stalled in trial runs.
 
-The window is 75 ns, ten times the slowest settling time of the four versions at ss_125C_3v30 rounded up.
-The settling run drives the same loop without noise in 20 ns windows and takes, for each version, the
-longest time from the 50 % point of an input edge until every output stays within 10 % of VPWR of its rail.
-OpenSTA gives a second figure for the reinforced version, the only one with a gate netlist. With the
-Liberty, the deck's 15 fF loads and its edge of 0.6 ns between the 20 % and 80 % thresholds, the latest
-arrival at EQ is 1.957 ns at tt_025C_3v30 and 2.446 ns at ss_125C_3v30, against settling times of 2.15 ns
-and 2.74 ns. The two agree only roughly, because the settling time adds the output's swing from half VPWR
-to within a tenth of its rail, and the latest arrival may lie on a path that the loop never takes.
-``tests/study/settle_sta.sh`` runs OpenSTA again on every CI run, reads the settling times from the table
-below, and fails outside a factor of 2.
+Windows
+-------
+
+An output's time on the wrong side of VPWR/2 is counted from the start of its window, so each run's window
+is set from a noiseless loop of the vector list on that run's own grid and corner. Every version's longest
+wrong-side time must stay within 80 % of the 10 % allowance, and the noiseless loop at the run's window
+must count no upset in any version. The slowest version is all-Schmitt, at 5.91 ns at tt_025C_3v30 and
+7.76 ns at ss_125C_3v30, which needs windows of at least 73.8 ns and 97.0 ns. The runs take 75 ns at
+tt_025C_3v30 and 100 ns at ss_125C_3v30. ``study/run.py run --settled`` refuses a run whose noiseless loop
+breaks either rule, and ``make study`` gives every run its own. The first runs' 75 ns window at
+ss_125C_3v30 breaks both, which the first-runs section below explains.
 
 Counting
 --------
@@ -66,76 +78,67 @@ Counting
 A window is an upset of a version when any of its outputs sits on the wrong side of VPWR/2, against the
 comparator's function for the window's vector, for more than 10 % of the window. The time on the wrong side
 is taken from the written waveform with linear interpolation between samples, and one window counts once
-however many outputs are wrong. A window is a mid-level window of a version when one of its outputs, or in
-the reinforced version the Y of a reinforced gate, stays between 0.2 and 0.8 of VPWR for more than 1 ns
-without a break. Mid-level windows are counted apart from upsets, and a window can be both.
+however many outputs are wrong. A window is a mid-level window of a version when one of its outputs, or in a
+version with reinforced gates the Y of a reinforced gate, stays between 0.2 and 0.8 of VPWR for more than
+1 ns without a break. Mid-level windows are counted apart from upsets, and a window can be both. Each rate is
+given with its exact 95 % Clopper-Pearson interval, and each pair of versions is compared by the exact
+two-sided sign test on the windows in which one of the two upset and the other held.
 
-A batch is one ngspice process of one thread with its own seed, the seed of the run plus the batch's number.
-Its transient may take at most 10,000 time points a window. ngspice's ``stop after`` ends it there, and the
-batch then fails and is reported, as does a batch that ngspice stops on an error. No failed batch is dropped.
-Any failure fails the run, and a run is never counted past a failed batch. Each rate is given with its exact
-95 % Clopper-Pearson interval.
+Batches and records
+-------------------
 
-Levels and window counts
-------------------------
-
-The higher level is a telegraph amplitude of 1.5 V with a Gaussian sigma of 0.3 V, and the lower one is half
-of both. 1.5 V lies just below the plain inverter's threshold of 1.514 V at tt_025C_3v30 and 1.571 V at
-ss_125C_3v30, and 0.6 V below the Schmitt inverter's VT+ of 2.096 V (the datasheet's threshold table). The
-level was chosen from trial runs of the all-plain version alone on seeds 9001 to 9108, which the study's
-runs do not use: 0 upsets in 40 windows and 4 in 80 at 1.5 V, 7 in 80 at 1.55 V, and 7 in 80 and 4 in 40
-at 1.6 V.
-
-The first runs were started at commit d0124bd with counts set from the compute of one session (240, 120
-and 120 windows), and were stopped by the clock after 160, 80 and 80 windows. No batch had failed. A batch of
-five windows took 16 to 19 minutes, about 210 s of ngspice time a window. Their counts then set the target of
-each run, before any further batch was started:
-
-=========================  ======  =========================================================================
-Run                        Target  Reason
-=========================  ======  =========================================================================
-tt_025C_3v30, 1.5 V        550     the 95 % intervals of the first runs' all-plain rate (8.1 %) and of half
-                                   that rate no longer overlap
-ss_125C_3v30, 1.5 V        720     the same for the all-plain rate of 6.25 %
-tt_025C_3v30, 0.75 V       370     a run without upsets bounds the rate below 1 %
-=========================  ======  =========================================================================
-
-Each target is the smallest whole number of loops of the vector list that meets its reason, and the first
-windows count towards it. At 1,000 windows a version, design review R9's figure for a rate near 5 %, the
-three runs would take about 175 CPU hours at 210 s a window. The targets take about 96, of which the first
-runs had done 19.
-
-The tt_025C_3v30 run at 1.5 V reached its target in a second session, seven and then eight batches side by
-side from commits c85a370 and 814e7a7. Fifteen batches were stopped and started again when the number side
-by side was changed, and their lost minutes are in no table. Its 550 windows took 1,750 minutes of ngspice
-time, 191 s a window. The two other runs are still at their first 80 windows. They need 186 more batches,
-about 54 CPU hours, which ``make study`` runs from their records in later sessions.
+A batch is ten windows with its own seed, the seed of the run plus the batch's number. Each version of a
+batch is its own deck and its own ngspice process of one thread, and all of them include the batch's noise
+files. The transient of each may take at most 10,000 time points a window. ngspice's ``stop after`` ends it
+there, and the batch then fails and is reported, as does a batch that ngspice stops on an error. No failed
+batch is dropped, and a run is never counted past a failed batch.
 
 A run is recorded batch by batch. ``study/run.py run --record`` appends a line to the run's file in
 ``study/records`` as each batch ends, with its seed, its counts, its energies, its time and the commit it
-ran from, and with a fingerprint of its deck. The fingerprint is a SHA-256 over the batch's noise files,
-circuit and control block and the extracted cell netlists they include. When a run is started again, the
-batches in its record are not simulated again. Their decks are written anew and must give the recorded
-fingerprints, otherwise the run fails, because a record cannot mix decks. A failed batch is recorded as
-failed, and the run is then counted only up to that batch. ``--rerun`` simulates recorded batches again and
-fails unless every window and energy matches the record, which is how a waveform is brought back for the
-plot. The first runs' batches were added from their folders by ``study/run.py collect --record``, after
-their files were checked against the decks of this tree. ``make study`` goes on with all three runs, and
-``make study-report`` writes the tables of the batches recorded so far. A run that has not reached its
-target is counted up to its first batch that has not run, and the table gives its windows as a fraction of
-the target.
+ran from, and with a fingerprint of its decks. The fingerprint is a SHA-256 over the batch's noise files,
+circuits and control blocks and the extracted cell netlists they include. A record's first line states the
+run: corner, level, window, batch, first seed, target, versions, grid, noise place, device bypass and
+whether a batch is one process or one a version. The deck writer writes the decks of every record from that
+line, the first runs' included. When a run is started again, the batches in its record are not simulated
+again. Their decks are written anew and must give the recorded fingerprints, otherwise the run fails,
+because a record cannot mix decks. ``--rerun`` simulates recorded batches again and fails unless every
+window and energy matches the record, which is how a waveform is brought back for the plot. ``make study``
+goes on with every run, and ``make study-report`` writes the tables of the batches recorded so far, each run
+counted up to its first batch that has not run.
 
-The noise sets the cost of a window. Every PWL corner is a breakpoint, and ngspice cuts its first step after
-a breakpoint to a tenth of the interval, so a batch of five windows takes about 17,970 time points for its
-3,750 noise steps, 4.8 a step. The deck keeps ngspice's default Sparse solver. Four settings were run by hand
-on batch 0 of the tt_025C_3v30 run at 1.5 V, side by side in one folder each. KLU took 602 s against
-Sparse's 808 s and 17,884 time points against 17,972, and KLU with device bypass took 548 s. A change of
-solver would change the time steps of every later batch against the recorded ones for a gain of a quarter,
-and KLU had stopped one trial batch on a timestep too small, so it was not taken up. Sparse run again on
-that batch gave the recorded 17,972 points and the same charge of every version to six digits.
+Cost of a window
+----------------
 
-The paired sign test below uses the windows in which exactly one version of a pair upset, and it is
-stronger than comparing the intervals.
+ngspice evaluates every device of its circuit at every Newton iteration, and one process of all five
+versions took 135 s of analysis for a trial batch of five windows where the five versions in their own
+processes took 77 s together. The larger circuit is also held to the smallest time step that any of its
+versions needs. Each version therefore runs in a process of its own. With ``.option bypass=1`` ngspice
+skips a device whose terminal voltages have not moved since the last iteration, which cut the analysis time
+of a trial batch of two windows of the five versions in one process from 54.8 s to 39.8 s, run side by
+side. KLU was tried on the same batch and took 303 s against Sparse's 48.6 s, with 3,062 time points
+against 1,778, so the deck keeps the Sparse solver.
+
+COST_PARAGRAPH
+
+Levels and sizes
+----------------
+
+LEVEL_PARAGRAPH
+
+First runs
+----------
+
+The first runs used the 0.1 ns grid, four versions (no reinforced gates only) in one ngspice process a
+batch, every device evaluated at every iteration, and edges half a noise step into the window. They were
+started at commit d0124bd and stopped by the clock at 160, 80 and 80 windows, after which their counts set
+targets of 550, 720 and 370 windows from the intervals they must give. Only the tt_025C_3v30 run at 1.5 V
+reached its target. Its 550 windows took 1,750 minutes of ngspice time, 191 s a window. The three records
+stay in the report as runs of their own and are not extended, because their deck is no longer the study's.
+
+The first ss_125C_3v30 run's rate of all-Schmitt upsets is not a noise figure. Without noise, its EQ output
+spends 7.56 ns and 7.76 ns on the wrong side of VPWR/2 in the windows of (9, 9) and (0, 0), over the 7.5 ns
+that a 75 ns window allows, so 2 of every 10 of its windows are upsets before any noise. Its run table row
+names the rule that the window breaks, and the noiseless loop at that window counts those two upsets.
 
 Results
 -------

@@ -47,10 +47,16 @@ def samples(seed, count, amplitude, step, tau_on=TAU_ON, tau_off=TAU_OFF):
     return values
 
 
+def stamp(time, step):
+    """a sample's time in five digits where they give it exactly, as every batch so far has it, else in ten"""
+    text = f"{time:.4e}"
+    return text if abs(float(text) - time) < step * 1e-6 else f"{time:.9e}"
+
+
 def pwl_lines(name, plus, minus, values, step):
     """a voltage source of the samples, one point a line, at whole multiples of the step"""
     lines = [f"{name} {plus} {minus} pwl("]
-    lines += [f"+ {index * step:.4e} {value:.5f}" for index, value in enumerate(values)]
+    lines += [f"+ {stamp(index * step, step)} {value:.5f}" for index, value in enumerate(values)]
     return lines + ["+ )"]
 
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import json
+import math
 import re
 import sys
 from pathlib import Path
@@ -18,7 +19,7 @@ END = ".. end of the generated study tables"
 SPLIT = 2.0
 ALPHA = 0.01
 POWER = 0.8
-BATCH = 5
+BATCH = 10
 
 PAPER = ("6.5 % upsets in standard CMOS and 0 % with two implications, at 18.75 % more transistors and 24 % more "
          "power (Section 4)")
@@ -202,7 +203,7 @@ def tables(costs, settles, runs, pilots, design):
             only_first, only_second = discordant(summary, first, second)
             fraction = (only_first + only_second) / summary["windows"]
             try:
-                size = count.windows_for_power(fraction, SPLIT, ALPHA, POWER, len(deck.VECTORS) * BATCH)
+                size = count.windows_for_power(fraction, SPLIT, ALPHA, POWER, math.lcm(len(deck.VECTORS), BATCH))
             except count.CountError as error:
                 size = str(error)
             row += [f"{first} against {second}", f"{only_first} and {only_second}", percent(fraction, 2), size]
@@ -211,7 +212,7 @@ def tables(costs, settles, runs, pilots, design):
         lines += [f"Pilots on seeds that the study's runs do not use. A pilot of one version sets a level. A pilot of a "
                   f"pair gives the fraction d of windows in which only one of the two upset, and the windows that "
                   f"give the sign test {POWER:.0%} power at p < {ALPHA:g} for a split of {SPLIT:g} to 1, in whole "
-                  f"loops of {BATCH} batches:", "",
+                  f"batches of {BATCH} windows and loops of the vector list:", "",
                   *table(["corner", "grid (ns)", "RTS (V)", "windows", "versions", "upsets or one-sided windows", "d",
                           "windows needed", "ngspice (s a window)"], rows), ""]
 

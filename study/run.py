@@ -225,6 +225,7 @@ def summarise(plan, results, began, argv, made_at):
     return {"corner": plan.corner["name"], "amplitude": plan.amplitude,
             "sigma": noise.SIGMA_PER_AMPLITUDE * plan.amplitude, "tau_on": noise.TAU_ON, "tau_off": noise.TAU_OFF,
             "window": plan.window, "windows": windows, "grid": plan.grid, "place": plan.place, "bypass": plan.bypass,
+            "process": plan.process,
             "batches": len(results), "versions": versions, "points": sum(result["points"] for result in results),
             "batch_seconds": sum(result["seconds"] for result in results), "wall_seconds": time.monotonic() - began,
             "seeds": [result["seed"] for result in results], "command": ["python3", "study/run.py", *argv],

@@ -216,13 +216,13 @@ assert abs(first - second) < 1e-12, (first, second)"
 expect_fail "no one-sided window gives no size" "no window in which only one version" \
     power "count.windows_for_power(0.0, 2.5, 0.01, 0.8, 50)"
 
-# a pilot of 50 windows in which only all-plain upsets in 6, only Schmitt inputs only in 2 and both in 1
+# a pilot of 20 windows in which only all-plain upsets in 6, only Schmitt inputs only in 2 and both in 1
 pilot=tests/cases/study_pilot.txt
-sized=$(python3 -c "import sys; sys.path.insert(0, 'study'); import count; print(count.windows_for_power(8 / 50, 2.0, 0.01, 0.8, 10))")
+sized=$(python3 -c "import sys; sys.path.insert(0, 'study'); import count; print(count.windows_for_power(8 / 20, 2.0, 0.01, 0.8, 10))")
 size() {  # pilot pair
     out=$(python3 study/run.py size --pilot "$1" --pair "$2") || { printf '%s\n' "$out"; return 1; }
     printf '%s\n' "$out" | grep -qx "windows = $sized" &&
-        printf '%s\n' "$out" | grep -qx "study: the pilot of 50 windows has 6 windows in which only all-plain upset and 2 in which only Schmitt inputs only did, d = 16.00%" ||
+        printf '%s\n' "$out" | grep -qx "study: the pilot of 20 windows has 6 windows in which only all-plain upset and 2 in which only Schmitt inputs only did, d = 40.00%" ||
         { printf '%s\n' "$out"; return 1; }
 }
 expect_pass "a pilot's one-sided windows size the run" size "$pilot" p,s
