@@ -260,4 +260,4 @@ study-cost: $(UPSET_NETLISTS)
 
 build/study/noiseless_%/summary.json: $(UPSET_NETLISTS) study/*.py
 	python3 study/run.py settle $$(echo $* | sed -E 's/^(.*_3v30)_([0-9])p([0-9])_([0-9]+)$$/--corner \1 --grid \2.\3 --window \4/') \
-		$(if $(findstring _0p1_,$*),$(FIRST_OPTIONS)) --work build/study/noiseless_$*
+		$(if $(findstring _0p1_,$*),$(FIRST_OPTIONS)) --jobs $(STUDY_JOBS) --work build/study/noiseless_$*

@@ -39,11 +39,12 @@ combined models at schematic level with the plan's initial sizes, not on extract
      - ``trnoise`` does not repeat from a seed (maxima of 0.4387 V and 0.4516 V in two runs with
        ``seed=7``), so upset counts are neither repeatable nor paired.
      - medium
-     - Noise comes from PWL files written by a seeded generator (``study/noise.py``), and the four versions of
-       the study share the sources in one deck.
-     - ``tests/study/smoke.sh``, in CI's ``study-sims`` stage, runs one batch of every version twice with one
-       seed and finds the same counts, windows and noise files, and another seed gives another noise file.
-       ``tests/study/deck.sh`` shows the generator's byte-identical files for one seed.
+     - Noise comes from PWL files written by a seeded generator (``study/noise.py``), and the five versions of
+       the study include the same noise files, each version of a batch in its own deck.
+     - ``tests/study/smoke.sh``, in CI's ``study-sims`` stage, runs a recorded batch of all-plain again with
+       its seed and finds the recorded windows and energy, finds the same noise file in a batch of every
+       version, and another seed gives another noise file. ``tests/study/deck.sh`` shows the generator's
+       byte-identical files for one seed and every version's deck including the same noise files.
    * - R4
      - Under ``ngbehavior=hsa``, which the sign-off tool sets as the kit's start-up file does, a DC sweep of
        the Schmitt inverter lands on the wrong branch (VT+ 1.08 V, VT- 2.11 V at tt, 25 C).
@@ -91,8 +92,8 @@ combined models at schematic level with the plan's initial sizes, not on extract
      - The full upset study runs outside the gating CI. CI prints every stage's time and fails when the
        total passes 50 minutes.
      - ``tools/test.sh``, which ``.ci/run`` calls, times each stage and enforces the 50-minute total. CI runs
-       two windows of the study deck, records them and runs them again (``study-sims``), and ``make study``
-       runs the study itself.
+       one window of every version and the record and rerun tests on all-plain alone (``study-sims``) and the
+       noiseless loops at the runs' windows (``study-windows``), and ``make study`` runs the study itself.
    * - R9
      - At 200 windows a version, 10 plain and 2 reinforced upsets give overlapping 95 % intervals
        (2.4 to 9.0 % and 0.1 to 3.6 %).
@@ -101,19 +102,20 @@ combined models at schematic level with the plan's initial sizes, not on extract
        5 % plain rate), and the study records counts, intervals and run time.
      - ``doc/study.rst`` gives every count with its interval and the command, commit and run time of each
        run, and ``tests/study/count.sh`` holds the Clopper-Pearson bounds to hand calculations, this row's
-       among them. The first runs were stopped by the clock at 160, 80 and 80 windows. Their rates then set
-       each run's target from the interval it must give (550, 720 and 370 windows), and every batch is kept
-       in ``study/records`` so that a run goes on over several sessions (``tests/study/record.sh`` and the
-       smoke run). The row stays open in ``signoff/pending`` until every run reaches its target.
+       among them. The first runs were stopped by the clock at 160, 80 and 80 windows and then given targets
+       from intervals. The repaired study sizes every run from a pilot by the sign test's power instead
+       (R20), 1,170 windows each, and every batch is kept in ``study/records`` so that a run goes on over
+       several sessions (``tests/study/record.sh`` and the smoke run). The row stays open in
+       ``signoff/pending`` until every run reaches its size.
    * - R10
      - Transients with noise stall where an input edge lands on a noise sample (6 of 7 runs with edges on
        multiples of 30 ns and noise every 0.1 ns).
      - medium
-     - Input edges lie half a noise step off the noise grid, and a watchdog whose expiry fails the batch
-       guards every run.
+     - Every input edge starts 0.05 ns into its window on any grid, so that both of its corners lie off the
+       noise grid (R19), and a watchdog whose expiry fails the batch guards every run.
      - The CI smoke run of the study deck (``tests/study/smoke.sh``), whose watchdog of 30 time points a
        window stops a batch that then fails and is reported. ``tests/study/deck.sh`` finds every input edge
-       of a written deck half a noise step off the grid, and ``tests/study/count.sh`` shows that a batch stopped
+       of a written deck from 0.05 ns to 1.05 ns into its window on the 0.1 ns and the 0.5 ns grid, and ``tests/study/count.sh`` shows that a batch stopped
        by the watchdog or by ngspice's timestep too small fails.
    * - R11
      - The first bound on the n-well edge (1.0 um from the bottom edge) ignored the device stack. A 0.75 um
@@ -138,3 +140,43 @@ combined models at schematic level with the plan's initial sizes, not on extract
        check. ``block/hvntm.py`` refuses a band through the p-tap and a cut 5 nm short
        (``tests/block/hvntm.sh``). The frame check refuses a band through the p-tap and a p-tap 5 nm inside its
        inset (``tests/magic/frame.sh``).
+   * - R18
+     - CI's budget had no share for the study's smoke run, which took 454 s on two cores in a clean clone of
+       ddf4ffa, against 300 s left under the 3,000 s stop.
+     - high
+     - A row of 120 s for the smoke runs, out of the studies' 400 s. Each noise place's deck runs one window
+       of every version once, and the record and rerun tests run on all-plain alone.
+     - ``tests/study/smoke.sh`` in CI's ``study-sims`` stage, and the README's two-core run with that stage
+       and ``study-windows`` against the row.
+   * - R19
+     - An edge placed half a noise step into the window moves with the grid. On the 0.5 ns grid it starts at
+       0.25 ns, and all-Schmitt's noiseless wrong-side time at tt_025C_3v30 reaches 6.10 ns against 80 % of
+       7.5 ns.
+     - medium
+     - Every edge starts 0.05 ns into its window on any grid, and each run's window comes from a noiseless
+       loop on its own grid and corner that holds every version within 80 % of the allowance and counts no
+       upset. ``study/run.py run --settled`` refuses a run whose loop breaks either rule.
+     - ``tests/study/windows.sh`` in CI's ``study-windows`` stage runs the noiseless loops at the runs'
+       windows (75 ns at tt_025C_3v30, 100 ns at ss_125C_3v30), which count no upset in any version, and the
+       first runs' 75 ns window at ss_125C_3v30, which counts the all-Schmitt windows. ``tests/study/deck.sh``
+       finds every edge 0.05 ns into its window on both grids, and ``tests/study/report.sh`` holds the rule
+       to a version just over and just under 80 % of the allowance.
+   * - R20
+     - A run sized so that a twofold difference would reach p < 0.01 reaches it about half the time (54 % of
+       4,000 drawn runs of 550 windows at the first run's rates).
+     - medium
+     - Runs are sized for 80 % power from a pilot's fraction d of one-sided windows, the pilot runs until
+       about ten such windows appear, and each run states its CPU hours.
+     - ``count.sign_power`` gives the exact power, and ``tests/study/count.sh`` holds it to the review's
+       54 % and to a seeded draw of its own, and ``count.windows_for_power`` to the plan's 900 windows at
+       d = 7.6 %. ``doc/study.rst`` gives the pilot (300 windows, d = 9.33 %), the size of 1,170 windows and
+       the CPU hours of each run.
+   * - R21
+     - The block as built holds a change that no version isolates: the reinforced version drives GT and LT
+       through two ``zh33_schmitt_nand2_1`` gates, so every pair with the reinforced version mixes two
+       changes.
+     - medium
+     - The reinforced gates only version isolates the reinforced gates, and the report names the pair of
+       Schmitt inputs only and reinforced as the reinforced gates and those two gates together.
+     - The paired table of ``doc/study.rst`` with all-plain against reinforced gates only, and the table of
+       the cells that each pair changes, which ``tests/study/report.sh`` holds to hand counts.

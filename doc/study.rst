@@ -66,8 +66,8 @@ Windows
 An output's time on the wrong side of VPWR/2 is counted from the start of its window, so each run's window
 is set from a noiseless loop of the vector list on that run's own grid and corner. Every version's longest
 wrong-side time must stay within 80 % of the 10 % allowance, and the noiseless loop at the run's window
-must count no upset in any version. The slowest version is all-Schmitt, at 5.91 ns at tt_025C_3v30 and
-7.76 ns at ss_125C_3v30, which needs windows of at least 73.8 ns and 97.0 ns. The runs take 75 ns at
+must count no upset in any version. The slowest version is all-Schmitt, at 5.86 ns at tt_025C_3v30 and
+7.72 ns at ss_125C_3v30, which needs windows of at least 73.3 ns and 96.5 ns. The runs take 75 ns at
 tt_025C_3v30 and 100 ns at ss_125C_3v30. ``study/run.py run --settled`` refuses a run whose noiseless loop
 breaks either rule, and ``make study`` gives every run its own. The first runs' 75 ns window at
 ss_125C_3v30 breaks both, which the first-runs section below explains.
@@ -118,12 +118,34 @@ of a trial batch of two windows of the five versions in one process from 54.8 s 
 side. KLU was tried on the same batch and took 303 s against Sparse's 48.6 s, with 3,062 time points
 against 1,778, so the deck keeps the Sparse solver.
 
-COST_PARAGRAPH
+``make study-cost`` runs one batch of ten windows at tt_025C_3v30 (seed 11) twice side by side: in the first
+runs' deck (four versions in one process, 0.1 ns grid, no bypass, telegraph amplitude 1.5 V) and in this
+study's deck (five versions in a process each, 0.5 ns grid, bypass, 1.5 V). Its run at commit c5d3334, with
+the work tree differing from it only in the test scripts and the records, took 67.1 s of ngspice time a
+window for the first deck and 11.9 s for the five versions, 0.177 of it (``study/run.py cost``). The two
+decks took 3,620 and 3,818 time points a window, the latter summed over the five processes.
 
 Levels and sizes
 ----------------
 
-LEVEL_PARAGRAPH
+The level was chosen from pilots of all-plain alone at tt_025C_3v30 on the 0.5 ns grid, 160 windows of 75 ns
+at each telegraph amplitude, on seeds 20001 to 20832, which the study's runs do not use. The pilot table
+below gives their counts. All-plain held in every window up to 1.3 V, upset in 8 windows at 1.4 V (5.0 %)
+and 10 at 1.5 V (6.25 %), and in 23 to 25 at 1.6 V to 1.8 V. The higher level is 1.5 V (sigma 0.3 V),
+whose rate lies nearest the middle of the 2 % to 10 % band that the level must give, and which is also the
+first runs' level, so that the two grids compare at one amplitude. The lower level is half of it, 0.75 V.
+
+Each run is sized for 80 % power at p < 0.01 in the pair all-plain against Schmitt inputs only, the pair
+that input noise is for. A pilot of those two versions at 1.5 V on seeds 30001 to 30030 ran 300 windows,
+past the ten one-sided windows that the sizing needs. Only all-plain upset in 23 of them and only Schmitt
+inputs only in 5, a fraction d of 9.33 %. The exact power of the sign test (``count.sign_power``) reaches
+80 % at 1,170 windows for a split of 2 to 1, a twofold difference, and at 700 windows for 2.5 to 1
+(``study/run.py size``). Every run takes 1,170 windows, the tt_025C_3v30 run at 0.75 V and the
+ss_125C_3v30 run at 1.5 V the same as the run they are set beside. At 11.9 s of ngspice time a window the
+two tt_025C_3v30 runs take 3.9 CPU hours each, and the ss_125C_3v30 run, whose windows are 100 ns, about
+5.2, about 13 CPU hours together. The run table gives each run's own rate once batches are recorded.
+``count.sign_power`` gives 54.2 % for 550 windows at the first run's split of 30 to 12, where the design
+review's 4,000 drawn runs reached p < 0.01 in 54 %.
 
 First runs
 ----------
@@ -147,79 +169,164 @@ Results
 
 Cost of each version, from the extracted cells and the Liberty areas, tie cells included:
 
-===================  ===========  ==============  ==========  ==============  =======================
-version              transistors  over all-plain  area (um2)  over all-plain  left plain
-===================  ===========  ==============  ==========  ==============  =======================
-all-plain            182          0.0 %           465.0       0.0 %           none
-Schmitt inputs only  214          17.6 %          543.1       16.8 %          none
-reinforced           246          35.2 %          609.5       31.1 %          none
-all-Schmitt          428          135.2 %         1039.3      123.5 %         zh33_buf_2, zh33_nor2_1
-===================  ===========  ==============  ==========  ==============  =======================
+=====================  ===========  ==============  ==========  ==============  =======================
+version                transistors  over all-plain  area (um2)  over all-plain  left plain
+=====================  ===========  ==============  ==========  ==============  =======================
+all-plain              182          0.0 %           465.0       0.0 %           none
+Schmitt inputs only    214          17.6 %          543.1       16.8 %          none
+reinforced gates only  202          11.0 %          504.0       8.4 %           none
+reinforced             246          35.2 %          609.5       31.1 %          none
+all-Schmitt            428          135.2 %         1039.3      123.5 %         zh33_buf_2, zh33_nor2_1
+=====================  ===========  ==============  ==========  ==============  =======================
 
-Settling time of each version without noise, from the 50 % point of the input edge until every output stays within 10 % of VPWR of its rail, over one loop of the vector list, and the longest time that an output spends on the wrong side of VPWR/2 from the start of its window, with the vectors whose windows that alone makes upsets:
+Noiseless runs of one loop of the vector list at each run's corner, grid and window. The settling time runs from the 50 % point of the input edge until every output stays within 10 % of VPWR of its rail. The wrong-side time is the longest that an output spends on the wrong side of VPWR/2 from the start of its window, and the limit is 80% of the 10% allowance:
 
-============  ===================  =============  ==================  ===============  ===========
-corner        version              settling (ns)  slowest output      wrong side (ns)  over 7.5 ns
-============  ===================  =============  ==================  ===============  ===========
-ss_125C_3v30  all-plain            2.03           EQ at A = 0, B = 0  2.45             0 of 10
-ss_125C_3v30  Schmitt inputs only  2.45           EQ at A = 0, B = 0  2.86             0 of 10
-ss_125C_3v30  reinforced           2.74           EQ at A = 0, B = 0  3.15             0 of 10
-ss_125C_3v30  all-Schmitt          7.35           EQ at A = 0, B = 0  7.76             2 of 10
-tt_025C_3v30  all-plain            1.57           EQ at A = 0, B = 0  2.01             0 of 10
-tt_025C_3v30  Schmitt inputs only  1.92           EQ at A = 0, B = 0  2.37             0 of 10
-tt_025C_3v30  reinforced           2.15           EQ at A = 0, B = 0  2.59             0 of 10
-tt_025C_3v30  all-Schmitt          5.46           EQ at A = 0, B = 0  5.90             0 of 10
-============  ===================  =============  ==================  ===============  ===========
+============  =========  ===========  =====================  =============  ==================  ===============  ==========  =======
+corner        grid (ns)  window (ns)  version                settling (ns)  slowest output      wrong side (ns)  limit (ns)  upsets
+============  =========  ===========  =====================  =============  ==================  ===============  ==========  =======
+tt_025C_3v30  0.5        75           all-plain              1.56           EQ at A = 0, B = 0  2.01             6           0 of 10
+tt_025C_3v30  0.5        75           Schmitt inputs only    1.90           EQ at A = 0, B = 0  2.34             6           0 of 10
+tt_025C_3v30  0.5        75           reinforced gates only  1.76           EQ at A = 0, B = 0  2.20             6           0 of 10
+tt_025C_3v30  0.5        75           reinforced             2.13           EQ at A = 0, B = 0  2.58             6           0 of 10
+tt_025C_3v30  0.5        75           all-Schmitt            5.42           EQ at A = 0, B = 0  5.86             6           0 of 10
+ss_125C_3v30  0.5        100          all-plain              2.02           EQ at A = 0, B = 0  2.43             8           0 of 10
+ss_125C_3v30  0.5        100          Schmitt inputs only    2.43           EQ at A = 0, B = 0  2.84             8           0 of 10
+ss_125C_3v30  0.5        100          reinforced gates only  2.25           EQ at A = 0, B = 0  2.67             8           0 of 10
+ss_125C_3v30  0.5        100          reinforced             2.73           EQ at A = 0, B = 0  3.14             8           0 of 10
+ss_125C_3v30  0.5        100          all-Schmitt            7.32           EQ at A = 0, B = 0  7.72             8           0 of 10
+tt_025C_3v30  0.1        75           all-plain              1.57           EQ at A = 0, B = 0  2.01             6           0 of 10
+tt_025C_3v30  0.1        75           Schmitt inputs only    1.92           EQ at A = 0, B = 0  2.37             6           0 of 10
+tt_025C_3v30  0.1        75           reinforced             2.15           EQ at A = 0, B = 0  2.59             6           0 of 10
+tt_025C_3v30  0.1        75           all-Schmitt            5.46           EQ at A = 0, B = 0  5.90             6           0 of 10
+ss_125C_3v30  0.1        75           all-plain              2.03           EQ at A = 0, B = 0  2.45             6           0 of 10
+ss_125C_3v30  0.1        75           Schmitt inputs only    2.45           EQ at A = 0, B = 0  2.86             6           0 of 10
+ss_125C_3v30  0.1        75           reinforced             2.74           EQ at A = 0, B = 0  3.15             6           0 of 10
+ss_125C_3v30  0.1        75           all-Schmitt            7.35           EQ at A = 0, B = 0  7.76             6           2 of 10
+============  =========  ===========  =====================  =============  ==================  ===============  ==========  =======
 
 Upsets with their 95 % Clopper-Pearson intervals, mid-level windows and energy per window:
 
-============  =======  ===================  ==========  ======  =======  ==================  =========  ===========  ==============
-corner        RTS (V)  version              windows     upsets  rate     interval            mid-level  energy (pJ)  over all-plain
-============  =======  ===================  ==========  ======  =======  ==================  =========  ===========  ==============
-tt_025C_3v30  1.5      all-plain            550 of 550  35      6.36 %   4.47 % to 8.74 %    0          5.08         0.0 %
-tt_025C_3v30  1.5      Schmitt inputs only  550 of 550  17      3.09 %   1.81 % to 4.90 %    0          4.08         -19.7 %
-tt_025C_3v30  1.5      reinforced           550 of 550  17      3.09 %   1.81 % to 4.90 %    0          4.37         -14.0 %
-tt_025C_3v30  1.5      all-Schmitt          550 of 550  17      3.09 %   1.81 % to 4.90 %    0          7.85         54.4 %
-tt_025C_3v30  0.75     all-plain            80 of 370   0       0.00 %   0.00 % to 4.51 %    0          1.93         0.0 %
-tt_025C_3v30  0.75     Schmitt inputs only  80 of 370   0       0.00 %   0.00 % to 4.51 %    0          2.72         40.8 %
-tt_025C_3v30  0.75     reinforced           80 of 370   0       0.00 %   0.00 % to 4.51 %    0          3.00         55.1 %
-tt_025C_3v30  0.75     all-Schmitt          80 of 370   0       0.00 %   0.00 % to 4.51 %    0          6.47         234.8 %
-ss_125C_3v30  1.5      all-plain            80 of 720   5       6.25 %   2.06 % to 13.99 %   0          4.71         0.0 %
-ss_125C_3v30  1.5      Schmitt inputs only  80 of 720   3       3.75 %   0.78 % to 10.57 %   0          3.99         -15.4 %
-ss_125C_3v30  1.5      reinforced           80 of 720   3       3.75 %   0.78 % to 10.57 %   0          4.27         -9.4 %
-ss_125C_3v30  1.5      all-Schmitt          80 of 720   20      25.00 %  15.99 % to 35.94 %  0          7.79         65.2 %
-============  =======  ===================  ==========  ======  =======  ==================  =========  ===========  ==============
+============  =========  =======  =====================  ===========  ======  =======  ==================  =========  ===========  ==============
+corner        grid (ns)  RTS (V)  version                windows      upsets  rate     interval            mid-level  energy (pJ)  over all-plain
+============  =========  =======  =====================  ===========  ======  =======  ==================  =========  ===========  ==============
+tt_025C_3v30  0.5        1.5      all-plain              220 of 1170  19      8.64 %   5.28 % to 13.16 %   0          5.45         0.0 %
+tt_025C_3v30  0.5        1.5      Schmitt inputs only    220 of 1170  6       2.73 %   1.01 % to 5.84 %    0          4.33         -20.7 %
+tt_025C_3v30  0.5        1.5      reinforced gates only  220 of 1170  19      8.64 %   5.28 % to 13.16 %   2          5.57         2.1 %
+tt_025C_3v30  0.5        1.5      reinforced             220 of 1170  6       2.73 %   1.01 % to 5.84 %    0          4.61         -15.5 %
+tt_025C_3v30  0.5        1.5      all-Schmitt            220 of 1170  6       2.73 %   1.01 % to 5.84 %    0          8.04         47.3 %
+tt_025C_3v30  0.5        0.75     all-plain              240 of 1170  0       0.00 %   0.00 % to 1.53 %    0          1.98         0.0 %
+tt_025C_3v30  0.5        0.75     Schmitt inputs only    240 of 1170  0       0.00 %   0.00 % to 1.53 %    0          2.69         35.9 %
+tt_025C_3v30  0.5        0.75     reinforced gates only  240 of 1170  0       0.00 %   0.00 % to 1.53 %    0          2.11         6.6 %
+tt_025C_3v30  0.5        0.75     reinforced             240 of 1170  0       0.00 %   0.00 % to 1.53 %    0          2.95         49.1 %
+tt_025C_3v30  0.5        0.75     all-Schmitt            240 of 1170  0       0.00 %   0.00 % to 1.53 %    0          6.30         218.9 %
+ss_125C_3v30  0.5        1.5      all-plain              180 of 1170  11      6.11 %   3.09 % to 10.67 %   0          5.25         0.0 %
+ss_125C_3v30  0.5        1.5      Schmitt inputs only    180 of 1170  4       2.22 %   0.61 % to 5.59 %    0          4.11         -21.8 %
+ss_125C_3v30  0.5        1.5      reinforced gates only  180 of 1170  11      6.11 %   3.09 % to 10.67 %   3          5.35         1.8 %
+ss_125C_3v30  0.5        1.5      reinforced             180 of 1170  4       2.22 %   0.61 % to 5.59 %    0          4.42         -15.9 %
+ss_125C_3v30  0.5        1.5      all-Schmitt            180 of 1170  5       2.78 %   0.91 % to 6.36 %    0          7.98         52.0 %
+tt_025C_3v30  0.1        1.5      all-plain              550 of 550   35      6.36 %   4.47 % to 8.74 %    0          5.08         0.0 %
+tt_025C_3v30  0.1        1.5      Schmitt inputs only    550 of 550   17      3.09 %   1.81 % to 4.90 %    0          4.08         -19.7 %
+tt_025C_3v30  0.1        1.5      reinforced             550 of 550   17      3.09 %   1.81 % to 4.90 %    0          4.37         -14.0 %
+tt_025C_3v30  0.1        1.5      all-Schmitt            550 of 550   17      3.09 %   1.81 % to 4.90 %    0          7.85         54.4 %
+tt_025C_3v30  0.1        0.75     all-plain              80 of 370    0       0.00 %   0.00 % to 4.51 %    0          1.93         0.0 %
+tt_025C_3v30  0.1        0.75     Schmitt inputs only    80 of 370    0       0.00 %   0.00 % to 4.51 %    0          2.72         40.8 %
+tt_025C_3v30  0.1        0.75     reinforced             80 of 370    0       0.00 %   0.00 % to 4.51 %    0          3.00         55.1 %
+tt_025C_3v30  0.1        0.75     all-Schmitt            80 of 370    0       0.00 %   0.00 % to 4.51 %    0          6.47         234.8 %
+ss_125C_3v30  0.1        1.5      all-plain              80 of 720    5       6.25 %   2.06 % to 13.99 %   0          4.71         0.0 %
+ss_125C_3v30  0.1        1.5      Schmitt inputs only    80 of 720    3       3.75 %   0.78 % to 10.57 %   0          3.99         -15.4 %
+ss_125C_3v30  0.1        1.5      reinforced             80 of 720    3       3.75 %   0.78 % to 10.57 %   0          4.27         -9.4 %
+ss_125C_3v30  0.1        1.5      all-Schmitt            80 of 720    20      25.00 %  15.99 % to 35.94 %  0          7.79         65.2 %
+============  =========  =======  =====================  ===========  ======  =======  ==================  =========  ===========  ==============
 
 Paired windows, where one version of a pair upset and the other held, with the exact two-sided sign test of the split:
 
-============  =======  ======================================  ==========  ===========  =======
-corner        RTS (V)  pair                                    first only  second only  p
-============  =======  ======================================  ==========  ===========  =======
-tt_025C_3v30  1.5      all-plain against Schmitt inputs only   30          12           0.0079
-tt_025C_3v30  1.5      Schmitt inputs only against reinforced  0           0            1
-tt_025C_3v30  1.5      all-plain against reinforced            30          12           0.0079
-tt_025C_3v30  1.5      reinforced against all-Schmitt          1           1            1
-tt_025C_3v30  0.75     all-plain against Schmitt inputs only   0           0            1
-tt_025C_3v30  0.75     Schmitt inputs only against reinforced  0           0            1
-tt_025C_3v30  0.75     all-plain against reinforced            0           0            1
-tt_025C_3v30  0.75     reinforced against all-Schmitt          0           0            1
-ss_125C_3v30  1.5      all-plain against Schmitt inputs only   4           2            0.69
-ss_125C_3v30  1.5      Schmitt inputs only against reinforced  0           0            1
-ss_125C_3v30  1.5      all-plain against reinforced            4           2            0.69
-ss_125C_3v30  1.5      reinforced against all-Schmitt          0           17           1.5e-05
-============  =======  ======================================  ==========  ===========  =======
+============  =========  =======  =======================================  ==========  ===========  =======
+corner        grid (ns)  RTS (V)  pair                                     first only  second only  p
+============  =========  =======  =======================================  ==========  ===========  =======
+tt_025C_3v30  0.5        1.5      all-plain against Schmitt inputs only    17          4            0.0072
+tt_025C_3v30  0.5        1.5      all-plain against reinforced gates only  0           0            1
+tt_025C_3v30  0.5        1.5      Schmitt inputs only against reinforced   0           0            1
+tt_025C_3v30  0.5        1.5      all-plain against reinforced             17          4            0.0072
+tt_025C_3v30  0.5        1.5      reinforced against all-Schmitt           0           0            1
+tt_025C_3v30  0.5        0.75     all-plain against Schmitt inputs only    0           0            1
+tt_025C_3v30  0.5        0.75     all-plain against reinforced gates only  0           0            1
+tt_025C_3v30  0.5        0.75     Schmitt inputs only against reinforced   0           0            1
+tt_025C_3v30  0.5        0.75     all-plain against reinforced             0           0            1
+tt_025C_3v30  0.5        0.75     reinforced against all-Schmitt           0           0            1
+ss_125C_3v30  0.5        1.5      all-plain against Schmitt inputs only    10          3            0.092
+ss_125C_3v30  0.5        1.5      all-plain against reinforced gates only  0           0            1
+ss_125C_3v30  0.5        1.5      Schmitt inputs only against reinforced   0           0            1
+ss_125C_3v30  0.5        1.5      all-plain against reinforced             10          3            0.092
+ss_125C_3v30  0.5        1.5      reinforced against all-Schmitt           0           1            1
+tt_025C_3v30  0.1        1.5      all-plain against Schmitt inputs only    30          12           0.0079
+tt_025C_3v30  0.1        1.5      Schmitt inputs only against reinforced   0           0            1
+tt_025C_3v30  0.1        1.5      all-plain against reinforced             30          12           0.0079
+tt_025C_3v30  0.1        1.5      reinforced against all-Schmitt           1           1            1
+tt_025C_3v30  0.1        0.75     all-plain against Schmitt inputs only    0           0            1
+tt_025C_3v30  0.1        0.75     Schmitt inputs only against reinforced   0           0            1
+tt_025C_3v30  0.1        0.75     all-plain against reinforced             0           0            1
+tt_025C_3v30  0.1        0.75     reinforced against all-Schmitt           0           0            1
+ss_125C_3v30  0.1        1.5      all-plain against Schmitt inputs only    4           2            0.69
+ss_125C_3v30  0.1        1.5      Schmitt inputs only against reinforced   0           0            1
+ss_125C_3v30  0.1        1.5      all-plain against reinforced             4           2            0.69
+ss_125C_3v30  0.1        1.5      reinforced against all-Schmitt           0           17           1.5e-05
+============  =========  =======  =======================================  ==========  ===========  =======
 
-Runs, with the ngspice time summed over batches and the time they took side by side:
+What the second version of each pair has in place of the first's cells:
 
-========================  =============  ==========  =========================  =============================================================================================================================================================
-run                       ngspice (min)  wall (min)  commit                     command
-========================  =============  ==========  =========================  =============================================================================================================================================================
-ss_125C_3v30, settling    2.4            2.4         f95a068                    ``python3 study/run.py settle --corner ss_125C_3v30 --work build/study/settle_ss_125C_3v30``
-tt_025C_3v30, settling    2.6            2.6         f95a068                    ``python3 study/run.py settle --corner tt_025C_3v30 --work build/study/settle_tt_025C_3v30``
-tt_025C_3v30, RTS 1.5 V   1749.5         296.3       814e7a7, c85a370, d0124bd  ``python3 study/run.py run --record study/records/tt_025C_3v30_1p5.txt --corner tt_025C_3v30 --amplitude 1.5 --window 75 --batch 5 --seed 1 --windows 550``
-tt_025C_3v30, RTS 0.75 V  267.6          134.2       d0124bd                    ``python3 study/run.py run --record study/records/tt_025C_3v30_0p75.txt --corner tt_025C_3v30 --amplitude 0.75 --window 75 --batch 5 --seed 1 --windows 370``
-ss_125C_3v30, RTS 1.5 V   285.4          143.6       d0124bd                    ``python3 study/run.py run --record study/records/ss_125C_3v30_1p5.txt --corner ss_125C_3v30 --amplitude 1.5 --window 75 --batch 5 --seed 1 --windows 720``
-========================  =============  ==========  =========================  =============================================================================================================================================================
+=======================================  ========================================================================================================================================================================
+pair                                     cells changed
+=======================================  ========================================================================================================================================================================
+all-plain against Schmitt inputs only    8 zh33_inv_1 to zh33_schmitt_inv_1
+all-plain against reinforced gates only  3 zh33_nand2_1 to zh33_rnand2_c0y1_1, 2 zh33_nand2_1 to zh33_rnand2_c1y0_1
+Schmitt inputs only against reinforced   3 zh33_nand2_1 to zh33_rnand2_c0y1_1, 2 zh33_nand2_1 to zh33_rnand2_c1y0_1, 2 zh33_nand2_1 to zh33_schmitt_nand2_1
+all-plain against reinforced             8 zh33_inv_1 to zh33_schmitt_inv_1, 3 zh33_nand2_1 to zh33_rnand2_c0y1_1, 2 zh33_nand2_1 to zh33_rnand2_c1y0_1, 2 zh33_nand2_1 to zh33_schmitt_nand2_1
+reinforced against all-Schmitt           13 zh33_inv_1 to zh33_schmitt_inv_1, 20 zh33_nand2_1 to zh33_schmitt_nand2_1, 3 zh33_rnand2_c0y1_1 to zh33_schmitt_nand2_1, 2 zh33_rnand2_c1y0_1 to zh33_schmitt_nand2_1
+=======================================  ========================================================================================================================================================================
+
+Pilots on seeds that the study's runs do not use. A pilot of one version sets a level. A pilot of a pair gives the fraction d of windows in which only one of the two upset, and the windows that give the sign test 80% power at p < 0.01 for a split of 2 to 1, in whole batches of 10 windows and loops of the vector list:
+
+============  =========  =======  =======  =====================================  ===========================  ======  ==============  ====================
+corner        grid (ns)  RTS (V)  windows  versions                               upsets or one-sided windows  d       windows needed  ngspice (s a window)
+============  =========  =======  =======  =====================================  ===========================  ======  ==============  ====================
+tt_025C_3v30  0.5        1        160      all-plain                              0 (0.0 %)                                            2.1
+tt_025C_3v30  0.5        1.1      160      all-plain                              0 (0.0 %)                                            2.1
+tt_025C_3v30  0.5        1.2      160      all-plain                              0 (0.0 %)                                            1.7
+tt_025C_3v30  0.5        1.3      160      all-plain                              0 (0.0 %)                                            1.7
+tt_025C_3v30  0.5        1.4      160      all-plain                              8 (5.0 %)                                            2.1
+tt_025C_3v30  0.5        1.5      160      all-plain                              10 (6.2 %)                                           1.9
+tt_025C_3v30  0.5        1.6      160      all-plain                              25 (15.6 %)                                          2.0
+tt_025C_3v30  0.5        1.7      160      all-plain                              23 (14.4 %)                                          1.9
+tt_025C_3v30  0.5        1.8      160      all-plain                              23 (14.4 %)                                          2.0
+tt_025C_3v30  0.5        1.5      300      all-plain against Schmitt inputs only  23 and 5                     9.33 %  1170            3.5
+============  =========  =======  =======  =====================================  ===========================  ======  ==============  ====================
+
+Runs, with the ngspice time summed over batches, the time they took side by side, the ngspice time of a window, the CPU hours that the whole target takes at that rate, and each run's window against its noiseless run:
+
+====================================================  =============  ==========  ==========  ===================  ========================================================================================================================================  =================================  ================================================================================================================================================================================================================================================
+run                                                   ngspice (min)  wall (min)  s a window  CPU hours at target  window                                                                                                                                    commit                             command
+====================================================  =============  ==========  ==========  ===================  ========================================================================================================================================  =================================  ================================================================================================================================================================================================================================================
+tt_025C_3v30, 0.5 ns grid, 75 ns windows, noiseless   2.0            2.0                                          holds                                                                                                                                     62ddb41, with uncommitted changes  ``python3 study/run.py settle --corner tt_025C_3v30 --grid 0.5 --window 75 --jobs 8 --work build/study/noiseless_tt_025C_3v30_0p5_75``
+ss_125C_3v30, 0.5 ns grid, 100 ns windows, noiseless  2.3            2.3                                          holds                                                                                                                                     62ddb41, with uncommitted changes  ``python3 study/run.py settle --corner ss_125C_3v30 --grid 0.5 --window 100 --jobs 8 --work build/study/noiseless_ss_125C_3v30_0p5_100``
+tt_025C_3v30, 0.1 ns grid, 75 ns windows, noiseless   2.5            2.5                                          holds                                                                                                                                     62ddb41, with uncommitted changes  ``python3 study/run.py settle --corner tt_025C_3v30 --grid 0.1 --window 75 --versions p,s,r,f --bypass 0 --process batch --jobs 8 --work build/study/noiseless_tt_025C_3v30_0p1_75``
+ss_125C_3v30, 0.1 ns grid, 75 ns windows, noiseless   2.3            2.3                                          upsets                                                                                                                                    62ddb41, with uncommitted changes  ``python3 study/run.py settle --corner ss_125C_3v30 --grid 0.1 --window 75 --versions p,s,r,f --bypass 0 --process batch --jobs 8 --work build/study/noiseless_ss_125C_3v30_0p1_75``
+tt_025C_3v30, 0.5 ns grid, RTS 1 V                    5.5            1.4         2.1         0.1                                                                                                                                                            c5d3334                            ``python3 study/run.py run --record study/records/pilot_level_tt_025C_3v30_1p0.txt --corner tt_025C_3v30 --amplitude 1 --window 75 --batch 5 --seed 20001 --windows 160 --grid 0.5 --versions p --place input --bypass 1 --process version``
+tt_025C_3v30, 0.5 ns grid, RTS 1.1 V                  5.7            1.5         2.1         0.1                                                                                                                                                            c5d3334, with uncommitted changes  ``python3 study/run.py run --record study/records/pilot_level_tt_025C_3v30_1p1.txt --corner tt_025C_3v30 --amplitude 1.1 --window 75 --batch 5 --seed 20101 --windows 160 --grid 0.5 --versions p --place input --bypass 1 --process version``
+tt_025C_3v30, 0.5 ns grid, RTS 1.2 V                  4.6            1.2         1.7         0.1                                                                                                                                                            c5d3334, with uncommitted changes  ``python3 study/run.py run --record study/records/pilot_level_tt_025C_3v30_1p2.txt --corner tt_025C_3v30 --amplitude 1.2 --window 75 --batch 5 --seed 20201 --windows 160 --grid 0.5 --versions p --place input --bypass 1 --process version``
+tt_025C_3v30, 0.5 ns grid, RTS 1.3 V                  4.5            1.1         1.7         0.1                                                                                                                                                            c5d3334, with uncommitted changes  ``python3 study/run.py run --record study/records/pilot_level_tt_025C_3v30_1p3.txt --corner tt_025C_3v30 --amplitude 1.3 --window 75 --batch 5 --seed 20301 --windows 160 --grid 0.5 --versions p --place input --bypass 1 --process version``
+tt_025C_3v30, 0.5 ns grid, RTS 1.4 V                  5.6            1.5         2.1         0.1                                                                                                                                                            c5d3334, with uncommitted changes  ``python3 study/run.py run --record study/records/pilot_level_tt_025C_3v30_1p4.txt --corner tt_025C_3v30 --amplitude 1.4 --window 75 --batch 5 --seed 20401 --windows 160 --grid 0.5 --versions p --place input --bypass 1 --process version``
+tt_025C_3v30, 0.5 ns grid, RTS 1.5 V                  5.0            1.3         1.9         0.1                                                                                                                                                            c5d3334, with uncommitted changes  ``python3 study/run.py run --record study/records/pilot_level_tt_025C_3v30_1p5.txt --corner tt_025C_3v30 --amplitude 1.5 --window 75 --batch 5 --seed 20501 --windows 160 --grid 0.5 --versions p --place input --bypass 1 --process version``
+tt_025C_3v30, 0.5 ns grid, RTS 1.6 V                  5.3            1.4         2.0         0.1                                                                                                                                                            c5d3334, with uncommitted changes  ``python3 study/run.py run --record study/records/pilot_level_tt_025C_3v30_1p6.txt --corner tt_025C_3v30 --amplitude 1.6 --window 75 --batch 5 --seed 20601 --windows 160 --grid 0.5 --versions p --place input --bypass 1 --process version``
+tt_025C_3v30, 0.5 ns grid, RTS 1.7 V                  5.1            1.3         1.9         0.1                                                                                                                                                            c5d3334, with uncommitted changes  ``python3 study/run.py run --record study/records/pilot_level_tt_025C_3v30_1p7.txt --corner tt_025C_3v30 --amplitude 1.7 --window 75 --batch 5 --seed 20701 --windows 160 --grid 0.5 --versions p --place input --bypass 1 --process version``
+tt_025C_3v30, 0.5 ns grid, RTS 1.8 V                  5.3            1.4         2.0         0.1                                                                                                                                                            c5d3334, with uncommitted changes  ``python3 study/run.py run --record study/records/pilot_level_tt_025C_3v30_1p8.txt --corner tt_025C_3v30 --amplitude 1.8 --window 75 --batch 5 --seed 20801 --windows 160 --grid 0.5 --versions p --place input --bypass 1 --process version``
+tt_025C_3v30, 0.5 ns grid, RTS 1.5 V                  17.4           2.4         3.5         0.3                                                                                                                                                            02a6def, with uncommitted changes  ``python3 study/run.py run --record study/records/pilot_size_tt_025C_3v30_1p5.txt --corner tt_025C_3v30 --amplitude 1.5 --window 75 --batch 10 --seed 30001 --windows 300 --grid 0.5 --versions p,s --place input --bypass 1 --process version``
+tt_025C_3v30, 0.5 ns grid, RTS 1.5 V                  44.4           22.2        12.1        3.9                  holds                                                                                                                                     62ddb41, with uncommitted changes  ``python3 study/run.py run --record study/records/tt_025C_3v30_0p5_1p5.txt --corner tt_025C_3v30 --amplitude 1.5 --window 75 --batch 10 --seed 1 --windows 1170 --grid 0.5 --versions p,s,g,r,f --place input --bypass 1 --process version``
+tt_025C_3v30, 0.5 ns grid, RTS 0.75 V                 44.6           22.3        11.1        3.6                  holds                                                                                                                                     62ddb41, with uncommitted changes  ``python3 study/run.py run --record study/records/tt_025C_3v30_0p5_0p75.txt --corner tt_025C_3v30 --amplitude 0.75 --window 75 --batch 10 --seed 1 --windows 1170 --grid 0.5 --versions p,s,g,r,f --place input --bypass 1 --process version``
+ss_125C_3v30, 0.5 ns grid, RTS 1.5 V                  44.9           22.5        15.0        4.9                  holds                                                                                                                                     62ddb41, with uncommitted changes  ``python3 study/run.py run --record study/records/ss_125C_3v30_0p5_1p5.txt --corner ss_125C_3v30 --amplitude 1.5 --window 100 --batch 10 --seed 1 --windows 1170 --grid 0.5 --versions p,s,g,r,f --place input --bypass 1 --process version``
+tt_025C_3v30, 0.1 ns grid, RTS 1.5 V                  1749.5         296.3       190.9       29.2                 holds                                                                                                                                     814e7a7, c85a370, d0124bd          ``python3 study/run.py run --record study/records/tt_025C_3v30_1p5.txt --corner tt_025C_3v30 --amplitude 1.5 --window 75 --batch 5 --seed 1 --windows 550 --grid 0.1 --versions p,s,r,f --place input --bypass 0 --process batch``
+tt_025C_3v30, 0.1 ns grid, RTS 0.75 V                 267.6          134.2       200.7       20.6                 holds                                                                                                                                     d0124bd                            ``python3 study/run.py run --record study/records/tt_025C_3v30_0p75.txt --corner tt_025C_3v30 --amplitude 0.75 --window 75 --batch 5 --seed 1 --windows 370 --grid 0.1 --versions p,s,r,f --place input --bypass 0 --process batch``
+ss_125C_3v30, 0.1 ns grid, RTS 1.5 V                  285.4          143.6       214.1       42.8                 all-Schmitt spends 7.76 ns on the wrong side without noise, over 80% of the 7.5 ns allowance; all-Schmitt upsets 2 windows without noise  d0124bd                            ``python3 study/run.py run --record study/records/ss_125C_3v30_1p5.txt --corner ss_125C_3v30 --amplitude 1.5 --window 75 --batch 5 --seed 1 --windows 720 --grid 0.1 --versions p,s,r,f --place input --bypass 0 --process batch``
+====================================================  =============  ==========  ==========  ===================  ========================================================================================================================================  =================================  ================================================================================================================================================================================================================================================
 
 .. end of the generated study tables
 

@@ -429,8 +429,11 @@ def run_collect(args, argv):
         if number in recorded:
             continue
         folder, name = work / f"b{number:03d}", f"batch_{start:05d}"
+        # a batch has finished once every deck of it has written its waveforms, timed from the first deck written
         try:
-            began, ended = (folder / f"{name}.sp").stat().st_mtime, (folder / f"{name}.txt").stat().st_mtime
+            decks = [each for each, _ in plan.decks(name)]
+            began = min((folder / f"{each}.sp").stat().st_mtime for each in decks)
+            ended = max((folder / f"{each}.txt").stat().st_mtime for each in decks)
         except OSError:
             if args.record:
                 continue

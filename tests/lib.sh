@@ -9,6 +9,11 @@ failed=0
 scratch=$(mktemp -d)
 trap 'rm -rf "$scratch"' EXIT
 
+# a variable's value as the Makefile sets it
+setting() {  # name
+    sed -n "s/^$1 := //p" Makefile
+}
+
 expect_pass() {  # name command...
     name=$1; shift
     if out=$("$@" 2>&1); then

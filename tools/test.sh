@@ -108,6 +108,8 @@ stage performance-sims tests_from build/performance_sim.txt tests/benches/perfor
 broken=0
 stage study-sims tests_from build/study_sim.txt tests/study/smoke.sh
 broken=0
+stage study-windows tests_from build/study_windows.txt tests/study/windows.sh
+broken=0
 stage characterise make -j"$jobs" lib
 stage signoff signoff_run
 

@@ -213,7 +213,7 @@ assert count.sign_power(850, 42 / 550, 2.5, 0.01) < 0.8 <= count.sign_power(900,
 expect_pass "a split of 2 to 1 and of 1 to 2 have the same power" power "
 first, second = count.sign_power(550, 42 / 550, 2, 0.01), count.sign_power(550, 42 / 550, 0.5, 0.01)
 assert abs(first - second) < 1e-12, (first, second)"
-expect_fail "no one-sided window gives no size" "no window in which only one version" \
+expect_fail "d = 0 gives no size" "no window in which only one version" \
     power "count.windows_for_power(0.0, 2.5, 0.01, 0.8, 50)"
 
 # a pilot of 20 windows in which only all-plain upsets in 6, only Schmitt inputs only in 2 and both in 1

@@ -20,7 +20,7 @@ flags = {prefix: given.get(prefix, "." * windows) for prefix in prefixes}
 size = int(given.get("batch", windows))
 plan = types.SimpleNamespace(prefixes=prefixes, corner={"name": given.get("corner", "tt_025C_3v30")}, amplitude=1.5,
                              window=float(given.get("window", 10)) * 1e-9, grid=float(given.get("grid", 0.5)) * 1e-9,
-                             place="input", bypass=True)
+                             place="input", bypass=True, process=given.get("process", "version"))
 results = []
 for number, start in enumerate(range(0, windows, size)):
     judged = {version: [(flag == "U", False) for flag in flags[prefix][start:start + size]]
@@ -285,7 +285,7 @@ shown() {  # png run expected_reinforced_eq report arguments...
 }
 
 # window 4 is window 1 of batch 1, where all-plain EQ falls to 0 V for 3 ns and reinforced holds
-run_folder "$scratch/plot" batch=3 p=....U.
+run_folder "$scratch/plot" batch=3 process=batch p=....U.
 mkdir -p "$scratch/plot/b001"
 python3 tests/study/waves.py "$scratch/plot/b001/batch_00003.txt" 10 3 p_eq:13:3:0
 expect_pass "the window in which all-plain upsets and reinforced holds is drawn from its batch" shown \

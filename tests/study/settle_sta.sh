@@ -12,7 +12,7 @@ import stages
 
 corner, work = sys.argv[1], Path(sys.argv[2])
 work.mkdir(parents=True)
-row = re.search(rf"(?m)^{corner}  reinforced +(\d+\.\d+) +(GT|EQ|LT) at ", Path("doc/study.rst").read_text())
+row = re.search(rf"(?m)^{corner} +0\.5 +\d+ +reinforced +(\d+\.\d+) +(GT|EQ|LT) at ", Path("doc/study.rst").read_text())
 if not row:
     sys.exit(f"doc/study.rst has no settling row of the reinforced version at {corner}")
 settling, output = float(row[1]), row[2]

@@ -6,9 +6,6 @@
 run=build/tests/study
 rm -rf "$run"
 mkdir -p "$run"
-setting() {  # Makefile variable
-    sed -n "s/^$1 := //p" Makefile
-}
 amplitude=$(setting STUDY_HIGH)
 window=$(setting STUDY_TT_WINDOW)
 grid=$(setting STUDY_GRID)

@@ -6,9 +6,6 @@
 run=build/tests/study_windows
 rm -rf "$run"
 mkdir -p "$run"
-setting() {  # Makefile variable
-    sed -n "s/^$1 := //p" Makefile
-}
 grid=$(setting STUDY_GRID)
 noiseless() {  # name corner window [more arguments]
     name=$1 corner=$2 window=$3

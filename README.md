@@ -24,17 +24,21 @@ and holds the tables' rows of those corners to the fresh runs, as the datasheet 
 `make lead-doc` measures two of the comparator's enable leads again in ngspice on the extracted cells
 (`benches/lead.py`) and writes the table of `doc/invariants.rst` that sets each stage of their paths in OpenSTA
 beside the same session (`benches/stages.py`).
-`make study` runs the upset study of `doc/study.rst` (`study/`): the comparator in four versions (all-plain,
-Schmitt inputs only, reinforced and all-Schmitt) from the extracted cells, driven by seeded Gaussian and
-random-telegraph noise in one deck a batch, a settling run without noise at ss_125C_3v30 and tt_025C_3v30, and
-noisy runs at two levels at tt_025C_3v30 and the higher one at ss_125C_3v30. It writes the tables into
-`doc/study.rst` and one window into `doc/study.png`. The batches run in parallel, `STUDY_JOBS` at a time with
-one ngspice thread each, and each is appended to its run's record in `study/records` as it ends. `make study`
-started again goes on where the runs stopped, and `make study-report` writes the tables of the batches
-recorded so far. A batch of five windows took 12 to 20 minutes with eight side by side (mean 15), so the
-three runs' targets take about 96 CPU hours over several sessions, and the run table of `doc/study.rst` gives
-the time of the batches counted so far. CI runs two windows of every version, records them and runs them again
-(`tests/study/smoke.sh`), not the study.
+`make study` runs the upset study of `doc/study.rst` (`study/`): the comparator in five versions (all-plain,
+Schmitt inputs only, reinforced gates only, reinforced and all-Schmitt) from the extracted cells, driven by
+seeded Gaussian and random-telegraph noise on a 0.5 ns grid, each version of a batch in its own ngspice
+process. It first runs the noiseless loop of the vector list at each run's corner, grid and window, and a run
+starts only where that loop counts no upset and holds every version within 80 % of the window's allowance.
+The runs are two levels at tt_025C_3v30 and the higher one at ss_125C_3v30, 1,170 windows each. Batches of
+ten windows run `STUDY_JOBS` at a time and are each appended to their run's record in `study/records` as
+they end. `make study` started again goes on where the runs stopped, and `make study-report` writes the
+tables of the batches recorded so far, with the first runs (0.1 ns grid, four versions) and the pilots that
+chose the level and the size. A window of the five versions took 11.9 s of ngspice time at tt_025C_3v30 in
+`make study-cost`, which runs one batch of the first runs' deck beside the same batch of this one, so the
+three runs take about 13 CPU hours. `make study-plot` draws one window of the first tt_025C_3v30 run into
+`doc/study.png`. CI runs one window of every version, the record and rerun tests on all-plain alone
+(`tests/study/smoke.sh`) and the noiseless loops at the runs' windows (`tests/study/windows.sh`), not the
+study.
 `make netlist` maps the comparator block with Yosys and runs the invariant tool (`python3 -m invariants`),
 which proves the block's implications with z3, picks
 the NAND2 gates that become `zh33_rnand2_c0y1_1` or `zh33_rnand2_c1y0_1` and writes the reinforced netlist, its report and the table
