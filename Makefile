@@ -243,11 +243,11 @@ study: $(foreach run,$(NOISELESS),$(run)/summary.json) $(UPSET_NETLISTS)
 study-report: $(foreach run,$(NOISELESS),$(run)/summary.json) $(UPSET_NETLISTS)
 	$(STUDY_REPORT)
 
-# one window of the first tt_025C_3v30 run at 1.5 V in which all-plain upsets and reinforced holds; its batch is
-# run again from the record, which checks it, when its waveforms are not in build/study
-study-plot: $(UPSET_NETLISTS)
-	python3 study/report.py --run study/records/tt_025C_3v30_1p5.txt --plot --waves build/study/tt_025C_3v30_first \
-		--png doc/study.png $(foreach run,$(NOISELESS_FIRST),--settle $(run))
+# one window of the tt_025C_3v30 run at 1.5 V in which all-plain upsets and reinforced holds, from the waveforms
+# that the run left in build/study; on another machine, run its batch again with --rerun, which checks it
+study-plot: $(NOISELESS_TT)/summary.json $(UPSET_NETLISTS)
+	python3 study/report.py --run $(word 1,$(STUDY_RECORDS)) --settle $(NOISELESS_TT) --plot \
+		--waves build/study/tt_025C_3v30_high --png doc/study.png
 
 # the ngspice time of one batch of the first runs' deck (four versions, 0.1 ns grid, no bypass) against the same batch
 # of this deck, side by side

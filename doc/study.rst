@@ -109,14 +109,23 @@ counted up to its first batch that has not run.
 Cost of a window
 ----------------
 
-ngspice evaluates every device of its circuit at every Newton iteration, and one process of all five
-versions took 135 s of analysis for a trial batch of five windows where the five versions in their own
-processes took 77 s together. The larger circuit is also held to the smallest time step that any of its
-versions needs. Each version therefore runs in a process of its own. With ``.option bypass=1`` ngspice
-skips a device whose terminal voltages have not moved since the last iteration, which cut the analysis time
-of a trial batch of two windows of the five versions in one process from 54.8 s to 39.8 s, run side by
-side. KLU was tried on the same batch and took 303 s against Sparse's 48.6 s, with 3,062 time points
-against 1,778, so the deck keeps the Sparse solver.
+The choices below come from trials run by hand on copies of the decks, side by side on this machine's eight
+cores with other trials, so their times are comparisons and not figures of the study. ngspice evaluates every
+device of its circuit at every Newton iteration. One process of all five versions took 135 s of analysis for
+a batch of five windows where the five versions in processes of their own took 77 s together. The joint
+circuit needed 15,090 Newton iterations against 11,584 to 13,810 for each version alone, and more time for
+each device in each iteration, which the trial did not explain. Each version therefore runs in a process of
+its own. With
+``.option bypass=1`` ngspice skips a device whose terminal voltages have not moved since its last
+evaluation, which cut a batch of two windows of the five versions in one process from 54.8 s to 39.8 s.
+KLU took 303 s on the same batch against Sparse's 48.6 s, with 3,062 time points against 1,778, so the deck
+keeps the Sparse solver.
+
+Bypass changes which devices are evaluated, not the circuit, and was checked on the study's own deck. The
+1.5 V level pilot below (160 windows of all-plain alone with bypass, seeds 20501 to 20532) was run again by hand
+at commit 04fd4ae, with the Makefile and documents changed since, without it (``study/run.py run --bypass 0``,
+not recorded). Every window's upset and mid-level flag came out the same, and the energy a window differed by
+0.03 %. No batch of the pilots or the runs has failed with bypass.
 
 ``make study-cost`` runs one batch of ten windows at tt_025C_3v30 (seed 11) twice side by side: in the first
 runs' deck (four versions in one process, 0.1 ns grid, no bypass, telegraph amplitude 1.5 V) and in this
@@ -129,7 +138,8 @@ Levels and sizes
 ----------------
 
 The level was chosen from pilots of all-plain alone at tt_025C_3v30 on the 0.5 ns grid, 160 windows of 75 ns
-at each telegraph amplitude, on seeds 20001 to 20832, which the study's runs do not use. The pilot table
+at each telegraph amplitude, each on 32 seeds of its own between 20001 and 20832, which the study's runs do
+not use. The pilot table
 below gives their counts. All-plain held in every window up to 1.3 V, upset in 8 windows at 1.4 V (5.0 %)
 and 10 at 1.5 V (6.25 %), and in 23 to 25 at 1.6 V to 1.8 V. The higher level is 1.5 V (sigma 0.3 V),
 whose rate lies nearest the middle of the 2 % to 10 % band that the level must give, and which is also the

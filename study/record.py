@@ -105,7 +105,8 @@ def read(path):
             if not set(FIRST_HEAD) & set(head):
                 head |= FIRST_HEAD
             if sorted(head) != sorted(HEAD):
-                raise RecordError(f"{where}: the run line holds {', '.join(sorted(head))}, not {', '.join(sorted(HEAD))}")
+                raise RecordError(f"{where}: the run line holds {', '.join(sorted(head))}, "
+                                  f"not {', '.join(sorted(HEAD))}")
             check_head(head, where)
             continue
         if head is None:

@@ -125,10 +125,10 @@ def settled_for(summary, settles):
 
 def window_check(summary, settles):
     settle = settled_for(summary, settles)
+    figures = {version: settle["settling"][version] for version in summary["versions"]}
     try:
-        misses = count.window_misses({version: settle["settling"][version]["wrong"] for version in summary["versions"]},
-                                     {version: settle["settling"][version]["upsets"] for version in summary["versions"]},
-                                     summary["window"])
+        misses = count.window_misses({version: each["wrong"] for version, each in figures.items()},
+                                     {version: each["upsets"] for version, each in figures.items()}, summary["window"])
     except count.CountError as error:
         raise ReportError(f"the noiseless run of {what_run(summary)}: {error}") from None
     return "; ".join(misses) or "holds"
@@ -209,8 +209,8 @@ def tables(costs, settles, runs, pilots, design):
             row += [f"{first} against {second}", f"{only_first} and {only_second}", percent(fraction, 2), size]
         rows.append(row + [f"{summary['batch_seconds'] / summary['windows']:.1f}"])
     if pilots:
-        lines += [f"Pilots on seeds that the study's runs do not use. A pilot of one version sets a level. A pilot of a "
-                  f"pair gives the fraction d of windows in which only one of the two upset, and the windows that "
+        lines += [f"Pilots on seeds that the study's runs do not use. A pilot of one version sets a level. A pilot "
+                  f"of a pair gives the fraction d of windows in which only one of the two upset, and the windows that "
                   f"give the sign test {POWER:.0%} power at p < {ALPHA:g} for a split of {SPLIT:g} to 1, in whole "
                   f"batches of {BATCH} windows and loops of the vector list:", "",
                   *table(["corner", "grid (ns)", "RTS (V)", "windows", "versions", "upsets or one-sided windows", "d",
