@@ -50,9 +50,9 @@ with the clean source of each input, and every version takes its inputs from the
 Linear interpolation between independent samples T apart has a power spectrum that falls as sinc^4(fT), 3 dB
 down at 0.32/T, which is 0.64 GHz on the 0.5 ns grid and 3.2 GHz on the first runs' 0.1 ns grid. Noise that a
 gate driver's switching node couples into control logic has edges of a nanosecond or more, whose spectrum
-lies below about 0.35 GHz, so the 0.5 ns grid carries it. The finer grid cost about three times the time
-points, because ngspice sets a breakpoint at every PWL corner and takes about five time points a noise step
-whatever the circuit does. A new grid is a new noise model, so the level was chosen again for it.
+lies below about 0.35 GHz, so the 0.5 ns grid carries it. The finer grid took 4.3 times the time points in
+a trial batch of two windows of four versions in one process (7,353 against 1,728), because ngspice sets a
+breakpoint at every PWL corner and takes about five time points a noise step whatever the circuit does. A new grid is a new noise model, so the level was chosen again for it.
 
 The inputs loop over ten vectors (A, B): (0, 0), (15, 15), (15, 0), (0, 15), (5, 10), (10, 5), (9, 9),
 (6, 6), (8, 7) and (7, 8). The loop toggles every input and reaches GT, EQ and LT, which the deck writer

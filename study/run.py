@@ -322,8 +322,12 @@ def read_settled(path, plan):
                 (plan.corner["name"], round(plan.grid * 1e12), round(plan.window * 1e12)):
             raise StudyError(f"{path} is the noiseless run of {summary['corner']} on {summary['grid'] * 1e9:g} ns with "
                              f"{summary['window'] * 1e9:g} ns windows, not of this run")
-        return count.window_misses({version: figures["wrong"] for version, figures in summary["settling"].items()},
-                                   {version: figures["upsets"] for version, figures in summary["settling"].items()},
+        settling = summary["settling"]
+        missing = [version for version in deck.picked(plan.prefixes) if version not in settling]
+        if missing:
+            raise StudyError(f"{path} holds no noiseless loop of {', '.join(missing)}")
+        return count.window_misses({version: settling[version]["wrong"] for version in deck.picked(plan.prefixes)},
+                                   {version: settling[version]["upsets"] for version in deck.picked(plan.prefixes)},
                                    plan.window)
     except (KeyError, TypeError) as error:
         raise StudyError(f"{path} is no summary of a noiseless run: {error}") from None

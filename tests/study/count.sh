@@ -246,4 +246,28 @@ expect_pass "2 of 200 windows: 0.121 % to 3.565 %" interval 2 200 "0.121 % to 3.
 expect_pass "1 of 100 windows: 0.025 % to 5.446 %" interval 1 100 "0.025 % to 5.446 %"
 expect_fail "more upsets than windows fail" "is not a count" python3 study/run.py interval --upsets 3 --windows 2
 
+
+# the cost of a window: 671 s over ten windows against 119 s over the same ten, 11.9 / 67.1 = 0.1773
+costs() {  # folder seconds seeds
+    mkdir -p "$1"
+    printf '{"seeds": [%s], "windows": 10, "corner": "tt_025C_3v30", "batch_seconds": %s, "grid": 5e-10, "points": 38000, "versions": {"all-plain": {}}}\n' \
+        "$3" "$2" > "$1/summary.json"
+}
+costs "$scratch/cost_first" 671 11
+costs "$scratch/cost_now" 119 11
+costs "$scratch/cost_other" 119 12
+expect_pass "the second run's time a window over the first's" sh -c \
+    "python3 study/run.py cost --run $scratch/cost_first --run $scratch/cost_now | grep -qx 'cost_ratio = 0.1773'"
+expect_pass "the same two runs the other way round" sh -c \
+    "python3 study/run.py cost --run $scratch/cost_now --run $scratch/cost_first | grep -qx 'cost_ratio = 5.6387'"
+expect_fail "two batches of other seeds are not compared" "are not the same batch" \
+    python3 study/run.py cost --run "$scratch/cost_first" --run "$scratch/cost_other"
+expect_fail "one run alone is not compared" "given by --run twice" python3 study/run.py cost --run "$scratch/cost_first"
+printf '{"seeds": ' > "$scratch/cost_garbled.json"
+mkdir -p "$scratch/cost_garbled" && mv "$scratch/cost_garbled.json" "$scratch/cost_garbled/summary.json"
+expect_fail "a garbled summary is not compared" "is no summary" \
+    python3 study/run.py cost --run "$scratch/cost_first" --run "$scratch/cost_garbled"
+expect_fail "a missing summary is not compared" "cannot be read" \
+    python3 study/run.py cost --run "$scratch/cost_first" --run "$scratch/cost_none"
+
 summary

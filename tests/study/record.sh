@@ -150,6 +150,53 @@ resumed() {
 }
 expect_pass "a run whose batches are all recorded runs nothing and counts the record" resumed
 expect_pass "another batch gives another deck fingerprint" test "$first" != "$second"
+# the noiseless loop at the run's corner, grid and window: a 75 ns window allows 7.5 ns on the wrong side, and
+# 80 % of it is 6 ns; all-Schmitt's worst window is given in ns, every other version's at 2 ns
+noiseless() {  # file worst_ns [key=value ...]: window, grid, upsets of all-Schmitt, versions
+    python3 - "$@" <<'PY'
+import json, sys
+path, worst, *words = sys.argv[1:]
+given = dict(word.split("=", 1) for word in words)
+names = {"p": "all-plain", "s": "Schmitt inputs only", "r": "reinforced", "f": "all-Schmitt"}
+settling = {}
+for prefix in given.get("versions", "p,s,r,f").split(","):
+    wrong = [2e-9] * 10
+    if prefix == "f":
+        wrong[6] = float(worst) * 1e-9
+    settling[names[prefix]] = {"time": 1e-9, "where": "EQ at A = 0, B = 0", "wrong": wrong,
+                               "upsets": int(given.get("upsets", 0)) if prefix == "f" else 0}
+json.dump({"corner": "tt_025C_3v30", "grid": float(given.get("grid", 0.5)) * 1e-9,
+           "window": float(given.get("window", 75)) * 1e-9, "settling": settling}, open(path, "w"))
+PY
+}
+noiseless "$scratch/under.json" 5.99
+noiseless "$scratch/over.json" 6.01
+noiseless "$scratch/upset.json" 2 upsets=1
+noiseless "$scratch/short.json" 5.99 window=70
+noiseless "$scratch/coarse.json" 5.99 grid=0.1
+noiseless "$scratch/lacking.json" 5.99 versions=p,s,r
+printf '{"corner": ' > "$scratch/garbled.json"
+settled_run() {
+    out=$(resume "$scratch/resume.txt" --settled "$scratch/under.json") || { echo "$out"; return 1; }
+    printf '%s\n' "$out" | grep -qx "study: 0 of 2 batches to run, 2 recorded in $scratch/resume.txt" || { echo "$out"; return 1; }
+}
+expect_pass "a run whose noiseless loop holds 5.99 ns of the 6 ns goes on" settled_run
+expect_fail "a run whose noiseless loop has 6.01 ns on the wrong side is refused" \
+    "too short at tt_025C_3v30: all-Schmitt spends 6.01 ns on the wrong side" \
+    resume "$scratch/resume.txt" --settled "$scratch/over.json"
+expect_fail "a run whose noiseless loop counts an upset is refused" "all-Schmitt upsets 1 windows without noise" \
+    resume "$scratch/resume.txt" --settled "$scratch/upset.json"
+expect_fail "a noiseless loop at another window is refused" "with 70 ns windows, not of this run" \
+    resume "$scratch/resume.txt" --settled "$scratch/short.json"
+expect_fail "a noiseless loop on another grid is refused" "on 0.1 ns with 75 ns windows, not of this run" \
+    resume "$scratch/resume.txt" --settled "$scratch/coarse.json"
+expect_fail "a noiseless loop without one of the run's versions is refused" "holds no noiseless loop of all-Schmitt" \
+    resume "$scratch/resume.txt" --settled "$scratch/lacking.json"
+expect_fail "a garbled noiseless summary is refused" "is no summary" \
+    resume "$scratch/resume.txt" --settled "$scratch/garbled.json"
+expect_fail "a missing noiseless summary is refused" "cannot be read" \
+    resume "$scratch/resume.txt" --settled "$scratch/none.json"
+
 sed "4s/deck=$second/deck=$first/" "$scratch/resume.txt" > "$scratch/stale.txt"
 expect_fail "a recorded batch from another deck fails the run" "batches 1 of .* were run from another deck" \
     resume "$scratch/stale.txt"
