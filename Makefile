@@ -204,6 +204,8 @@ STUDY_TT_WINDOW := 75
 STUDY_SS_WINDOW := 100
 STUDY_HIGH := 1.5
 STUDY_LOW := 0.75
+# node noise, uA into every internal net; the design review's pilot upset all-plain in 19 of 55 windows at 150 uA
+STUDY_NODE_HIGH := 150
 STUDY_WINDOWS := 1170
 STUDY_BATCH := 10
 STUDY_JOBS := 8

@@ -31,7 +31,10 @@ REINFORCED = {"zh33_rnand2_c0y1_1", "zh33_rnand2_c1y0_1"}
 NAND2 = {"zh33_nand2_1", "zh33_schmitt_nand2_1"} | REINFORCED
 INVERTERS = {"zh33_inv_1", "zh33_schmitt_inv_1"}
 
-PLACES = ("input",)
+# noise in series with every data input (V), or a current into every internal net (uA)
+PLACES = ("input", "node")
+# an injected current reads its waveform from a reference node at this many amperes a volt
+MICROAMP = 1e-6
 
 COUNTS = {1: "one", 2: "two", 3: "three", 4: "four", 5: "five"}
 
@@ -156,9 +159,19 @@ def stimulus(net, design, vectors, start, windows, window, vdd):
     return " ".join(f"{t:.5e} {v:g}" for t, v in points)
 
 
-def circuit(corner, design, netlists, vectors, start, windows, window, noisy, prefixes=PREFIXES, bypass=False):
-    """The circuit of one batch. noisy names the PWL file of each input's noise source, or is empty for a clean run.
-    With bypass, ngspice skips the evaluation of a device whose terminal voltages have not moved."""
+def internal_nets(design):
+    """every net that a gate drives and another gate reads, primary inputs and outputs and tied nets left out"""
+    read = {net for gate in design.gates for net in gate.inputs.values()}
+    return [gate.output for gate in design.gates if gate.tree[0] != "const" and gate.output in read
+            and gate.output not in design.outputs and gate.output not in design.inputs]
+
+
+def circuit(corner, design, netlists, vectors, start, windows, window, noisy, prefixes=PREFIXES, bypass=False,
+            injected=None):
+    """The circuit of one batch. noisy names the PWL file of each input's noise source, or is empty for clean
+    inputs, and injected the PWL file of each internal net's current, in uA a volt of its reference node, which
+    every version takes into its own copy of that net. With bypass, ngspice skips the evaluation of a device
+    whose terminal voltages have not moved."""
     vdd = corner["vdd"]
     versions = picked(prefixes)
     title = (f"{COUNTS[len(versions)]} versions" if len(versions) > 1 else next(iter(versions)))
@@ -176,6 +189,9 @@ def circuit(corner, design, netlists, vectors, start, windows, window, noisy, pr
             lines.append(f".include {noisy[net]}")
         else:
             lines.append(f"vs{clean} {clean} 0 pwl({stimulus(net, design, vectors, start, windows, window, vdd)})")
+
+    for net in injected or {}:
+        lines.append(f".include {injected[net]}")
 
     for version, cells in cells_of(design, prefixes).items():
         prefix = versions[version][0]
@@ -204,6 +220,8 @@ def circuit(corner, design, netlists, vectors, start, windows, window, noisy, pr
             lines.append(spice.instance(node(prefix, gate.name), cell, ports, nodes, path))
         for net in OUTPUTS:
             lines.append(f"c{node(prefix, net)} {place(net)} 0 {LOAD:g}")
+        for net in injected or {}:
+            lines.append(f"g{node(prefix, net)} 0 {place(net)} {reference(net)} 0 {MICROAMP:g}")
     return "\n".join(lines + ["", ".end"]) + "\n"
 
 
@@ -211,24 +229,31 @@ def noise_name(net):
     return f"vn{node('in', net)}"
 
 
-def watched(design, prefixes=PREFIXES):
+def reference(net):
+    """the node whose voltage gives the current injected into an internal net"""
+    return node("nn", net)
+
+
+def watched(design, prefixes=PREFIXES, place="input"):
     """[(version, node, kind)] of every node the counter reads: the outputs of each version and the Y of each
-    reinforced gate"""
+    reinforced gate. Under node noise the nets of the block's reinforced gates are watched in every version."""
     cells = cells_of(design, prefixes)
+    block = {gate.name: gate.cell.name for gate in design.gates}
     found = []
     for version, (prefix, _) in picked(prefixes).items():
         found += [(version, node(prefix, net), "output") for net in OUTPUTS]
         found += [(version, node(prefix, gate.output), "reinforced") for gate in design.gates
-                  if gate.tree[0] != "const" and cells[version][gate.name] in REINFORCED]
+                  if gate.tree[0] != "const" and (cells[version][gate.name] in REINFORCED
+                                                  or place == "node" and block[gate.name] in REINFORCED)]
     return found
 
 
-def session(name, design, stop, points, step, prefixes=PREFIXES, inputs=False):
+def session(name, design, stop, points, step, prefixes=PREFIXES, inputs=False, place="input"):
     """The control block: a transient to stop on the noise grid step that may take at most points time points,
     every watched node written out with each supply's current (and with inputs, every input), each supply's
     charge, and the last time reached."""
     versions = picked(prefixes)
-    nodes = " ".join(f"v({item})" for _, item, _ in watched(design, prefixes))
+    nodes = " ".join(f"v({item})" for _, item, _ in watched(design, prefixes, place))
     nodes += "".join(f" i(vvdd_{prefix})" for prefix, _ in versions.values())
     if inputs:
         nodes += "".join(f" v({node('in', net)})" for net in design.inputs)

@@ -60,12 +60,15 @@ def pwl_lines(name, plus, minus, values, step):
     return lines + ["+ )"]
 
 
-def text(name, plus, minus, seed, stop, amplitude, step):
-    """the file of one input's noise source from 0 to stop"""
+def text(name, plus, minus, seed, stop, amplitude, step, ramp=0.0):
+    """the file of one noise source from 0 to stop, its samples scaled up from 0 over the first ramp seconds"""
     count = int(round(stop / step)) + 1
     if abs((count - 1) * step - stop) > step * 1e-6:
         raise NoiseError(f"the run of {stop:g} s is not a whole number of {step:g} s steps")
-    return "\n".join(pwl_lines(name, plus, minus, samples(seed, count, amplitude, step), step)) + "\n"
+    values = samples(seed, count, amplitude, step)
+    if ramp > 0:
+        values = [value * min(1.0, index * step / ramp) if index else 0.0 for index, value in enumerate(values)]
+    return "\n".join(pwl_lines(name, plus, minus, values, step)) + "\n"
 
 
 def write(path, name, plus, minus, seed, stop, amplitude, step):

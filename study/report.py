@@ -106,8 +106,28 @@ def differs(design, first, second):
     return ", ".join(f"{number} {before} to {after}" for (before, after), number in sorted(swaps.items())) or "nothing"
 
 
+def level(summary):
+    """the noise of a run: the telegraph amplitude at the inputs, or the current into the internal nets"""
+    if summary.get("place", "input") == "node":
+        return f"{summary['amplitude']:g} uA"
+    return f"{summary['amplitude']:g} V"
+
+
 def what_run(summary):
-    return f"{summary['corner']}, {summary.get('grid', 1e-10) * 1e9:g} ns grid, RTS {summary['amplitude']:g} V"
+    noise = "node noise" if summary.get("place", "input") == "node" else "RTS"
+    return f"{summary['corner']}, {summary.get('grid', 1e-10) * 1e9:g} ns grid, {noise} {level(summary)}"
+
+
+def energies(summary, settles):
+    """{version: energy a window}: a run's own, or under node noise, whose current passes through the supplies,
+    its noiseless loop's"""
+    if summary.get("place", "input") != "node":
+        return {version: figures["energy"] for version, figures in summary["versions"].items()}
+    settle = settled_for(summary, settles)
+    try:
+        return {version: settle["settling"][version]["energy"] for version in summary["versions"]}
+    except KeyError:
+        raise ReportError(f"the noiseless run of {what_run(summary)} gives no energy") from None
 
 
 def settled_for(summary, settles):
@@ -163,15 +183,17 @@ def tables(costs, settles, runs, pilots, design):
 
     rows = []
     for summary in runs:
-        plain_energy = summary["versions"]["all-plain"]["energy"]
+        energy = energies(summary, settles)
         for version, figures in summary["versions"].items():
             done = f"{summary['windows']} of {summary['target']}" if "target" in summary else summary["windows"]
-            rows.append([summary["corner"], f"{summary.get('grid', 1e-10) * 1e9:g}", f"{summary['amplitude']:g}",
+            rows.append([summary["corner"], f"{summary.get('grid', 1e-10) * 1e9:g}", level(summary),
                          version, done, figures["upsets"], percent(figures["rate"], 2),
                          f"{percent(figures['low'], 2)} to {percent(figures['high'], 2)}", figures["mid"],
-                         f"{figures['energy'] * 1e12:.2f}", percent(figures["energy"] / plain_energy - 1)])
-    lines += ["Upsets with their 95 % Clopper-Pearson intervals, mid-level windows and energy per window:", "",
-              *table(["corner", "grid (ns)", "RTS (V)", "version", "windows", "upsets", "rate", "interval", "mid-level",
+                         f"{energy[version] * 1e12:.2f}", percent(energy[version] / energy["all-plain"] - 1)])
+    lines += ["Upsets with their 95 % Clopper-Pearson intervals, mid-level windows and energy per window. Noise is "
+              "the telegraph amplitude at the inputs in V, or the current into every internal net in uA, and a "
+              "node-noise run's energy comes from its noiseless loop:", "",
+              *table(["corner", "grid (ns)", "noise", "version", "windows", "upsets", "rate", "interval", "mid-level",
                       "energy (pJ)", "over all-plain"], rows), ""]
 
     rows = []
@@ -180,12 +202,12 @@ def tables(costs, settles, runs, pilots, design):
             if first not in summary["versions"] or second not in summary["versions"]:
                 continue
             only_first, only_second = discordant(summary, first, second)
-            rows.append([summary["corner"], f"{summary.get('grid', 1e-10) * 1e9:g}", f"{summary['amplitude']:g}",
+            rows.append([summary["corner"], f"{summary.get('grid', 1e-10) * 1e9:g}", level(summary),
                          f"{first} against {second}", only_first, only_second,
                          f"{count.sign_test(only_first, only_second):.2g}"])
     lines += ["Paired windows, where one version of a pair upset and the other held, with the exact two-sided "
               "sign test of the split:", "",
-              *table(["corner", "grid (ns)", "RTS (V)", "pair", "first only", "second only", "p"], rows), "",
+              *table(["corner", "grid (ns)", "noise", "pair", "first only", "second only", "p"], rows), "",
               "What the second version of each pair has in place of the first's cells:", "",
               *table(["pair", "cells changed"], [[f"{first} against {second}", differs(design, first, second)]
                                                  for first, second in PAIRS]), ""]
@@ -193,8 +215,7 @@ def tables(costs, settles, runs, pilots, design):
     rows = []
     for summary in pilots:
         names = list(summary["versions"])
-        row = [summary["corner"], f"{summary.get('grid', 1e-10) * 1e9:g}", f"{summary['amplitude']:g}",
-               summary["windows"]]
+        row = [summary["corner"], f"{summary.get('grid', 1e-10) * 1e9:g}", level(summary), summary["windows"]]
         if len(names) == 1:
             figures = summary["versions"][names[0]]
             row += [names[0], f"{figures['upsets']} ({percent(figures['rate'], 1)})", "", ""]
@@ -213,7 +234,7 @@ def tables(costs, settles, runs, pilots, design):
                   f"of a pair gives the fraction d of windows in which only one of the two upset, and the windows that "
                   f"give the sign test {POWER:.0%} power at p < {ALPHA:g} for a split of {SPLIT:g} to 1, in whole "
                   f"batches of {BATCH} windows and loops of the vector list:", "",
-                  *table(["corner", "grid (ns)", "RTS (V)", "windows", "versions", "upsets or one-sided windows", "d",
+                  *table(["corner", "grid (ns)", "noise", "windows", "versions", "upsets or one-sided windows", "d",
                           "windows needed", "ngspice (s a window)"], rows), ""]
 
     rows = []

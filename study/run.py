@@ -20,6 +20,9 @@ POINTS_PER_WINDOW = 10000
 # an output has settled once it stays within this part of VPWR of its rail
 SETTLED = 0.1
 
+# the time over which an injected current rises from zero to its drawn samples
+RAMP = 2e-9
+
 
 class StudyError(Exception):
     pass
@@ -40,21 +43,31 @@ class Plan:
         each of its decks, one for every version or one for the batch"""
         name = f"batch_{start:05d}"
         stop = windows * self.window
-        texts, noisy = {}, {}
+        texts, noisy, injected = {}, {}, {}
         try:
-            for index, net in enumerate(self.design.inputs):
-                file = f"{name}_noise_{deck.node('in', net)}.pwl"
-                clean = deck.node("in", net)
-                texts[file] = noise.text(deck.noise_name(net), clean, f"s{clean}", noise.input_seed(seed, index),
-                                         stop, self.amplitude, self.grid)
-                noisy[net] = file
+            if self.place == "node":
+                # the current starts from zero, since a batch stopped at its operating point on a current
+                # present from the start
+                for index, net in enumerate(deck.internal_nets(self.design)):
+                    file = f"{name}_noise_{deck.reference(net)}.pwl"
+                    texts[file] = noise.text(f"v{deck.reference(net)}", deck.reference(net), "0",
+                                             noise.input_seed(seed, index), stop, self.amplitude, self.grid, RAMP)
+                    injected[net] = file
+            else:
+                for index, net in enumerate(self.design.inputs):
+                    file = f"{name}_noise_{deck.node('in', net)}.pwl"
+                    clean = deck.node("in", net)
+                    texts[file] = noise.text(deck.noise_name(net), clean, f"s{clean}",
+                                             noise.input_seed(seed, index), stop, self.amplitude, self.grid)
+                    noisy[net] = file
         except noise.NoiseError as error:
             raise StudyError(str(error)) from None
         limit = self.points * windows
         for each, prefixes in self.decks(name):
             texts[f"{each}.cir"] = deck.circuit(self.corner, self.design, self.netlists, deck.VECTORS, start, windows,
-                                                self.window, noisy, prefixes, self.bypass)
-            texts[f"{each}.sp"] = deck.session(each, self.design, stop, limit, self.grid, prefixes, inputs=True)
+                                                self.window, noisy, prefixes, self.bypass, injected)
+            texts[f"{each}.sp"] = deck.session(each, self.design, stop, limit, self.grid, prefixes, inputs=True,
+                                               place=self.place)
         return name, limit, texts
 
     def decks(self, name):
@@ -66,7 +79,7 @@ class Plan:
     def gather(self, work, name, start, windows, limit):
         """the counts and energies of a batch from the logs and waveforms of its decks"""
         results = [collect(work / f"{each}.log", work / f"{each}.txt", each, self.corner, self.design, start, windows,
-                           self.window, limit, prefixes) for each, prefixes in self.decks(name)]
+                           self.window, limit, prefixes, self.place) for each, prefixes in self.decks(name)]
         versions = {result["version"] for result in results}
         return {"start": start, "windows": windows, "points": sum(result["points"] for result in results),
                 "energy": {prefix: value for result in results for prefix, value in result["energy"].items()},
@@ -169,35 +182,36 @@ def read_log(log, name, stop, limit, prefixes):
     return figures
 
 
-def nodes_counted(design, prefixes):
+def nodes_counted(design, prefixes, place="input"):
     outputs = {deck.node(prefix, net): net for prefix in prefixes for net in deck.OUTPUTS}
-    return [(version, item, kind, outputs.get(item)) for version, item, kind in deck.watched(design, prefixes)]
+    return [(version, item, kind, outputs.get(item)) for version, item, kind in deck.watched(design, prefixes, place)]
 
 
 def expected(start, windows):
     return [deck.expected(deck.VECTORS[index % len(deck.VECTORS)]) for index in range(start, start + windows)]
 
 
-def batch(work, plan, number):
-    """Writes and runs batch number of the plan, one deck after another, and counts it."""
+def batch(work, plan, number, jobs=1):
+    """Writes and runs batch number of the plan, its decks jobs at a time, and counts it."""
     name, limit, texts = plan.batch_files(number)
     work.mkdir(parents=True, exist_ok=True)
     for file, text in texts.items():
         (work / file).write_text(text)
     began = time.time()
-    seconds = sum(ngspice(work, each)[1] for each, _ in plan.decks(name))
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        seconds = sum(pool.map(lambda each: ngspice(work, each)[1], [each for each, _ in plan.decks(name)]))
     return plan.gather(work, name, number * plan.size, plan.size, limit) | \
         {"number": number, "seed": plan.seed + number, "seconds": seconds, "began": began, "ended": time.time(),
          "deck": record.fingerprint(texts, plan.netlists)}
 
 
-def collect(log, wave_path, name, corner, design, start, windows, window, limit, prefixes):
+def collect(log, wave_path, name, corner, design, start, windows, window, limit, prefixes, place="input"):
     """the counts and energies of a batch from its log and its waveforms"""
     figures = read_log(log, name, windows * window, limit, prefixes)
     try:
         wave = spice.read_wave(wave_path)
-        judged = count.judge_windows(wave, nodes_counted(design, prefixes), expected(start, windows), 0.0, window,
-                                     corner["vdd"])
+        judged = count.judge_windows(wave, nodes_counted(design, prefixes, place), expected(start, windows), 0.0,
+                                     window, corner["vdd"])
     except (spice.BenchError, count.CountError) as error:
         raise StudyError(f"{wave_path}: {error}") from None
     energy = {prefix: -corner["vdd"] * figures[f"charge_{prefix}"] for prefix in prefixes}
@@ -370,9 +384,11 @@ def run_study(args, argv):
     if args.record:
         print(f"study: {len(todo)} of {len(numbers)} batches to run, {len(recorded)} recorded in {args.record}")
 
+    # fewer batches than jobs run the decks of each batch side by side
+    inner = max(1, args.jobs // max(1, len(todo)))
     results, failures = [], []
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futures = {pool.submit(batch, work / f"b{number:03d}", plan, number): number for number in todo}
+        futures = {pool.submit(batch, work / f"b{number:03d}", plan, number, inner): number for number in todo}
         for future in as_completed(futures):
             number = futures[future]
             try:
@@ -513,7 +529,7 @@ def run_settle(args, argv):
         if deck_file.is_file() and Path(args.wave).is_file():
             seconds = Path(args.wave).stat().st_mtime - deck_file.stat().st_mtime
         made_at = args.made_at or made_at
-        read_log(log, log.stem, stop, limit, prefixes)
+        charges = read_log(log, log.stem, stop, limit, prefixes)
         waves = [(Path(args.wave), prefixes)]
     elif args.wave or args.log:
         raise StudyError("settle takes both --wave and --log, or neither")
@@ -523,11 +539,12 @@ def run_settle(args, argv):
         for name, some in decks:
             (work / f"{name}.cir").write_text(deck.circuit(corner, design, netlists, deck.VECTORS, 0, windows, window,
                                                            {}, some, bool(args.bypass)))
-            (work / f"{name}.sp").write_text(deck.session(name, design, stop, limit, grid, some))
+            (work / f"{name}.sp").write_text(deck.session(name, design, stop, limit, grid, some, place=args.place))
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             seconds = sum(pool.map(lambda item: ngspice(work, item[0])[1], decks))
+        charges = {}
         for name, some in decks:
-            read_log(work / f"{name}.log", name, stop, limit, some)
+            charges |= read_log(work / f"{name}.log", name, stop, limit, some)
         waves = [(work / f"{name}.txt", some) for name, some in decks]
     vdd = corner["vdd"]
     found, wrong, upsets = {}, {}, {}
@@ -535,7 +552,8 @@ def run_settle(args, argv):
         try:
             wave = spice.read_wave(wave_path)
             times = spice.vector(wave, "time", wave_path)
-            judged = count.judge_windows(wave, nodes_counted(design, some), expected(0, windows), 0.0, window, vdd)
+            judged = count.judge_windows(wave, nodes_counted(design, some, args.place), expected(0, windows), 0.0,
+                                         window, vdd)
             for version, (prefix, _) in deck.picked(some).items():
                 upsets[version] = sum(upset for upset, _ in judged[version])
                 worst = (-float("inf"), None)
@@ -559,7 +577,8 @@ def run_settle(args, argv):
     summary = {"corner": corner["name"], "grid": grid, "window": window, "bypass": bool(args.bypass),
                "process": args.process, "seconds": seconds, "commit": made_at,
                "settling": {version: {"time": value, "where": where, "wrong": wrong[version],
-                                      "upsets": upsets[version]}
+                                      "upsets": upsets[version],
+                                      "energy": -vdd * charges[f"charge_{deck.VERSIONS[version][0]}"] / windows}
                             for version, (value, where) in found.items()},
                "command": ["python3", "study/run.py", *argv]}
     (work / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
@@ -584,7 +603,7 @@ def run_count(args, argv):
     prefixes = prefixes_of(args)
     window = args.window * 1e-9
     result = collect(Path(args.log), Path(args.wave), args.name, corner, design, args.start, args.windows, window,
-                     args.points * args.windows, prefixes)
+                     args.points * args.windows, prefixes, args.place)
     for offset in range(args.windows):
         print(f"window {args.start + offset}: " + ", ".join(
             f"{version} {'upset' if result['judged'][version][offset][0] else 'held'}"

@@ -264,6 +264,108 @@ expect_pass "one process a version gives another fingerprint" other --grid 0.1 -
     --process version
 expect_pass "five versions give another fingerprint" other --grid 0.1 --versions p,s,g,r,f --bypass 0 --process batch
 
+# node noise: a current into every internal net of every version, from one reference source a net that every
+# version's deck includes, and clean inputs
+node=$scratch/node
+node_deck() {  # folder seed
+    python3 study/run.py deck --netlists cells --place node --work "$1" --windows 1 --window 75 --amplitude 150 \
+        --seed "$2" > "$1.txt" 2>&1 || cat "$1.txt"
+}
+node_deck "$node" 3
+node_deck "$scratch/node_other" 4
+injected() {
+    python3 - "$node" <<'PY'
+import re, sys
+from pathlib import Path
+sys.path.insert(0, "study")
+import deck
+folder = Path(sys.argv[1])
+design = deck.read_design("block/netlist/comparator_reinforced.v", "lib/zh33__tt_025C_3v30.lib")
+nets = deck.internal_nets(design)
+bad = []
+if len(nets) != 50:
+    bad.append(f"{len(nets)} internal nets, the block has 50")
+if set(nets) & (set(design.inputs) | set(design.outputs)):
+    bad.append("a primary input or output is among the internal nets")
+files = {path.name for path in folder.glob("batch_00000_noise_*.pwl")}
+wanted = {f"batch_00000_noise_{deck.reference(net)}.pwl" for net in nets}
+if files != wanted:
+    bad.append(f"noise files {sorted(files ^ wanted)[:3]} differ from one a net")
+for prefix in deck.PREFIXES:
+    text = (folder / f"batch_00000_{prefix}.cir").read_text()
+    sources = re.findall(r"(?m)^g(\S+) 0 (\S+) (\S+) 0 1e-06$", text)
+    got = {(node, reference) for _, node, reference in sources}
+    expected = {(deck.node(prefix, net), deck.reference(net)) for net in nets}
+    if got != expected or len(sources) != len(nets):
+        bad.append(f"{prefix}: {len(sources)} current sources, not one at each of its internal nets from its reference")
+    if set(re.findall(r"(?m)^\.include (batch_00000_noise_\S+)$", text)) != wanted:
+        bad.append(f"{prefix}: the deck does not include every net's noise file")
+    if re.search(r"(?m)^vnin_|noise_in_", text):
+        bad.append(f"{prefix}: an input carries noise")
+    if any(node.startswith("in_") or node.split("_", 1)[1] in ("gt", "eq", "lt") for _, node, _ in sources):
+        bad.append(f"{prefix}: a current source at a primary input or output")
+print("\n".join(bad))
+sys.exit(bool(bad))
+PY
+}
+expect_pass "node noise has one source at every internal net of every version and none at an input or output" injected
+expect_pass "one reference file a net serves every version" sh -c \
+    "test \$(grep -h '^\.include batch_00000_noise_nn_core__08_\.pwl\$' $node/batch_00000_?.cir | wc -l) -eq 5"
+expect_fail "another seed gives another node current" "differ" cmp "$node/batch_00000_noise_nn_core__08_.pwl" \
+    "$scratch/node_other/batch_00000_noise_nn_core__08_.pwl"
+node_again() {
+    node_deck "$scratch/node_again" 3
+    cmp "$node/batch_00000_noise_nn_core__08_.pwl" "$scratch/node_again/batch_00000_noise_nn_core__08_.pwl"
+}
+expect_pass "one seed gives the same node current" node_again
+
+# the current starts from 0 A and reaches its drawn samples 2 ns in, four samples of 0.5 ns later
+ramp() {
+    python3 - "$node/batch_00000_noise_nn_core__08_.pwl" <<'PY'
+import sys
+sys.path.insert(0, "study")
+import deck, noise
+design = deck.read_design("block/netlist/comparator_reinforced.v", "lib/zh33__tt_025C_3v30.lib")
+index = [deck.reference(net) for net in deck.internal_nets(design)].index("nn_core__08_")
+lines = open(sys.argv[1]).read().split("\n")
+values = [float(line.split()[2]) for line in lines[1:] if line.startswith("+ ") and len(line.split()) == 3]
+drawn = noise.samples(noise.input_seed(3, index), len(values), 150, 5e-10)
+ok = values[0] == 0.0 and abs(values[2] - drawn[2] * 0.5) < 1e-4 and all(abs(a - b) < 1e-4 for a, b in
+                                                                          zip(values[4:], drawn[4:]))
+print(f"first samples {values[:5]}, drawn {[round(value, 5) for value in drawn[:5]]}")
+sys.exit(not ok)
+PY
+}
+expect_pass "the injected current ramps up from zero over 2 ns" ramp
+
+# the reinforced gates' nets are watched for mid-level pulses in every version under node noise, and only in the
+# versions with reinforced gates under input noise
+watched() {  # folder prefixes_expected_to_watch
+    python3 - "$@" <<'PY'
+import sys
+from pathlib import Path
+sys.path.insert(0, "study")
+import deck
+folder, watching = Path(sys.argv[1]), sys.argv[2].split(",")
+design = deck.read_design("block/netlist/comparator_reinforced.v", "lib/zh33__tt_025C_3v30.lib")
+nets = [gate.output for gate in design.gates if gate.cell.name in deck.REINFORCED]
+bad = []
+for prefix in deck.PREFIXES:
+    line = next(line for line in (folder / f"batch_00000_{prefix}.sp").read_text().split("\n") if line.startswith("wrdata"))
+    held = [net for net in nets if f" v({deck.node(prefix, net)})" in line]
+    if held != (nets if prefix in watching else []):
+        bad.append(f"{prefix} watches {held}")
+print("\n".join(bad))
+sys.exit(len(nets) != 5 or bool(bad))
+PY
+}
+expect_pass "under node noise the five reinforced gates' nets are watched in all five versions" \
+    watched "$node" p,s,g,r,f
+python3 study/run.py deck --netlists cells --work "$scratch/input_watch" --windows 1 --window 75 --amplitude 1.5 \
+    > /dev/null 2>&1
+expect_pass "under input noise they are watched in the versions that have reinforced gates" \
+    watched "$scratch/input_watch" g,r
+
 expect_fail "a window of no whole number of 0.1 ns steps fails" "not a whole number of noise steps of 0.1 ns" \
     python3 study/run.py deck --netlists cells --work "$scratch/bad" --windows 1 --window 75.05 --grid 0.1
 expect_fail "a window of no whole number of 0.5 ns steps fails" "not a whole number of noise steps of 0.5 ns" \
@@ -272,7 +374,7 @@ expect_fail "an unknown corner fails" "has no corner nokit_025C_3v30" \
     python3 study/run.py deck --netlists cells --work "$scratch/bad" --windows 1 --corner nokit_025C_3v30
 expect_fail "an unknown version prefix fails" "versions p,x are not distinct prefixes" \
     python3 study/run.py deck --netlists cells --work "$scratch/bad" --windows 1 --versions p,x
-expect_fail "a noise place other than input fails" "no noise place output" \
+expect_fail "a noise place other than input or node fails" "no noise place output" \
     python3 study/run.py deck --netlists cells --work "$scratch/bad" --windows 1 --place output
 expect_fail "a grid of 0 fails" "a noise grid of 0.0 ns is not a time step" \
     python3 study/run.py deck --netlists cells --work "$scratch/bad" --windows 1 --grid 0

@@ -16,10 +16,10 @@ row() {  # record pattern
 
 # 3 all-plain upsets in 15 windows; 3 x 25 pJ over 15 windows is 5.00 pJ, and 60 pJ of Schmitt inputs only 4.00 pJ
 expect_pass "a record's batches are counted" row "$good" \
-    "^tt_025C_3v30  0.1  *1.5  *all-plain  *15 of 20  3  *20.00 %  .*  0  *5.00 "
+    "^tt_025C_3v30  0.1  *1.5 V  *all-plain  *15 of 20  3  *20.00 %  .*  0  *5.00 "
 expect_pass "energy a window is the batches' energy over their windows" row "$good" \
-    "^tt_025C_3v30  0.1  *1.5  *Schmitt inputs only  15 of 20  1  *6.67 %  .*  0  *4.00 "
-expect_pass "a mid-level window is counted apart" row "$good" "^tt_025C_3v30  0.1  *1.5  *reinforced  .*  0  *0.00 %  .*  1  "
+    "^tt_025C_3v30  0.1  *1.5 V  *Schmitt inputs only  15 of 20  1  *6.67 %  .*  0  *4.00 "
+expect_pass "a mid-level window is counted apart" row "$good" "^tt_025C_3v30  0.1  *1.5 V  *reinforced  .*  0  *0.00 %  .*  1  "
 
 # three batches of 100 s, two of them overlapping by 50 s: 5.0 minutes of ngspice in 4.2 minutes, in either order
 expect_pass "ngspice time is summed and the wall time is the time covered" row "$good" \

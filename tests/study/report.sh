@@ -166,26 +166,26 @@ expect_pass "runs on two grids at one corner are each held to the noiseless run 
 
 # paired windows
 pairs_of() {  # run
-    report "$1" "$scratch/under" | grep '^tt_025C_3v30  0.5  *1.5  *[A-Za-z-]* .*against' | sed 's/  */ /g'
+    report "$1" "$scratch/under" | grep '^tt_025C_3v30  0.5  *1.5 V  *[A-Za-z-]* .*against' | sed 's/  */ /g'
 }
 run_folder "$scratch/five" p=UU. s=U.. r=.U.
 five_pairs() {
     got=$(pairs_of "$scratch/five")
-    expected="tt_025C_3v30 0.5 1.5 all-plain against Schmitt inputs only 1 0 1
-tt_025C_3v30 0.5 1.5 all-plain against reinforced gates only 2 0 0.5
-tt_025C_3v30 0.5 1.5 Schmitt inputs only against reinforced 1 1 1
-tt_025C_3v30 0.5 1.5 all-plain against reinforced 1 0 1
-tt_025C_3v30 0.5 1.5 reinforced against all-Schmitt 1 0 1"
+    expected="tt_025C_3v30 0.5 1.5 V all-plain against Schmitt inputs only 1 0 1
+tt_025C_3v30 0.5 1.5 V all-plain against reinforced gates only 2 0 0.5
+tt_025C_3v30 0.5 1.5 V Schmitt inputs only against reinforced 1 1 1
+tt_025C_3v30 0.5 1.5 V all-plain against reinforced 1 0 1
+tt_025C_3v30 0.5 1.5 V reinforced against all-Schmitt 1 0 1"
     [ "$got" = "$expected" ] || { printf '%s\n' "$got"; return 1; }
 }
 expect_pass "a five-version run gives all-plain against reinforced gates only and every other pair" five_pairs
 run_folder "$scratch/four_run" versions=p,s,r,f p=UU.
 four_pairs() {
     got=$(pairs_of "$scratch/four_run")
-    expected="tt_025C_3v30 0.5 1.5 all-plain against Schmitt inputs only 2 0 0.5
-tt_025C_3v30 0.5 1.5 Schmitt inputs only against reinforced 0 0 1
-tt_025C_3v30 0.5 1.5 all-plain against reinforced 2 0 0.5
-tt_025C_3v30 0.5 1.5 reinforced against all-Schmitt 0 0 1"
+    expected="tt_025C_3v30 0.5 1.5 V all-plain against Schmitt inputs only 2 0 0.5
+tt_025C_3v30 0.5 1.5 V Schmitt inputs only against reinforced 0 0 1
+tt_025C_3v30 0.5 1.5 V all-plain against reinforced 2 0 0.5
+tt_025C_3v30 0.5 1.5 V reinforced against all-Schmitt 0 0 1"
     [ "$got" = "$expected" ] || { printf '%s\n' "$got"; return 1; }
 }
 expect_pass "a four-version run leaves out the pairs with reinforced gates only" four_pairs
@@ -210,7 +210,7 @@ run_folder "$scratch/three" p=UUU..... r=...UUUUU
 run_folder "$scratch/five_three" p=...UUUUU r=UUU.....
 paired() {  # run first second p
     got=$(pairs_of "$1" | grep 'all-plain against reinforced [0-9]')
-    [ "$got" = "tt_025C_3v30 0.5 1.5 all-plain against reinforced $2 $3 $4" ] || { echo "$got"; return 1; }
+    [ "$got" = "tt_025C_3v30 0.5 1.5 V all-plain against reinforced $2 $3 $4" ] || { echo "$got"; return 1; }
 }
 expect_pass "12 windows against none: p = 0.00049" paired "$scratch/twelve" 12 0 0.00049
 expect_pass "3 windows against 5: p = 0.73" paired "$scratch/three" 3 5 0.73
@@ -220,7 +220,7 @@ expect_pass "5 windows against 3: p = 0.73" paired "$scratch/five_three" 5 3 0.7
 # (1 - p)^3 + 3 p (1 - p)^2 = 0.025, p = 90.57 %
 rate() {
     out=$(report "$scratch/run" "$scratch/under") || { echo "$out"; return 1; }
-    printf '%s\n' "$out" | grep -q '^tt_025C_3v30  0.5  *1.5  *all-plain  *3  *1  *33.33 %  0.84 % to 90.57 %  ' ||
+    printf '%s\n' "$out" | grep -q '^tt_025C_3v30  0.5  *1.5 V  *all-plain  *3  *1  *33.33 %  0.84 % to 90.57 %  ' ||
         { printf '%s\n' "$out" | grep '^tt_025C_3v30  0.5 '; return 1; }
 }
 expect_pass "the report gives each version's rate and interval" rate
@@ -319,7 +319,7 @@ expect_fail "runs without such a window have nothing to plot" \
 pilots() {
     out=$(python3 study/report.py --netlists cells --pilot tests/cases/study_pilot_level.txt \
         --pilot tests/cases/study_pilot_pair.txt) || { echo "$out"; return 1; }
-    printf '%s\n' "$out" | grep -q '^tt_025C_3v30  0.5  *1.2  *20  *all-plain  *3 (15.0 %)  *8.0$' ||
+    printf '%s\n' "$out" | grep -q '^tt_025C_3v30  0.5  *1.2 V  *20  *all-plain  *3 (15.0 %)  *8.0$' ||
         { printf '%s\n' "$out" | grep '^tt_025C_3v30'; return 1; }
 }
 expect_pass "a one-version pilot gives its upsets and rate" pilots
@@ -333,7 +333,7 @@ print(count.windows_for_power(6 / 40, report.SPLIT, report.ALPHA, report.POWER,
     out=$(python3 study/report.py --netlists cells --pilot tests/cases/study_pilot_pair.txt) ||
         { echo "$out"; return 1; }
     pair="all-plain against Schmitt inputs only"
-    printf '%s\n' "$out" | grep -q "^tt_025C_3v30  0.5  *1.5  *40  *$pair  *5 and 1  *15.00 %  *$needed  *32.0\$" ||
+    printf '%s\n' "$out" | grep -q "^tt_025C_3v30  0.5  *1.5 V  *40  *$pair  *5 and 1  *15.00 %  *$needed  *32.0\$" ||
         { echo "expected $needed windows:"; printf '%s\n' "$out" | grep '^tt_025C_3v30'; return 1; }
 }
 expect_pass "a two-version pilot gives its one-sided windows, d and the windows needed" sized

@@ -9,29 +9,61 @@ mkdir -p "$run"
 amplitude=$(setting STUDY_HIGH)
 window=$(setting STUDY_TT_WINDOW)
 grid=$(setting STUDY_GRID)
-smoke="python3 study/run.py run --window $window --grid $grid --windows 1 --batch 1 --amplitude $amplitude --jobs 1 --seed 11"
+node_amplitude=$(setting STUDY_NODE_HIGH)
+smoke="python3 study/run.py run --window $window --grid $grid --windows 1 --batch 1 --amplitude $amplitude --seed 11"
 
-# every version in one batch, beside the all-plain record and its reruns on the second core
+# every version in one batch under each noise place, then the all-plain record and its reruns, two at a time
 start=$(date +%s)
-$smoke --work "$run/all" > "$run/all.txt" 2>&1 &
-all=$!
-$smoke --versions p --work "$run/first" --record "$run/first.rec" > "$run/first.txt" 2>&1
-first_rc=$?
+$smoke --jobs 2 --work "$run/all" > "$run/all.txt" 2>&1
+all_rc=$?
+$smoke --jobs 2 --place node --amplitude "$node_amplitude" --work "$run/node" > "$run/node.txt" 2>&1
+node_rc=$?
+$smoke --versions p --work "$run/first" --record "$run/first.rec" > "$run/first.txt" 2>&1 &
+first=$!
 $smoke --versions p --windows 1 --batch 1 --points 30 --work "$run/watchdog" > "$run/watchdog.txt" 2>&1
 watchdog_rc=$?
+wait $first
+first_rc=$?
 cp "$run/first/b000/batch_00000_noise_in_a_0_.pwl" "$run/first_noise.pwl"
 sed 's/upset_p=\(.\)/upset_p=X\1/; s/upset_p=XU/upset_p=./; s/upset_p=X\./upset_p=U/' "$run/first.rec" > "$run/turned.rec"
-$smoke --versions p --work "$run/turned" --record "$run/turned.rec" --rerun 0 > "$run/turned.txt" 2>&1
-turned_rc=$?
+$smoke --versions p --work "$run/turned" --record "$run/turned.rec" --rerun 0 > "$run/turned.txt" 2>&1 &
+turned=$!
 $smoke --versions p --work "$run/first" --record "$run/first.rec" --rerun 0 > "$run/again.txt" 2>&1
 again_rc=$?
-wait $all
-all_rc=$?
-echo "     one window of $window ns at $amplitude V on the $grid ns grid, and the record tests: $(($(date +%s) - start)) s"
-sed 's/^/     /' "$run/all.txt"
+wait $turned
+turned_rc=$?
+
+# a node-noise deck of all-plain with one of its noise files garbled, and one with a noise file missing
+broken() {  # name sed-script
+    python3 study/run.py deck --place node --amplitude "$node_amplitude" --window "$window" --windows 1 \
+        --versions p --process batch --seed 11 --work "$run/$1" > /dev/null
+    if [ -n "$2" ]; then
+        sed -i "$2" "$run/$1/batch_00000_noise_nn_core__08_.pwl"
+    else
+        rm "$run/$1/batch_00000_noise_nn_core__08_.pwl"
+    fi
+    python3 -c "import sys; sys.path.insert(0, 'benches'); import spice; from pathlib import Path; \
+        work = Path(sys.argv[1]); spice.ngspice(work, 'batch_00000.sp', work / 'batch_00000.log')" "$run/$1"
+}
+broken garbled '5s/^+ \([^ ]*\) .*/+ \1 zz/' &
+garbled=$!
+broken missing ""
+wait $garbled
+echo "     one window of $window ns at $amplitude V and at $node_amplitude uA on the $grid ns grid, and the record tests: \
+$(($(date +%s) - start)) s"
+sed 's/^/     /' "$run/all.txt" "$run/node.txt"
 
 expect_pass "a batch of every version runs and is counted" sh -c "test $all_rc -eq 0 &&
     grep -q '^study: reinforced gates only: ' $run/all.txt || cat $run/all.txt"
+expect_pass "a node-noise batch of every version runs and is counted" sh -c "test $node_rc -eq 0 &&
+    grep -q '^study: reinforced gates only: ' $run/node.txt || cat $run/node.txt"
+node_count() {  # name message
+    python3 study/run.py count --place node --versions p --window "$window" --windows 1 --name batch_00000 \
+        --log "$run/$1/batch_00000.log" --wave "$run/$1/batch_00000.txt"
+}
+expect_fail "a garbled node-noise file fails its batch" "ngspice reports" node_count garbled
+expect_fail "a missing node-noise file fails its batch" "ngspice reports: Error: Could not find include file" \
+    node_count missing
 expect_pass "a batch of all-plain runs and is recorded" sh -c "test $first_rc -eq 0 &&
     grep -qx 'study: 1 of 1 batches to run, 0 recorded in $run/first.rec' $run/first.txt &&
     grep -q '^batch number=0 seed=11 start=0 ' $run/first.rec || cat $run/first.txt"
@@ -94,6 +126,13 @@ refingerprint() {
     printf '%s\n' "$out" | grep -q "fingerprint $recorded\$" || { echo "recorded $recorded: $out"; return 1; }
 }
 expect_pass "the first run's batch 0 is written again with its recorded fingerprint" refingerprint
+rerecorded() {
+    recorded=$(sed -n 's/^batch number=0 seed=1 start=0 deck=\([0-9a-f]*\) .*/\1/p' study/records/tt_025C_3v30_0p5_1p5.txt)
+    out=$(python3 study/run.py deck --work "$run/run_deck" --window 75 --windows 10 --batch 10 --amplitude 1.5 \
+        --seed 1) || { echo "$out"; return 1; }
+    printf '%s\n' "$out" | grep -q "fingerprint $recorded\$" || { echo "recorded $recorded: $out"; return 1; }
+}
+expect_pass "the tt_025C_3v30 run's batch 0 at 1.5 V is written again with its recorded fingerprint" rerecorded
 
 # the study's tables from the record, against a noiseless run of the same corner, grid and window
 mkdir -p "$run/noiseless"
