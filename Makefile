@@ -241,6 +241,30 @@ study: $(foreach run,$(NOISELESS),$(run)/summary.json) $(UPSET_NETLISTS)
 		$(STUDY_FIRST)
 	$(STUDY_REPORT)
 
+# the pilots, on seeds the runs never use: all-plain alone at each level, then the pair a run is sized for. Each is
+# recorded, so that a pilot run again simulates nothing
+STUDY_LEVELS := 1.0 1.1 1.2 1.3 1.4 1.5 1.6 1.7 1.8
+STUDY_NODE_LEVELS := 80 100 120 140 160
+PILOT := python3 study/run.py run --grid $(STUDY_GRID) --window $(STUDY_TT_WINDOW) --corner tt_025C_3v30 --jobs $(STUDY_JOBS)
+
+.PHONY: study-pilots
+
+study-pilots: $(UPSET_NETLISTS)
+	n=0; for level in $(STUDY_LEVELS); do \
+		$(PILOT) --amplitude $$level --windows 160 --batch 5 --seed $$((20001 + 100 * n)) --versions p \
+			--record study/records/pilot_level_tt_025C_3v30_$$(echo $$level | tr . p).txt \
+			--work build/study/pilots/level_$$level || exit 1; \
+		n=$$((n + 1)); \
+	done
+	$(PILOT) --amplitude $(STUDY_HIGH) --windows 300 --batch 10 --seed 30001 --versions p,s \
+		--record study/records/pilot_size_tt_025C_3v30_$(subst .,p,$(STUDY_HIGH)).txt --work build/study/pilots/size
+	n=0; for level in $(STUDY_NODE_LEVELS); do \
+		$(PILOT) --place node --amplitude $$level --windows 160 --batch 10 --seed $$((40001 + 100 * n)) --versions p \
+			--record study/records/pilot_node_level_tt_025C_3v30_$$level.txt \
+			--work build/study/pilots/node_level_$$level || exit 1; \
+		n=$$((n + 1)); \
+	done
+
 # the tables of the batches recorded so far, each run counted up to its first batch that has not run
 study-report: $(foreach run,$(NOISELESS),$(run)/summary.json) $(UPSET_NETLISTS)
 	$(STUDY_REPORT)

@@ -86,9 +86,10 @@ def table(head, rows):
     return [rule, line(head), rule, *(line(row) for row in rows), rule]
 
 
-def discordant(summary, first, second):
-    a, b = summary["versions"][first]["flags"], summary["versions"][second]["flags"]
-    return sum(x == "U" and y == "." for x, y in zip(a, b)), sum(x == "." and y == "U" for x, y in zip(a, b))
+def discordant(summary, first, second, key="flags"):
+    """the windows flagged in the first version of a pair and not the second, and the other way round"""
+    a, b = summary["versions"][first][key], summary["versions"][second][key]
+    return sum(x != "." and y == "." for x, y in zip(a, b)), sum(x == "." and y != "." for x, y in zip(a, b))
 
 
 # pairs of versions compared window by window, each differing from the other in what differs() names
@@ -207,7 +208,25 @@ def tables(costs, settles, runs, pilots, design):
                          f"{count.sign_test(only_first, only_second):.2g}"])
     lines += ["Paired windows, where one version of a pair upset and the other held, with the exact two-sided "
               "sign test of the split:", "",
-              *table(["corner", "grid (ns)", "noise", "pair", "first only", "second only", "p"], rows), "",
+              *table(["corner", "grid (ns)", "noise", "pair", "first only", "second only", "p"], rows), ""]
+
+    # every version watches the reinforced gates' nets under node noise, so mid-level windows pair as upsets do
+    rows = []
+    for summary in runs:
+        if summary.get("place", "input") != "node":
+            continue
+        for first, second in PAIRS:
+            if first not in summary["versions"] or second not in summary["versions"]:
+                continue
+            only_first, only_second = discordant(summary, first, second, "mids")
+            rows.append([summary["corner"], f"{summary.get('grid', 1e-10) * 1e9:g}", level(summary),
+                         f"{first} against {second}", only_first, only_second,
+                         f"{count.sign_test(only_first, only_second):.2g}"])
+    if rows:
+        lines += ["Paired mid-level windows under node noise, where one version of a pair held an output or a "
+                  "reinforced gate's net between 0.2 and 0.8 of VPWR for more than 1 ns and the other did not:", "",
+                  *table(["corner", "grid (ns)", "noise", "pair", "first only", "second only", "p"], rows), ""]
+    lines += [
               "What the second version of each pair has in place of the first's cells:", "",
               *table(["pair", "cells changed"], [[f"{first} against {second}", differs(design, first, second)]
                                                  for first, second in PAIRS]), ""]

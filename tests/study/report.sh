@@ -18,12 +18,15 @@ prefixes = given.get("versions", ",".join(deck.PREFIXES)).split(",")
 windows = max([len(given[prefix]) for prefix in prefixes if prefix in given] or [3])
 flags = {prefix: given.get(prefix, "." * windows) for prefix in prefixes}
 size = int(given.get("batch", windows))
-plan = types.SimpleNamespace(prefixes=prefixes, corner={"name": given.get("corner", "tt_025C_3v30")}, amplitude=1.5,
+amplitude = float(given.get("amplitude", 150 if given.get("place") == "node" else 1.5))
+plan = types.SimpleNamespace(prefixes=prefixes, corner={"name": given.get("corner", "tt_025C_3v30")}, amplitude=amplitude,
                              window=float(given.get("window", 10)) * 1e-9, grid=float(given.get("grid", 0.5)) * 1e-9,
-                             place="input", bypass=True, process=given.get("process", "version"))
+                             place=given.get("place", "input"), bypass=True, process=given.get("process", "version"))
 results = []
 for number, start in enumerate(range(0, windows, size)):
-    judged = {version: [(flag == "U", False) for flag in flags[prefix][start:start + size]]
+    mids = {prefix: given.get(f"m{prefix}", "." * windows) for prefix in prefixes}
+    judged = {version: [(flag == "U", mid == "M") for flag, mid in zip(flags[prefix][start:start + size],
+                                                                       mids[prefix][start:start + size])]
               for version, (prefix, _) in deck.picked(prefixes).items()}
     results.append({"number": number, "seed": 1 + number, "windows": size, "points": 5000.0, "seconds": 60.0 * size,
                     "version": "ngspice-45", "energy": {prefix: 2e-12 * size for prefix in prefixes}, "judged": judged})
@@ -52,6 +55,8 @@ for version, (prefix, _) in deck.picked(prefixes).items():
     wrong[3] = worst
     settling[version] = {"time": 1e-9, "where": "EQ at A = 0, B = 0", "wrong": wrong,
                          "upsets": int(given.get(f"upsets_{prefix}", 0))}
+    if f"energy_{prefix}" in given:
+        settling[version]["energy"] = float(given[f"energy_{prefix}"]) * 1e-12
 if given.get("order") == "reversed":
     settling = dict(reversed(list(settling.items())))
 summary = {"corner": given.get("corner", "tt_025C_3v30"), "grid": float(given.get("grid", 0.5)) * 1e-9,
@@ -351,5 +356,32 @@ expect_fail "a noiseless run without its wrong-side times fails" "no wrong-side 
 printf '{"corner": ' > "$scratch/run/summary.json"
 expect_fail "a garbled summary fails" "is no summary" report "$scratch/run" "$scratch/under"
 expect_fail "a missing summary fails" "cannot be read" report "$scratch/missing" "$scratch/under"
+
+# node noise: the energy a window comes from the noiseless loop, since the injected current passes through the
+# supplies. The run's own energy is 2 pJ a window in every version; the loop's 4 pJ for all-plain and 5 pJ for
+# Schmitt inputs only, 25.0 % more. Only all-plain upsets in window 2 and only Schmitt inputs only holds a
+# mid-level window in windows 0 and 1
+run_folder "$scratch/node" versions=p,s place=node p=..U ms=MM.
+settle_folder "$scratch/node_loop" versions=p,s energy_p=4 energy_s=5
+node_tables() {
+    out=$(report "$scratch/node" "$scratch/node_loop") || { echo "$out"; return 1; }
+    printf '%s\n' "$out" | grep -q '^tt_025C_3v30  0.5  *150 uA  *all-plain  *3  *1  .*  0  *4.00  *0.0 %$' &&
+        printf '%s\n' "$out" | grep -q '^tt_025C_3v30  0.5  *150 uA  *Schmitt inputs only  *3  *0  .*  2  *5.00  *25.0 %$' &&
+        printf '%s\n' "$out" | grep -q '^Paired mid-level windows under node noise' &&
+        printf '%s\n' "$out" | sed -n '/^Paired mid-level/,/^What the second/p' |
+            grep -q '^tt_025C_3v30  0.5  *150 uA  *all-plain against Schmitt inputs only  *0  *2  *0.5$' &&
+        printf '%s\n' "$out" | grep -q '^tt_025C_3v30, 0.5 ns grid, node noise 150 uA ' || { echo "$out"; return 1; }
+}
+expect_pass "a node-noise run takes its energy from its noiseless loop and pairs its mid-level windows" node_tables
+run_folder "$scratch/input_mids" versions=p,s p=..U ms=MM.
+settle_folder "$scratch/input_loop" versions=p,s
+input_tables() {
+    out=$(report "$scratch/input_mids" "$scratch/input_loop") || { echo "$out"; return 1; }
+    ! printf '%s\n' "$out" | grep -q '^Paired mid-level windows' || { echo "$out"; return 1; }
+}
+expect_pass "an input-noise run has no table of paired mid-level windows" input_tables
+settle_folder "$scratch/node_loop_bare" versions=p,s
+expect_fail "a node-noise run whose noiseless loop gives no energy fails" "gives no energy" \
+    report "$scratch/node" "$scratch/node_loop_bare"
 
 summary
