@@ -237,3 +237,13 @@ def windows_for_power(fraction, split, alpha, power, step):
         if windows > LONGEST:
             raise CountError(f"more than {LONGEST} windows are needed for {power:.0%} power at d = {fraction:.2%}")
     return windows
+
+
+def split_interval(first_only, second_only, confidence=0.95):
+    """the exact interval of the ratio of one version's one-sided windows to the other's, from the Clopper-Pearson
+    interval of the first's share of them; None where the share reaches 1"""
+    total = first_only + second_only
+    if total == 0:
+        return 0.0, None
+    low, high = clopper_pearson(first_only, total, confidence)
+    return low / (1 - low), (high / (1 - high) if high < 1 else None)

@@ -97,6 +97,14 @@ PAIRS = [("all-plain", "Schmitt inputs only"), ("all-plain", "reinforced gates o
          ("Schmitt inputs only", "reinforced"), ("all-plain", "reinforced"), ("reinforced", "all-Schmitt")]
 
 
+def ratio(first_only, second_only):
+    """the interval of the ratio of a pair's one-sided windows, as the paired table gives it"""
+    low, high = count.split_interval(first_only, second_only)
+    if first_only + second_only == 0:
+        return "no one-sided window"
+    return f"{low:.2g} or more" if high is None else f"{low:.2g} to {high:.2g}"
+
+
 def differs(design, first, second):
     """the cells that the second version of a pair has where the first has others, counted"""
     cells = deck.cells_of(design)
@@ -205,10 +213,10 @@ def tables(costs, settles, runs, pilots, design):
             only_first, only_second = discordant(summary, first, second)
             rows.append([summary["corner"], f"{summary.get('grid', 1e-10) * 1e9:g}", level(summary),
                          f"{first} against {second}", only_first, only_second,
-                         f"{count.sign_test(only_first, only_second):.2g}"])
+                         f"{count.sign_test(only_first, only_second):.2g}", ratio(only_first, only_second)])
     lines += ["Paired windows, where one version of a pair upset and the other held, with the exact two-sided "
-              "sign test of the split:", "",
-              *table(["corner", "grid (ns)", "noise", "pair", "first only", "second only", "p"], rows), ""]
+              "sign test of the split and the exact 95 % interval of the ratio of first only to second only:", "",
+              *table(["corner", "grid (ns)", "noise", "pair", "first only", "second only", "p", "ratio"], rows), ""]
 
     # every version watches the reinforced gates' nets under node noise, so mid-level windows pair as upsets do
     rows = []

@@ -176,21 +176,21 @@ pairs_of() {  # run
 run_folder "$scratch/five" p=UU. s=U.. r=.U.
 five_pairs() {
     got=$(pairs_of "$scratch/five")
-    expected="tt_025C_3v30 0.5 1.5 V all-plain against Schmitt inputs only 1 0 1
-tt_025C_3v30 0.5 1.5 V all-plain against reinforced gates only 2 0 0.5
-tt_025C_3v30 0.5 1.5 V Schmitt inputs only against reinforced 1 1 1
-tt_025C_3v30 0.5 1.5 V all-plain against reinforced 1 0 1
-tt_025C_3v30 0.5 1.5 V reinforced against all-Schmitt 1 0 1"
+    expected="tt_025C_3v30 0.5 1.5 V all-plain against Schmitt inputs only 1 0 1 0.026 or more
+tt_025C_3v30 0.5 1.5 V all-plain against reinforced gates only 2 0 0.5 0.19 or more
+tt_025C_3v30 0.5 1.5 V Schmitt inputs only against reinforced 1 1 1 0.013 to 78
+tt_025C_3v30 0.5 1.5 V all-plain against reinforced 1 0 1 0.026 or more
+tt_025C_3v30 0.5 1.5 V reinforced against all-Schmitt 1 0 1 0.026 or more"
     [ "$got" = "$expected" ] || { printf '%s\n' "$got"; return 1; }
 }
 expect_pass "a five-version run gives all-plain against reinforced gates only and every other pair" five_pairs
 run_folder "$scratch/four_run" versions=p,s,r,f p=UU.
 four_pairs() {
     got=$(pairs_of "$scratch/four_run")
-    expected="tt_025C_3v30 0.5 1.5 V all-plain against Schmitt inputs only 2 0 0.5
-tt_025C_3v30 0.5 1.5 V Schmitt inputs only against reinforced 0 0 1
-tt_025C_3v30 0.5 1.5 V all-plain against reinforced 2 0 0.5
-tt_025C_3v30 0.5 1.5 V reinforced against all-Schmitt 0 0 1"
+    expected="tt_025C_3v30 0.5 1.5 V all-plain against Schmitt inputs only 2 0 0.5 0.19 or more
+tt_025C_3v30 0.5 1.5 V Schmitt inputs only against reinforced 0 0 1 no one-sided window
+tt_025C_3v30 0.5 1.5 V all-plain against reinforced 2 0 0.5 0.19 or more
+tt_025C_3v30 0.5 1.5 V reinforced against all-Schmitt 0 0 1 no one-sided window"
     [ "$got" = "$expected" ] || { printf '%s\n' "$got"; return 1; }
 }
 expect_pass "a four-version run leaves out the pairs with reinforced gates only" four_pairs
@@ -209,17 +209,20 @@ expect_pass "all-plain against reinforced gates only changes the block's five re
     "3 zh33_nand2_1 to zh33_rnand2_c0y1_1, 2 zh33_nand2_1 to zh33_rnand2_c1y0_1"
 
 # the sign test against hand calculations: 12 windows against none give 2 x 0.5^12 = 0.00049, and 3 against 5
-# give 2 x (1 + 8 + 28 + 56) / 256 = 0.73, either way round
+# give 2 x (1 + 8 + 28 + 56) / 256 = 0.73, either way round. The ratio's interval comes from the first's share:
+# 12 of 12 has 0.025^(1/12) = 0.735 below it, a ratio of 2.8 or more, and 3 of 8 the share 0.0852 to 0.7551, a
+# ratio of 0.093 to 3.1, or 0.32 to 11 the other way round
 run_folder "$scratch/twelve" p=UUUUUUUUUUUU
 run_folder "$scratch/three" p=UUU..... r=...UUUUU
 run_folder "$scratch/five_three" p=...UUUUU r=UUU.....
 paired() {  # run first second p
     got=$(pairs_of "$1" | grep 'all-plain against reinforced [0-9]')
-    [ "$got" = "tt_025C_3v30 0.5 1.5 V all-plain against reinforced $2 $3 $4" ] || { echo "$got"; return 1; }
+    [ "$got" = "tt_025C_3v30 0.5 1.5 V all-plain against reinforced $2 $3 $4 $5" ] || { echo "$got"; return 1; }
 }
-expect_pass "12 windows against none: p = 0.00049" paired "$scratch/twelve" 12 0 0.00049
-expect_pass "3 windows against 5: p = 0.73" paired "$scratch/three" 3 5 0.73
-expect_pass "5 windows against 3: p = 0.73" paired "$scratch/five_three" 5 3 0.73
+expect_pass "12 windows against none: p = 0.00049, a ratio of 2.8 or more" paired "$scratch/twelve" 12 0 0.00049 \
+    "2.8 or more"
+expect_pass "3 windows against 5: p = 0.73, a ratio of 0.093 to 3.1" paired "$scratch/three" 3 5 0.73 "0.093 to 3.1"
+expect_pass "5 windows against 3: p = 0.73, a ratio of 0.32 to 11" paired "$scratch/five_three" 5 3 0.73 "0.32 to 11"
 
 # 1 upset in 3 windows: the lower bound solves 1 - (1 - p)^3 = 0.025, p = 1 - 0.975^(1/3) = 0.84 %, and the upper
 # (1 - p)^3 + 3 p (1 - p)^2 = 0.025, p = 90.57 %
