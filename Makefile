@@ -62,7 +62,7 @@ clean:
 # threshold study, one ngspice process a corner, in build/threshold_study
 STUDY_NETLISTS := $(foreach cell,zh33_inv_1 zh33_schmitt_inv_1 zh33_schmitt_nand2_1,build/extracted/$(cell).spice)
 
-.PHONY: threshold-study hold performance datasheet
+.PHONY: threshold-study hold performance holding datasheet
 
 threshold-study: $(STUDY_NETLISTS)
 	python3 benches/threshold_study.py --netlists build/extracted
@@ -83,12 +83,17 @@ PERF_NETLISTS := $(foreach cell,$(PERF_CELLS),build/extracted/$(cell).spice)
 performance: $(PERF_NETLISTS)
 	python3 benches/performance.py --netlists build/extracted
 
+# current that moves each output of every logic cell from its rail to VPWR/2, in build/holding
+holding: $(PERF_NETLISTS)
+	python3 benches/holding.py --netlists build/extracted
+
 # the studies, with their tables put into doc/datasheet.rst
 datasheet: $(STUDY_NETLISTS) $(HOLD_NETLISTS) $(PERF_NETLISTS)
 	python3 benches/threshold_study.py --netlists build/extracted --datasheet doc/datasheet.rst
 	python3 benches/glitch_hold.py --netlists build/extracted --datasheet doc/datasheet.rst
 	python3 benches/glitch_hold.py --sizes $(PASS_SIZES) --work build/glitch_sizing --datasheet doc/datasheet.rst
 	python3 benches/performance.py --netlists build/extracted --datasheet doc/datasheet.rst
+	python3 benches/holding.py --netlists build/extracted --datasheet doc/datasheet.rst
 
 # comparator netlist: Yosys maps the RTL, then the invariant tool picks the reinforced NAND2 gates
 BLOCK_LIBS := lib/zh33__tt_025C_3v30.lib lib/zh33__ss_125C_3v30.lib

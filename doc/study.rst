@@ -60,6 +60,23 @@ checks against the netlist's own logic before every run. Each vector holds for o
 is a 1 ns ramp from rail to rail that starts 0.05 ns after the window begins, on any grid, so that neither of
 its corners lies on a noise sample. Transients whose edges land on a sample stalled in trial runs.
 
+Node noise
+----------
+
+Input noise is what the Schmitt input stage is for. The reinforced gates exist for noise that reaches the nets
+inside a block, as charge coupled from a gate driver's switching node does, so the study also injects a
+current into every internal net of every version: each of the 50 nets that a gate drives and another gate
+reads, primary inputs and outputs and tied nets left out. The generator writes one waveform a net, in uA, as
+the voltage of a reference node (1 V for 1 uA), and each version's copy of the net takes it through a
+voltage-controlled current source, so the same net carries the same current in every version. The inputs carry
+no noise in these runs, and the current rises from zero over the first 2 ns. In a pilot that preceded the
+study, batches at 150 uA and 175 uA whose current was present from the start stopped on "Dynamic gmin
+stepping failed" at their operating point.
+
+Every version carries the current, so the nets of the block's five reinforced gates are watched for mid-level
+pulses in every version, and mid-level windows are paired between versions as upsets are. The injected
+current passes through the supplies, so a node-noise run's energy a window is taken from its noiseless loop.
+
 Windows
 -------
 

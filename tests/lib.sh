@@ -70,7 +70,21 @@ no_figure() {
     return "$rc"
 }
 
+# a case that fails on the real code and stays in, counted apart from the failures: one that passes again fails
+# until it leaves the list
+misses=0
+listed_miss() {  # name reason command...
+    name=$1; reason=$2; shift 2
+    if out=$("$@" 2>&1); then
+        failed=$((failed + 1)); echo "FAIL $name: a listed miss passes now, so it leaves the list"
+    else
+        misses=$((misses + 1)); echo "MISS $name, listed: $reason"
+    fi
+    printf '%s\n' "$out" | sed 's/^/     /'
+}
+
 summary() {
+    [ "$misses" -eq 0 ] || echo "$misses listed misses"
     echo "$passed passed, $failed failed"
     [ "$failed" -eq 0 ]
 }

@@ -106,6 +106,8 @@ stage glitch-sims tests_from build/glitch_sim.txt tests/benches/glitch_sim.sh
 broken=0
 stage performance-sims tests_from build/performance_sim.txt tests/benches/performance_sim.sh
 broken=0
+stage holding-sims tests_from build/holding_sim.txt tests/benches/holding_sim.sh
+broken=0
 stage study-sims tests_from build/study_sim.txt tests/study/smoke.sh
 broken=0
 stage study-windows tests_from build/study_windows.txt tests/study/windows.sh

@@ -6,6 +6,7 @@ sys.path.insert(0, "benches")
 sys.path.insert(0, ".")
 
 import glitch_hold
+import holding
 import performance
 import spice
 from invariants.liberty import parse_group, tokens
@@ -172,6 +173,51 @@ def hold_windows():
                 assert abs(start - leading) < 1e-12 and abs(end - trailing) < 1e-12 and abs(at - trailing) < 1e-12, (
                     "%s: window %g to %g s and Y at %g s, where the glitch's edges start at %g and %g s" % (
                         figure, start, end, at, leading, trailing))
+
+
+
+# holding current
+
+def holding_cases():
+    # every vector at the rails that gives each state, only the legal ones of the reinforced cells
+    counts = {}
+    for case in holding.cases(list(holding.CELLS)):
+        counts[(case.cell, case.state)] = counts.get((case.cell, case.state), 0) + 1
+    expected = {("zh33_inv_1", "high"): 1, ("zh33_inv_1", "low"): 1, ("zh33_nand2_1", "high"): 3, ("zh33_nand2_1", "low"): 1,
+                ("zh33_nor2_1", "high"): 1, ("zh33_nor2_1", "low"): 3, ("zh33_buf_2", "high"): 1, ("zh33_buf_2", "low"): 1,
+                ("zh33_rnand2_c0y1_1", "high"): 6, ("zh33_rnand2_c0y1_1", "low"): 1, ("zh33_rnand2_c0y1_1", "guard"): 1,
+                ("zh33_rnand2_c1y0_1", "high"): 3, ("zh33_rnand2_c1y0_1", "low"): 2, ("zh33_rnand2_c1y0_1", "guard"): 1}
+    for key, count in expected.items():
+        assert counts.get(key) == count, "%s %s: %s vectors, not %d" % (*key, counts.get(key), count)
+    guards = {case.cell: (case.vector, case.rail) for case in holding.cases(list(holding.CELLS)) if case.state == "guard"}
+    assert guards["zh33_rnand2_c0y1_1"] == ({"A": 1, "B": 1, "CTRL": 0}, "high"), guards
+    assert guards["zh33_rnand2_c1y0_1"] == ({"A": 0, "B": 0, "CTRL": 1}, "low"), guards
+
+
+def holding_sweep():
+    # the swept node runs from 0 to one step past VPWR/2 in 1 mV, and each output follows it from its own rail
+    chosen = holding.cases(list(holding.CELLS))
+    deck = holding.session(CORNER, chosen)
+    found = re.search(r"^dc vsweep (\S+) (\S+) (\S+)$", deck, re.M)
+    assert found, "no dc line"
+    start, stop, step = (float(word) for word in found.groups())
+    assert start == 0 and abs(step - 0.001) < 1e-12 and abs(stop - (CORNER["vdd"] / 2 + step)) < 1e-9, found[0]
+    circuit = holding.circuit(CORNER, MODELS, netlists(holding.CELLS), chosen)
+    for case in chosen:
+        follow = "vpwr sweep" if case.rail == "high" else "sweep 0"
+        assert re.search(rf"^e{case.tag} drive_{case.tag} 0 {follow} 1$", circuit, re.M), "%s does not follow from its rail" % case.tag
+        sign = "-" if case.rail == "high" else ""
+        assert f"let {case.tag}_current = vecmax({sign}i(vsense_{case.tag}))" in deck, "%s: current of the wrong sign" % case.tag
+
+
+def holding_lone():
+    # the inverter's own device sizes, at |Vgs| = VPWR and |Vds| = VPWR/2 with the bulk on the source
+    path = netlists(["zh33_inv_1"])["zh33_inv_1"][0]
+    sizes = {state: holding.device_size(path, state) for state in holding.LONE}
+    assert sizes == {"high": (1.5, 0.5), "low": (0.75, 0.5)}, sizes
+    deck = holding.lone_circuit(CORNER, MODELS, sizes)
+    assert "vpfet drain_pfet 0 1.65\nxpfet drain_pfet 0 vpwr vpwr sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5" in deck, deck
+    assert "vnfet drain_nfet 0 1.65\nxnfet drain_nfet vpwr 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5" in deck, deck
 
 
 if __name__ == "__main__":

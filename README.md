@@ -18,7 +18,9 @@ rewrites the specify blocks of the Verilog models. Sign-off compares the committ
 netlists, and `make hold` the glitch hold study of both reinforced NAND2 cells (10 ns, 100 ns and 1 us glitches).
 `make performance` measures the delay, energy per cycle and input capacitance of every logic cell at
 tt_025C_3v30 in one ngspice session and compares them with the targets held in `benches/performance.py`.
-`make datasheet` runs all three, with the pass-device sizing study, and writes their tables into
+`make holding` gives the current that moves each output of every logic cell from its rail to VPWR/2 at
+tt_025C_3v30 and ss_125C_3v30 (`benches/holding.py`).
+`make datasheet` runs all four, with the pass-device sizing study, and writes their tables into
 `doc/datasheet.rst`. CI runs the threshold, hold and sizing studies at tt_025C_3v30 and one slow corner only,
 and holds the tables' rows of those corners to the fresh runs, as the datasheet says for each table.
 `make lead-doc` measures two of the comparator's enable leads again in ngspice on the extracted cells
