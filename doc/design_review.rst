@@ -180,3 +180,12 @@ combined models at schematic level with the plan's initial sizes, not on extract
        Schmitt inputs only and reinforced as the reinforced gates and those two gates together.
      - The paired table of ``doc/study.rst`` with all-plain against reinforced gates only, and the table of
        the cells that each pair changes, which ``tests/study/report.sh`` holds to hand counts.
+   * - R22
+     - Under node noise, mid-level windows could be counted only in the versions with reinforced gates, although
+       every version's copy of those nets carries the injected current.
+     - low
+     - Under node noise the nets of the block's reinforced gates are watched in every version, and mid-level
+       windows are paired between versions as upsets are.
+     - ``tests/study/deck.sh`` finds the five reinforced gates' nets in the written waveforms of all five
+       versions under node noise and of the versions with reinforced gates under input noise, and
+       ``tests/study/report.sh`` holds the paired table of mid-level windows of a node-noise run to a hand count.
