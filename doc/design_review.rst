@@ -105,8 +105,8 @@ combined models at schematic level with the plan's initial sizes, not on extract
        among them. The first runs were stopped by the clock at 160, 80 and 80 windows and then given targets
        from intervals. The repaired study sizes every run from a pilot by the sign test's power instead
        (R20), 1,170 windows each, and every batch is kept in ``study/records`` so that a run goes on over
-       several sessions (``tests/study/record.sh`` and the smoke run). The row stays open in
-       ``signoff/pending`` until every run reaches its size.
+       several sessions (``tests/study/record.sh`` and the smoke run). All three runs reached their 1,170
+       windows at commit bfee778, with no failed batch, and the row left ``signoff/pending`` then.
    * - R10
      - Transients with noise stall where an input edge lands on a noise sample (6 of 7 runs with edges on
        multiples of 30 ns and noise every 0.1 ns).

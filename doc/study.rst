@@ -170,7 +170,11 @@ inputs only in 5, a fraction d of 9.33 %. The exact power of the sign test (``co
 (``study/run.py size``). Every run takes 1,170 windows, the tt_025C_3v30 run at 0.75 V and the
 ss_125C_3v30 run at 1.5 V the same as the run they are set beside. At 11.9 s of ngspice time a window the
 two tt_025C_3v30 runs take 3.9 CPU hours each, and the ss_125C_3v30 run, whose windows are 100 ns, about
-5.2, about 13 CPU hours together. The run table gives each run's own rate once batches are recorded.
+5.2, about 13 CPU hours together. They took 232.6, 214.2 and 292.0 minutes of ngspice time, 12.3 CPU hours
+in all (run table). Their batches ran over two sessions from commits 62ddb41 and 04fd4ae, with changes to the
+study's code and documents uncommitted, and from 880033b. When a run goes on, the deck writer writes every
+recorded batch's decks again and they must give the recorded fingerprints, so the decks of all 351 batches
+are the ones that commit 880033b writes.
 ``count.sign_power`` gives 54.2 % for 550 windows at the first run's split of 30 to 12, where the design
 review's 4,000 drawn runs reached p < 0.01 in 54 %.
 
@@ -231,73 +235,73 @@ ss_125C_3v30  0.1        75           reinforced             2.74           EQ a
 ss_125C_3v30  0.1        75           all-Schmitt            7.35           EQ at A = 0, B = 0  7.76             6           2 of 10
 ============  =========  ===========  =====================  =============  ==================  ===============  ==========  =======
 
-Upsets with their 95 % Clopper-Pearson intervals, mid-level windows and energy per window:
+Upsets with their 95 % Clopper-Pearson intervals, mid-level windows and energy per window. Noise is the telegraph amplitude at the inputs in V, or the current into every internal net in uA, and a node-noise run's energy comes from its noiseless loop:
 
-============  =========  =======  =====================  ===========  ======  =======  ==================  =========  ===========  ==============
-corner        grid (ns)  RTS (V)  version                windows      upsets  rate     interval            mid-level  energy (pJ)  over all-plain
-============  =========  =======  =====================  ===========  ======  =======  ==================  =========  ===========  ==============
-tt_025C_3v30  0.5        1.5      all-plain              220 of 1170  19      8.64 %   5.28 % to 13.16 %   0          5.45         0.0 %
-tt_025C_3v30  0.5        1.5      Schmitt inputs only    220 of 1170  6       2.73 %   1.01 % to 5.84 %    0          4.33         -20.7 %
-tt_025C_3v30  0.5        1.5      reinforced gates only  220 of 1170  19      8.64 %   5.28 % to 13.16 %   2          5.57         2.1 %
-tt_025C_3v30  0.5        1.5      reinforced             220 of 1170  6       2.73 %   1.01 % to 5.84 %    0          4.61         -15.5 %
-tt_025C_3v30  0.5        1.5      all-Schmitt            220 of 1170  6       2.73 %   1.01 % to 5.84 %    0          8.04         47.3 %
-tt_025C_3v30  0.5        0.75     all-plain              240 of 1170  0       0.00 %   0.00 % to 1.53 %    0          1.98         0.0 %
-tt_025C_3v30  0.5        0.75     Schmitt inputs only    240 of 1170  0       0.00 %   0.00 % to 1.53 %    0          2.69         35.9 %
-tt_025C_3v30  0.5        0.75     reinforced gates only  240 of 1170  0       0.00 %   0.00 % to 1.53 %    0          2.11         6.6 %
-tt_025C_3v30  0.5        0.75     reinforced             240 of 1170  0       0.00 %   0.00 % to 1.53 %    0          2.95         49.1 %
-tt_025C_3v30  0.5        0.75     all-Schmitt            240 of 1170  0       0.00 %   0.00 % to 1.53 %    0          6.30         218.9 %
-ss_125C_3v30  0.5        1.5      all-plain              180 of 1170  11      6.11 %   3.09 % to 10.67 %   0          5.25         0.0 %
-ss_125C_3v30  0.5        1.5      Schmitt inputs only    180 of 1170  4       2.22 %   0.61 % to 5.59 %    0          4.11         -21.8 %
-ss_125C_3v30  0.5        1.5      reinforced gates only  180 of 1170  11      6.11 %   3.09 % to 10.67 %   3          5.35         1.8 %
-ss_125C_3v30  0.5        1.5      reinforced             180 of 1170  4       2.22 %   0.61 % to 5.59 %    0          4.42         -15.9 %
-ss_125C_3v30  0.5        1.5      all-Schmitt            180 of 1170  5       2.78 %   0.91 % to 6.36 %    0          7.98         52.0 %
-tt_025C_3v30  0.1        1.5      all-plain              550 of 550   35      6.36 %   4.47 % to 8.74 %    0          5.08         0.0 %
-tt_025C_3v30  0.1        1.5      Schmitt inputs only    550 of 550   17      3.09 %   1.81 % to 4.90 %    0          4.08         -19.7 %
-tt_025C_3v30  0.1        1.5      reinforced             550 of 550   17      3.09 %   1.81 % to 4.90 %    0          4.37         -14.0 %
-tt_025C_3v30  0.1        1.5      all-Schmitt            550 of 550   17      3.09 %   1.81 % to 4.90 %    0          7.85         54.4 %
-tt_025C_3v30  0.1        0.75     all-plain              80 of 370    0       0.00 %   0.00 % to 4.51 %    0          1.93         0.0 %
-tt_025C_3v30  0.1        0.75     Schmitt inputs only    80 of 370    0       0.00 %   0.00 % to 4.51 %    0          2.72         40.8 %
-tt_025C_3v30  0.1        0.75     reinforced             80 of 370    0       0.00 %   0.00 % to 4.51 %    0          3.00         55.1 %
-tt_025C_3v30  0.1        0.75     all-Schmitt            80 of 370    0       0.00 %   0.00 % to 4.51 %    0          6.47         234.8 %
-ss_125C_3v30  0.1        1.5      all-plain              80 of 720    5       6.25 %   2.06 % to 13.99 %   0          4.71         0.0 %
-ss_125C_3v30  0.1        1.5      Schmitt inputs only    80 of 720    3       3.75 %   0.78 % to 10.57 %   0          3.99         -15.4 %
-ss_125C_3v30  0.1        1.5      reinforced             80 of 720    3       3.75 %   0.78 % to 10.57 %   0          4.27         -9.4 %
-ss_125C_3v30  0.1        1.5      all-Schmitt            80 of 720    20      25.00 %  15.99 % to 35.94 %  0          7.79         65.2 %
-============  =========  =======  =====================  ===========  ======  =======  ==================  =========  ===========  ==============
+============  =========  ======  =====================  ============  ======  =======  ==================  =========  ===========  ==============
+corner        grid (ns)  noise   version                windows       upsets  rate     interval            mid-level  energy (pJ)  over all-plain
+============  =========  ======  =====================  ============  ======  =======  ==================  =========  ===========  ==============
+tt_025C_3v30  0.5        1.5 V   all-plain              1170 of 1170  76      6.50 %   5.15 % to 8.06 %    0          4.84         0.0 %
+tt_025C_3v30  0.5        1.5 V   Schmitt inputs only    1170 of 1170  29      2.48 %   1.67 % to 3.54 %    0          4.07         -16.0 %
+tt_025C_3v30  0.5        1.5 V   reinforced gates only  1170 of 1170  75      6.41 %   5.08 % to 7.97 %    4          4.99         3.1 %
+tt_025C_3v30  0.5        1.5 V   reinforced             1170 of 1170  28      2.39 %   1.60 % to 3.44 %    0          4.36         -10.0 %
+tt_025C_3v30  0.5        1.5 V   all-Schmitt            1170 of 1170  32      2.74 %   1.88 % to 3.84 %    0          7.74         60.0 %
+tt_025C_3v30  0.5        0.75 V  all-plain              1170 of 1170  0       0.00 %   0.00 % to 0.31 %    0          1.96         0.0 %
+tt_025C_3v30  0.5        0.75 V  Schmitt inputs only    1170 of 1170  0       0.00 %   0.00 % to 0.31 %    0          2.67         36.6 %
+tt_025C_3v30  0.5        0.75 V  reinforced gates only  1170 of 1170  0       0.00 %   0.00 % to 0.31 %    0          2.09         7.0 %
+tt_025C_3v30  0.5        0.75 V  reinforced             1170 of 1170  0       0.00 %   0.00 % to 0.31 %    0          2.94         50.2 %
+tt_025C_3v30  0.5        0.75 V  all-Schmitt            1170 of 1170  0       0.00 %   0.00 % to 0.31 %    0          6.30         222.2 %
+ss_125C_3v30  0.5        1.5 V   all-plain              1170 of 1170  64      5.47 %   4.24 % to 6.93 %    0          5.43         0.0 %
+ss_125C_3v30  0.5        1.5 V   Schmitt inputs only    1170 of 1170  26      2.22 %   1.46 % to 3.24 %    0          4.10         -24.4 %
+ss_125C_3v30  0.5        1.5 V   reinforced gates only  1170 of 1170  65      5.56 %   4.31 % to 7.03 %    21         5.51         1.5 %
+ss_125C_3v30  0.5        1.5 V   reinforced             1170 of 1170  28      2.39 %   1.60 % to 3.44 %    0          4.41         -18.8 %
+ss_125C_3v30  0.5        1.5 V   all-Schmitt            1170 of 1170  32      2.74 %   1.88 % to 3.84 %    0          7.91         45.7 %
+tt_025C_3v30  0.1        1.5 V   all-plain              550 of 550    35      6.36 %   4.47 % to 8.74 %    0          5.08         0.0 %
+tt_025C_3v30  0.1        1.5 V   Schmitt inputs only    550 of 550    17      3.09 %   1.81 % to 4.90 %    0          4.08         -19.7 %
+tt_025C_3v30  0.1        1.5 V   reinforced             550 of 550    17      3.09 %   1.81 % to 4.90 %    0          4.37         -14.0 %
+tt_025C_3v30  0.1        1.5 V   all-Schmitt            550 of 550    17      3.09 %   1.81 % to 4.90 %    0          7.85         54.4 %
+tt_025C_3v30  0.1        0.75 V  all-plain              80 of 370     0       0.00 %   0.00 % to 4.51 %    0          1.93         0.0 %
+tt_025C_3v30  0.1        0.75 V  Schmitt inputs only    80 of 370     0       0.00 %   0.00 % to 4.51 %    0          2.72         40.8 %
+tt_025C_3v30  0.1        0.75 V  reinforced             80 of 370     0       0.00 %   0.00 % to 4.51 %    0          3.00         55.1 %
+tt_025C_3v30  0.1        0.75 V  all-Schmitt            80 of 370     0       0.00 %   0.00 % to 4.51 %    0          6.47         234.8 %
+ss_125C_3v30  0.1        1.5 V   all-plain              80 of 720     5       6.25 %   2.06 % to 13.99 %   0          4.71         0.0 %
+ss_125C_3v30  0.1        1.5 V   Schmitt inputs only    80 of 720     3       3.75 %   0.78 % to 10.57 %   0          3.99         -15.4 %
+ss_125C_3v30  0.1        1.5 V   reinforced             80 of 720     3       3.75 %   0.78 % to 10.57 %   0          4.27         -9.4 %
+ss_125C_3v30  0.1        1.5 V   all-Schmitt            80 of 720     20      25.00 %  15.99 % to 35.94 %  0          7.79         65.2 %
+============  =========  ======  =====================  ============  ======  =======  ==================  =========  ===========  ==============
 
-Paired windows, where one version of a pair upset and the other held, with the exact two-sided sign test of the split:
+Paired windows, where one version of a pair upset and the other held, with the exact two-sided sign test of the split and the exact 95 % interval of the ratio of first only to second only:
 
-============  =========  =======  =======================================  ==========  ===========  =======
-corner        grid (ns)  RTS (V)  pair                                     first only  second only  p
-============  =========  =======  =======================================  ==========  ===========  =======
-tt_025C_3v30  0.5        1.5      all-plain against Schmitt inputs only    17          4            0.0072
-tt_025C_3v30  0.5        1.5      all-plain against reinforced gates only  0           0            1
-tt_025C_3v30  0.5        1.5      Schmitt inputs only against reinforced   0           0            1
-tt_025C_3v30  0.5        1.5      all-plain against reinforced             17          4            0.0072
-tt_025C_3v30  0.5        1.5      reinforced against all-Schmitt           0           0            1
-tt_025C_3v30  0.5        0.75     all-plain against Schmitt inputs only    0           0            1
-tt_025C_3v30  0.5        0.75     all-plain against reinforced gates only  0           0            1
-tt_025C_3v30  0.5        0.75     Schmitt inputs only against reinforced   0           0            1
-tt_025C_3v30  0.5        0.75     all-plain against reinforced             0           0            1
-tt_025C_3v30  0.5        0.75     reinforced against all-Schmitt           0           0            1
-ss_125C_3v30  0.5        1.5      all-plain against Schmitt inputs only    10          3            0.092
-ss_125C_3v30  0.5        1.5      all-plain against reinforced gates only  0           0            1
-ss_125C_3v30  0.5        1.5      Schmitt inputs only against reinforced   0           0            1
-ss_125C_3v30  0.5        1.5      all-plain against reinforced             10          3            0.092
-ss_125C_3v30  0.5        1.5      reinforced against all-Schmitt           0           1            1
-tt_025C_3v30  0.1        1.5      all-plain against Schmitt inputs only    30          12           0.0079
-tt_025C_3v30  0.1        1.5      Schmitt inputs only against reinforced   0           0            1
-tt_025C_3v30  0.1        1.5      all-plain against reinforced             30          12           0.0079
-tt_025C_3v30  0.1        1.5      reinforced against all-Schmitt           1           1            1
-tt_025C_3v30  0.1        0.75     all-plain against Schmitt inputs only    0           0            1
-tt_025C_3v30  0.1        0.75     Schmitt inputs only against reinforced   0           0            1
-tt_025C_3v30  0.1        0.75     all-plain against reinforced             0           0            1
-tt_025C_3v30  0.1        0.75     reinforced against all-Schmitt           0           0            1
-ss_125C_3v30  0.1        1.5      all-plain against Schmitt inputs only    4           2            0.69
-ss_125C_3v30  0.1        1.5      Schmitt inputs only against reinforced   0           0            1
-ss_125C_3v30  0.1        1.5      all-plain against reinforced             4           2            0.69
-ss_125C_3v30  0.1        1.5      reinforced against all-Schmitt           0           17           1.5e-05
-============  =========  =======  =======================================  ==========  ===========  =======
+============  =========  ======  =======================================  ==========  ===========  =======  ===================
+corner        grid (ns)  noise   pair                                     first only  second only  p        ratio
+============  =========  ======  =======================================  ==========  ===========  =======  ===================
+tt_025C_3v30  0.5        1.5 V   all-plain against Schmitt inputs only    68          21           6e-07    2 to 5.6
+tt_025C_3v30  0.5        1.5 V   all-plain against reinforced gates only  2           1            1        0.1 to 1.2e+02
+tt_025C_3v30  0.5        1.5 V   Schmitt inputs only against reinforced   1           0            1        0.026 or more
+tt_025C_3v30  0.5        1.5 V   all-plain against reinforced             68          20           2.8e-07  2 to 5.9
+tt_025C_3v30  0.5        1.5 V   reinforced against all-Schmitt           1           5            0.22     0.0042 to 1.8
+tt_025C_3v30  0.5        0.75 V  all-plain against Schmitt inputs only    0           0            1        no one-sided window
+tt_025C_3v30  0.5        0.75 V  all-plain against reinforced gates only  0           0            1        no one-sided window
+tt_025C_3v30  0.5        0.75 V  Schmitt inputs only against reinforced   0           0            1        no one-sided window
+tt_025C_3v30  0.5        0.75 V  all-plain against reinforced             0           0            1        no one-sided window
+tt_025C_3v30  0.5        0.75 V  reinforced against all-Schmitt           0           0            1        no one-sided window
+ss_125C_3v30  0.5        1.5 V   all-plain against Schmitt inputs only    56          18           1.1e-05  1.8 to 5.6
+ss_125C_3v30  0.5        1.5 V   all-plain against reinforced gates only  2           3            1        0.056 to 5.8
+ss_125C_3v30  0.5        1.5 V   Schmitt inputs only against reinforced   0           2            0.5      0 to 5.3
+ss_125C_3v30  0.5        1.5 V   all-plain against reinforced             55          19           3.4e-05  1.7 to 5.2
+ss_125C_3v30  0.5        1.5 V   reinforced against all-Schmitt           0           4            0.12     0 to 1.5
+tt_025C_3v30  0.1        1.5 V   all-plain against Schmitt inputs only    30          12           0.0079   1.2 to 5.4
+tt_025C_3v30  0.1        1.5 V   Schmitt inputs only against reinforced   0           0            1        no one-sided window
+tt_025C_3v30  0.1        1.5 V   all-plain against reinforced             30          12           0.0079   1.2 to 5.4
+tt_025C_3v30  0.1        1.5 V   reinforced against all-Schmitt           1           1            1        0.013 to 78
+tt_025C_3v30  0.1        0.75 V  all-plain against Schmitt inputs only    0           0            1        no one-sided window
+tt_025C_3v30  0.1        0.75 V  Schmitt inputs only against reinforced   0           0            1        no one-sided window
+tt_025C_3v30  0.1        0.75 V  all-plain against reinforced             0           0            1        no one-sided window
+tt_025C_3v30  0.1        0.75 V  reinforced against all-Schmitt           0           0            1        no one-sided window
+ss_125C_3v30  0.1        1.5 V   all-plain against Schmitt inputs only    4           2            0.69     0.29 to 22
+ss_125C_3v30  0.1        1.5 V   Schmitt inputs only against reinforced   0           0            1        no one-sided window
+ss_125C_3v30  0.1        1.5 V   all-plain against reinforced             4           2            0.69     0.29 to 22
+ss_125C_3v30  0.1        1.5 V   reinforced against all-Schmitt           0           17           1.5e-05  0 to 0.24
+============  =========  ======  =======================================  ==========  ===========  =======  ===================
 
 What the second version of each pair has in place of the first's cells:
 
@@ -313,92 +317,115 @@ reinforced against all-Schmitt           13 zh33_inv_1 to zh33_schmitt_inv_1, 20
 
 Pilots on seeds that the study's runs do not use. A pilot of one version sets a level. A pilot of a pair gives the fraction d of windows in which only one of the two upset, and the windows that give the sign test 80% power at p < 0.01 for a split of 2 to 1, in whole batches of 10 windows and loops of the vector list:
 
-============  =========  =======  =======  =====================================  ===========================  ======  ==============  ====================
-corner        grid (ns)  RTS (V)  windows  versions                               upsets or one-sided windows  d       windows needed  ngspice (s a window)
-============  =========  =======  =======  =====================================  ===========================  ======  ==============  ====================
-tt_025C_3v30  0.5        1        160      all-plain                              0 (0.0 %)                                            2.1
-tt_025C_3v30  0.5        1.1      160      all-plain                              0 (0.0 %)                                            2.1
-tt_025C_3v30  0.5        1.2      160      all-plain                              0 (0.0 %)                                            1.7
-tt_025C_3v30  0.5        1.3      160      all-plain                              0 (0.0 %)                                            1.7
-tt_025C_3v30  0.5        1.4      160      all-plain                              8 (5.0 %)                                            2.1
-tt_025C_3v30  0.5        1.5      160      all-plain                              10 (6.2 %)                                           1.9
-tt_025C_3v30  0.5        1.6      160      all-plain                              25 (15.6 %)                                          2.0
-tt_025C_3v30  0.5        1.7      160      all-plain                              23 (14.4 %)                                          1.9
-tt_025C_3v30  0.5        1.8      160      all-plain                              23 (14.4 %)                                          2.0
-tt_025C_3v30  0.5        1.5      300      all-plain against Schmitt inputs only  23 and 5                     9.33 %  1170            3.5
-============  =========  =======  =======  =====================================  ===========================  ======  ==============  ====================
+============  =========  =====  =======  =====================================  ===========================  ======  ==============  ====================
+corner        grid (ns)  noise  windows  versions                               upsets or one-sided windows  d       windows needed  ngspice (s a window)
+============  =========  =====  =======  =====================================  ===========================  ======  ==============  ====================
+tt_025C_3v30  0.5        1 V    160      all-plain                              0 (0.0 %)                                            2.1
+tt_025C_3v30  0.5        1.1 V  160      all-plain                              0 (0.0 %)                                            2.1
+tt_025C_3v30  0.5        1.2 V  160      all-plain                              0 (0.0 %)                                            1.7
+tt_025C_3v30  0.5        1.3 V  160      all-plain                              0 (0.0 %)                                            1.7
+tt_025C_3v30  0.5        1.4 V  160      all-plain                              8 (5.0 %)                                            2.1
+tt_025C_3v30  0.5        1.5 V  160      all-plain                              10 (6.2 %)                                           1.9
+tt_025C_3v30  0.5        1.6 V  160      all-plain                              25 (15.6 %)                                          2.0
+tt_025C_3v30  0.5        1.7 V  160      all-plain                              23 (14.4 %)                                          1.9
+tt_025C_3v30  0.5        1.8 V  160      all-plain                              23 (14.4 %)                                          2.0
+tt_025C_3v30  0.5        1.5 V  300      all-plain against Schmitt inputs only  23 and 5                     9.33 %  1170            3.5
+============  =========  =====  =======  =====================================  ===========================  ======  ==============  ====================
 
 Runs, with the ngspice time summed over batches, the time they took side by side, the ngspice time of a window, the CPU hours that the whole target takes at that rate, and each run's window against its noiseless run:
 
-====================================================  =============  ==========  ==========  ===================  ========================================================================================================================================  =================================  ================================================================================================================================================================================================================================================
-run                                                   ngspice (min)  wall (min)  s a window  CPU hours at target  window                                                                                                                                    commit                             command
-====================================================  =============  ==========  ==========  ===================  ========================================================================================================================================  =================================  ================================================================================================================================================================================================================================================
-tt_025C_3v30, 0.5 ns grid, 75 ns windows, noiseless   2.0            2.0                                          holds                                                                                                                                     62ddb41, with uncommitted changes  ``python3 study/run.py settle --corner tt_025C_3v30 --grid 0.5 --window 75 --jobs 8 --work build/study/noiseless_tt_025C_3v30_0p5_75``
-ss_125C_3v30, 0.5 ns grid, 100 ns windows, noiseless  2.3            2.3                                          holds                                                                                                                                     62ddb41, with uncommitted changes  ``python3 study/run.py settle --corner ss_125C_3v30 --grid 0.5 --window 100 --jobs 8 --work build/study/noiseless_ss_125C_3v30_0p5_100``
-tt_025C_3v30, 0.1 ns grid, 75 ns windows, noiseless   2.5            2.5                                          holds                                                                                                                                     62ddb41, with uncommitted changes  ``python3 study/run.py settle --corner tt_025C_3v30 --grid 0.1 --window 75 --versions p,s,r,f --bypass 0 --process batch --jobs 8 --work build/study/noiseless_tt_025C_3v30_0p1_75``
-ss_125C_3v30, 0.1 ns grid, 75 ns windows, noiseless   2.3            2.3                                          upsets                                                                                                                                    62ddb41, with uncommitted changes  ``python3 study/run.py settle --corner ss_125C_3v30 --grid 0.1 --window 75 --versions p,s,r,f --bypass 0 --process batch --jobs 8 --work build/study/noiseless_ss_125C_3v30_0p1_75``
-tt_025C_3v30, 0.5 ns grid, RTS 1 V                    5.5            1.4         2.1         0.1                                                                                                                                                            c5d3334                            ``python3 study/run.py run --record study/records/pilot_level_tt_025C_3v30_1p0.txt --corner tt_025C_3v30 --amplitude 1 --window 75 --batch 5 --seed 20001 --windows 160 --grid 0.5 --versions p --place input --bypass 1 --process version``
-tt_025C_3v30, 0.5 ns grid, RTS 1.1 V                  5.7            1.5         2.1         0.1                                                                                                                                                            c5d3334, with uncommitted changes  ``python3 study/run.py run --record study/records/pilot_level_tt_025C_3v30_1p1.txt --corner tt_025C_3v30 --amplitude 1.1 --window 75 --batch 5 --seed 20101 --windows 160 --grid 0.5 --versions p --place input --bypass 1 --process version``
-tt_025C_3v30, 0.5 ns grid, RTS 1.2 V                  4.6            1.2         1.7         0.1                                                                                                                                                            c5d3334, with uncommitted changes  ``python3 study/run.py run --record study/records/pilot_level_tt_025C_3v30_1p2.txt --corner tt_025C_3v30 --amplitude 1.2 --window 75 --batch 5 --seed 20201 --windows 160 --grid 0.5 --versions p --place input --bypass 1 --process version``
-tt_025C_3v30, 0.5 ns grid, RTS 1.3 V                  4.5            1.1         1.7         0.1                                                                                                                                                            c5d3334, with uncommitted changes  ``python3 study/run.py run --record study/records/pilot_level_tt_025C_3v30_1p3.txt --corner tt_025C_3v30 --amplitude 1.3 --window 75 --batch 5 --seed 20301 --windows 160 --grid 0.5 --versions p --place input --bypass 1 --process version``
-tt_025C_3v30, 0.5 ns grid, RTS 1.4 V                  5.6            1.5         2.1         0.1                                                                                                                                                            c5d3334, with uncommitted changes  ``python3 study/run.py run --record study/records/pilot_level_tt_025C_3v30_1p4.txt --corner tt_025C_3v30 --amplitude 1.4 --window 75 --batch 5 --seed 20401 --windows 160 --grid 0.5 --versions p --place input --bypass 1 --process version``
-tt_025C_3v30, 0.5 ns grid, RTS 1.5 V                  5.0            1.3         1.9         0.1                                                                                                                                                            c5d3334, with uncommitted changes  ``python3 study/run.py run --record study/records/pilot_level_tt_025C_3v30_1p5.txt --corner tt_025C_3v30 --amplitude 1.5 --window 75 --batch 5 --seed 20501 --windows 160 --grid 0.5 --versions p --place input --bypass 1 --process version``
-tt_025C_3v30, 0.5 ns grid, RTS 1.6 V                  5.3            1.4         2.0         0.1                                                                                                                                                            c5d3334, with uncommitted changes  ``python3 study/run.py run --record study/records/pilot_level_tt_025C_3v30_1p6.txt --corner tt_025C_3v30 --amplitude 1.6 --window 75 --batch 5 --seed 20601 --windows 160 --grid 0.5 --versions p --place input --bypass 1 --process version``
-tt_025C_3v30, 0.5 ns grid, RTS 1.7 V                  5.1            1.3         1.9         0.1                                                                                                                                                            c5d3334, with uncommitted changes  ``python3 study/run.py run --record study/records/pilot_level_tt_025C_3v30_1p7.txt --corner tt_025C_3v30 --amplitude 1.7 --window 75 --batch 5 --seed 20701 --windows 160 --grid 0.5 --versions p --place input --bypass 1 --process version``
-tt_025C_3v30, 0.5 ns grid, RTS 1.8 V                  5.3            1.4         2.0         0.1                                                                                                                                                            c5d3334, with uncommitted changes  ``python3 study/run.py run --record study/records/pilot_level_tt_025C_3v30_1p8.txt --corner tt_025C_3v30 --amplitude 1.8 --window 75 --batch 5 --seed 20801 --windows 160 --grid 0.5 --versions p --place input --bypass 1 --process version``
-tt_025C_3v30, 0.5 ns grid, RTS 1.5 V                  17.4           2.4         3.5         0.3                                                                                                                                                            02a6def, with uncommitted changes  ``python3 study/run.py run --record study/records/pilot_size_tt_025C_3v30_1p5.txt --corner tt_025C_3v30 --amplitude 1.5 --window 75 --batch 10 --seed 30001 --windows 300 --grid 0.5 --versions p,s --place input --bypass 1 --process version``
-tt_025C_3v30, 0.5 ns grid, RTS 1.5 V                  44.4           22.2        12.1        3.9                  holds                                                                                                                                     62ddb41, with uncommitted changes  ``python3 study/run.py run --record study/records/tt_025C_3v30_0p5_1p5.txt --corner tt_025C_3v30 --amplitude 1.5 --window 75 --batch 10 --seed 1 --windows 1170 --grid 0.5 --versions p,s,g,r,f --place input --bypass 1 --process version``
-tt_025C_3v30, 0.5 ns grid, RTS 0.75 V                 44.6           22.3        11.1        3.6                  holds                                                                                                                                     62ddb41, with uncommitted changes  ``python3 study/run.py run --record study/records/tt_025C_3v30_0p5_0p75.txt --corner tt_025C_3v30 --amplitude 0.75 --window 75 --batch 10 --seed 1 --windows 1170 --grid 0.5 --versions p,s,g,r,f --place input --bypass 1 --process version``
-ss_125C_3v30, 0.5 ns grid, RTS 1.5 V                  44.9           22.5        15.0        4.9                  holds                                                                                                                                     62ddb41, with uncommitted changes  ``python3 study/run.py run --record study/records/ss_125C_3v30_0p5_1p5.txt --corner ss_125C_3v30 --amplitude 1.5 --window 100 --batch 10 --seed 1 --windows 1170 --grid 0.5 --versions p,s,g,r,f --place input --bypass 1 --process version``
-tt_025C_3v30, 0.1 ns grid, RTS 1.5 V                  1749.5         296.3       190.9       29.2                 holds                                                                                                                                     814e7a7, c85a370, d0124bd          ``python3 study/run.py run --record study/records/tt_025C_3v30_1p5.txt --corner tt_025C_3v30 --amplitude 1.5 --window 75 --batch 5 --seed 1 --windows 550 --grid 0.1 --versions p,s,r,f --place input --bypass 0 --process batch``
-tt_025C_3v30, 0.1 ns grid, RTS 0.75 V                 267.6          134.2       200.7       20.6                 holds                                                                                                                                     d0124bd                            ``python3 study/run.py run --record study/records/tt_025C_3v30_0p75.txt --corner tt_025C_3v30 --amplitude 0.75 --window 75 --batch 5 --seed 1 --windows 370 --grid 0.1 --versions p,s,r,f --place input --bypass 0 --process batch``
-ss_125C_3v30, 0.1 ns grid, RTS 1.5 V                  285.4          143.6       214.1       42.8                 all-Schmitt spends 7.76 ns on the wrong side without noise, over 80% of the 7.5 ns allowance; all-Schmitt upsets 2 windows without noise  d0124bd                            ``python3 study/run.py run --record study/records/ss_125C_3v30_1p5.txt --corner ss_125C_3v30 --amplitude 1.5 --window 75 --batch 5 --seed 1 --windows 720 --grid 0.1 --versions p,s,r,f --place input --bypass 0 --process batch``
-====================================================  =============  ==========  ==========  ===================  ========================================================================================================================================  =================================  ================================================================================================================================================================================================================================================
+====================================================  =============  ==========  ==========  ===================  ========================================================================================================================================  =============================================================================  ================================================================================================================================================================================================================================================
+run                                                   ngspice (min)  wall (min)  s a window  CPU hours at target  window                                                                                                                                    commit                                                                         command
+====================================================  =============  ==========  ==========  ===================  ========================================================================================================================================  =============================================================================  ================================================================================================================================================================================================================================================
+tt_025C_3v30, 0.5 ns grid, 75 ns windows, noiseless   0.6            0.6                                          holds                                                                                                                                     880033b                                                                        ``python3 study/run.py settle --corner tt_025C_3v30 --grid 0.5 --window 75 --jobs 2 --work build/study/noiseless_tt_025C_3v30_0p5_75``
+ss_125C_3v30, 0.5 ns grid, 100 ns windows, noiseless  0.6            0.6                                          holds                                                                                                                                     880033b                                                                        ``python3 study/run.py settle --corner ss_125C_3v30 --grid 0.5 --window 100 --jobs 2 --work build/study/noiseless_ss_125C_3v30_0p5_100``
+tt_025C_3v30, 0.1 ns grid, 75 ns windows, noiseless   1.6            1.6                                          holds                                                                                                                                     880033b                                                                        ``python3 study/run.py settle --corner tt_025C_3v30 --grid 0.1 --window 75 --versions p,s,r,f --bypass 0 --process batch --jobs 2 --work build/study/noiseless_tt_025C_3v30_0p1_75``
+ss_125C_3v30, 0.1 ns grid, 75 ns windows, noiseless   1.5            1.5                                          upsets                                                                                                                                    880033b                                                                        ``python3 study/run.py settle --corner ss_125C_3v30 --grid 0.1 --window 75 --versions p,s,r,f --bypass 0 --process batch --jobs 2 --work build/study/noiseless_ss_125C_3v30_0p1_75``
+tt_025C_3v30, 0.5 ns grid, RTS 1 V                    5.5            1.4         2.1         0.1                                                                                                                                                            c5d3334                                                                        ``python3 study/run.py run --record study/records/pilot_level_tt_025C_3v30_1p0.txt --corner tt_025C_3v30 --amplitude 1 --window 75 --batch 5 --seed 20001 --windows 160 --grid 0.5 --versions p --place input --bypass 1 --process version``
+tt_025C_3v30, 0.5 ns grid, RTS 1.1 V                  5.7            1.5         2.1         0.1                                                                                                                                                            c5d3334, with uncommitted changes                                              ``python3 study/run.py run --record study/records/pilot_level_tt_025C_3v30_1p1.txt --corner tt_025C_3v30 --amplitude 1.1 --window 75 --batch 5 --seed 20101 --windows 160 --grid 0.5 --versions p --place input --bypass 1 --process version``
+tt_025C_3v30, 0.5 ns grid, RTS 1.2 V                  4.6            1.2         1.7         0.1                                                                                                                                                            c5d3334, with uncommitted changes                                              ``python3 study/run.py run --record study/records/pilot_level_tt_025C_3v30_1p2.txt --corner tt_025C_3v30 --amplitude 1.2 --window 75 --batch 5 --seed 20201 --windows 160 --grid 0.5 --versions p --place input --bypass 1 --process version``
+tt_025C_3v30, 0.5 ns grid, RTS 1.3 V                  4.5            1.1         1.7         0.1                                                                                                                                                            c5d3334, with uncommitted changes                                              ``python3 study/run.py run --record study/records/pilot_level_tt_025C_3v30_1p3.txt --corner tt_025C_3v30 --amplitude 1.3 --window 75 --batch 5 --seed 20301 --windows 160 --grid 0.5 --versions p --place input --bypass 1 --process version``
+tt_025C_3v30, 0.5 ns grid, RTS 1.4 V                  5.6            1.5         2.1         0.1                                                                                                                                                            c5d3334, with uncommitted changes                                              ``python3 study/run.py run --record study/records/pilot_level_tt_025C_3v30_1p4.txt --corner tt_025C_3v30 --amplitude 1.4 --window 75 --batch 5 --seed 20401 --windows 160 --grid 0.5 --versions p --place input --bypass 1 --process version``
+tt_025C_3v30, 0.5 ns grid, RTS 1.5 V                  5.0            1.3         1.9         0.1                                                                                                                                                            c5d3334, with uncommitted changes                                              ``python3 study/run.py run --record study/records/pilot_level_tt_025C_3v30_1p5.txt --corner tt_025C_3v30 --amplitude 1.5 --window 75 --batch 5 --seed 20501 --windows 160 --grid 0.5 --versions p --place input --bypass 1 --process version``
+tt_025C_3v30, 0.5 ns grid, RTS 1.6 V                  5.3            1.4         2.0         0.1                                                                                                                                                            c5d3334, with uncommitted changes                                              ``python3 study/run.py run --record study/records/pilot_level_tt_025C_3v30_1p6.txt --corner tt_025C_3v30 --amplitude 1.6 --window 75 --batch 5 --seed 20601 --windows 160 --grid 0.5 --versions p --place input --bypass 1 --process version``
+tt_025C_3v30, 0.5 ns grid, RTS 1.7 V                  5.1            1.3         1.9         0.1                                                                                                                                                            c5d3334, with uncommitted changes                                              ``python3 study/run.py run --record study/records/pilot_level_tt_025C_3v30_1p7.txt --corner tt_025C_3v30 --amplitude 1.7 --window 75 --batch 5 --seed 20701 --windows 160 --grid 0.5 --versions p --place input --bypass 1 --process version``
+tt_025C_3v30, 0.5 ns grid, RTS 1.8 V                  5.3            1.4         2.0         0.1                                                                                                                                                            c5d3334, with uncommitted changes                                              ``python3 study/run.py run --record study/records/pilot_level_tt_025C_3v30_1p8.txt --corner tt_025C_3v30 --amplitude 1.8 --window 75 --batch 5 --seed 20801 --windows 160 --grid 0.5 --versions p --place input --bypass 1 --process version``
+tt_025C_3v30, 0.5 ns grid, RTS 1.5 V                  17.4           2.4         3.5         0.3                                                                                                                                                            02a6def, with uncommitted changes                                              ``python3 study/run.py run --record study/records/pilot_size_tt_025C_3v30_1p5.txt --corner tt_025C_3v30 --amplitude 1.5 --window 75 --batch 10 --seed 30001 --windows 300 --grid 0.5 --versions p,s --place input --bypass 1 --process version``
+tt_025C_3v30, 0.5 ns grid, RTS 1.5 V                  232.6          103.6       11.9        3.9                  holds                                                                                                                                     62ddb41, with uncommitted changes, 880033b                                     ``python3 study/run.py run --record study/records/tt_025C_3v30_0p5_1p5.txt --corner tt_025C_3v30 --amplitude 1.5 --window 75 --batch 10 --seed 1 --windows 1170 --grid 0.5 --versions p,s,g,r,f --place input --bypass 1 --process version``
+tt_025C_3v30, 0.5 ns grid, RTS 0.75 V                 214.2          107.9       11.0        3.6                  holds                                                                                                                                     62ddb41, with uncommitted changes, 880033b                                     ``python3 study/run.py run --record study/records/tt_025C_3v30_0p5_0p75.txt --corner tt_025C_3v30 --amplitude 0.75 --window 75 --batch 10 --seed 1 --windows 1170 --grid 0.5 --versions p,s,g,r,f --place input --bypass 1 --process version``
+ss_125C_3v30, 0.5 ns grid, RTS 1.5 V                  292.0          102.4       15.0        4.9                  holds                                                                                                                                     04fd4ae, with uncommitted changes, 62ddb41, with uncommitted changes, 880033b  ``python3 study/run.py run --record study/records/ss_125C_3v30_0p5_1p5.txt --corner ss_125C_3v30 --amplitude 1.5 --window 100 --batch 10 --seed 1 --windows 1170 --grid 0.5 --versions p,s,g,r,f --place input --bypass 1 --process version``
+tt_025C_3v30, 0.1 ns grid, RTS 1.5 V                  1749.5         296.3       190.9       29.2                 holds                                                                                                                                     814e7a7, c85a370, d0124bd                                                      ``python3 study/run.py run --record study/records/tt_025C_3v30_1p5.txt --corner tt_025C_3v30 --amplitude 1.5 --window 75 --batch 5 --seed 1 --windows 550 --grid 0.1 --versions p,s,r,f --place input --bypass 0 --process batch``
+tt_025C_3v30, 0.1 ns grid, RTS 0.75 V                 267.6          134.2       200.7       20.6                 holds                                                                                                                                     d0124bd                                                                        ``python3 study/run.py run --record study/records/tt_025C_3v30_0p75.txt --corner tt_025C_3v30 --amplitude 0.75 --window 75 --batch 5 --seed 1 --windows 370 --grid 0.1 --versions p,s,r,f --place input --bypass 0 --process batch``
+ss_125C_3v30, 0.1 ns grid, RTS 1.5 V                  285.4          143.6       214.1       42.8                 all-Schmitt spends 7.76 ns on the wrong side without noise, over 80% of the 7.5 ns allowance; all-Schmitt upsets 2 windows without noise  d0124bd                                                                        ``python3 study/run.py run --record study/records/ss_125C_3v30_1p5.txt --corner ss_125C_3v30 --amplitude 1.5 --window 75 --batch 5 --seed 1 --windows 720 --grid 0.1 --versions p,s,r,f --place input --bypass 0 --process batch``
+====================================================  =============  ==========  ==========  ===================  ========================================================================================================================================  =============================================================================  ================================================================================================================================================================================================================================================
 
 .. end of the generated study tables
 
 Findings
 --------
 
-At the higher level at tt_025C_3v30 the all-plain version upset in 35 of 550 windows (6.4 %, 4.5 % to
-8.7 %), inside the 2 % to 10 % that the level was chosen for and below the 8.1 % of the first 160 windows
-that set the target. The three other versions upset in 17 windows each (3.1 %, 1.8 % to 4.9 %). The two
-intervals still overlap by 0.4 points, because the all-plain rate came out lower than the target assumed.
-The paired windows do separate them. All-plain alone upset in 30 windows and Schmitt inputs only alone in
-12 (p = 0.008). Every window in which the Schmitt inputs only version upset was one in which the reinforced
-version upset, and no other, so the five reinforced gates and the two Schmitt NAND2 gates of the core
-changed no window in 550. The gain comes from the Schmitt input stage. All-Schmitt differed from the
-reinforced version in two windows, one each way.
+These findings are read from the tables above, which ``make study-report`` wrote from the three records of the
+0.5 ns grid at commit bfee778, each run at its full 1,170 windows with no failed batch.
 
-The Schmitt input stage fails where its hysteresis holds a wrong state. In window 27 (A = 6, B = 6), read
-from the written inputs, a trap kept B[0], a low input, above VT- for all but 3.8 ns of the window, and
-Gaussian peaks took it above VT+ for 0.61 ns in all. Once flipped, the Schmitt inverter stays flipped while
-its input stays above VT-. At half the amplitude no version upset in the first 80 of the run's 370 windows
-(0 % to 4.5 %).
+At the higher level at tt_025C_3v30 all-plain upset in 76 windows (6.50 %, 5.15 % to 8.06 %), inside the 2 %
+to 10 % that the level was chosen for. Schmitt inputs only upset in 29 (2.48 %, 1.67 % to 3.54 %), and the two
+intervals do not overlap. Paired, all-plain alone upset in 68 windows and Schmitt inputs only alone in 21
+(p = 6e-07), a ratio of 2 to 5.6 at 95 %. At ss_125C_3v30 the same level gave 64 windows (5.47 %) against 26
+(2.22 %), paired 56 to 18 (p = 1.1e-05, ratio 1.8 to 5.6). The Schmitt input stage therefore cuts the upsets
+under input noise by a factor of about 3 at both corners.
 
-At ss_125C_3v30, in the first 80 of the run's 720 windows, the all-plain version upset in 5 and the Schmitt
-input versions in 3 each (p = 0.69 for the split). The all-Schmitt version upset in 20. Without noise its
-EQ output already spends 7.56 ns and 7.76 ns on the wrong side of VPWR/2 in the windows of (9, 9) and
-(0, 0), over the 7.5 ns that a 75 ns window allows, so 2 of every 10 windows are upsets before any noise.
-The window rule of ten settling times does not cover this, because settling is counted from the input's
-50 % point and the wrong side from the window's start. The all-Schmitt rate at ss_125C_3v30 therefore
-measures its delay more than its noise immunity. No version showed a mid-level window in any run, which
-includes the Y of every reinforced gate.
+The gain comes from the Schmitt input stage and not from the reinforced gates. Reinforced gates only upset in
+75 windows at tt_025C_3v30 and 65 at ss_125C_3v30, against all-plain's 76 and 64. Paired with all-plain, the
+reinforced gates alone changed 3 windows of 1,170 at tt_025C_3v30 (2 to 1 for all-plain) and 5 at
+ss_125C_3v30 (2 to 3), p = 1 at both. The ratio's 95 % intervals, 0.1 to 120 and 0.056 to 5.8, are wide
+because so few windows differ, so the runs do not bound the ratio itself; what they bound is the number of
+windows that the reinforced gates change, at most 5 in 1,170 here. The pair of Schmitt inputs only and
+reinforced, which differ in the five reinforced gates and the two ``zh33_schmitt_nand2_1`` gates together,
+differed in 1 window at tt_025C_3v30 and 2 at ss_125C_3v30. All-Schmitt upset in 32 windows at both corners,
+against 28 for reinforced, paired 1 to 5 (p = 0.22) and 0 to 4 (p = 0.12): a Schmitt cell for every gate of
+the core bought nothing over the Schmitt inputs, and the runs were not sized to tell whether it costs a little.
 
-The reinforced version costs 35.2 % more transistors and 31.1 % more area than all-plain, and all-Schmitt
-135.2 % and 123.5 %. At the higher level at tt_025C_3v30 the Schmitt inputs only and reinforced versions
-drew 19.7 % and 14.0 % less energy a window than all-plain, while at half the amplitude they drew 41 % and
-55 % more. The likely cause is a plain input inverter held near its threshold by a trap, which conducts
-through both devices, but the supply current was not split by cell. The paper reports a reduction from
-6.5 % to 0 % with two implications at 18.75 % more transistors and 24 % more power (Section 4). That
-comparison is not like for like. The paper's noise acts below threshold on every node of its circuit,
-whereas here it acts on the data inputs only, and a reinforced gate inside the core sees only what passes
-the input stage.
+At half the amplitude, 0.75 V, no version upset in any of 1,170 windows (0 % to 0.31 %). All-plain's rate
+therefore moves from below 0.31 % to 6.5 % between the two levels, and the pilots place the step between
+1.3 V and 1.4 V. The Schmitt input stage fails where its hysteresis holds a wrong state. The plot below shows
+window 6 of the tt_025C_3v30 run at 1.5 V (A = 9, B = 9). From about 33 ns to 67 ns a trap holds a[1], a low
+input, near 1.5 V, and its Gaussian part crosses the plain inverter's threshold again and again, so the
+all-plain GT and EQ outputs switch throughout. The Schmitt inverter's upper threshold lies above that band,
+so the reinforced version holds. A Schmitt input upsets once noise takes it past VT+, after which the inverter
+stays flipped while its input stays above VT-. In window 27 of the first tt_025C_3v30 run (A = 6, B = 6),
+read from its written inputs, a trap kept b[0], a low input, above VT- for all but 3.8 ns of the window, and
+Gaussian peaks took it above VT+ for 0.61 ns in all. The other windows in which a Schmitt version upset were
+not read.
 
-The plot (``doc/study.png``, drawn by ``study/report.py``) shows window 50 of the run at tt_025C_3v30 and
-1.5 V, with A = 0 and B = 0. A[3] is held near 1.5 V by a trap from about 6 ns on, and the all-plain outputs
-switch between EQ and GT throughout, while the reinforced version's outputs hold.
+Mid-level windows appeared only in reinforced gates only: 4 at tt_025C_3v30 and 21 at ss_125C_3v30, none in
+reinforced or in any other version. Of the 25, 10 were upsets of both all-plain and reinforced gates only,
+one (window 1091 at ss_125C_3v30) an upset of reinforced gates only alone, and none an upset of Schmitt inputs
+only or reinforced (labelled by reading each window's flags in the records). Window 960 of the tt_025C_3v30 run (A = 0, B = 0), read from the waveform of batch 96, shows one:
+a trap holds b[0] at 1.3 V to 1.9 V from about 30 ns to 33 ns, the plain inverter's output b_n[0] is the CTRL of the c1y0 gate
+``_73_``, and that gate's Y, normally low, rose to 2.57 V (0.78 of VPWR) and stayed between 0.2 and 0.8 of
+VPWR for 1.31 ns, with no output upset. Behind plain inputs the CTRL of a reinforced gate carries the input
+noise, and its disabling edge lifts Y as the design review's R7 describes; behind Schmitt inputs it does not.
+
+The costs, from the cost table: Schmitt inputs only adds 17.6 % transistors and 16.8 % area to all-plain,
+reinforced gates only 11.0 % and 8.4 %, reinforced 35.2 % and 31.1 %, and all-Schmitt 135.2 % and 123.5 %. At
+1.5 V the Schmitt input versions drew less energy a window than all-plain (Schmitt inputs only 16.0 % less at
+tt_025C_3v30 and 24.4 % less at ss_125C_3v30), while at 0.75 V they drew 36.6 % more, and reinforced gates
+only drew 3.1 % and 7.0 % more. The likely cause of the lower figure at 1.5 V is a plain input inverter held
+near its threshold by a trap, which conducts through both devices, but the supply current was not split by
+cell, so this is not shown.
+
+The paper reports a reduction from 6.5 % to 0 % with two implications, at 18.75 % more transistors and 24 %
+more power (Section 4). Here the five reinforced gates alone (11.0 % more transistors) changed no more than 5
+windows in 1,170 under input noise, while the Schmitt input stage cut the rate from 6.50 % to 2.48 % at 17.6 %
+more transistors. The two are not like for like. The paper's noise acts below threshold on every node of its
+circuit, whereas here it acts on the data inputs only, so a reinforced gate inside the core sees only what
+passes the input stage. Noise on the internal nets is the case that the reinforced gates exist for, and the
+section on node noise above describes its runs.
+
+The first runs, on the 0.1 ns grid, agree at tt_025C_3v30 and 1.5 V: all-plain 35 of 550 (6.36 %), Schmitt
+inputs only and reinforced 17 each (3.09 %), paired 30 to 12 (p = 0.008), and the reinforced gates and the
+two Schmitt NAND2 gates changed no window.
 
 .. image:: study.png
-   :alt: window 50 at tt_025C_3v30 and 1.5 V: the inputs, the all-plain outputs and the reinforced outputs
+   :alt: window 6 at tt_025C_3v30 and 1.5 V: the inputs, the all-plain outputs and the reinforced outputs
 

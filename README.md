@@ -36,9 +36,8 @@ ten windows run `STUDY_JOBS` at a time and are each appended to their run's reco
 they end. `make study` started again goes on where the runs stopped, and `make study-report` writes the
 tables of the batches recorded so far, with the first runs (0.1 ns grid, four versions) and the pilots that
 chose the level and the size. A window of the five versions took 11.9 s of ngspice time at tt_025C_3v30 in
-`make study-cost`, which runs one batch of the first runs' deck beside the same batch of this one, so the
-three runs take about 13 CPU hours. `make study-plot` draws one window of the first tt_025C_3v30 run into
-`doc/study.png`. CI runs one window of every version, the record and rerun tests on all-plain alone
+`make study-cost`, which runs one batch of the first runs' deck beside the same batch of this one, and the
+three runs took 12.3 CPU hours of ngspice time in all (the run table of `doc/study.rst`). `make study-plot` draws one window of the tt_025C_3v30 run at 1.5 V into `doc/study.png`. CI runs one window of every version, the record and rerun tests on all-plain alone
 (`tests/study/smoke.sh`) and the noiseless loops at the runs' windows (`tests/study/windows.sh`), not the
 study.
 `make netlist` maps the comparator block with Yosys and runs the invariant tool (`python3 -m invariants`),
