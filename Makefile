@@ -209,27 +209,34 @@ STUDY_TT_WINDOW := 75
 STUDY_SS_WINDOW := 100
 STUDY_HIGH := 1.5
 STUDY_LOW := 0.75
-# node noise, uA into every internal net; the design review's pilot upset all-plain in 19 of 55 windows at 150 uA
-STUDY_NODE_HIGH := 150
+# node noise, uA into every internal net: the level pilot upset all-plain in 21 of 160 windows at 120 uA, and the size
+# pilot of all-plain against Schmitt inputs only at that level sets 930 windows
+STUDY_NODE_HIGH := 120
+STUDY_NODE_LOW := 60
 STUDY_WINDOWS := 1170
+STUDY_NODE_WINDOWS := 930
 STUDY_BATCH := 10
 STUDY_JOBS := 8
 STUDY_SEED := 1
 UPSET_NETLISTS := $(foreach cell,$(PERF_CELLS),build/extracted/$(cell).spice)
 UPSET_RUN := python3 study/run.py run --grid $(STUDY_GRID) --batch $(STUDY_BATCH) --jobs $(STUDY_JOBS) --seed $(STUDY_SEED) \
 	--windows $(STUDY_WINDOWS)
+NODE_RUN := python3 study/run.py run --place node --grid $(STUDY_GRID) --batch $(STUDY_BATCH) --jobs $(STUDY_JOBS) \
+	--seed $(STUDY_SEED) --windows $(STUDY_NODE_WINDOWS)
 NOISELESS_TT := build/study/noiseless_tt_025C_3v30_0p5_$(STUDY_TT_WINDOW)
 NOISELESS_SS := build/study/noiseless_ss_125C_3v30_0p5_$(STUDY_SS_WINDOW)
 NOISELESS_FIRST := build/study/noiseless_tt_025C_3v30_0p1_75 build/study/noiseless_ss_125C_3v30_0p1_75
 NOISELESS := $(NOISELESS_TT) $(NOISELESS_SS) $(NOISELESS_FIRST)
 STUDY_RECORDS := study/records/tt_025C_3v30_0p5_$(subst .,p,$(STUDY_HIGH)).txt \
 	study/records/tt_025C_3v30_0p5_$(subst .,p,$(STUDY_LOW)).txt study/records/ss_125C_3v30_0p5_$(subst .,p,$(STUDY_HIGH)).txt
+NODE_RECORDS := study/records/tt_025C_3v30_0p5_node_$(STUDY_NODE_HIGH).txt \
+	study/records/tt_025C_3v30_0p5_node_$(STUDY_NODE_LOW).txt study/records/ss_125C_3v30_0p5_node_$(STUDY_NODE_HIGH).txt
 FIRST_OPTIONS := --versions p,s,r,f --bypass 0 --process batch
 FIRST_RECORDS := study/records/tt_025C_3v30_1p5.txt study/records/tt_025C_3v30_0p75.txt \
 	study/records/ss_125C_3v30_1p5.txt
 STUDY_PILOTS := $(sort $(wildcard study/records/pilot_*.txt))
 STUDY_REPORT := python3 study/report.py $(foreach run,$(NOISELESS),--settle $(run)) \
-	$(foreach record,$(STUDY_RECORDS) $(FIRST_RECORDS),$(if $(wildcard $(record)),--run $(record))) \
+	$(foreach record,$(STUDY_RECORDS) $(NODE_RECORDS) $(FIRST_RECORDS),$(if $(wildcard $(record)),--run $(record))) \
 	$(foreach record,$(STUDY_PILOTS),--pilot $(record)) --doc doc/study.rst
 
 .PHONY: study study-report study-plot study-cost
@@ -244,12 +251,22 @@ study: $(foreach run,$(NOISELESS),$(run)/summary.json) $(UPSET_NETLISTS)
 	$(UPSET_RUN) --corner ss_125C_3v30 --amplitude $(STUDY_HIGH) --window $(STUDY_SS_WINDOW) \
 		--settled $(NOISELESS_SS)/summary.json --record $(word 3,$(STUDY_RECORDS)) --work build/study/ss_125C_3v30_high \
 		$(STUDY_FIRST)
+	$(NODE_RUN) --corner tt_025C_3v30 --amplitude $(STUDY_NODE_HIGH) --window $(STUDY_TT_WINDOW) \
+		--settled $(NOISELESS_TT)/summary.json --record $(word 1,$(NODE_RECORDS)) \
+		--work build/study/tt_025C_3v30_node_high $(STUDY_FIRST)
+	$(NODE_RUN) --corner tt_025C_3v30 --amplitude $(STUDY_NODE_LOW) --window $(STUDY_TT_WINDOW) \
+		--settled $(NOISELESS_TT)/summary.json --record $(word 2,$(NODE_RECORDS)) \
+		--work build/study/tt_025C_3v30_node_low $(STUDY_FIRST)
+	$(NODE_RUN) --corner ss_125C_3v30 --amplitude $(STUDY_NODE_HIGH) --window $(STUDY_SS_WINDOW) \
+		--settled $(NOISELESS_SS)/summary.json --record $(word 3,$(NODE_RECORDS)) \
+		--work build/study/ss_125C_3v30_node_high $(STUDY_FIRST)
 	$(STUDY_REPORT)
 
 # the pilots, on seeds the runs never use: all-plain alone at each level, then the pair a run is sized for. Each is
 # recorded, so that a pilot run again simulates nothing
 STUDY_LEVELS := 1.0 1.1 1.2 1.3 1.4 1.5 1.6 1.7 1.8
-STUDY_NODE_LEVELS := 80 100 120 140 160
+# the node levels in the order they ran, each seed following from its place; 60 uA is half the level chosen
+STUDY_NODE_LEVELS := 80 100 120 140 160 60
 PILOT := python3 study/run.py run --grid $(STUDY_GRID) --window $(STUDY_TT_WINDOW) --corner tt_025C_3v30 --jobs $(STUDY_JOBS)
 
 .PHONY: study-pilots
@@ -269,6 +286,8 @@ study-pilots: $(UPSET_NETLISTS)
 			--work build/study/pilots/node_level_$$level || exit 1; \
 		n=$$((n + 1)); \
 	done
+	$(PILOT) --place node --amplitude $(STUDY_NODE_HIGH) --windows 300 --batch 10 --seed 50001 --versions p,s \
+		--record study/records/pilot_node_size_tt_025C_3v30_$(STUDY_NODE_HIGH).txt --work build/study/pilots/node_size
 
 # the tables of the batches recorded so far, each run counted up to its first batch that has not run
 study-report: $(foreach run,$(NOISELESS),$(run)/summary.json) $(UPSET_NETLISTS)

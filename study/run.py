@@ -495,11 +495,15 @@ def finish(work, plan, summary):
         lines.append(f"{index} {a} {b} {flags}")
     (work / "windows.txt").write_text("window A B " + " ".join(plan.prefixes) + "\n" + "\n".join(lines) + "\n")
     done = f" of {summary['target']}" if "target" in summary else ""
-    print(f"study: {plan.corner['name']}, telegraph amplitude {plan.amplitude:g} V, {summary['windows']}{done} "
+    # node noise is a current into the internal nets, which passes through the supplies
+    noise, through = ((f"node noise {plan.amplitude:g} uA", " through the supplies, injected current included")
+                      if plan.place == "node" else (f"telegraph amplitude {plan.amplitude:g} V", ""))
+    print(f"study: {plan.corner['name']}, {noise}, {summary['windows']}{done} "
           f"windows of {plan.window * 1e9:g} ns in {summary['batches']} batches, {summary['wall_seconds']:.0f} s")
     for version, figures in summary["versions"].items():
         print(f"study: {version}: {figures['upsets']} upsets, {figures['rate']:.2%} ({figures['low']:.2%} to "
-              f"{figures['high']:.2%}), {figures['mid']} mid-level windows, {figures['energy'] * 1e12:.3f} pJ a window")
+              f"{figures['high']:.2%}), {figures['mid']} mid-level windows, {figures['energy'] * 1e12:.3f} pJ a "
+              f"window{through}")
     for line in summary.get("failures", []):
         print(f"study: failed, and outside these windows: {line}")
     key = f"{plan.corner['name']}_{plan.amplitude:g}".replace(".", "p")

@@ -57,6 +57,9 @@ expect_pass "a batch of every version runs and is counted" sh -c "test $all_rc -
     grep -q '^study: reinforced gates only: ' $run/all.txt || cat $run/all.txt"
 expect_pass "a node-noise batch of every version runs and is counted" sh -c "test $node_rc -eq 0 &&
     grep -q '^study: reinforced gates only: ' $run/node.txt || cat $run/node.txt"
+expect_pass "the node-noise batch names its noise in uA and its energy as the supplies' with the current" \
+    sh -c "grep -q '^study: tt_025C_3v30, node noise $node_amplitude uA, 1 windows' $run/node.txt &&
+        grep -q '^study: all-plain: .* pJ a window through the supplies, injected current included' $run/node.txt"
 node_count() {  # name message
     python3 study/run.py count --place node --versions p --window "$window" --windows 1 --name batch_00000 \
         --log "$run/$1/batch_00000.log" --wave "$run/$1/batch_00000.txt"
