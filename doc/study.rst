@@ -178,6 +178,29 @@ are the ones that commit 880033b writes.
 ``count.sign_power`` gives 54.2 % for 550 windows at the first run's split of 30 to 12, where the design
 review's 4,000 drawn runs reached p < 0.01 in 54 %.
 
+Node-noise levels and sizes
+---------------------------
+
+The node level was chosen in the same way, from pilots of all-plain alone at tt_025C_3v30 with the current
+injected into every internal net and no input noise, 160 windows of 75 ns at each level on 16 seeds of its own
+(40001 to 40016 at 80 uA, 40101 to 40116 at 100 uA, and so on to 40401 at 160 uA, and 40501 to 40516 at
+60 uA). All-plain held in every window at 80 uA, upset in 6 windows at 100 uA (3.75 %), 21 at 120 uA
+(13.1 %), 44 at 140 uA (27.5 %) and 50 at 160 uA (31.3 %). The level is 120 uA, whose rate lies nearest the
+middle of the 2 % to 20 % band that the level must give. The lower level is half of it, 60 uA, where the
+pilot of all-plain held in all 160 windows.
+
+A pilot of all-plain against Schmitt inputs only at 120 uA on seeds 50001 to 50030 ran 300 windows.
+All-plain upset in 27 (9.0 %) and Schmitt inputs only in 62 (20.7 %). Every window in which all-plain upset
+was one in which Schmitt inputs only upset too, so only Schmitt inputs only upset in 35 windows and only
+all-plain in none, a fraction d of 11.67 %. The sign test's power reaches 80 % at p < 0.01 at 930 windows
+for a split of 2 to 1 and at 560 for 2.5 to 1 (``study/run.py size``), so each node-noise run takes 930
+windows: 120 uA and 60 uA at tt_025C_3v30 and 120 uA at ss_125C_3v30, on the input runs' windows of 75 ns
+and 100 ns. In the pilots, all-plain alone took 1.64 s of ngspice time a window and all-plain with Schmitt
+inputs only 3.92 s. Scaled by each version's transistors, five versions take about 13 s a window, so the
+tt_025C_3v30 runs take about 3.3 and 3.1 CPU hours and the ss_125C_3v30 run, whose windows are longer, about
+4.2, about 10.6 CPU hours together. That estimate was made from the pilots before the runs started, and
+written here while they ran.
+
 First runs
 ----------
 

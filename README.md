@@ -80,42 +80,44 @@ cell or where hvntm comes within 0.185 um of a thick-oxide p-tap.
 
 ## Measured run
 
-`bash .ci/run` on a fresh clone of commit 04fd4ae, held to two cores with `taskset -c 0,1`, an empty HOME and
-the shared folder beside the clone, took 1011 s from the first stage to the last and ended in `SIGNOFF PASS`
-with 854 passed and 0 failed. The upset study's runs were going on at the same time on the machine's other
-six cores. That run is of the whole first-release library (13 cells at the five 3.3 V corners) with both
-routed blocks and the hvntm test arrangement, 17 minutes against the 50 minutes at which CI stops.
-Characterisation took 271 s there, where it took 371 s, 538 s, 575 s and 652 s in earlier runs of the same
-kind on commits 533bec2, 31f3d98, a1ad252 and 0e104c9, so it varies with the host. The last column gives the
-row of the plan's stage budget for the next release that each stage counts against.
+`bash .ci/run` on a fresh clone of commit 9693151, held to two cores with `taskset -c 0,1`, an empty HOME and
+the shared folder beside the clone, took 960 s from the first stage to the last and ended in `SIGNOFF PASS`
+with 936 passed and 0 failed. The upset study's node-noise runs were going on at the same time on the
+machine's other six cores. That run is of the whole first-release library (13 cells at the five 3.3 V
+corners) with both routed blocks and the hvntm test arrangement, 16 minutes against the 50 minutes at which CI
+stops. Characterisation took 233 s there, where it took 271 s, 371 s, 538 s, 575 s and 652 s in earlier runs
+of the same kind on commits 04fd4ae, 533bec2, 31f3d98, a1ad252 and 0e104c9, so it varies with the host. The
+last column gives the row of the plan's stage budget for the next release that each stage counts against.
 
 | stage | seconds | share | grows with | budget row (s) |
 |---|---|---|---|---|
 | setup (the environment is made by `.ci/run`'s own first call) | 2 | 0 % | nothing | setup to blocks (250) |
-| unit tests, with the distribution-Python copy and the hvntm check's tests | 232 | 23 % | test cases | setup to blocks (250) |
+| unit tests, with the distribution-Python copy and the hvntm check's tests | 205 | 21 % | test cases | setup to blocks (250) |
 | comparator netlist mapped and reinforced afresh, and compared with the committed one | 4 | 0 % | gates of the block | setup to blocks (250) |
 | views (GDS and LEF by Magic) | 0 | 0 % | cells | setup to blocks (250) |
-| extraction (`signoff extract`) | 14 | 1 % | cells | setup to blocks (250) |
-| comparator placed, routed and streamed, run again for the same DEF, its hvntm checked and its picture drawn | 13 | 1 % | size of the block | setup to blocks (250) |
-| wide block mapped, and both its netlists run in Icarus | 1 | 0 % | gates of the block | setup to blocks (250) |
-| wide block's invariant tool (4096 vectors) | 22 | 2 % | gates and vectors | setup to blocks (250) |
-| wide block placed and routed, twice for the same DEF | 16 | 2 % | size of the block | setup to blocks (250) |
+| extraction (`signoff extract`) | 10 | 1 % | cells | setup to blocks (250) |
+| comparator placed, routed and streamed, run again for the same DEF, its hvntm checked and its picture drawn | 10 | 1 % | size of the block | setup to blocks (250) |
+| wide block mapped, and both its netlists run in Icarus | 0 | 0 % | gates of the block | setup to blocks (250) |
+| wide block's invariant tool (4096 vectors) | 18 | 2 % | gates and vectors | setup to blocks (250) |
+| wide block placed and routed, twice for the same DEF | 9 | 1 % | size of the block | setup to blocks (250) |
 | wide block streamed, and its hvntm checked | 3 | 0 % | size of the block | setup to blocks (250) |
-| wide block's routed check (`signoff run signoff/zh33_wide.toml --only routed`) | 8 | 1 % | size of the block | sign-off (950) |
+| wide block's routed check (`signoff run signoff/zh33_wide.toml --only routed`) | 5 | 1 % | size of the block | sign-off (950) |
 | hvntm test arrangement streamed and checked | 2 | 0 % | nothing | setup to blocks (250) |
-| its routed check (`signoff run signoff/zh33_arrangement.toml --only routed`) | 5 | 0 % | nothing | sign-off (950) |
-| enable leads of two reinforced gates in ngspice, one session of three copies of the block, and the stage table of their paths in OpenSTA | 23 | 2 % | gates checked and size of the block | studies (280) |
-| threshold bench at two ramp rates, and the threshold study at tt_025C_3v30 and ss_n40C_3v30 | 34 | 3 % | corners held in CI | studies (280) |
-| glitch bench, and the hold and sizing studies at tt_025C_3v30 and ss_125C_3v30 | 71 | 7 % | corners held in CI | studies (280) |
-| performance table at 10 fF and without load, checked against the Liberty and the datasheet | 12 | 1 % | logic cells | studies (280) |
-| upset study: one window of every version, and the record and rerun tests on all-plain alone | 37 | 4 % | versions | smoke runs (120) |
-| upset study: noiseless loops at the runs' windows, and the first ss_125C_3v30 window that is too short | 74 | 7 % | versions and corners of the runs | smoke runs (120) |
-| characterisation, ten cells at five corners two at a time | 271 | 27 % | cells times corners | characterisation (1,100) |
-| sign-off run, lock, routed block and both planted faults included | 167 | 17 % | spec rows times corners, and cells times corners | sign-off (950) |
+| its routed check (`signoff run signoff/zh33_arrangement.toml --only routed`) | 4 | 0 % | nothing | sign-off (950) |
+| enable leads of two reinforced gates in ngspice, one session of three copies of the block, and the stage table of their paths in OpenSTA | 18 | 2 % | gates checked and size of the block | studies (280) |
+| threshold bench at two ramp rates, and the threshold study at tt_025C_3v30 and ss_n40C_3v30 | 30 | 3 % | corners held in CI | studies (280) |
+| glitch bench, and the hold and sizing studies at tt_025C_3v30 and ss_125C_3v30 | 62 | 6 % | corners held in CI | studies (280) |
+| performance table at 10 fF and without load, checked against the Liberty and the datasheet | 10 | 1 % | logic cells | studies (280) |
+| holding current of every logic cell at tt_025C_3v30 and ss_125C_3v30, the Schmitt cells' recovery and the current ramp | 25 | 3 % | logic cells and corners held in CI | studies (280) |
+| upset study: one window of every version under each noise place, and the record and rerun tests on all-plain alone | 57 | 6 % | versions and noise places | smoke runs (120) |
+| upset study: noiseless loops at the runs' windows, and the first ss_125C_3v30 window that is too short | 58 | 6 % | versions and corners of the runs | smoke runs (120) |
+| characterisation, ten cells at five corners two at a time | 233 | 24 % | cells times corners | characterisation (1,100) |
+| sign-off run, lock, routed block and both planted faults included | 195 | 20 % | spec rows times corners, and cells times corners | sign-off (950) |
 
-Against the stage budget, the stages of the first row took 309 s of their 250 s, over it by 59 s because the
-unit tests have grown, the studies 140 s of 280 s, the upset study's two stages 111 s of their 120 s,
-characterisation 271 s for five of its eleven corners and the three sign-off stages 180 s of 950 s.
+Against the stage budget, the stages of the first row took 263 s of their 250 s, over it by 13 s because the
+unit tests have grown, the studies 145 s of 280 s, the upset study's two stages 115 s of their 120 s,
+characterisation 233 s for five of its eleven corners and the three sign-off stages 204 s of 950 s. The upset
+study's smoke stage of this run still injected 150 uA, the node level before the pilots set 120 uA.
 
 Each corner of characterisation is one ngspice process. The cells' edge instances share the main circuit,
 and the leakage states and tie cells sit in a second circuit of the same session that is solved only at its
