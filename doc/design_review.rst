@@ -170,7 +170,8 @@ combined models at schematic level with the plan's initial sizes, not on extract
      - ``count.sign_power`` gives the exact power, and ``tests/study/count.sh`` holds it to the review's
        54 % and to a seeded draw of its own, and ``count.windows_for_power`` to the plan's 900 windows at
        d = 7.6 %. ``doc/study.rst`` gives the pilot (300 windows, d = 9.33 %), the size of 1,170 windows and
-       the CPU hours of each run.
+       the CPU hours of each run, and for node noise the pilot at 120 uA (300 windows, d = 11.67 %), the size
+       of 930 windows and the CPU hours stated before its runs.
    * - R21
      - The block as built holds a change that no version isolates: the reinforced version drives GT and LT
        through two ``zh33_schmitt_nand2_1`` gates, so every pair with the reinforced version mixes two

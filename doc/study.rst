@@ -2,10 +2,10 @@ Upset study of the comparator
 =============================
 
 The library exists to keep gate-driver control logic from flipping under noise. This study measures how
-often the comparator block gives a wrong output when its inputs carry noise, in five versions that are
-driven by the same noise sources, so that every comparison is paired window by window. It follows Section 4
-of "A Noise-immune Sub-threshold Circuit Design based on Selective Use of Schmitt-trigger Logic", at 3.3 V
-on the thick-oxide devices rather than below threshold. The result is a finding and gates nothing.
+often the comparator block gives a wrong output when its inputs or its internal nets carry noise, in five
+versions that are driven by the same noise sources, so that every comparison is paired window by window. It
+follows Section 4 of "A Noise-immune Sub-threshold Circuit Design based on Selective Use of Schmitt-trigger
+Logic", at 3.3 V on the thick-oxide devices rather than below threshold. The result is a finding and gates nothing.
 
 Versions
 --------
@@ -199,7 +199,38 @@ and 100 ns. In the pilots, all-plain alone took 1.64 s of ngspice time a window 
 inputs only 3.92 s. Scaled by each version's transistors, five versions take about 13 s a window, so the
 tt_025C_3v30 runs take about 3.3 and 3.1 CPU hours and the ss_125C_3v30 run, whose windows are longer, about
 4.2, about 10.6 CPU hours together. That estimate was made from the pilots before the runs started, and
-written here while they ran.
+written here while they ran. They took 205.9, 177.7 and 274.4 minutes of ngspice time, 11.0 CPU hours in all
+(run table). Their first batches ran from commit b28e290 and the rest from 7bfd950, the last 24 batches of the
+ss_125C_3v30 run with this document edited and not yet committed, which the record marks as uncommitted
+changes.
+
+Holding current of the cells
+----------------------------
+
+The current that a cell's output can take before it leaves its rail is what node noise works against. The
+table below repeats, for the cells of the comparator's versions, the tt_025C_3v30 and ss_125C_3v30 figures of
+the datasheet's section "Holding current", made by ``benches/holding.py`` in a clean clone of commit ce86ce0:
+the largest current that a source on the output gives while it moves the output from its rail to VPWR/2 in a
+DC sweep, the inputs at their rails, at the input vector of each state that needs the least. The table is
+copied by hand from the datasheet and is not written again by ``make study-report``.
+
+=====================  ===============================  ==================  ==================
+cell                   output                           tt_025C_3v30 (uA)   ss_125C_3v30 (uA)
+=====================  ===============================  ==================  ==================
+zh33_inv_1             Y high / low                     202 / 244           161 / 181
+zh33_schmitt_inv_1     Y high / low                     105 / 151           81.7 / 105
+zh33_nand2_1           Y high / low                     202 / 143           161 / 99.7
+zh33_schmitt_nand2_1   Y high / low                     70.2 / 84.8         53.5 / 56.4
+zh33_nor2_1            Y high / low                     88.4 / 285          68.4 / 212
+zh33_rnand2_c0y1_1     Y high / low                     135 / 86.3          106 / 58.0
+zh33_rnand2_c0y1_1     Y held high, A = B = 1, CTRL 0   13.8                9.44
+zh33_rnand2_c1y0_1     Y high / low                     70.6 / 153          54.2 / 107
+zh33_rnand2_c1y0_1     Y held low, A = B = 0, CTRL 1    17.5                17.6
+=====================  ===============================  ==================  ==================
+
+A Schmitt cell drives its output through two devices in series, so at the same widths it holds a net with
+about half the current of the plain cell, or less: 105 uA against 202 uA for the inverter's output high, and
+70.2 uA against 202 uA for the NAND2's. The node level of 120 uA lies between the two.
 
 First runs
 ----------
@@ -278,6 +309,21 @@ ss_125C_3v30  0.5        1.5 V   Schmitt inputs only    1170 of 1170  26      2.
 ss_125C_3v30  0.5        1.5 V   reinforced gates only  1170 of 1170  65      5.56 %   4.31 % to 7.03 %    21         5.51         1.5 %
 ss_125C_3v30  0.5        1.5 V   reinforced             1170 of 1170  28      2.39 %   1.60 % to 3.44 %    0          4.41         -18.8 %
 ss_125C_3v30  0.5        1.5 V   all-Schmitt            1170 of 1170  32      2.74 %   1.88 % to 3.84 %    0          7.91         45.7 %
+tt_025C_3v30  0.5        120 uA  all-plain              930 of 930    101     10.86 %  8.93 % to 13.04 %   261        1.90         0.0 %
+tt_025C_3v30  0.5        120 uA  Schmitt inputs only    930 of 930    211     22.69 %  20.03 % to 25.52 %  274        2.54         33.5 %
+tt_025C_3v30  0.5        120 uA  reinforced gates only  930 of 930    124     13.33 %  11.21 % to 15.69 %  260        2.03         6.8 %
+tt_025C_3v30  0.5        120 uA  reinforced             930 of 930    310     33.33 %  30.31 % to 36.47 %  280        2.81         48.0 %
+tt_025C_3v30  0.5        120 uA  all-Schmitt            930 of 930    608     65.38 %  62.22 % to 68.44 %  215        6.14         223.4 %
+tt_025C_3v30  0.5        60 uA   all-plain              930 of 930    0       0.00 %   0.00 % to 0.40 %    0          1.90         0.0 %
+tt_025C_3v30  0.5        60 uA   Schmitt inputs only    930 of 930    1       0.11 %   0.00 % to 0.60 %    0          2.54         33.5 %
+tt_025C_3v30  0.5        60 uA   reinforced gates only  930 of 930    0       0.00 %   0.00 % to 0.40 %    100        2.03         6.8 %
+tt_025C_3v30  0.5        60 uA   reinforced             930 of 930    14      1.51 %   0.83 % to 2.51 %    109        2.81         48.0 %
+tt_025C_3v30  0.5        60 uA   all-Schmitt            930 of 930    141     15.16 %  12.92 % to 17.63 %  258        6.14         223.4 %
+ss_125C_3v30  0.5        120 uA  all-plain              930 of 930    318     34.19 %  31.15 % to 37.34 %  290        1.91         0.0 %
+ss_125C_3v30  0.5        120 uA  Schmitt inputs only    930 of 930    432     46.45 %  43.21 % to 49.72 %  287        2.50         30.7 %
+ss_125C_3v30  0.5        120 uA  reinforced gates only  930 of 930    349     37.53 %  34.40 % to 40.73 %  530        2.03         6.2 %
+ss_125C_3v30  0.5        120 uA  reinforced             930 of 930    490     52.69 %  49.42 % to 55.94 %  537        2.75         44.1 %
+ss_125C_3v30  0.5        120 uA  all-Schmitt            930 of 930    714     76.77 %  73.92 % to 79.45 %  772        6.19         224.2 %
 tt_025C_3v30  0.1        1.5 V   all-plain              550 of 550    35      6.36 %   4.47 % to 8.74 %    0          5.08         0.0 %
 tt_025C_3v30  0.1        1.5 V   Schmitt inputs only    550 of 550    17      3.09 %   1.81 % to 4.90 %    0          4.08         -19.7 %
 tt_025C_3v30  0.1        1.5 V   reinforced             550 of 550    17      3.09 %   1.81 % to 4.90 %    0          4.37         -14.0 %
@@ -312,6 +358,21 @@ ss_125C_3v30  0.5        1.5 V   all-plain against reinforced gates only  2     
 ss_125C_3v30  0.5        1.5 V   Schmitt inputs only against reinforced   0           2            0.5      0 to 5.3
 ss_125C_3v30  0.5        1.5 V   all-plain against reinforced             55          19           3.4e-05  1.7 to 5.2
 ss_125C_3v30  0.5        1.5 V   reinforced against all-Schmitt           0           4            0.12     0 to 1.5
+tt_025C_3v30  0.5        120 uA  all-plain against Schmitt inputs only    0           110          1.5e-33  0 to 0.034
+tt_025C_3v30  0.5        120 uA  all-plain against reinforced gates only  4           27           3.4e-05  0.038 to 0.43
+tt_025C_3v30  0.5        120 uA  Schmitt inputs only against reinforced   4           103          6.6e-26  0.01 to 0.1
+tt_025C_3v30  0.5        120 uA  all-plain against reinforced             2           211          3.5e-60  0.0011 to 0.035
+tt_025C_3v30  0.5        120 uA  reinforced against all-Schmitt           1           299          3e-88    8.4e-05 to 0.019
+tt_025C_3v30  0.5        60 uA   all-plain against Schmitt inputs only    0           1            1        0 to 39
+tt_025C_3v30  0.5        60 uA   all-plain against reinforced gates only  0           0            1        no one-sided window
+tt_025C_3v30  0.5        60 uA   Schmitt inputs only against reinforced   0           13           0.00024  0 to 0.33
+tt_025C_3v30  0.5        60 uA   all-plain against reinforced             0           14           0.00012  0 to 0.3
+tt_025C_3v30  0.5        60 uA   reinforced against all-Schmitt           1           128          3.8e-37  0.0002 to 0.044
+ss_125C_3v30  0.5        120 uA  all-plain against Schmitt inputs only    2           116          4.2e-32  0.0021 to 0.064
+ss_125C_3v30  0.5        120 uA  all-plain against reinforced gates only  4           35           3.4e-07  0.03 to 0.32
+ss_125C_3v30  0.5        120 uA  Schmitt inputs only against reinforced   5           63           7.7e-14  0.025 to 0.2
+ss_125C_3v30  0.5        120 uA  all-plain against reinforced             5           177          5.3e-46  0.0091 to 0.067
+ss_125C_3v30  0.5        120 uA  reinforced against all-Schmitt           0           224          7.4e-68  0 to 0.017
 tt_025C_3v30  0.1        1.5 V   all-plain against Schmitt inputs only    30          12           0.0079   1.2 to 5.4
 tt_025C_3v30  0.1        1.5 V   Schmitt inputs only against reinforced   0           0            1        no one-sided window
 tt_025C_3v30  0.1        1.5 V   all-plain against reinforced             30          12           0.0079   1.2 to 5.4
@@ -325,6 +386,28 @@ ss_125C_3v30  0.1        1.5 V   Schmitt inputs only against reinforced   0     
 ss_125C_3v30  0.1        1.5 V   all-plain against reinforced             4           2            0.69     0.29 to 22
 ss_125C_3v30  0.1        1.5 V   reinforced against all-Schmitt           0           17           1.5e-05  0 to 0.24
 ============  =========  ======  =======================================  ==========  ===========  =======  ===================
+
+Paired mid-level windows under node noise, where one version of a pair held an output or a reinforced gate's net between 0.2 and 0.8 of VPWR for more than 1 ns and the other did not:
+
+============  =========  ======  =======================================  ==========  ===========  =======
+corner        grid (ns)  noise   pair                                     first only  second only  p
+============  =========  ======  =======================================  ==========  ===========  =======
+tt_025C_3v30  0.5        120 uA  all-plain against Schmitt inputs only    5           18           0.011
+tt_025C_3v30  0.5        120 uA  all-plain against reinforced gates only  58          57           1
+tt_025C_3v30  0.5        120 uA  Schmitt inputs only against reinforced   59          65           0.65
+tt_025C_3v30  0.5        120 uA  all-plain against reinforced             56          75           0.12
+tt_025C_3v30  0.5        120 uA  reinforced against all-Schmitt           170         105          0.00011
+tt_025C_3v30  0.5        60 uA   all-plain against Schmitt inputs only    0           0            1
+tt_025C_3v30  0.5        60 uA   all-plain against reinforced gates only  0           100          1.6e-30
+tt_025C_3v30  0.5        60 uA   Schmitt inputs only against reinforced   0           109          3.1e-33
+tt_025C_3v30  0.5        60 uA   all-plain against reinforced             0           109          3.1e-33
+tt_025C_3v30  0.5        60 uA   reinforced against all-Schmitt           12          161          1.8e-34
+ss_125C_3v30  0.5        120 uA  all-plain against Schmitt inputs only    16          13           0.71
+ss_125C_3v30  0.5        120 uA  all-plain against reinforced gates only  54          294          4.2e-41
+ss_125C_3v30  0.5        120 uA  Schmitt inputs only against reinforced   57          307          1.5e-42
+ss_125C_3v30  0.5        120 uA  all-plain against reinforced             53          300          5.4e-43
+ss_125C_3v30  0.5        120 uA  reinforced against all-Schmitt           54          289          5.8e-40
+============  =========  ======  =======================================  ==========  ===========  =======
 
 What the second version of each pair has in place of the first's cells:
 
@@ -340,30 +423,37 @@ reinforced against all-Schmitt           13 zh33_inv_1 to zh33_schmitt_inv_1, 20
 
 Pilots on seeds that the study's runs do not use. A pilot of one version sets a level. A pilot of a pair gives the fraction d of windows in which only one of the two upset, and the windows that give the sign test 80% power at p < 0.01 for a split of 2 to 1, in whole batches of 10 windows and loops of the vector list:
 
-============  =========  =====  =======  =====================================  ===========================  ======  ==============  ====================
-corner        grid (ns)  noise  windows  versions                               upsets or one-sided windows  d       windows needed  ngspice (s a window)
-============  =========  =====  =======  =====================================  ===========================  ======  ==============  ====================
-tt_025C_3v30  0.5        1 V    160      all-plain                              0 (0.0 %)                                            2.1
-tt_025C_3v30  0.5        1.1 V  160      all-plain                              0 (0.0 %)                                            2.1
-tt_025C_3v30  0.5        1.2 V  160      all-plain                              0 (0.0 %)                                            1.7
-tt_025C_3v30  0.5        1.3 V  160      all-plain                              0 (0.0 %)                                            1.7
-tt_025C_3v30  0.5        1.4 V  160      all-plain                              8 (5.0 %)                                            2.1
-tt_025C_3v30  0.5        1.5 V  160      all-plain                              10 (6.2 %)                                           1.9
-tt_025C_3v30  0.5        1.6 V  160      all-plain                              25 (15.6 %)                                          2.0
-tt_025C_3v30  0.5        1.7 V  160      all-plain                              23 (14.4 %)                                          1.9
-tt_025C_3v30  0.5        1.8 V  160      all-plain                              23 (14.4 %)                                          2.0
-tt_025C_3v30  0.5        1.5 V  300      all-plain against Schmitt inputs only  23 and 5                     9.33 %  1170            3.5
-============  =========  =====  =======  =====================================  ===========================  ======  ==============  ====================
+============  =========  ======  =======  =====================================  ===========================  =======  ==============  ====================
+corner        grid (ns)  noise   windows  versions                               upsets or one-sided windows  d        windows needed  ngspice (s a window)
+============  =========  ======  =======  =====================================  ===========================  =======  ==============  ====================
+tt_025C_3v30  0.5        1 V     160      all-plain                              0 (0.0 %)                                             2.1
+tt_025C_3v30  0.5        1.1 V   160      all-plain                              0 (0.0 %)                                             2.1
+tt_025C_3v30  0.5        1.2 V   160      all-plain                              0 (0.0 %)                                             1.7
+tt_025C_3v30  0.5        1.3 V   160      all-plain                              0 (0.0 %)                                             1.7
+tt_025C_3v30  0.5        1.4 V   160      all-plain                              8 (5.0 %)                                             2.1
+tt_025C_3v30  0.5        1.5 V   160      all-plain                              10 (6.2 %)                                            1.9
+tt_025C_3v30  0.5        1.6 V   160      all-plain                              25 (15.6 %)                                           2.0
+tt_025C_3v30  0.5        1.7 V   160      all-plain                              23 (14.4 %)                                           1.9
+tt_025C_3v30  0.5        1.8 V   160      all-plain                              23 (14.4 %)                                           2.0
+tt_025C_3v30  0.5        100 uA  160      all-plain                              6 (3.8 %)                                             1.7
+tt_025C_3v30  0.5        120 uA  160      all-plain                              21 (13.1 %)                                           1.6
+tt_025C_3v30  0.5        140 uA  160      all-plain                              44 (27.5 %)                                           1.9
+tt_025C_3v30  0.5        160 uA  160      all-plain                              50 (31.2 %)                                           2.1
+tt_025C_3v30  0.5        60 uA   160      all-plain                              0 (0.0 %)                                             1.5
+tt_025C_3v30  0.5        80 uA   160      all-plain                              0 (0.0 %)                                             1.5
+tt_025C_3v30  0.5        120 uA  300      all-plain against Schmitt inputs only  0 and 35                     11.67 %  930             3.9
+tt_025C_3v30  0.5        1.5 V   300      all-plain against Schmitt inputs only  23 and 5                     9.33 %   1170            3.5
+============  =========  ======  =======  =====================================  ===========================  =======  ==============  ====================
 
 Runs, with the ngspice time summed over batches, the time they took side by side, the ngspice time of a window, the CPU hours that the whole target takes at that rate, and each run's window against its noiseless run:
 
-====================================================  =============  ==========  ==========  ===================  ========================================================================================================================================  =============================================================================  ================================================================================================================================================================================================================================================
+====================================================  =============  ==========  ==========  ===================  ========================================================================================================================================  =============================================================================  ====================================================================================================================================================================================================================================================
 run                                                   ngspice (min)  wall (min)  s a window  CPU hours at target  window                                                                                                                                    commit                                                                         command
-====================================================  =============  ==========  ==========  ===================  ========================================================================================================================================  =============================================================================  ================================================================================================================================================================================================================================================
-tt_025C_3v30, 0.5 ns grid, 75 ns windows, noiseless   0.6            0.6                                          holds                                                                                                                                     880033b                                                                        ``python3 study/run.py settle --corner tt_025C_3v30 --grid 0.5 --window 75 --jobs 2 --work build/study/noiseless_tt_025C_3v30_0p5_75``
-ss_125C_3v30, 0.5 ns grid, 100 ns windows, noiseless  0.6            0.6                                          holds                                                                                                                                     880033b                                                                        ``python3 study/run.py settle --corner ss_125C_3v30 --grid 0.5 --window 100 --jobs 2 --work build/study/noiseless_ss_125C_3v30_0p5_100``
-tt_025C_3v30, 0.1 ns grid, 75 ns windows, noiseless   1.6            1.6                                          holds                                                                                                                                     880033b                                                                        ``python3 study/run.py settle --corner tt_025C_3v30 --grid 0.1 --window 75 --versions p,s,r,f --bypass 0 --process batch --jobs 2 --work build/study/noiseless_tt_025C_3v30_0p1_75``
-ss_125C_3v30, 0.1 ns grid, 75 ns windows, noiseless   1.5            1.5                                          upsets                                                                                                                                    880033b                                                                        ``python3 study/run.py settle --corner ss_125C_3v30 --grid 0.1 --window 75 --versions p,s,r,f --bypass 0 --process batch --jobs 2 --work build/study/noiseless_ss_125C_3v30_0p1_75``
+====================================================  =============  ==========  ==========  ===================  ========================================================================================================================================  =============================================================================  ====================================================================================================================================================================================================================================================
+tt_025C_3v30, 0.5 ns grid, 75 ns windows, noiseless   0.9            0.9                                          holds                                                                                                                                     fc078f0, with uncommitted changes                                              ``python3 study/run.py settle --corner tt_025C_3v30 --grid 0.5 --window 75 --jobs 8 --work build/study/noiseless_tt_025C_3v30_0p5_75``
+ss_125C_3v30, 0.5 ns grid, 100 ns windows, noiseless  1.1            1.1                                          holds                                                                                                                                     fc078f0, with uncommitted changes                                              ``python3 study/run.py settle --corner ss_125C_3v30 --grid 0.5 --window 100 --jobs 8 --work build/study/noiseless_ss_125C_3v30_0p5_100``
+tt_025C_3v30, 0.1 ns grid, 75 ns windows, noiseless   2.5            2.5                                          holds                                                                                                                                     fc078f0, with uncommitted changes                                              ``python3 study/run.py settle --corner tt_025C_3v30 --grid 0.1 --window 75 --versions p,s,r,f --bypass 0 --process batch --jobs 8 --work build/study/noiseless_tt_025C_3v30_0p1_75``
+ss_125C_3v30, 0.1 ns grid, 75 ns windows, noiseless   2.5            2.5                                          upsets                                                                                                                                    fc078f0, with uncommitted changes                                              ``python3 study/run.py settle --corner ss_125C_3v30 --grid 0.1 --window 75 --versions p,s,r,f --bypass 0 --process batch --jobs 8 --work build/study/noiseless_ss_125C_3v30_0p1_75``
 tt_025C_3v30, 0.5 ns grid, RTS 1 V                    5.5            1.4         2.1         0.1                                                                                                                                                            c5d3334                                                                        ``python3 study/run.py run --record study/records/pilot_level_tt_025C_3v30_1p0.txt --corner tt_025C_3v30 --amplitude 1 --window 75 --batch 5 --seed 20001 --windows 160 --grid 0.5 --versions p --place input --bypass 1 --process version``
 tt_025C_3v30, 0.5 ns grid, RTS 1.1 V                  5.7            1.5         2.1         0.1                                                                                                                                                            c5d3334, with uncommitted changes                                              ``python3 study/run.py run --record study/records/pilot_level_tt_025C_3v30_1p1.txt --corner tt_025C_3v30 --amplitude 1.1 --window 75 --batch 5 --seed 20101 --windows 160 --grid 0.5 --versions p --place input --bypass 1 --process version``
 tt_025C_3v30, 0.5 ns grid, RTS 1.2 V                  4.6            1.2         1.7         0.1                                                                                                                                                            c5d3334, with uncommitted changes                                              ``python3 study/run.py run --record study/records/pilot_level_tt_025C_3v30_1p2.txt --corner tt_025C_3v30 --amplitude 1.2 --window 75 --batch 5 --seed 20201 --windows 160 --grid 0.5 --versions p --place input --bypass 1 --process version``
@@ -373,19 +463,29 @@ tt_025C_3v30, 0.5 ns grid, RTS 1.5 V                  5.0            1.3        
 tt_025C_3v30, 0.5 ns grid, RTS 1.6 V                  5.3            1.4         2.0         0.1                                                                                                                                                            c5d3334, with uncommitted changes                                              ``python3 study/run.py run --record study/records/pilot_level_tt_025C_3v30_1p6.txt --corner tt_025C_3v30 --amplitude 1.6 --window 75 --batch 5 --seed 20601 --windows 160 --grid 0.5 --versions p --place input --bypass 1 --process version``
 tt_025C_3v30, 0.5 ns grid, RTS 1.7 V                  5.1            1.3         1.9         0.1                                                                                                                                                            c5d3334, with uncommitted changes                                              ``python3 study/run.py run --record study/records/pilot_level_tt_025C_3v30_1p7.txt --corner tt_025C_3v30 --amplitude 1.7 --window 75 --batch 5 --seed 20701 --windows 160 --grid 0.5 --versions p --place input --bypass 1 --process version``
 tt_025C_3v30, 0.5 ns grid, RTS 1.8 V                  5.3            1.4         2.0         0.1                                                                                                                                                            c5d3334, with uncommitted changes                                              ``python3 study/run.py run --record study/records/pilot_level_tt_025C_3v30_1p8.txt --corner tt_025C_3v30 --amplitude 1.8 --window 75 --batch 5 --seed 20801 --windows 160 --grid 0.5 --versions p --place input --bypass 1 --process version``
+tt_025C_3v30, 0.5 ns grid, node noise 100 uA          4.5            1.7         1.7         0.1                                                                                                                                                            880033b                                                                        ``python3 study/run.py run --record study/records/pilot_node_level_tt_025C_3v30_100.txt --corner tt_025C_3v30 --amplitude 100 --window 75 --batch 10 --seed 40101 --windows 160 --grid 0.5 --versions p --place node --bypass 1 --process version``
+tt_025C_3v30, 0.5 ns grid, node noise 120 uA          4.4            1.6         1.6         0.1                                                                                                                                                            880033b                                                                        ``python3 study/run.py run --record study/records/pilot_node_level_tt_025C_3v30_120.txt --corner tt_025C_3v30 --amplitude 120 --window 75 --batch 10 --seed 40201 --windows 160 --grid 0.5 --versions p --place node --bypass 1 --process version``
+tt_025C_3v30, 0.5 ns grid, node noise 140 uA          5.2            1.9         1.9         0.1                                                                                                                                                            880033b                                                                        ``python3 study/run.py run --record study/records/pilot_node_level_tt_025C_3v30_140.txt --corner tt_025C_3v30 --amplitude 140 --window 75 --batch 10 --seed 40301 --windows 160 --grid 0.5 --versions p --place node --bypass 1 --process version``
+tt_025C_3v30, 0.5 ns grid, node noise 160 uA          5.6            2.1         2.1         0.1                                                                                                                                                            bfee778, with uncommitted changes                                              ``python3 study/run.py run --record study/records/pilot_node_level_tt_025C_3v30_160.txt --corner tt_025C_3v30 --amplitude 160 --window 75 --batch 10 --seed 40401 --windows 160 --grid 0.5 --versions p --place node --bypass 1 --process version``
+tt_025C_3v30, 0.5 ns grid, node noise 60 uA           4.1            1.5         1.5         0.1                                                                                                                                                            9693151                                                                        ``python3 study/run.py run --record study/records/pilot_node_level_tt_025C_3v30_60.txt --corner tt_025C_3v30 --amplitude 60 --window 75 --batch 10 --seed 40501 --windows 160 --grid 0.5 --versions p --place node --bypass 1 --process version``
+tt_025C_3v30, 0.5 ns grid, node noise 80 uA           4.0            1.5         1.5         0.1                                                                                                                                                            880033b                                                                        ``python3 study/run.py run --record study/records/pilot_node_level_tt_025C_3v30_80.txt --corner tt_025C_3v30 --amplitude 80 --window 75 --batch 10 --seed 40001 --windows 160 --grid 0.5 --versions p --place node --bypass 1 --process version``
+tt_025C_3v30, 0.5 ns grid, node noise 120 uA          19.6           6.6         3.9         0.3                                                                                                                                                            880033b                                                                        ``python3 study/run.py run --record study/records/pilot_node_size_tt_025C_3v30_120.txt --corner tt_025C_3v30 --amplitude 120 --window 75 --batch 10 --seed 50001 --windows 300 --grid 0.5 --versions p,s --place node --bypass 1 --process version``
 tt_025C_3v30, 0.5 ns grid, RTS 1.5 V                  17.4           2.4         3.5         0.3                                                                                                                                                            02a6def, with uncommitted changes                                              ``python3 study/run.py run --record study/records/pilot_size_tt_025C_3v30_1p5.txt --corner tt_025C_3v30 --amplitude 1.5 --window 75 --batch 10 --seed 30001 --windows 300 --grid 0.5 --versions p,s --place input --bypass 1 --process version``
 tt_025C_3v30, 0.5 ns grid, RTS 1.5 V                  232.6          103.6       11.9        3.9                  holds                                                                                                                                     62ddb41, with uncommitted changes, 880033b                                     ``python3 study/run.py run --record study/records/tt_025C_3v30_0p5_1p5.txt --corner tt_025C_3v30 --amplitude 1.5 --window 75 --batch 10 --seed 1 --windows 1170 --grid 0.5 --versions p,s,g,r,f --place input --bypass 1 --process version``
 tt_025C_3v30, 0.5 ns grid, RTS 0.75 V                 214.2          107.9       11.0        3.6                  holds                                                                                                                                     62ddb41, with uncommitted changes, 880033b                                     ``python3 study/run.py run --record study/records/tt_025C_3v30_0p5_0p75.txt --corner tt_025C_3v30 --amplitude 0.75 --window 75 --batch 10 --seed 1 --windows 1170 --grid 0.5 --versions p,s,g,r,f --place input --bypass 1 --process version``
 ss_125C_3v30, 0.5 ns grid, RTS 1.5 V                  292.0          102.4       15.0        4.9                  holds                                                                                                                                     04fd4ae, with uncommitted changes, 62ddb41, with uncommitted changes, 880033b  ``python3 study/run.py run --record study/records/ss_125C_3v30_0p5_1p5.txt --corner ss_125C_3v30 --amplitude 1.5 --window 100 --batch 10 --seed 1 --windows 1170 --grid 0.5 --versions p,s,g,r,f --place input --bypass 1 --process version``
+tt_025C_3v30, 0.5 ns grid, node noise 120 uA          205.9          72.4        13.3        3.4                  holds                                                                                                                                     7bfd950, b28e290                                                               ``python3 study/run.py run --record study/records/tt_025C_3v30_0p5_node_120.txt --corner tt_025C_3v30 --amplitude 120 --window 75 --batch 10 --seed 1 --windows 930 --grid 0.5 --versions p,s,g,r,f --place node --bypass 1 --process version``
+tt_025C_3v30, 0.5 ns grid, node noise 60 uA           177.7          89.1        11.5        3.0                  holds                                                                                                                                     7bfd950, b28e290                                                               ``python3 study/run.py run --record study/records/tt_025C_3v30_0p5_node_60.txt --corner tt_025C_3v30 --amplitude 60 --window 75 --batch 10 --seed 1 --windows 930 --grid 0.5 --versions p,s,g,r,f --place node --bypass 1 --process version``
+ss_125C_3v30, 0.5 ns grid, node noise 120 uA          274.4          83.0        17.7        4.6                  holds                                                                                                                                     7bfd950, 7bfd950, with uncommitted changes, b28e290                            ``python3 study/run.py run --record study/records/ss_125C_3v30_0p5_node_120.txt --corner ss_125C_3v30 --amplitude 120 --window 100 --batch 10 --seed 1 --windows 930 --grid 0.5 --versions p,s,g,r,f --place node --bypass 1 --process version``
 tt_025C_3v30, 0.1 ns grid, RTS 1.5 V                  1749.5         296.3       190.9       29.2                 holds                                                                                                                                     814e7a7, c85a370, d0124bd                                                      ``python3 study/run.py run --record study/records/tt_025C_3v30_1p5.txt --corner tt_025C_3v30 --amplitude 1.5 --window 75 --batch 5 --seed 1 --windows 550 --grid 0.1 --versions p,s,r,f --place input --bypass 0 --process batch``
 tt_025C_3v30, 0.1 ns grid, RTS 0.75 V                 267.6          134.2       200.7       20.6                 holds                                                                                                                                     d0124bd                                                                        ``python3 study/run.py run --record study/records/tt_025C_3v30_0p75.txt --corner tt_025C_3v30 --amplitude 0.75 --window 75 --batch 5 --seed 1 --windows 370 --grid 0.1 --versions p,s,r,f --place input --bypass 0 --process batch``
 ss_125C_3v30, 0.1 ns grid, RTS 1.5 V                  285.4          143.6       214.1       42.8                 all-Schmitt spends 7.76 ns on the wrong side without noise, over 80% of the 7.5 ns allowance; all-Schmitt upsets 2 windows without noise  d0124bd                                                                        ``python3 study/run.py run --record study/records/ss_125C_3v30_1p5.txt --corner ss_125C_3v30 --amplitude 1.5 --window 75 --batch 5 --seed 1 --windows 720 --grid 0.1 --versions p,s,r,f --place input --bypass 0 --process batch``
-====================================================  =============  ==========  ==========  ===================  ========================================================================================================================================  =============================================================================  ================================================================================================================================================================================================================================================
+====================================================  =============  ==========  ==========  ===================  ========================================================================================================================================  =============================================================================  ====================================================================================================================================================================================================================================================
 
 .. end of the generated study tables
 
-Findings
---------
+Findings under input noise
+--------------------------
 
 These findings are read from the tables above, which ``make study-report`` wrote from the three records of the
 0.5 ns grid at commit bfee778, each run at its full 1,170 windows with no failed batch.
@@ -443,7 +543,7 @@ windows in 1,170 under input noise, while the Schmitt input stage cut the rate f
 more transistors. The two are not like for like. The paper's noise acts below threshold on every node of its
 circuit, whereas here it acts on the data inputs only, so a reinforced gate inside the core sees only what
 passes the input stage. Noise on the internal nets is the case that the reinforced gates exist for, and the
-section on node noise above describes its runs.
+findings under node noise below give its runs.
 
 The first runs, on the 0.1 ns grid, agree at tt_025C_3v30 and 1.5 V: all-plain 35 of 550 (6.36 %), Schmitt
 inputs only and reinforced 17 each (3.09 %), paired 30 to 12 (p = 0.008), and the reinforced gates and the
@@ -452,3 +552,73 @@ two Schmitt NAND2 gates changed no window.
 .. image:: study.png
    :alt: window 6 at tt_025C_3v30 and 1.5 V: the inputs, the all-plain outputs and the reinforced outputs
 
+Findings under node noise
+-------------------------
+
+These findings are read from the tables above, which ``make study-report`` wrote from the three node-noise
+records at commit fc078f0, each run at its full 930 windows with no failed batch. The energies of the
+node-noise rows are those of the noiseless loops, as the section on node noise says.
+
+At 120 uA at tt_025C_3v30 all-plain upset in 101 windows (10.86 %, 8.93 % to 13.04 %), inside the 2 % to 20 %
+that the level was chosen for. Every other version upset more often: reinforced gates only in 124 (13.33 %),
+Schmitt inputs only in 211 (22.69 %), reinforced in 310 (33.33 %) and all-Schmitt in 608 (65.38 %). Paired,
+all-plain against Schmitt inputs only split 0 to 110 (p = 1.5e-33), and all-plain against reinforced gates only
+4 to 27 (p = 3.4e-05), a ratio of 0.038 to 0.43 at 95 %: the five reinforced gates alone raised the windows in
+which the two differ by a factor of 2.3 to 26, and no gain of them is left open. At ss_125C_3v30 the same
+current upset all-plain in 318 windows (34.19 %) and ranked the versions in the same order, reinforced gates
+only 349, Schmitt inputs only 432, reinforced 490 and all-Schmitt 714, with all-plain against reinforced gates
+only at 4 to 35 (p = 3.4e-07, ratio 0.03 to 0.32). At 60 uA all-plain and reinforced gates only held in all 930
+windows (0 % to 0.40 %), Schmitt inputs only upset in 1, reinforced in 14 (1.51 %) and all-Schmitt in 141
+(15.16 %).
+
+The ranking follows the holding currents. The 120 uA level lies above what the Schmitt inverter's output high
+(105 uA), both outputs of the Schmitt NAND2 (70.2 uA and 84.8 uA), the c0y1 gate's output low (86.3 uA) and
+the c1y0 gate's output high (70.6 uA) hold at tt_025C_3v30, and below what the plain inverter (202 uA and
+244 uA) and the plain NAND2 (202 uA and 143 uA) hold, so a cell that replaces a plain one lets the same current
+move its net further. In a trial by hand, not committed, on the waveforms of the tt_025C_3v30 run at 120 uA,
+the 27 windows in which reinforced gates only upset and all-plain held were read net by net against
+all-plain. In 15 of them the output of a reinforced gate stood more than VPWR/2 away from all-plain's for 2 ns
+or more: the c0y1 gate ``_64_``, whose output ``_26_`` feeds the NOR2 that drives EQ, in 12, and ``_73_``,
+``_67_``, or ``_66_`` with ``_67_``, in one each of the other 3. In the other 12 no reinforced gate's output was apart for 2 ns, and their path was not traced.
+At 60 uA the level lies below every holding current of the table except the guarded glitch states of the
+reinforced cells (13.8 uA and 17.5 uA), but its Gaussian part (sigma 12 uA) reaches beyond 90 uA, and a net and
+the inputs of its driver carry current at the same time, which the table, taken with the inputs at their
+rails, does not cover.
+
+Mid-level windows pair the same way. At 60 uA reinforced gates only held a reinforced gate's net or an
+output between 0.2 and 0.8 of VPWR for more than 1 ns in 100 windows, where all-plain, watching the same nets,
+did so in none (0 to 100, p = 1.6e-30). In the same trial by hand, the longest such stretch of each of those
+100 windows lay on a reinforced gate's output: ``_26_`` in 31, ``_34_`` in 30, ``_28_`` in 19, ``_29_`` in 12
+and ``_35_`` in 8. At 120 uA the two versions split 58 to 57 at tt_025C_3v30 and 54 to 294 at ss_125C_3v30.
+
+The costs are those of the input-noise runs (cost table), and the energy a window of the noiseless loops at
+tt_025C_3v30 is 33.5 % over all-plain for Schmitt inputs only, 6.8 % for reinforced gates only, 48.0 % for
+reinforced and 223.4 % for all-Schmitt, within 3.5 points of the 0.75 V input-noise run's figures.
+
+What to put where
+-----------------
+
+Against noise on a block's data inputs, as a voltage in series with them, put ``zh33_schmitt_inv_1`` at the
+inputs and plain cells inside. The Schmitt input stage cut upsets by a factor of about 3 at 1.5 V at both
+corners, at 17.6 % more transistors, and neither the reinforced gates nor Schmitt cells inside the block
+changed more than 5 windows in 1,170.
+
+Against charge injected into the nets inside a block, put plain cells inside, and choose them from the
+holding current table of the datasheet, so that each net's driver holds more than the current expected. At
+these widths every Schmitt cell and both reinforced NAND2 cells hold their outputs with less current than the
+plain cell they replace, and each raised the upsets: the reinforced gates alone from 10.86 % to 13.33 %, the
+Schmitt inputs to 22.69 %, and a Schmitt cell for every gate to 65.38 %, at 120 uA at tt_025C_3v30. The
+library's noise-immune cells guard against a wrong input, not against a current into their own output, and a
+reinforced gate wider than the plain one was not tried.
+
+A block that meets both kinds of noise trades one against the other with this library. The Schmitt inputs
+gave a threefold gain at 1.5 V on the inputs and cost a doubling at 120 uA on the nets, but only 1 window in
+930 at 60 uA, so where the injected current stays well below the Schmitt inverter's holding current they are
+close to free. The reinforced gates raised the upsets at 120 uA and the mid-level windows at 60 uA, and gained
+nothing measurable under input noise.
+
+The paper reports a gain from its reinforced gates under noise on every node of a sub-threshold circuit
+(Section 4). Here, at 3.3 V and with a current injected into every internal net, the same gates at the
+library's widths made the block worse. Above threshold the current that a cell holds off is set by its
+drive, and the holding current table and the trial above point to the split networks of the reinforced cells,
+which drive less than a plain NAND2, as the cause.

@@ -37,7 +37,10 @@ they end. `make study` started again goes on where the runs stopped, and `make s
 tables of the batches recorded so far, with the first runs (0.1 ns grid, four versions) and the pilots that
 chose the level and the size. A window of the five versions took 11.9 s of ngspice time at tt_025C_3v30 in
 `make study-cost`, which runs one batch of the first runs' deck beside the same batch of this one, and the
-three runs took 12.3 CPU hours of ngspice time in all (the run table of `doc/study.rst`). `make study-plot` draws one window of the tt_025C_3v30 run at 1.5 V into `doc/study.png`. CI runs one window of every version, the record and rerun tests on all-plain alone
+three runs took 12.3 CPU hours of ngspice time in all (the run table of `doc/study.rst`). The node-noise runs
+inject a current into every internal net instead, at 120 uA and 60 uA at tt_025C_3v30 and at 120 uA at
+ss_125C_3v30, 930 windows each, and took 11.0 CPU hours; `make study` runs them after the input-noise runs, and
+`make study-pilots` the pilots that chose every level and size. `make study-plot` draws one window of the tt_025C_3v30 run at 1.5 V into `doc/study.png`. CI runs one window of every version, the record and rerun tests on all-plain alone
 (`tests/study/smoke.sh`) and the noiseless loops at the runs' windows (`tests/study/windows.sh`), not the
 study.
 `make netlist` maps the comparator block with Yosys and runs the invariant tool (`python3 -m invariants`),
