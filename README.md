@@ -122,6 +122,11 @@ unit tests have grown, the studies 145 s of 280 s, the upset study's two stages 
 characterisation 233 s for five of its eleven corners and the three sign-off stages 204 s of 950 s. The upset
 study's smoke stage of this run still injected 150 uA, the node level before the pilots set 120 uA.
 
+A second run of the same kind, on commit 62812ab with nothing else running on the machine, took 1018 s and
+ended in `SIGNOFF PASS` with 937 passed and 0 failed. There the first row took 243 s of its 250 s, the studies
+151 s, the upset study's two stages 139 s, over their 120 s row by 19 s (69 s and 70 s), characterisation
+288 s and the three sign-off stages 197 s. The same stages differ by up to about a fifth between the two runs.
+
 Each corner of characterisation is one ngspice process. The cells' edge instances share the main circuit,
 and the leakage states and tie cells sit in a second circuit of the same session that is solved only at its
 operating point. Only the measured vectors are saved. Run side by side on this machine, the tt_025C_3v30
