@@ -94,6 +94,7 @@ datasheet: $(STUDY_NETLISTS) $(HOLD_NETLISTS) $(PERF_NETLISTS)
 	python3 benches/glitch_hold.py --sizes $(PASS_SIZES) --work build/glitch_sizing --datasheet doc/datasheet.rst
 	python3 benches/performance.py --netlists build/extracted --datasheet doc/datasheet.rst
 	python3 benches/holding.py --netlists build/extracted --datasheet doc/datasheet.rst
+	python3 benches/holding.py --netlists build/extracted --datasheet doc/study.rst
 
 # comparator netlist: Yosys maps the RTL, then the invariant tool picks the reinforced NAND2 gates
 BLOCK_LIBS := lib/zh33__tt_025C_3v30.lib lib/zh33__ss_125C_3v30.lib

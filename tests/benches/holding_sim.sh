@@ -126,5 +126,8 @@ expect_pass "every Schmitt state's transient says whether its output came back" 
 expect_pass_shown "doc/datasheet.rst holds the holding current tables that the bench writes now at $corners" \
     python3 benches/holding.py --netlists build/extracted --corners "$corners" --log "$run/bench/ngspice.log" \
         --work "$run/held" --against doc/datasheet.rst
+expect_pass_shown "doc/study.rst holds the holding current tables that the bench writes now at $corners" \
+    python3 benches/holding.py --netlists build/extracted --corners "$corners" --log "$run/bench/ngspice.log" \
+        --work "$run/held_study" --against doc/study.rst
 
 summary

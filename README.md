@@ -21,7 +21,7 @@ tt_025C_3v30 in one ngspice session and compares them with the targets held in `
 `make holding` gives the current that moves each output of every logic cell from its rail to VPWR/2 at
 tt_025C_3v30 and ss_125C_3v30 (`benches/holding.py`).
 `make datasheet` runs all four, with the pass-device sizing study, and writes their tables into
-`doc/datasheet.rst`. CI runs the threshold, hold and sizing studies at tt_025C_3v30 and one slow corner only,
+`doc/datasheet.rst`, and the holding current tables also into `doc/study.rst`. CI runs the threshold, hold and sizing studies at tt_025C_3v30 and one slow corner only,
 and holds the tables' rows of those corners to the fresh runs, as the datasheet says for each table.
 `make lead-doc` measures two of the comparator's enable leads again in ngspice on the extracted cells
 (`benches/lead.py`) and writes the table of `doc/invariants.rst` that sets each stage of their paths in OpenSTA
