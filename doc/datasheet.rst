@@ -282,9 +282,10 @@ Performance
 The table below gives the delay, the energy per cycle and the input capacitance of each edge of every logic cell
 on the extracted netlists at tt_025C_3v30, from one ngspice session. Each input is driven in turn by a linear ramp of
 0.25 ns from 0 V to VPWR and back down 5 ns later, into 10 fF on the output. Meanwhile the other input of a
-NAND2 is held at VPWR and that of the NOR2 at 0 V, and CTRL of the reinforced NAND2 is held at VPWR. Every
-instance has its own supply and input sources, so no figure includes another cell's current. A cell's mean
-delay is taken over both edges of every input, and its energy is that of the input that draws more.
+NAND2 is held at VPWR and that of the NOR2 at 0 V, and CTRL is held at VPWR in zh33_rnand2_c0y1_1 and at 0 V in
+zh33_rnand2_c1y0_1. Every instance has its own supply and input sources, so no figure includes another cell's
+current. A cell's mean delay is taken over both edges of every input, and its energy is that of the input that
+draws more.
 
 The feedback nodes of the Schmitt cells and the node x of the reinforced NAND2 keep drifting for tens of
 nanoseconds after the output has settled, so their energies depend slightly on the window. A window twice as
@@ -827,7 +828,8 @@ last, the node starts at its rail and the switching edge is slower. In a deck ru
 netlists at tt_025C_3v30, with 0.25 ns ramps into 10 fF, the fall of zh33_rnand2_c0y1_1 from A took 355 ps
 after CTRL had held x at VPWR, against 327 ps from the operating point, and the rise of the twin from A took
 422 ps after CTRL had held z at VGND, against 348 ps with z left at VPWR by an earlier low A and 389 ps in the
-Liberty. Static timing with this Liberty can therefore be up to about 10 % short on these arcs.
+Liberty. Static timing with this Liberty is therefore short on these arcs. The fall from B, fast input edges
+and small loads are short by more than the fall from A above, and no bound is given.
 
 NP is 1.5/0.5, drawn as two fingers of 0.75/0.5 beside the pull-down pair. During a low glitch on A, PA2
 lifts z against NP only to a few hundred millivolts, which leaves PA1 below its threshold, so Y stays at
